@@ -1,0 +1,59 @@
+# Pokick thick-oxide library
+
+CELLS := tap fill_1 fill_2 fill_4 fill_8 inv_1 buf_4
+PYTHON ?= python3
+KLAYOUT ?= klayout
+JOBS ?= $(shell nproc)
+
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := lef/hv_site.lef $(CELLS:%=lef/%.lef)
+BUILT_LEF := build/lef/hv_site.lef $(CELLS:%=build/lef/%.lef)
+
+# Print how long each target took
+TIMED = @start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all cells lef lib verilog block signoff test clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+cells: $(GDS)
+
+.SECONDEXPANSION:
+build/gds/%.gds: cells/$$*/$$*.rb layout/row.rb
+	@mkdir -p $(@D)
+	$(call TIMED,$(KLAYOUT) -zz -r $< -rd out=$@ > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; false; })
+
+# LEF views, written to build/lef and copied to lef/ for committing
+lef: $(LEF)
+
+build/lef/hv_site.lef: pokick/lef.py
+	@mkdir -p $(@D)
+	$(call TIMED,$(PYTHON) -m pokick.lef site --out $@)
+
+build/lef/%.lef: build/gds/%.gds pokick/lef.py
+	@mkdir -p $(@D)
+	$(call TIMED,$(PYTHON) -m pokick.lef cell $< --out $@)
+
+lef/%.lef: build/lef/%.lef
+	cp $< $@
+
+lib:
+	@echo "make: lib is not built yet (signoff/pending)"
+
+verilog:
+	@echo "make: verilog is not built yet (signoff/pending)"
+
+block:
+	@echo "make: block is not built yet (signoff/pending)"
+
+signoff: cells $(BUILT_LEF)
+	$(call TIMED,signoff run signoff/hv33.toml)
+
+test:
+	$(call TIMED,$(PYTHON) -m pytest -v tests)
+
+clean:
+	rm -rf build

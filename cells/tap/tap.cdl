@@ -1,0 +1,5 @@
+* tap schematic
+
+.SUBCKT tap VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,229 @@
+# encoding: utf-8
+# Thick-oxide row template
+
+module Pokick
+
+  # Row
+  SITE_WIDTH = 0.48
+  ROW_HEIGHT = 7.56
+  TRACK_PITCH = 0.42
+
+  # Rails, 0.28 wide so that a 0.16 wire on track 1 or 17 keeps M1.b and M1.e stays out of play
+  RAIL_WIDTH = 0.28
+
+  # Device bands
+  NMOS_BOTTOM = 0.34
+  NWELL_BOTTOM = 2.64
+  NMOS_TOP_LIMIT = NWELL_BOTTOM - 0.62
+  PMOS_BOTTOM_LIMIT = NWELL_BOTTOM + 0.62
+  PMOS_TOP = ROW_HEIGHT - 0.62
+  PSD_BOTTOM = NWELL_BOTTOM
+  ACTIV_SIDE_MARGIN = 0.11
+
+  # Gate lengths at the thick-oxide rating
+  NMOS_LENGTH = 0.60
+  PMOS_LENGTH = 0.50
+
+  # PCell geometry
+  CONTACT_COLUMN = 0.30
+  GATE_TO_COLUMN = 0.04
+
+  LAYERS = {
+    activ: [1, 0], gatpoly: [5, 0], cont: [6, 0], metal1: [8, 0],
+    metal1_pin: [8, 2], metal1_label: [8, 25], psd: [14, 0], nwell: [31, 0],
+    nbulay: [32, 0], thickgateox: [44, 0], boundary: [189, 4]
+  }
+
+  # Layers a PCell may bring into a cell; markers, labels and wells are left behind
+  KEPT_FROM_PCELL = {
+    "nmosHV" => [:activ, :gatpoly, :cont, :metal1],
+    "pmosHV" => [:activ, :gatpoly, :cont, :metal1],
+    "ntap1" => [:activ, :cont, :metal1, :nbulay],
+    "ptap1" => [:activ, :cont, :metal1, :psd]
+  }
+
+  # Device placed in a cell
+  class Device
+    attr_reader :x, :y, :width, :finger, :length, :fingers
+
+    def initialize(x, y, width, length, fingers)
+      @x, @y, @width, @length, @fingers = x, y, width, length, fingers
+      @finger = width / fingers
+    end
+
+    def pitch
+      CONTACT_COLUMN + 2 * GATE_TO_COLUMN + @length
+    end
+
+    def bottom
+      @y
+    end
+
+    def top
+      @y + @finger
+    end
+
+    def right
+      @x + @fingers * pitch + CONTACT_COLUMN
+    end
+
+    # Metal1 strip over contact column k, as [left, right]
+    def column(k)
+      left = @x + k * pitch + 0.07
+      [left, left + 0.16]
+    end
+
+    # Gate k, as [left, right]
+    def gate(k)
+      left = @x + CONTACT_COLUMN + GATE_TO_COLUMN + k * pitch
+      [left, left + @length]
+    end
+
+    def gate_centre(k)
+      left, right = gate(k)
+      (left + right) / 2
+    end
+  end
+
+  # Row cell under construction
+  class RowCell
+    attr_reader :layout, :cell, :width, :name
+
+    def initialize(name, sites)
+      @name = name
+      @width = (sites * SITE_WIDTH).round(3)
+      @layout = RBA::Layout.new
+      @layout.dbu = 0.001
+      @layout.technology_name = "sg13g2"
+      @cell = @layout.create_cell(name)
+      @layers = {}
+      LAYERS.each { |key, (layer, datatype)| @layers[key] = @layout.layer(layer, datatype) }
+      draw_template
+    end
+
+    def shapes(key)
+      @cell.shapes(@layers.fetch(key))
+    end
+
+    def box(key, left, bottom, right, top)
+      shapes(key).insert(RBA::DBox.new(left, bottom, right, top))
+    end
+
+    def label(name, x, y)
+      shapes(:metal1_label).insert(RBA::DText.new(name, RBA::DTrans.new(x, y)))
+    end
+
+    # Remove a rectangle from one layer
+    def cut(key, left, bottom, right, top)
+      index = @layers.fetch(key)
+      remaining = RBA::Region.new(@cell.begin_shapes_rec(index)) - RBA::Region.new(RBA::DBox.new(left, bottom, right, top).to_itype(@layout.dbu))
+      kept = remaining.each.map(&:dup)
+      @cell.shapes(index).clear
+      kept.each { |polygon| @cell.shapes(index).insert(polygon) }
+    end
+
+    # Pin shape and label on one Metal1 rectangle
+    def pin(name, left, bottom, right, top)
+      box(:metal1, left, bottom, right, top)
+      box(:metal1_pin, left, bottom, right, top)
+      label(name, (left + right) / 2, (bottom + top) / 2)
+    end
+
+    # Rails, bands and outline
+    def draw_template
+      half = RAIL_WIDTH / 2
+      box(:boundary, 0, 0, @width, ROW_HEIGHT)
+      box(:thickgateox, 0, 0, @width, ROW_HEIGHT)
+      box(:nwell, 0, NWELL_BOTTOM, @width, ROW_HEIGHT)
+      box(:psd, 0, PSD_BOTTOM, @width, ROW_HEIGHT)
+      pin("VSS", 0, -half, @width, half)
+      pin("VDD", 0, ROW_HEIGHT - half, @width, ROW_HEIGHT + half)
+    end
+
+    # Copy a kit PCell's kept layers into the cell at (x, y)
+    def place_pcell(pcell, parameters, x, y)
+      variant = @layout.create_cell(pcell, "SG13_dev", parameters)
+      raise "#{@name}: the kit's PCell #{pcell} could not be made" unless variant
+      raise "#{@name}: #{pcell} drew nothing" if variant.bbox.empty?
+      move = RBA::DCplxTrans.new(x, y)
+      KEPT_FROM_PCELL.fetch(pcell).each do |key|
+        index = @layers.fetch(key)
+        iterator = variant.begin_shapes_rec(index)
+        until iterator.at_end?
+          shape = iterator.shape
+          if shape.is_box? || shape.is_polygon? || shape.is_path?
+            polygon = shape.dpolygon.transformed(iterator.dtrans)
+            @cell.shapes(index).insert(polygon.transformed(move))
+          end
+          iterator.next
+        end
+      end
+      variant.delete
+    end
+
+    def device(pcell, x, y, width, length, fingers)
+      parameters = { "w" => format("%.3fu", width), "l" => format("%.3fu", length), "ng" => fingers }
+      place_pcell(pcell, parameters, x, y)
+      Device.new(x, y, width, length, fingers)
+    end
+
+    # NMOS with its Activ on the band's lower edge
+    def nmos(x, width, fingers = 1, length = NMOS_LENGTH)
+      check_finger(width / fingers, NMOS_TOP_LIMIT - NMOS_BOTTOM, "NMOS")
+      device("nmosHV", x, NMOS_BOTTOM, width, length, fingers)
+    end
+
+    # PMOS with its Activ on the band's upper edge
+    def pmos(x, width, fingers = 1, length = PMOS_LENGTH)
+      check_finger(width / fingers, PMOS_TOP - PMOS_BOTTOM_LIMIT, "PMOS")
+      device("pmosHV", x, PMOS_TOP - width / fingers, width, length, fingers)
+    end
+
+    def check_finger(finger, limit, kind)
+      raise "#{@name}: #{kind} finger of #{finger} um exceeds the band's #{limit.round(3)} um" if finger > limit + 1e-9
+    end
+
+    def ntap(x, y, width, length)
+      place_pcell("ntap1", { "w" => format("%.3fu", width), "l" => format("%.3fu", length) }, x, y)
+    end
+
+    def ptap(x, y, width, length)
+      place_pcell("ptap1", { "w" => format("%.3fu", width), "l" => format("%.3fu", length) }, x, y)
+    end
+
+    # Poly contact with its Metal1 pad, centred at (x, y)
+    def poly_contact(x, y, pad_width = 0.26, pad_height = 0.44)
+      box(:cont, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+      box(:gatpoly, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+      box(:metal1, x - pad_width / 2, y - pad_height / 2, x + pad_width / 2, y + pad_height / 2)
+    end
+
+    def track(index)
+      (index * TRACK_PITCH).round(3)
+    end
+
+    # Merge every layer and write the GDS
+    def write(path)
+      @layers.each do |key, index|
+        next if key == :metal1_label
+        merged = RBA::Region.new(@cell.begin_shapes_rec(index)).merged.each.map(&:dup)
+        @cell.shapes(index).clear
+        merged.each { |polygon| @cell.shapes(index).insert(polygon) }
+      end
+      @layout.each_cell_top_down.to_a.each do |index|
+        @layout.delete_cell(index) unless index == @cell.cell_index
+      end
+      options = RBA::SaveLayoutOptions.new
+      options.format = "GDS2"
+      options.gds2_write_timestamps = false
+      @layout.write(path, options)
+    end
+  end
+
+  # Output path from `klayout -rd out=...`
+  def self.output_path(name)
+    path = $out
+    raise "#{name}: give the output with -rd out=PATH" if path.nil? || path.empty?
+    path
+  end
+end
