@@ -22,9 +22,11 @@ all: signoff
 cells: $(GDS)
 
 .SECONDEXPANSION:
+# Give each KLayout run a temporary folder of its own, because the kit's PCell
+# library writes its preprocessed modules there under fixed names and deletes them
 build/gds/%.gds: cells/$$*/$$*.rb layout/row.rb
-	@mkdir -p $(@D)
-	$(call TIMED,$(KLAYOUT) -zz -r $< -rd out=$@ > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; false; })
+	@mkdir -p $(@D) build/tmp/$*
+	$(call TIMED,TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -zz -r $< -rd out=$@ > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; false; })
 
 # LEF views, written to build/lef and copied to lef/ for committing
 lef: $(LEF)
