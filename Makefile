@@ -14,7 +14,7 @@ BUILT_LEF := build/lef/hv_site.lef $(CELLS:%=build/lef/%.lef)
 # Print how long each target took
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef lib verilog block signoff test clean
+.PHONY: all cells lef lib verilog block signoff test sizing clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -54,7 +54,13 @@ block:
 signoff: cells $(BUILT_LEF)
 	$(call TIMED,signoff run signoff/hv33.toml)
 
-test:
+# Schematic sizing run, one ngspice thread in a folder of its own
+sizing:
+	@mkdir -p build/sizing
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/
+	$(call TIMED,cd build/sizing && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../benches/inverter_ratio.sp 2>&1 | grep -E '^(ratio|[0-9])')
+
+test: cells
 	$(call TIMED,$(PYTHON) -m pytest -v tests)
 
 clean:

@@ -20,6 +20,22 @@ module Pokick
   PSD_BOTTOM = NWELL_BOTTOM
   ACTIV_SIDE_MARGIN = 0.11
 
+  # Tap, with its ties' lower-left corners and sizes; 0.52 um gives the NWell tie's nBuLay NBL.a
+  TAP_SITES = 4
+  PTAP_X = 0.46
+  PTAP_Y = 0.34
+  PTAP_WIDTH = 1.0
+  PTAP_LENGTH = 1.0
+  NTAP_X = 0.70
+  NTAP_Y = 4.84
+  NTAP_WIDTH = 0.52
+  NTAP_LENGTH = 1.5
+  TAP_SPACING = 38.0
+
+  # Insets of a well pocket of its own from the cell edges, so that flipped rows keep NW.b1
+  POCKET_VSS_INSET = 0.9
+  N_POCKET_VDD_INSET = 1.8
+
   # Gate lengths at the thick-oxide rating
   NMOS_LENGTH = 0.60
   PMOS_LENGTH = 0.50

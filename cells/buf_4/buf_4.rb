@@ -35,7 +35,7 @@ cell.box(:metal1, n.column(0)[0], strap_y - 0.12, n.gate_centre(1) + 0.13, strap
 cell.box(:gatpoly, p.gate(0)[0], n.top, n.gate(0)[1], p.bottom)
 a_x, a_y = (p.gate(0)[0] + n.gate(0)[1]) / 2, cell.track(8)
 cell.poly_contact(a_x, a_y)
-cell.pin("A", a_x - 0.13, a_y - 0.22, a_x + 0.13, a_y + 0.22)
+cell.pin("A", a_x - 0.13, a_y - 0.22, a_x + 0.47, a_y + 0.22)
 
 # Output columns 2 and 4, strapped on track 5
 left = [n.column(2)[0], p.column(2)[0]].min

@@ -18,7 +18,7 @@ cell.box(:metal1, *[p.column(0)[0], p.top, p.column(0)[1], ROW_HEIGHT])
 cell.box(:gatpoly, p.gate(0)[0], n.top, p.gate(0)[1], p.bottom)
 a_y = cell.track(6)
 cell.poly_contact(n.gate_centre(0), a_y)
-cell.pin("A", n.gate_centre(0) - 0.13, a_y - 0.22, n.gate_centre(0) + 0.13, a_y + 0.22)
+cell.pin("A", 0.40, a_y - 0.22, 1.12, a_y + 0.22)
 
 # Output
 cell.pin("Y", [n.column(1)[0], p.column(1)[0]].min, n.bottom, [n.column(1)[1], p.column(1)[1]].max, p.top)

@@ -1,0 +1,104 @@
+The thick-oxide row
+===================
+
+Design
+------
+
+Every Pokick cell sits on one row template, drawn by ``layout/row.rb``. The
+row has its own site, ``HvSite``, 0.48 um wide and 7.56 um high. The height is
+18 Metal1 tracks of 0.42 um, or exactly two rows of the kit's ``CoreSite``, so
+that an HV row can take the place of a pair of kit rows without moving the
+track grid. Cells have no ties of their own. The ``tap`` cell ties the NWell to
+VDD and the substrate to VSS, and rows are flipped in turn so that neighbouring
+rows share a rail.
+
+Each number below is set by the rule named beside it, from the SG13G2 Layout
+Rules unless the SG13G2 Process Specification is named. Heights are measured
+from the VSS edge of the cell, at y = 0.
+
+Rows and rails
+--------------
+
+============================  ==========================  =====================================================
+Item                          Value                       Set by
+============================  ==========================  =====================================================
+Site                          ``HvSite``, 0.48 x 7.56 um  18 tracks of the Metal1 pitch, 2 kit rows of 3.78 um
+Symmetry                      Y                           cells flip on alternate rows and share rails
+Rails                         Metal1, 0.28 um wide        M1.b: a 0.16 um wire on track 1 or 17 keeps 0.20 um
+                                                          to the rail; under 0.30 um, so M1.e does not apply
+VSS rail                      y = -0.14 to 0.14           centred on the lower cell edge, full cell width
+VDD rail                      y = 7.42 to 7.70            centred on the upper cell edge, full cell width
+Metal1 pin tracks             y = 0.42 k, k = 1 to 17     the Metal1 pitch of the kit's technology LEF
+ThickGateOx                   the whole cell outline      TGO.e and TGO.f: abutted cells form one region
+============================  ==========================  =====================================================
+
+Wells and device bands
+----------------------
+
+============================  ==========================  =====================================================
+Item                          Value                       Set by
+============================  ==========================  =====================================================
+NMOS Activ, lowest edge       y = 0.34                    TGO.c: a gate 0.34 um inside the ThickGateOx edge
+NMOS Activ, highest edge      y = 2.02                    NW.d1: 0.62 um below the NWell
+NWell band                    y = 2.64 to 7.56            one band in every cell, ending on the cell edge
+pSD band                      y = 2.64 to 7.56            pSD.i1 and pSD.j1, 0.40 um, fit inside the 0.62 um
+PMOS Activ, lowest edge       y = 3.26                    NW.c1: 0.62 um inside the NWell
+PMOS Activ, highest edge      y = 6.94                    NW.c1: 0.62 um below the NWell's upper edge
+Activ to a side edge          at least 0.11 um            Act.b: 0.21 um across a junction of two cells
+Largest finger                NMOS 1.68 um, PMOS 3.68 um  the two bands above
+Gate length                   NMOS 0.60 um, PMOS 0.50 um  the 3.3 V rating, SG13G2 Process Specification,
+                                                          Sections 2.4 and 2.5
+============================  ==========================  =====================================================
+
+The NWell stops on the cell edge, so a flipped row above meets it edge to
+edge. A cell with a well pocket of its own keeps the pocket's NWell at least
+0.9 um from the VSS edge and an N pocket at least 1.8 um from the VDD edge. Two
+pockets that face each other across a VSS rail then stay 1.8 um apart, and an N
+pocket stays 1.8 um from the next row's NWell, as NW.b1 asks.
+
+Tap
+---
+
+============================  ==========================  =====================================================
+Item                          Value                       Set by
+============================  ==========================  =====================================================
+Tap width                     1.92 um (4 sites)           the NWell tie and its nBuLay below
+Substrate tie                 Activ 1.0 x 1.0 um at       TGO.a; NW.f1, 0.62 um from the NWell
+                              (0.46, 0.34)
+NWell tie                     Activ 0.52 x 1.5 um at      NBL.a: the PCell's nBuLay grows 0.24 um all round,
+                              (0.70, 4.84)                to 1.00 x 1.98 um; NW.e1: 0.62 um inside the NWell
+NWell tie nBuLay to the side  0.46 um                     NBL.f: 0.57 um to a neighbour's P+ Activ
+pSD around the NWell tie      opened 0.03 um around it    pSD.d1
+Largest tap spacing           38 um                       LU.a and LU.b: the farthest Activ is 18.74 um from
+                                                          an NWell tie and 18.50 um from a substrate tie
+============================  ==========================  =====================================================
+
+Checks
+------
+
+``python3 -m pokick.row build/gds/*.gds`` holds the template's numbers to
+these rules and each built cell to the template: its outline on the site, both
+rails, and the NWell, pSD and ThickGateOx bands along both cell sides.
+``tests/test_row.py`` moves each number just past its limit and expects the
+named rule to fail. ``tests/test_pocket_rows.py`` places a pocket in three
+flipped rows and measures the nearest NWell of another net.
+
+Area
+----
+
+The areas are signoff's ``CELL.area_um2`` from ``signoff run
+signoff/hv33.toml``. The kit's cells are the thin-oxide cells of the same
+function from ``sg13g2_stdcell``, 3.78 um high, from the kit's LEF. The kit has
+no tap cell, because its cells carry their own ties under the rails.
+
+========  ===========  ==============  ==================  ==================  =====
+Cell      Width (um)   Area (um2)      Kit cell            Kit area (um2)      Ratio
+========  ===========  ==============  ==================  ==================  =====
+tap       1.92         14.515          none                none                
+fill_1    0.48         3.629           ``sg13g2_fill_1``   1.814               2.0
+fill_2    0.96         7.258           ``sg13g2_fill_2``   3.629               2.0
+fill_4    1.92         14.515          ``sg13g2_fill_4``   7.258               2.0
+fill_8    3.84         29.030          ``sg13g2_fill_8``   14.515              2.0
+inv_1     1.92         14.515          ``sg13g2_inv_1``    5.443               2.67
+buf_4     4.80         36.288          ``sg13g2_buf_4``    14.515              2.5
+========  ===========  ==============  ==================  ==================  =====

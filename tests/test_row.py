@@ -1,0 +1,183 @@
+# Row template tests
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from pokick import row
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["tap", "fill_1", "fill_2", "fill_4", "fill_8", "inv_1", "buf_4"]
+
+
+@pytest.fixture(scope="module")
+def numbers():
+    return row.read_template()
+
+
+def broken_rules(numbers, **changes):
+    changed = dict(numbers, **changes)
+    return {line.split(":")[0] for line in row.violations(changed)}
+
+
+# Template numbers
+
+def test_template_meets_every_rule(numbers):
+    assert row.violations(numbers) == []
+
+
+def test_template_values(numbers):
+    assert numbers["ROW_HEIGHT"] == 7.56
+    assert numbers["SITE_WIDTH"] == 0.48
+    assert numbers["NMOS_TOP_LIMIT"] == 2.02
+    assert numbers["PMOS_BOTTOM_LIMIT"] == 3.26
+    assert numbers["PMOS_TOP"] == 6.94
+
+
+# Set one number just past its limit
+PAST = [
+    ("ROW_HEIGHT", 7.565, "row"),
+    ("RAIL_WIDTH", 0.305, "M1.e"),
+    ("RAIL_WIDTH", 0.325, "M1.b"),
+    ("RAIL_WIDTH", 0.155, "M1.a"),
+    ("NMOS_BOTTOM", 0.335, "TGO.c"),
+    ("NMOS_TOP_LIMIT", 2.025, "NW.d1"),
+    ("PMOS_BOTTOM_LIMIT", 3.255, "NW.c1"),
+    ("PMOS_TOP", 6.945, "NW.c1"),
+    ("PSD_BOTTOM", 2.865, "pSD.i1"),
+    ("PSD_BOTTOM", 2.415, "pSD.j1"),
+    ("ACTIV_SIDE_MARGIN", 0.10, "Act.b"),
+    ("NMOS_LENGTH", 0.595, "rating"),
+    ("PMOS_LENGTH", 0.495, "rating"),
+    ("PTAP_Y", 0.265, "TGO.a"),
+    ("PTAP_LENGTH", 1.685, "NW.f1"),
+    ("PTAP_X", 0.105, "Act.b"),
+    ("PTAP_X", 0.815, "Act.b"),
+    ("NTAP_WIDTH", 0.515, "NBL.a"),
+    ("NTAP_LENGTH", 0.515, "NBL.a"),
+    ("NTAP_Y", 3.255, "NW.e1"),
+    ("NTAP_Y", 5.445, "NW.e1"),
+    ("NTAP_X", 0.615, "NW.e1"),
+    ("NTAP_X", 0.785, "NW.e1"),
+    ("NTAP_X", 0.625, "NBL.f"),
+    ("NTAP_X", 0.335, "pSD.a"),
+    ("TAP_SPACING", 40.525, "LU.a"),
+    ("TAP_SPACING", 41.005, "LU.b"),
+    ("POCKET_VSS_INSET", 0.895, "NW.b1"),
+    ("N_POCKET_VDD_INSET", 1.795, "NW.b1"),
+]
+
+
+@pytest.mark.parametrize("name, value, rule", PAST, ids=[f"{name}={value}" for name, value, _ in PAST])
+def test_just_past_a_limit_fails(numbers, name, value, rule):
+    assert rule in broken_rules(numbers, **{name: value})
+
+
+# Set the same numbers just inside
+INSIDE = [
+    ("RAIL_WIDTH", 0.30), ("NMOS_BOTTOM", 0.34), ("PSD_BOTTOM", 2.86), ("PSD_BOTTOM", 2.42),
+    ("PTAP_X", 0.11), ("PTAP_X", 0.81), ("NTAP_X", 0.63), ("NTAP_X", 0.77), ("TAP_SPACING", 40.52),
+]
+
+
+@pytest.mark.parametrize("name, value", INSIDE, ids=[f"{name}={value}" for name, value in INSIDE])
+def test_just_inside_a_limit_passes(numbers, name, value):
+    assert broken_rules(numbers, **{name: value}) == set()
+
+
+# Template file errors
+
+def test_missing_template(tmp_path):
+    with pytest.raises(row.RowError, match="cannot read the row template"):
+        row.read_template(tmp_path / "row.rb")
+
+
+def test_garbled_template(tmp_path):
+    path = tmp_path / "row.rb"
+    path.write_bytes(bytes(range(128, 256)) * 4)
+    with pytest.raises(row.RowError, match="cannot read the row template"):
+        row.read_template(path)
+
+
+def test_unreadable_value(tmp_path):
+    path = tmp_path / "row.rb"
+    path.write_text((ROOT / "layout" / "row.rb").read_text().replace("NWELL_BOTTOM = 2.64", "NWELL_BOTTOM = 2.64 +"))
+    with pytest.raises(row.RowError, match="cannot read the value"):
+        row.read_template(path)
+
+
+def test_template_without_a_number(tmp_path):
+    path = tmp_path / "row.rb"
+    path.write_text((ROOT / "layout" / "row.rb").read_text().replace("TAP_SPACING = 38.0", ""))
+    with pytest.raises(row.RowError, match="no value for TAP_SPACING"):
+        row.read_template(path)
+
+
+# Built cells against the template
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_built_cell_follows_template(numbers, cell):
+    path = ROOT / "build" / "gds" / f"{cell}.gds"
+    assert row.cell_violations(path, numbers) == []
+
+
+def template_cell(folder, numbers, nwell_bottom=None, rail=None, extra_top=False):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("probe")
+    um = lambda value: int(round(value * 1000))
+    width, height = um(1.92), um(numbers["ROW_HEIGHT"])
+    half = um((rail or numbers["RAIL_WIDTH"]) / 2)
+
+    # Draw the template's layers
+    cell.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, width, height))
+    cell.shapes(layout.layer(44, 0)).insert(db.Box(0, 0, width, height))
+    cell.shapes(layout.layer(31, 0)).insert(db.Box(0, um(nwell_bottom or numbers["NWELL_BOTTOM"]), width, height))
+    cell.shapes(layout.layer(14, 0)).insert(db.Box(0, um(numbers["PSD_BOTTOM"]), width, height))
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(0, -half, width, half))
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(0, height - half, width, height + half))
+    if extra_top:
+        layout.create_cell("stray")
+    path = folder / "probe.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_probe_cell_follows_template(tmp_path, numbers):
+    assert row.cell_violations(template_cell(tmp_path, numbers), numbers) == []
+
+
+def test_nwell_band_moved(tmp_path, numbers):
+    broken = row.cell_violations(template_cell(tmp_path, numbers, nwell_bottom=2.645), numbers)
+    assert any(line.startswith("nwell at the side") for line in broken)
+
+
+def test_rail_too_narrow(tmp_path, numbers):
+    broken = row.cell_violations(template_cell(tmp_path, numbers, rail=0.27), numbers)
+    assert any(line.startswith("rail VSS") for line in broken)
+    assert any(line.startswith("rail VDD") for line in broken)
+
+
+def test_missing_gds(tmp_path, numbers):
+    with pytest.raises(row.RowError, match="no such GDS"):
+        row.cell_violations(tmp_path / "absent.gds", numbers)
+
+
+def test_garbled_gds(tmp_path, numbers):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 3)
+    with pytest.raises(row.RowError, match="unreadable GDS"):
+        row.cell_violations(path, numbers)
+
+
+def test_two_top_cells(tmp_path, numbers):
+    with pytest.raises(row.RowError, match="2 top cells"):
+        row.cell_violations(template_cell(tmp_path, numbers, extra_top=True), numbers)
+
+
+def test_command_line_reports(capsys):
+    assert row.main([str(ROOT / "build" / "gds" / "inv_1.gds")]) == 0
+    output = capsys.readouterr().out
+    assert "29 rules, 0 broken" in output
+    assert "follows the template" in output

@@ -2,7 +2,7 @@
 
 Pokick is a small standard-cell library on the thick-oxide devices of IHP SG13G2 (`sg13_hv_nmos` and `sg13_hv_pmos`), and the test die that measures it on a shuttle. It gives the I/O side of a chip a 3.3 V logic row, and it carries three bootstrapped drivers so that the die can show whether the leakage-free driver of the enhanced bootstrapped CMOS driver letter is worth a place in that logic.
 
-The row is described in `doc/row.rst`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`.
+The row and its numbers are described in `doc/row.rst`, the cells and their sizes in `doc/cells.rst`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`.
 
 ## Cells
 
@@ -26,7 +26,7 @@ Two commands do the work.
 | `make` | draws every cell into `build/gds/`, writes the LEF views into `build/lef/` and runs `signoff run signoff/hv33.toml` |
 | `make test` | runs the tests in `tests/` |
 
-`make lef` copies the rebuilt LEF views into `lef/` for committing. CI runs `.ci/run`, which installs the packages, prints `signoff/pending`, runs `make` and then `make test`.
+`make lef` copies the rebuilt LEF views into `lef/` for committing, and `make sizing` runs the schematic sizing bench of the unit inverter. CI runs `.ci/run`, which installs the packages, prints `signoff/pending`, runs `make` and then `make test`.
 
 ## Sign-off
 
@@ -40,6 +40,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `cells/CELL/` | a cell's CDL schematic and its KLayout Ruby layout macro |
 | `lef/` | generated LEF views, committed |
 | `pokick/` | Python drivers: the LEF writer and the row checks |
+| `benches/` | SPICE benches |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest tests, with `tests/faults/` for planted faults |
 | `doc/` | the row, the design review |
