@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-The architecture was reviewed once before any design work, for limits and mode
-changes and for budgets. The review of ordinary operation has not been done.
-A second reading of the plan added the case marked C1. Each finding below names
+The architecture had one design review before any design work. It looked for
+failures at limits and mode changes and for budgets that do not close, but not
+yet at ordinary operation. A second reading of the architecture added the case
+marked C1. Each finding below names
 the test or run that covers it, or the row of ``signoff/pending`` that stands
 for it until the part it concerns is built.
 
@@ -43,6 +44,5 @@ C1      full-height N pockets in flipped rows    serious   pocket NWell at least
         touch the next row's NWells (NW.b1)                N pocket at least 1.8 um from the VDD edge,      pockets touch (0 um), inset ones keep
                                                            row NWell ending on the cell edge                1.8 um; ``tests/test_row.py``;
                                                                                                             ``unbuilt:case:n_pocket_rows``
-O       ordinary operation was not reviewed      unrated   a fresh reviewer reads the plan at the next      not covered yet
-                                                           review
+O       ordinary operation has had no review     unrated   the next design review covers it                 not covered yet
 ======  =======================================  ========  ===============================================  ============================================
