@@ -3,7 +3,8 @@
 CELLS := tap fill_1 fill_2 fill_4 fill_8 inv_1 buf_4
 PYTHON ?= python3
 KLAYOUT ?= klayout
-JOBS ?= $(shell nproc)
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -14,7 +15,7 @@ BUILT_LEF := build/lef/hv_site.lef $(CELLS:%=build/lef/%.lef)
 # Print how long each target took
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef lib verilog block signoff test sizing clean
+.PHONY: all cells lef signoff test sizing clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -41,15 +42,6 @@ build/lef/%.lef: build/gds/%.gds pokick/lef.py
 
 lef/%.lef: build/lef/%.lef
 	cp $< $@
-
-lib:
-	@echo "make: lib is not built yet (signoff/pending)"
-
-verilog:
-	@echo "make: verilog is not built yet (signoff/pending)"
-
-block:
-	@echo "make: block is not built yet (signoff/pending)"
 
 signoff: cells $(BUILT_LEF)
 	$(call TIMED,signoff run signoff/hv33.toml)

@@ -33,8 +33,8 @@ B1      pocket junctions cut k to 0.49 and       serious   square full-height po
 B2      the boost rule leaves out the precharge  serious   the precharge formula, with C_pre and C_par      ``unbuilt:bench:charge_sharing``
         of PP and NN                                       from gate charge over the swing
 B3      CI cannot close on 2 cores               serious   budgets in core-minutes, characterisation 12,    ``.ci/run`` prints each make target's time;
-                                                           signoff 60, CI 100                               ``make`` and ``make test`` took 16 s on 8
-                                                                                                            cores in a clean clone
+                                                           signoff 60, CI 100                               ``bash .ci/run`` in a clean clone took 16 s,
+                                                                                                            0.8 core-minutes, on 8 cores
 B4      the droop window rests on the wrong      moderate  as L2                                            as L2
         physics
 B5      a 1.80 V supply passes every peak check  moderate  keep 1.65 V as the stated limit, report the      ``unbuilt:fault:nn_peak_supply``,

@@ -8,7 +8,7 @@ module Pokick
   ROW_HEIGHT = 7.56
   TRACK_PITCH = 0.42
 
-  # Rails, 0.28 wide so that a 0.16 wire on track 1 or 17 keeps M1.b and M1.e stays out of play
+  # Rails: 0.28 keeps M1.b to a wire on track 1 or 17 and stays under M1.e's 0.30 threshold
   RAIL_WIDTH = 0.28
 
   # Device bands
