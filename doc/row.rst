@@ -69,8 +69,9 @@ NWell tie                     Activ 0.52 x 1.5 um at      NBL.a: the PCell's nBu
                               (0.70, 4.84)                to 1.00 x 1.98 um; NW.e1: 0.62 um inside the NWell
 NWell tie nBuLay to the side  0.46 um                     NBL.f: 0.57 um to a neighbour's P+ Activ
 pSD around the NWell tie      opened 0.03 um around it    pSD.d1
-Largest tap spacing           38 um                       LU.a and LU.b: the farthest Activ is 18.74 um from
-                                                          an NWell tie and 18.50 um from a substrate tie
+Largest tap spacing           38 um                       LU.a and LU.b, 20 um, allow 40.52 um between the
+                                                          NWell ties' centres; at 38 um the farthest Activ is
+                                                          18.74 um from an NWell tie
 ============================  ==========================  =====================================================
 
 Checks
