@@ -9,6 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from pokick import lef
+
 TEMPLATE = Path(__file__).resolve().parent.parent / "layout" / "row.rb"
 
 # SG13G2 Layout Rules values, in um
@@ -25,7 +27,7 @@ RATED_LENGTH = {"NMOS": 0.60, "PMOS": 0.50}
 KIT_ROW_HEIGHT = 3.78
 NBULAY_MARGIN = 0.24
 TRACK_WIRE = 0.16
-LAYERS = {"metal1": (8, 0), "nwell": (31, 0), "psd": (14, 0), "thickgateox": (44, 0), "boundary": (189, 4)}
+LAYERS = {"metal1": (8, 0), "nwell": (31, 0), "psd": (14, 0), "thickgateox": (44, 0)}
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
 
 
@@ -138,41 +140,24 @@ def violations(numbers):
 # Built cells against the template
 
 def read_gds(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RowError(f"{path}: no such GDS")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RowError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RowError(f"{path}: {len(tops)} top cells, one expected")
-    return layout, tops[0]
+        layout, top = lef.read_cell(str(path))
+        outline = lef.outline(lef.shown_path(str(path)), layout, top)
+    except lef.LefError as error:
+        raise RowError(str(error)) from None
+    return layout, top, outline
 
 
 def layer_region(layout, cell, key):
-    index = layout.find_layer(*LAYERS[key])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
+    return lef.region(layout, cell, LAYERS[key]).merged()
 
 
 def cell_violations(path, numbers):
-    layout, cell = read_gds(path)
+    layout, cell, outline = read_gds(path)
     dbu = layout.dbu
     scale = lambda value: int(round(value / dbu))
-    boundary = layer_region(layout, cell, "boundary")
-    if boundary.count() != 1 or not boundary[0].is_box():
-        raise RowError(f"{path}: no single outline rectangle on prBoundary")
-    outline = boundary[0].bbox()
     width, height = outline.width(), outline.height()
     failed = []
-
-    # Compare the outline with the site
-    if height != scale(numbers["ROW_HEIGHT"]) or width % scale(numbers["SITE_WIDTH"]):
-        failed.append(f"outline {width * dbu:g} by {height * dbu:g} um is off the site")
 
     # Compare rails, wells, pSD and ThickGateOx with the template
     half = scale(numbers["RAIL_WIDTH"] / 2)

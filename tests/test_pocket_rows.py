@@ -58,7 +58,7 @@ def test_inset_pockets_keep_nw_b1(numbers):
     wells = pocket_rows(numbers, numbers["POCKET_VSS_INSET"], numbers["N_POCKET_VDD_INSET"])
     distance = nearest_other_net(wells)
     print(f"inset pocket: {distance} um to the nearest NWell of another net")
-    assert distance is None or distance >= row.RULES["NW.b1"]
+    assert distance is not None and distance >= row.RULES["NW.b1"]
 
 
 @pytest.mark.parametrize("vss_inset, vdd_inset", [(0.895, 1.8), (0.9, 1.795)])

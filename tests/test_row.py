@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pokick import row
+from pokick import lef, row
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["tap", "fill_1", "fill_2", "fill_4", "fill_8", "inv_1", "buf_4"]
@@ -172,8 +172,13 @@ def test_garbled_gds(tmp_path, numbers):
 
 
 def test_two_top_cells(tmp_path, numbers):
-    with pytest.raises(row.RowError, match="2 top cells"):
+    with pytest.raises(row.RowError, match="expected one top cell probe, found 2"):
         row.cell_violations(template_cell(tmp_path, numbers, extra_top=True), numbers)
+
+
+def test_lef_writer_uses_the_template_site(numbers):
+    assert lef.ROW_HEIGHT == round(numbers["ROW_HEIGHT"] * 1000)
+    assert lef.SITE_WIDTH == round(numbers["SITE_WIDTH"] * 1000)
 
 
 def test_command_line_reports(capsys):
