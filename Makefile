@@ -8,14 +8,21 @@ SHELL := /bin/bash
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+CORNERS := tt ss
+JOBS ?= $(shell nproc)
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := lef/hv_site.lef $(CELLS:%=lef/%.lef)
 BUILT_LEF := build/lef/hv_site.lef $(CELLS:%=build/lef/%.lef)
+LIB := $(CORNERS:%=lib/hv33_%.lib)
+BUILT_LIB := $(CORNERS:%=build/lib/hv33_%.lib)
+VERILOG := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+BUILT_VERILOG := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).v)
 
 # Print how long each target took
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef signoff test sizing clean
+.PHONY: all cells lef lib verilog signoff test sizing fanout clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -43,7 +50,31 @@ build/lef/%.lef: build/gds/%.gds pokick/lef.py
 lef/%.lef: build/lef/%.lef
 	cp $< $@
 
-signoff: cells $(BUILT_LEF)
+# Extracted netlists, the ones that signoff simulates
+build/extracted/stamp: $(GDS) signoff/hv33.toml
+	@mkdir -p $(@D)
+	$(call TIMED,signoff extract signoff/hv33.toml)
+	@touch $@
+
+# Liberty for both corners, written to build/lib and copied to lib/ for committing
+lib: $(LIB)
+
+$(BUILT_LIB) &: build/extracted/stamp cells/hv33.toml signoff/hv33.limits.toml pokick/characterise.py pokick/measure.py pokick/liberty.py
+	$(call TIMED,$(PYTHON) -m pokick.characterise signoff/hv33.toml --jobs $(JOBS))
+
+lib/%.lib: build/lib/%.lib
+	cp $< $@
+
+# Verilog models from the typical Liberty, copied to cells/ for committing
+verilog: $(VERILOG)
+
+$(BUILT_VERILOG) &: build/lib/hv33_tt.lib pokick/verilog.py pokick/liberty.py
+	$(call TIMED,$(PYTHON) -m pokick.verilog build/lib/hv33_tt.lib --out build/cells)
+
+cells/%.v: build/cells/%.v
+	cp $< $@
+
+signoff: cells $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG)
 	$(call TIMED,signoff run signoff/hv33.toml)
 
 # Schematic sizing run, one ngspice thread in a folder of its own
@@ -51,6 +82,10 @@ sizing:
 	@mkdir -p build/sizing
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/
 	$(call TIMED,cd build/sizing && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../benches/inverter_ratio.sp 2>&1 | grep -E '^(ratio|[0-9])')
+
+# inv_1 fanout-of-4 delay, extracted beside schematic
+fanout: build/extracted/stamp
+	$(call TIMED,$(PYTHON) -m pokick.fanout signoff/hv33.toml)
 
 test: cells
 	$(call TIMED,$(PYTHON) -m pytest -v tests)

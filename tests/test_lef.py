@@ -212,11 +212,32 @@ def test_class_and_direction_options(tmp_path):
     assert "--direction names C, which has no label in inv_1" in error_of(path, directions={"B": "input", "C": "output"})
 
 
+@pytest.mark.parametrize("entry", ["A=inptu", "A=", "A", "=input"])
+def test_garbled_direction(tmp_path, entry):
+    with pytest.raises(lef.LefError) as caught:
+        lef.parse_directions([entry])
+    assert str(caught.value) == f"bad --direction {entry}, expected NAME=input|output|inout"
+
+    # Fail cleanly from the command line and leave no LEF behind
+    make_gds(tmp_path)
+    result = run_cli("cell", "inv_1.gds", "--direction", entry, "--out", "inv_1.lef", cwd=tmp_path)
+    print(f"--direction {entry}: {result.stderr.strip()}")
+    assert result.returncode == 1
+    assert result.stderr.startswith(f"lef: ERROR: bad --direction {entry}")
+    assert "Traceback" not in result.stderr
+    assert not (tmp_path / "inv_1.lef").exists()
+
+
 # Outline faults
 
 def test_width_off_site_grid(tmp_path):
     message = error_of(make_gds(tmp_path, outline=(0, 0, WIDTH + 5, HEIGHT)))
     assert "inv_1.gds: outline width 1.925 is not a whole multiple of the 0.480 site" in message
+
+
+def test_zero_width_outline(tmp_path):
+    message = error_of(make_gds(tmp_path, outline=(0, 0, 0, HEIGHT)))
+    assert "inv_1.gds: outline width 0.000 is not a whole multiple of the 0.480 site" in message
 
 
 def test_height_off_row(tmp_path):

@@ -1,5 +1,6 @@
 # Row template tests
 
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -45,6 +46,7 @@ PAST = [
     ("NMOS_TOP_LIMIT", 2.025, "NW.d1"),
     ("PMOS_BOTTOM_LIMIT", 3.255, "NW.c1"),
     ("PMOS_TOP", 6.945, "NW.c1"),
+    ("PMOS_TOP", 7.165, "pSD.i1"),
     ("PSD_BOTTOM", 2.865, "pSD.i1"),
     ("PSD_BOTTOM", 2.415, "pSD.j1"),
     ("ACTIV_SIDE_MARGIN", 0.10, "Act.b"),
@@ -61,7 +63,9 @@ PAST = [
     ("NTAP_X", 0.615, "NW.e1"),
     ("NTAP_X", 0.785, "NW.e1"),
     ("NTAP_X", 0.625, "NBL.f"),
+    ("NTAP_X", 0.775, "NBL.f"),
     ("NTAP_X", 0.335, "pSD.a"),
+    ("NTAP_X", 1.065, "pSD.a"),
     ("TAP_SPACING", 40.525, "LU.a"),
     ("TAP_SPACING", 41.005, "LU.b"),
     ("POCKET_VSS_INSET", 0.895, "NW.b1"),
@@ -77,13 +81,37 @@ def test_just_past_a_limit_fails(numbers, name, value, rule):
 # Set the same numbers just inside
 INSIDE = [
     ("RAIL_WIDTH", 0.30), ("NMOS_BOTTOM", 0.34), ("PSD_BOTTOM", 2.86), ("PSD_BOTTOM", 2.42),
-    ("PTAP_X", 0.11), ("PTAP_X", 0.81), ("NTAP_X", 0.63), ("NTAP_X", 0.77), ("TAP_SPACING", 40.52),
+    ("PTAP_X", 0.11), ("PTAP_X", 0.81), ("NTAP_X", 0.63), ("NTAP_X", 0.77), ("NTAP_LENGTH", 0.52),
+    ("TAP_SPACING", 40.52),
 ]
 
 
 @pytest.mark.parametrize("name, value", INSIDE, ids=[f"{name}={value}" for name, value in INSIDE])
 def test_just_inside_a_limit_passes(numbers, name, value):
     assert broken_rules(numbers, **{name: value}) == set()
+
+
+# Move the NWell tie past one side of the tap while the other side holds
+TAP_SIDES = [
+    ("NBL.f", 0.625, 0.495, "left"),
+    ("NBL.f", 0.775, 0.495, "right"),
+    ("pSD.a", 0.335, 0.305, "left"),
+    ("pSD.a", 1.065, 0.305, "right"),
+]
+
+
+@pytest.mark.parametrize("rule, tie_x, value, side", TAP_SIDES, ids=[f"{rule}-{side}" for rule, _, _, side in TAP_SIDES])
+def test_each_tap_side_counts(numbers, rule, tie_x, value, side):
+    lines = [line for line in row.violations(dict(numbers, NTAP_X=tie_x)) if line.startswith(f"{rule}:")]
+    print(f"NTAP_X = {tie_x}, {side} side: {lines}")
+    assert len(lines) == 1
+    assert f" is {value:g} um, " in lines[0]
+
+
+@pytest.mark.xfail(strict=True, reason="pSD.i1 at the top measures ROW_HEIGHT - PMOS_TOP, the same span as NW.c1 "
+                                       "at the top, and NW.c1's 0.62 um limit always breaks before pSD.i1's 0.40 um")
+def test_psd_i1_at_the_top_breaks_alone(numbers):
+    assert broken_rules(numbers, PMOS_TOP=7.165) == {"pSD.i1"}
 
 
 # Template file errors
@@ -107,6 +135,18 @@ def test_unreadable_value(tmp_path):
         row.read_template(path)
 
 
+@pytest.mark.parametrize("value", ["2.64 ** 1", "2.64 % 3", "+2.64", "!2.64"], ids=["power", "modulo", "plus", "not"])
+def test_unsupported_operator(tmp_path, value):
+    text = (ROOT / "layout" / "row.rb").read_text()
+    line = text.splitlines().index("  NWELL_BOTTOM = 2.64") + 1
+    path = tmp_path / "row.rb"
+    path.write_text(text.replace("NWELL_BOTTOM = 2.64", f"NWELL_BOTTOM = {value}"))
+    with pytest.raises(row.RowError) as caught:
+        row.read_template(path)
+    print(f"NWELL_BOTTOM = {value}: {caught.value}")
+    assert str(caught.value) == f"{path}:{line}: cannot read the value"
+
+
 def test_template_without_a_number(tmp_path):
     path = tmp_path / "row.rb"
     path.write_text((ROOT / "layout" / "row.rb").read_text().replace("TAP_SPACING = 38.0", ""))
@@ -120,6 +160,63 @@ def test_template_without_a_number(tmp_path):
 def test_built_cell_follows_template(numbers, cell):
     path = ROOT / "build" / "gds" / f"{cell}.gds"
     assert row.cell_violations(path, numbers) == []
+
+
+def altered_cell(folder, cell, layer, cut=None, add=None):
+    layout = db.Layout()
+    layout.read(str(ROOT / "build" / "gds" / f"{cell}.gds"))
+    top = layout.top_cell()
+    top.flatten(-1, True)
+
+    # Redraw one layer with a box cut away or added, in um
+    shapes = top.shapes(layout.layer(*row.LAYERS[layer]))
+    region = db.Region(shapes)
+    if cut:
+        region -= db.Region(db.DBox(*cut).to_itype(layout.dbu))
+    if add:
+        region += db.Region(db.DBox(*add).to_itype(layout.dbu))
+    shapes.clear()
+    shapes.insert(region.merged())
+    path = folder / f"{cell}.gds"
+    layout.write(str(path))
+    return path
+
+
+def sides_reported(broken, layer, width):
+    sides = set()
+    for line in broken:
+        match = re.match(rf"{layer} at the side x = ([0-9.]+) um", line)
+        if match:
+            sides.add("left" if float(match[1]) < width / 2 else "right")
+    return sides
+
+
+# Change a band of inv_1, 1.92 um wide, at one side only
+RIGHT_SIDE = [
+    ("nwell", (1.72, 2.64, 1.92, 7.56), None),
+    ("psd", None, (1.72, 2.44, 1.92, 2.64)),
+]
+
+
+@pytest.mark.parametrize("layer, cut, add", RIGHT_SIDE, ids=["nwell-short", "psd-lowered"])
+def test_band_leaves_the_right_side(tmp_path, numbers, layer, cut, add):
+    broken = row.cell_violations(altered_cell(tmp_path, "inv_1", layer, cut, add), numbers)
+    print(f"{layer} changed at the right side: {broken}")
+    assert sides_reported(broken, layer, 1.92) == {"right"}
+
+
+# Change a band within 1 um of the VSS edge, at one side
+LOWER_EDGE = [
+    ("thickgateox", (0.0, 0.0, 0.3, 0.5), None, "left"),
+    ("psd", None, (1.62, 0.0, 1.92, 0.6), "right"),
+]
+
+
+@pytest.mark.parametrize("layer, cut, add, side", LOWER_EDGE, ids=["thickgateox-notched", "psd-stray"])
+def test_band_deviates_near_the_lower_edge(tmp_path, numbers, layer, cut, add, side):
+    broken = row.cell_violations(altered_cell(tmp_path, "inv_1", layer, cut, add), numbers)
+    print(f"{layer} changed near the VSS edge: {broken}")
+    assert sides_reported(broken, layer, 1.92) == {side}
 
 
 def template_cell(folder, numbers, nwell_bottom=None, rail=None, extra_top=False):

@@ -1,0 +1,445 @@
+# Cell characterisation in ngspice
+
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from pokick import lef, liberty, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+SUPPLY_PORTS = ("VDD", "VSS")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# Configuration
+
+def read_corners(config_path):
+    """Corners of a signoff configuration and its includes, merged by name."""
+    corners = {}
+    pending = [Path(config_path)]
+    while pending:
+        path = pending.pop(0)
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CharacteriseError(f"{path}: {error}") from None
+        includes = data.get("include", [])
+        pending += [ROOT / name for name in ([includes] if isinstance(includes, str) else includes)]
+        for corner in data.get("corner", []):
+            corners.setdefault(corner["name"], {}).update(corner)
+    if not corners:
+        raise CharacteriseError(f"{config_path}: no [[corner]]")
+    for name, corner in corners.items():
+        missing = [key for key in ("process", "vdd", "temp") if key not in corner]
+        if missing:
+            raise CharacteriseError(f"corner {name} has no {', '.join(missing)}")
+    return corners
+
+
+def read_cells(path):
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    grid = data.get("grid", {})
+    for key in ("slews_ns", "settle_ns"):
+        if key not in grid:
+            raise CharacteriseError(f"{path}: [grid] has no {key}")
+    if sorted(grid["slews_ns"]) != grid["slews_ns"] or grid["slews_ns"][0] <= 0:
+        raise CharacteriseError(f"{path}: slews_ns must be positive and rising")
+    cells = data.get("cell", {})
+    for name, cell in cells.items():
+        if "physical" in cell:
+            if cell["physical"] not in ("tap", "fill"):
+                raise CharacteriseError(f"{path}: {name}: physical is tap or fill, not {cell['physical']!r}")
+            continue
+        for key in ("function", "loads_pf", "footprint"):
+            if key not in cell:
+                raise CharacteriseError(f"{path}: {name} has no {key}")
+        loads = cell["loads_pf"]
+        if sorted(loads) != loads or loads[0] <= 0:
+            raise CharacteriseError(f"{path}: {name}: loads_pf must be positive and rising")
+    return grid, cells
+
+
+# Netlists
+
+def subckt_ports(netlist, cell):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{netlist}: {error.strerror}") from None
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.I | re.M)
+    if not match:
+        raise CharacteriseError(f"{netlist}: no .subckt {cell}")
+    devices = [line for line in text.splitlines() if line[:1].upper() in ("X", "M")]
+    return match.group(1).split(), len(devices)
+
+
+# Logic functions
+
+def evaluate(function, values):
+    """Value of a Liberty function such as '!(A & B) | C' for pin values 0 and 1."""
+    tokens = re.findall(r"[A-Za-z_][A-Za-z_0-9]*|[01]|[!&|^()]|\S", function)
+    python = []
+    for token in tokens:
+        if token in values:
+            python.append(str(values[token]))
+        elif token in ("0", "1", "(", ")"):
+            python.append(token)
+        elif token in ("&", "|", "^"):
+            python.append(f" {token} ")
+        elif token == "!":
+            python.append(" 1 ^ ")
+        else:
+            raise CharacteriseError(f"function {function!r}: unknown term {token!r}")
+    try:
+        return eval("".join(python), {"__builtins__": {}}) & 1
+    except SyntaxError:
+        raise CharacteriseError(f"function {function!r} is not well formed") from None
+
+
+def sense(function, pin):
+    low, high = evaluate(function, {pin: 0}), evaluate(function, {pin: 1})
+    if low == high:
+        raise CharacteriseError(f"function {function!r} does not depend on {pin}")
+    return "positive_unate" if high else "negative_unate"
+
+
+# Decks
+
+def model_lines(corner):
+    lines = [f".lib cornerMOShv.lib mos_{corner['process']}"]
+    if "res" in corner:
+        lines.append(f".lib cornerRES.lib res_{corner['res']}")
+    if "cap" in corner:
+        lines.append(f".lib cornerCAP.lib cap_{corner['cap']}")
+    lines.append(f".temp {corner['temp']}")
+    return lines
+
+
+def instance(index, cell, ports, nets):
+    return f"x{index} " + " ".join(nets[port] for port in ports) + f" {cell}"
+
+
+def edges(slew_ns, settle_ns):
+    """Times in ns of the input's first fall, its measured rise and fall, and the end of the run."""
+    ramp = slew_ns / 0.6
+    first = 0.2
+    rise = first + ramp + settle_ns
+    fall = rise + ramp + settle_ns
+    return ramp, first, rise, fall, fall + ramp + settle_ns
+
+
+def timing_deck(cell, corner, netlist, ports, pin, output, slew_ns, loads_pf, settle_ns):
+    vdd = corner["vdd"]
+    ramp, first, rise, fall, stop = edges(slew_ns, settle_ns)
+    lines = [f"* {cell} at {corner['name']}, input slew {slew_ns} ns", ""]
+    lines += model_lines(corner)
+    lines += [f".include {netlist}", ""]
+    # Start the input high and let it fall once first, so that each measured
+    # edge follows an opposite edge, as a boosted driver's delay needs
+    vectors = []
+    for index, load in enumerate(loads_pf):
+        nets = {port: "0" for port in ports}
+        nets.update({pin: f"a{index}", output: f"y{index}", "VDD": f"vdd{index}", "VSS": "0"})
+        lines += [
+            f"vin{index} a{index} 0 pwl(0 {vdd} {first}n {vdd} {first + ramp:.6g}n 0 {rise:.6g}n 0 "
+            f"{rise + ramp:.6g}n {vdd} {fall:.6g}n {vdd} {fall + ramp:.6g}n 0)",
+            f"vdd{index} vdd{index} 0 {vdd}",
+            instance(index, cell, ports, nets),
+            f"cload{index} y{index} 0 {load}p",
+        ]
+        vectors += [f"v(a{index})", f"v(y{index})", f"i(vin{index})", f"i(vdd{index})"]
+    # Tighten the error control rather than the step, so that the flat settling
+    # stretches cost few points. Slews then agree with a 1 ps fixed step within 0.5 ps.
+    lines += [
+        "",
+        ".option reltol=1e-4 trtol=1",
+        f".tran 1p {stop + 0.5:.6g}n 0 50p",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        "run",
+        "wrdata waves.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_deck(cell, corner, netlist, ports, pin, output):
+    vdd = corner["vdd"]
+    lines = [f"* {cell} leakage at {corner['name']}", ""]
+    lines += model_lines(corner)
+    lines += [f".include {netlist}", ""]
+    vectors = []
+    for index, level in enumerate((0, vdd)):
+        nets = {port: "0" for port in ports}
+        nets.update({pin: f"a{index}", output: f"y{index}", "VDD": f"vdd{index}", "VSS": "0"})
+        lines += [
+            f"vin{index} a{index} 0 {level}",
+            f"vdd{index} vdd{index} 0 {vdd}",
+            instance(index, cell, ports, nets),
+        ]
+        vectors += [f"i(vin{index})", f"i(vdd{index})", f"v(y{index})"]
+    lines += [
+        "",
+        ".tran 1p 10p",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        "run",
+        "wrdata waves.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Runs
+
+def run_ngspice(folder, deck):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    spiceinit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / KIT / "libs.tech/ngspice/.spiceinit"
+    try:
+        (folder / ".spiceinit").write_text(spiceinit.read_text())
+    except OSError as error:
+        raise CharacteriseError(f"{spiceinit}: {error.strerror}") from None
+    waves = folder / "waves.txt"
+    waves.unlink(missing_ok=True)
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.log", "w") as log:
+        try:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, env=environment)
+        except OSError as error:
+            raise CharacteriseError(f"cannot start ngspice: {error.strerror}") from None
+    text = (folder / "ngspice.log").read_text()
+    failed = result.returncode != 0 or re.search(r"^\s*(Error|.*fatal)", text, re.I | re.M)
+    if failed or not waves.exists():
+        raise CharacteriseError(f"ngspice failed in {folder}, see ngspice.log")
+    return measure.read_wrdata(waves)
+
+
+def measure_timing(waves, corner, slew_ns, loads_pf, settle_ns, arc_sense):
+    """Delay, slew, energy and input charge for each load, keyed by the output's edge."""
+    vdd = corner["vdd"]
+    _, _, rise, fall, stop = edges(slew_ns, settle_ns)
+    time_s = waves["time"]
+    scale = 1e-9
+    results = []
+    for index, load in enumerate(loads_pf):
+        source = waves[f"v(a{index})"]
+        target = waves[f"v(y{index})"]
+        input_current = waves[f"i(vin{index})"]
+        supply_current = waves[f"i(vdd{index})"]
+        entry = {}
+        for input_edge, start, end in (("rise", rise, fall), ("fall", fall, stop)):
+            output_edge = input_edge if arc_sense == "positive_unate" else ("fall" if input_edge == "rise" else "rise")
+            before = 0.0 if input_edge == "rise" else vdd
+            start_s, end_s = start * scale, end * scale
+            measure.settled(time_s, target, vdd if output_edge == "fall" else 0.0, vdd, start_s)
+            measure.settled(time_s, target, 0.0 if output_edge == "fall" else vdd, vdd, end_s)
+            measure.settled(time_s, source, before, vdd, start_s)
+
+            delay = measure.delay(time_s, source, target, vdd, input_edge, output_edge, start_s)
+            slew = measure.transition(time_s, target, vdd, output_edge, start_s)
+
+            # Subtract the load's C V^2 on a rising output, and leave leakage to the caller
+            drawn = -measure.integral(time_s, supply_current, start_s, end_s)
+            energy = vdd * drawn - (load * 1e-12 * vdd * vdd if output_edge == "rise" else 0.0)
+
+            charge = measure.integral(time_s, input_current, start_s, end_s)
+            capacitance = (-charge if input_edge == "rise" else charge) / vdd
+
+            entry[output_edge] = {"delay_ns": delay / scale, "slew_ns": slew / scale, "energy_pj": energy * 1e12,
+                                  "window_ns": end - start, "input_after": input_edge}
+            entry[f"input_{input_edge}_pf"] = capacitance * 1e12
+        results.append(entry)
+    return results
+
+
+def measure_leakage(waves, corner):
+    vdd = corner["vdd"]
+    states = []
+    for index, level in enumerate((0, 1)):
+        output = waves[f"v(y{index})"][0]
+        if min(abs(output), abs(output - vdd)) > 0.01 * vdd:
+            raise measure.MeasureError(f"output at {output:.4g} V is at neither rail with the input at {level}")
+        states.append(-waves[f"i(vdd{index})"][0] * vdd * 1e12)
+    return states
+
+
+# Jobs
+
+def timing_job(job):
+    waves = run_ngspice(job["folder"], timing_deck(job["cell"], job["corner"], job["netlist"], job["ports"],
+                                                   job["pin"], job["output"], job["slew_ns"], job["loads_pf"],
+                                                   job["settle_ns"]))
+    try:
+        return measure_timing(waves, job["corner"], job["slew_ns"], job["loads_pf"], job["settle_ns"], job["sense"])
+    except measure.MeasureError as error:
+        raise CharacteriseError(f"{job['folder']}: {error}") from None
+
+
+def leakage_job(job):
+    waves = run_ngspice(job["folder"], leakage_deck(job["cell"], job["corner"], job["netlist"], job["ports"],
+                                                    job["pin"], job["output"]))
+    try:
+        return measure_leakage(waves, job["corner"])
+    except measure.MeasureError as error:
+        raise CharacteriseError(f"{job['folder']}: {error}") from None
+
+
+def run_job(job):
+    return timing_job(job) if job["kind"] == "timing" else leakage_job(job)
+
+
+# Library
+
+def plan(cells, grid, corners, netlists, work):
+    jobs = []
+    for corner in corners.values():
+        for name, cell in cells.items():
+            if "physical" in cell:
+                continue
+            netlist = Path(netlists) / f"{name}.spice"
+            ports, _ = subckt_ports(netlist, name)
+            inputs = [port for port in ports if port not in SUPPLY_PORTS and port not in cell["function"]]
+            if len(inputs) != 1 or len(cell["function"]) != 1:
+                raise CharacteriseError(f"{name}: only cells with one input and one output are characterised")
+            output, function = next(iter(cell["function"].items()))
+            pin = inputs[0]
+            common = {"cell": name, "corner": corner, "netlist": str(netlist.resolve()), "ports": ports,
+                      "pin": pin, "output": output}
+            folder = Path(work) / corner["name"] / name
+            jobs.append(dict(common, kind="leakage", folder=str(folder / "leakage")))
+            for index, slew in enumerate(grid["slews_ns"]):
+                jobs.append(dict(common, kind="timing", folder=str(folder / f"slew{index}"), slew_ns=slew,
+                                 slew_index=index, loads_pf=cell["loads_pf"], settle_ns=grid["settle_ns"],
+                                 sense=sense(function, pin)))
+    return jobs
+
+
+def assemble(cells, grid, corner, gds, netlists, results):
+    library_cells = []
+    for name, cell in cells.items():
+        layout, top = lef.read_cell(str(Path(gds) / f"{name}.gds"))
+        box = lef.outline(name, layout, top)
+        entry = {"name": name, "area": round(box.width() * box.height() * layout.dbu ** 2, 6)}
+        if "physical" in cell:
+            _, devices = subckt_ports(Path(netlists) / f"{name}.spice", name)
+            if devices:
+                raise CharacteriseError(f"{name}: a physical cell whose netlist holds {devices} devices")
+            entry["physical"] = cell["physical"]
+            library_cells.append(entry)
+            continue
+
+        output, function = next(iter(cell["function"].items()))
+        timing = [(job, result) for job, result in results
+                  if job["kind"] == "timing" and job["cell"] == name and job["corner"]["name"] == corner["name"]]
+        timing.sort(key=lambda pair: pair[0]["slew_index"])
+        rows = [result for _, result in timing]
+        leakage = next(result for job, result in results
+                       if job["kind"] == "leakage" and job["cell"] == name and job["corner"]["name"] == corner["name"])
+        pin = next(job["pin"] for job, _ in results if job["cell"] == name)
+
+        def table(edge, key):
+            return [[point[edge][key] for point in row] for row in rows]
+
+        # Subtract the leakage of the state that each edge leaves, over its window.
+        # The settled supply current of a transient run rings around zero with the
+        # trapezoidal rule, so it is taken from the DC runs instead.
+        def energy(edge):
+            values = []
+            for row in rows:
+                values.append([])
+                for point in row:
+                    state = 1 if point[edge]["input_after"] == "rise" else 0
+                    values[-1].append(point[edge]["energy_pj"] - leakage[state] * point[edge]["window_ns"] * 1e-9)
+            return values
+
+        def capacitances(edge):
+            return [point[f"input_{edge}_pf"] for row in rows for point in row]
+
+        # Take the pin capacitance at the middle of the grid, with the whole grid's range
+        middle = rows[len(rows) // 2][len(cell["loads_pf"]) // 2]
+        entry.update({
+            "footprint": cell["footprint"],
+            "input": {"name": pin, "rise_pf": middle["input_rise_pf"], "fall_pf": middle["input_fall_pf"],
+                      "rise_range": (min(capacitances("rise")), max(capacitances("rise"))),
+                      "fall_range": (min(capacitances("fall")), max(capacitances("fall")))},
+            "output": {"name": output, "function": function, "sense": sense(function, pin)},
+            "slews": grid["slews_ns"], "loads": cell["loads_pf"],
+            "tables": {"cell_rise": table("rise", "delay_ns"), "cell_fall": table("fall", "delay_ns"),
+                       "rise_transition": table("rise", "slew_ns"), "fall_transition": table("fall", "slew_ns"),
+                       "rise_power": energy("rise"), "fall_power": energy("fall")},
+            "leakage": [(f"!{pin}", leakage[0]), (pin, leakage[1])],
+        })
+        library_cells.append(entry)
+    return library_cells
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pokick.characterise")
+    parser.add_argument("config", help="signoff configuration, for its corners")
+    parser.add_argument("--cells", default="cells/hv33.toml")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--work", default="build/characterise")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    arguments = parser.parse_args(argv)
+
+    began = time.monotonic()
+    library = Path(arguments.config).stem
+    try:
+        corners = read_corners(arguments.config)
+        grid, cells = read_cells(arguments.cells)
+        jobs = plan(cells, grid, corners, arguments.netlists, arguments.work)
+        print(f"characterise: {len(jobs)} ngspice runs on {arguments.jobs} workers", flush=True)
+        results = []
+        with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+            futures = {pool.submit(run_job, job): job for job in jobs}
+            for done, future in enumerate(concurrent.futures.as_completed(futures), start=1):
+                job = futures[future]
+                results.append((job, future.result()))
+                where = Path(job["folder"]).relative_to(arguments.work)
+                print(f"characterise: {done}/{len(jobs)} {where}", flush=True)
+        results.sort(key=lambda pair: (pair[0]["folder"]))
+        for corner in corners.values():
+            library_cells = assemble(cells, grid, corner, arguments.gds, arguments.netlists,
+                                     [(job, result) for job, result in results])
+            path = Path(arguments.out) / f"{library}_{corner['name']}.lib"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(liberty.write(f"{library}_{corner['name']}", corner, library_cells,
+                                          f"python3 -m pokick.characterise {arguments.config}"))
+            print(f"characterise: wrote {path}")
+    except (CharacteriseError, measure.MeasureError, lef.LefError) as error:
+        print(f"characterise: error: {error}", file=sys.stderr)
+        return 1
+    print(f"characterise: {len(jobs)} runs took {time.monotonic() - began:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,98 @@
+# Fanout-of-4 delay of inv_1
+
+import argparse
+import sys
+from pathlib import Path
+
+from pokick import characterise, measure
+
+BENCH = characterise.ROOT / "benches/fanout4.sp"
+
+
+def schematic_netlist(cdl, out):
+    """The CDL schematic with its devices written as the kit's ngspice subcircuits."""
+    try:
+        lines = Path(cdl).read_text().splitlines()
+    except OSError as error:
+        raise characterise.CharacteriseError(f"{cdl}: {error.strerror}") from None
+    converted = []
+    for line in lines:
+        if line.startswith("*.PININFO"):
+            continue
+        if line[:1].upper() == "M":
+            line = "X" + line[1:]
+        converted.append(line)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(converted) + "\n")
+    return Path(out)
+
+
+def deck(corner, netlist):
+    try:
+        body = BENCH.read_text().splitlines()
+    except OSError as error:
+        raise characterise.CharacteriseError(f"{BENCH}: {error.strerror}") from None
+    if not body or body[-1].strip().lower() != ".end":
+        raise characterise.CharacteriseError(f"{BENCH}: the bench does not end with .end")
+    lines = [body[0], f".param vdd={corner['vdd']}"]
+    lines += characterise.model_lines(corner)
+    lines.append(f".include {Path(netlist).resolve()}")
+    lines += body[1:-1]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              "run", "wrdata waves.txt v(a) v(b)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fanout4(corner, netlist, folder):
+    waves = characterise.run_ngspice(folder, deck(corner, netlist))
+    vdd = corner["vdd"]
+
+    # Measure the second pair of edges, after the shaping stage has settled
+    first_rise = measure.crossing(waves["time"], waves["v(a)"], vdd / 2, "rise")
+    second_rise = measure.crossing(waves["time"], waves["v(a)"], vdd / 2, "rise", first_rise + 1e-9)
+    first_fall = measure.crossing(waves["time"], waves["v(a)"], vdd / 2, "fall", first_rise)
+    second_fall = measure.crossing(waves["time"], waves["v(a)"], vdd / 2, "fall", second_rise)
+    if not first_fall < second_rise:
+        raise measure.MeasureError("the shaping stage does not alternate its edges")
+    fall = measure.delay(waves["time"], waves["v(a)"], waves["v(b)"], vdd, "rise", "fall", second_rise - 1e-12)
+    rise = measure.delay(waves["time"], waves["v(a)"], waves["v(b)"], vdd, "fall", "rise", second_fall - 1e-12)
+    return fall * 1e12, rise * 1e12
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pokick.fanout")
+    parser.add_argument("config", help="signoff configuration, for its corners")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--extracted", default="build/extracted/inv_1.spice")
+    parser.add_argument("--schematic", default="cells/inv_1/inv_1.cdl")
+    parser.add_argument("--work", default="build/fanout")
+    arguments = parser.parse_args(argv)
+
+    try:
+        corners = characterise.read_corners(arguments.config)
+        if arguments.corner not in corners:
+            raise characterise.CharacteriseError(f"{arguments.config}: no corner {arguments.corner}")
+        corner = corners[arguments.corner]
+        work = Path(arguments.work) / arguments.corner
+        netlists = {
+            "extracted": Path(arguments.extracted),
+            "schematic": schematic_netlist(arguments.schematic, work / "schematic.spice"),
+        }
+        results = {}
+        for view, netlist in netlists.items():
+            print(f"fanout: simulating the {view} netlist at {arguments.corner}", flush=True)
+            results[view] = fanout4(corner, netlist, work / view)
+    except (characterise.CharacteriseError, measure.MeasureError) as error:
+        print(f"fanout: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{'netlist':<10} {'fall ps':>8} {'rise ps':>8} {'mean ps':>8}")
+    for view, (fall, rise) in results.items():
+        print(f"{view:<10} {fall:8.1f} {rise:8.1f} {(fall + rise) / 2:8.1f}")
+    extracted, schematic = (sum(results[view]) for view in ("extracted", "schematic"))
+    print(f"extracted over schematic: {extracted / schematic:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

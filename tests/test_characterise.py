@@ -1,0 +1,163 @@
+# Characteriser tests
+
+from pathlib import Path
+
+import pytest
+
+from pokick import characterise, measure
+from pokick.characterise import CharacteriseError
+
+ROOT = Path(__file__).resolve().parent.parent
+TYPICAL = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 25}
+
+
+# Configuration
+
+def test_corners_of_hv33_carry_their_liberty():
+    corners = characterise.read_corners(ROOT / "signoff/hv33.toml")
+    assert set(corners) == {"tt", "ss"}
+    assert corners["ss"]["vdd"] == 3.0 and corners["ss"]["temp"] == 125
+    assert corners["tt"]["lib"] == ["lib/hv33_tt.lib"]
+
+
+def test_corner_without_supply(tmp_path):
+    path = tmp_path / "nokit.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n')
+    with pytest.raises(CharacteriseError, match="no vdd"):
+        characterise.read_corners(path)
+
+
+def test_configuration_without_corners(tmp_path):
+    path = tmp_path / "nokit.toml"
+    path.write_text('kind = "cells"\n')
+    with pytest.raises(CharacteriseError, match="no \\[\\[corner\\]\\]"):
+        characterise.read_corners(path)
+
+
+def test_missing_configuration(tmp_path):
+    with pytest.raises(CharacteriseError):
+        characterise.read_corners(tmp_path / "absent.toml")
+
+
+def test_hv33_cells_read():
+    grid, cells = characterise.read_cells(ROOT / "cells/hv33.toml")
+    assert len(grid["slews_ns"]) >= 5
+    for name, cell in cells.items():
+        assert "physical" in cell or len(cell["loads_pf"]) >= 5, name
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[cell.inv_1]\nfunction = {Y = "!A"}\nloads_pf = [0.01, 0.02]\nfootprint = "inv"\n', "no slews_ns"),
+    ('[grid]\nslews_ns = [0.2, 0.1]\nsettle_ns = 30\n', "rising"),
+    ('[grid]\nslews_ns = [0.1, 0.2]\nsettle_ns = 30\n[cell.inv_1]\nloads_pf = [0.01]\nfootprint = "inv"\n',
+     "no function"),
+    ('[grid]\nslews_ns = [0.1, 0.2]\nsettle_ns = 30\n[cell.inv_1]\nfunction = {Y = "!A"}\n'
+     'loads_pf = [0.02, 0.01]\nfootprint = "inv"\n', "rising"),
+    ('[grid]\nslews_ns = [0.1, 0.2]\nsettle_ns = 30\n[cell.tap]\nphysical = "endcap"\n', "tap or fill"),
+    ('[grid\n', "cells.toml"),
+])
+def test_garbled_cells(tmp_path, text, message):
+    path = tmp_path / "cells.toml"
+    path.write_text(text)
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.read_cells(path)
+
+
+# Functions and senses
+
+@pytest.mark.parametrize("function, sense", [("!A", "negative_unate"), ("A", "positive_unate"),
+                                             ("!(!A)", "positive_unate"), ("(A)", "positive_unate")])
+def test_sense(function, sense):
+    assert characterise.sense(function, "A") == sense
+
+
+@pytest.mark.parametrize("function, message", [("B", "unknown term"), ("A + 1", "unknown term"),
+                                               ("A &", "not well formed"), ("A | !A", "does not depend")])
+def test_bad_function(function, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.sense(function, "A")
+
+
+# Netlists
+
+def test_ports_and_devices(tmp_path):
+    path = tmp_path / "inv_1.spice"
+    path.write_text(".subckt inv_1 A Y VDD VSS\nX0 Y A VDD VDD sg13_hv_pmos\nCw0 A Y 1f\n.ends\n")
+    assert characterise.subckt_ports(path, "inv_1") == (["A", "Y", "VDD", "VSS"], 1)
+    with pytest.raises(CharacteriseError, match="no .subckt buf_4"):
+        characterise.subckt_ports(path, "buf_4")
+
+
+# Measurement of one load
+
+def inverter_waves(slew_ns, settle_ns, output_delay_ns, final_fraction=1.0):
+    """An ideal inverter's waveforms: the output switches in 0.1 ns, a fixed delay after the input's midpoint."""
+    vdd = TYPICAL["vdd"]
+    ramp, first, rise, fall, stop = characterise.edges(slew_ns, settle_ns)
+    falling_output = vdd * (1 - final_fraction)
+    points, source, target = [0.0], [vdd], [0.0]
+    for start, level, output in ((first, 0.0, vdd), (rise, vdd, falling_output), (fall, 0.0, vdd)):
+        switch = start + ramp / 2 + output_delay_ns
+        points += [start, start + ramp, switch - 0.05, switch + 0.05]
+        source += [source[-1], level, level, level]
+        target += [target[-1], target[-1], target[-1], output]
+    points.append(stop + 0.5)
+    source.append(source[-1])
+    target.append(target[-1])
+    return {"time": [t * 1e-9 for t in points], "v(a0)": source, "v(y0)": target,
+            "i(vin0)": [0.0] * len(points), "i(vdd0)": [0.0] * len(points)}
+
+
+def test_measure_timing_of_an_ideal_inverter():
+    results = characterise.measure_timing(inverter_waves(0.1, 5, 0.3), TYPICAL, 0.1, [0.01], 5, "negative_unate")
+    point = results[0]
+    assert point["fall"]["delay_ns"] == pytest.approx(0.3, abs=1e-6)
+    assert point["rise"]["delay_ns"] == pytest.approx(0.3, abs=1e-6)
+    assert point["fall"]["slew_ns"] == pytest.approx(0.06, abs=1e-6)
+
+    # Charge the load's C V^2 to the rising output only, so that no supply current gives minus C V^2
+    assert point["rise"]["energy_pj"] == pytest.approx(-0.01 * 3.3 ** 2, rel=1e-9)
+    assert point["fall"]["energy_pj"] == 0.0
+
+
+def test_unsettled_output_fails():
+    waves = inverter_waves(0.1, 5, 0.3, final_fraction=0.98)
+    with pytest.raises(measure.MeasureError, match="not within"):
+        characterise.measure_timing(waves, TYPICAL, 0.1, [0.01], 5, "negative_unate")
+
+
+def test_wrong_sense_fails():
+    with pytest.raises(measure.MeasureError):
+        characterise.measure_timing(inverter_waves(0.1, 5, 0.3), TYPICAL, 0.1, [0.01], 5, "positive_unate")
+
+
+def test_leakage_output_at_no_rail():
+    waves = {"time": [0.0, 1e-11], "v(y0)": [3.3, 3.3], "v(y1)": [1.2, 1.2],
+             "i(vdd0)": [-1e-12, -1e-12], "i(vdd1)": [-1e-12, -1e-12]}
+    with pytest.raises(measure.MeasureError, match="neither rail"):
+        characterise.measure_leakage(waves, TYPICAL)
+
+
+def test_leakage_in_picowatts():
+    waves = {"time": [0.0, 1e-11], "v(y0)": [3.3, 3.3], "v(y1)": [0.0, 0.0],
+             "i(vdd0)": [-1e-12, -1e-12], "i(vdd1)": [-2e-12, -2e-12]}
+    assert characterise.measure_leakage(waves, TYPICAL) == pytest.approx([3.3, 6.6])
+
+
+# ngspice runs
+
+def test_ngspice_error_fails(tmp_path):
+    deck = "* broken\nv1 a 0 1\nr1 a 0 nokit_model\n.tran 1p 10p\n.control\nrun\nwrdata waves.txt v(a)\n.endc\n.end\n"
+    with pytest.raises(CharacteriseError, match="ngspice failed"):
+        characterise.run_ngspice(tmp_path, deck)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CharacteriseError, match="cannot start ngspice"):
+        characterise.run_ngspice(tmp_path, "* empty\n.end\n")
+
+
+def test_ngspice_without_waves_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="ngspice failed"):
+        characterise.run_ngspice(tmp_path, "* no output\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n")
