@@ -22,7 +22,7 @@ BUILT_VERILOG := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).v)
 # Print how long each target took
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef lib verilog signoff test sizing fanout clean
+.PHONY: all cells lef lib verilog signoff test sizing fanout compare clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -86,6 +86,10 @@ sizing:
 # inv_1 fanout-of-4 delay, extracted beside schematic
 fanout: build/extracted/stamp
 	$(call TIMED,$(PYTHON) -m pokick.fanout signoff/hv33.toml)
+
+# inv_1 and buf_4 beside the kit's cells of the same function
+compare:
+	$(PYTHON) -m pokick.compare lib/hv33_tt.lib
 
 test: cells
 	$(call TIMED,$(PYTHON) -m pytest -v tests)

@@ -45,3 +45,91 @@ buf_4 drives four inv_1 loads from an output stage of 3.99 um NMOS and 8.79 um
 PMOS in three fingers, fed by an input stage one third of its size. The input
 stage shares the output stage's finger height, so that both fit in one
 diffusion per device type.
+
+Timing and power views
+----------------------
+
+``make lib`` characterises every cell at the two corners of the locked limits,
+tt at 3.3 V and 25 C and ss at 3.0 V and 125 C, and writes
+``lib/hv33_tt.lib`` and ``lib/hv33_ss.lib``. It simulates the netlists that
+``signoff extract signoff/hv33.toml`` writes to ``build/extracted/``, the same
+ones that signoff simulates again, with the kit's hv MOS models of each corner.
+Each ngspice run has one thread and a folder of its own under
+``build/characterise/``, and the runs share as many workers as the machine has
+cores. The cell functions and the index grids are in ``cells/hv33.toml``. On 8
+cores the 32 runs of both corners take 4 s, which the make target prints.
+
+The input is a straight ramp, whose 20% to 80% time is the table's slew. The
+input starts high and falls once before the measured rise and fall, so that
+each measured edge follows an opposite one. Each edge is given 30 ns to settle,
+and a run whose output is not within 1% of its rail at the end of a window
+fails instead of giving a value.
+
+==========================  ==========================================================
+Figure                      How it is taken
+==========================  ==========================================================
+Delay                       50% of the input to 50% of the output
+Output slew                 20% to 80% of the supply
+Input slews                 0.02, 0.05, 0.1, 0.2, 0.4, 0.8 and 1.6 ns
+Loads, inv_1                0.001 to 0.16 pF in 7 steps
+Loads, buf_4                0.002 to 0.32 pF in 7 steps
+Pin capacitance             input charge over the swing, rise and fall; the larger is
+                            ``capacitance``, taken at the middle of the grid
+Internal energy             supply energy over the edge's window, less the leakage of
+                            the state it leaves and, on a rising output, the load's
+                            C V^2, in pJ for each output edge
+Leakage                     a DC point in each input state, in pW; the cell's figure
+                            is their mean
+==========================  ==========================================================
+
+``make verilog`` writes ``cells/CELL/CELL.v`` from the typical Liberty file. The
+``specify`` delay of each arc is the middle entry of its ``cell_rise`` and
+``cell_fall`` tables, 0.2 ns of input slew and the fourth load, and a comment
+above it names the entry. The tap and fill cells are physical cells with no
+pins but VDD and VSS in Liberty, and with no ports in Verilog.
+
+Checks of the characteriser
+---------------------------
+
+Signoff simulates every table again at chosen points, and the pin capacitance,
+leakage and energy as well. Two hand calculations in
+``tests/test_hand_checks.py`` check inv_1's figures in a second way.
+
+===================================  ==============  ==============  =====
+Figure at tt                         Hand            Liberty         Ratio
+===================================  ==============  ==============  =====
+Pin capacitance of A                 9.36 fF         7.53 fF         0.80
+Fall delay, 0.02 ns and 0.16 pF      0.629 ns        0.658 ns        1.05
+Rise delay, 0.02 ns and 0.16 pF      0.657 ns        0.698 ns        1.06
+===================================  ==============  ==============  =====
+
+The hand pin capacitance is C_ox W L of both gates plus the overlaps, the drain
+side counted twice for the opposite output swing, from the kit's oxide
+thickness and overlap length. Below threshold the channel is not formed, so the
+charge over the swing is expected to fall short of it. The hand delay is
+ln 2 R C with R = 3/4 VDD / I_on, from the on currents of both devices in a DC
+run, 436 uA for the NMOS and 418 uA for the PMOS. The test also holds the ratio
+of rise to fall delay to the ratio of the two resistances within 5%, which a
+swapped edge would break.
+
+Beside the kit's cells
+----------------------
+
+``make compare`` reads both typical Liberty files at 0.1 ns of input slew and a
+load of four times each cell's own input capacitance. The kit's cells are the
+thin-oxide cells of ``sg13g2_stdcell`` at 1.2 V and 25 C. Energy is the sum of
+``rise_power`` and ``fall_power``, one full cycle of the output.
+
+============  ==========  ======  =========  =========  =========  ===========  ============
+Cell          Area (um2)  A (fF)  Load (fF)  Rise (ps)  Fall (ps)  Energy (fJ)  Leakage (pW)
+============  ==========  ======  =========  =========  =========  ===========  ============
+inv_1         14.515      7.53    30.1       181.9      169.5      46.1         0.4
+sg13g2_inv_1  5.443       2.87    11.5       81.7       77.2       3.2          63.0
+buf_4         36.288      9.75    39.0       224.3      235.9      518.0        2.0
+sg13g2_buf_4  14.515      3.70    14.8       125.3      110.7      35.8         337.4
+============  ==========  ======  =========  =========  =========  ===========  ============
+
+The thick-oxide cells are 1.8 to 2.2 times slower at their own fanout of 4 and
+spend 14 times the energy a cycle, most of it from the 3.3 V swing, which
+costs 7.6 times as much as 1.2 V for the same capacitance. They leak two orders
+of magnitude less.

@@ -18,9 +18,10 @@ L1      VDD k predicts twice the boost that      serious   compare the step of P
 L2      a 20 ns droop window cannot tell MN4's   serious   a 2 us hold measured from 200 ns after the       ``unbuilt:row:bsdrv_4_droop``,
         gate on INB from Fig. 2                            edge, at most 5 mV/us for bsdrv_4 and at least   ``unbuilt:row:bsconv_4_droop``,
                                                            10 mV/us for bsconv_4                            ``unbuilt:fault:mn4_gate_on_inb``
-L3      the first edge from the DC point is      moderate  characterise each arc after an opposite edge,    ``unbuilt:bench:drivers``,
-        8.3% faster than a settled one                     state signoff's start state, compare the         ``unbuilt:view:liberty``
-                                                           bench's settled delay with Liberty
+L3      the first edge from the DC point is      moderate  characterise each arc after an opposite edge,    ``pokick/characterise.py`` lets the input
+        8.3% faster than a settled one                     state signoff's start state, compare the         fall once before the measured edges;
+                                                           bench's settled delay with Liberty               ``unbuilt:bench:drivers``,
+                                                                                                            ``unbuilt:view:liberty``
 L4      the opposite edge lifts P to +0.77 V     moderate  delay the inverter so the clamp is on first,     ``unbuilt:row:pocket_forward_bias``
         and forward biases the P pocket                    hold each pocket's forward bias to 0.4 V
 L5      the 3.3 V rating is given at 27 C only   moderate  quote the rating with its condition, use the     ``tests/test_row.py`` holds the gate lengths

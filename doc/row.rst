@@ -81,7 +81,9 @@ Checks
 these rules and each built cell to the template: its outline on the site, both
 rails, and the NWell, pSD and ThickGateOx bands along both cell sides.
 ``tests/test_row.py`` moves each number just past its limit and expects the
-named rule to fail. ``tests/test_pocket_rows.py`` places a pocket in three
+named rule to fail. One case there is a listed miss, marked as an expected
+failure. pSD.i1 at the top of the row can't break alone, because it measures
+the same span as NW.c1 at the top, whose 0.62 um limit breaks first. ``tests/test_pocket_rows.py`` places a pocket in three
 flipped rows and measures the nearest NWell of another net.
 
 Area
@@ -103,3 +105,30 @@ fill_8    3.84         29.030          ``sg13g2_fill_8``   14.515              2
 inv_1     1.92         14.515          ``sg13g2_inv_1``    5.443               2.67
 buf_4     4.80         36.288          ``sg13g2_buf_4``    14.515              2.5
 ========  ===========  ==============  ==================  ==================  =====
+
+Layout cost
+-----------
+
+``make fanout`` runs inv_1 with a fanout of 4 (``benches/fanout4.sp``, tt,
+3.3 V, 25 C) on three netlists. The extracted one is what ``signoff extract``
+writes. The schematic is the CDL as the kit simulates a schematic, with
+``pre_layout = 1``. The bare schematic is the same CDL with ``pre_layout = 0``,
+as the kit simulates an extracted device, so that it differs from the extracted
+netlist only by the wiring that Magic finds. Each stage under test drives four
+inv_1 that each drive four more, so every load carries its own wiring.
+
+==================  =========  =========  =========
+Netlist             Fall (ps)  Rise (ps)  Mean (ps)
+==================  =========  =========  =========
+extracted           148.9      159.8      154.4
+schematic           157.9      174.8      166.3
+bare schematic      122.2      131.6      126.9
+==================  =========  =========  =========
+
+Against the schematic as the kit simulates it, the layout costs nothing. The
+extracted inverter is 7% faster, because the kit's schematic models carry an
+allowance for layout that is larger than this layout's wiring. Against the bare
+schematic the wiring costs 22%, more than the 15% that was expected of it. Most
+of it is inv_1's own wiring on A, 1.1 fF beside about 6.4 fF of gate, which
+every load of the stage brings. A denser inv_1, with a shorter poly run between
+the two devices and a smaller A pad, is the way to win it back.

@@ -9,7 +9,7 @@ from pokick import characterise, measure
 BENCH = characterise.ROOT / "benches/fanout4.sp"
 
 
-def schematic_netlist(cdl, out):
+def schematic_netlist(cdl, out, pre_layout=None):
     """The CDL schematic with its devices written as the kit's ngspice subcircuits."""
     try:
         lines = Path(cdl).read_text().splitlines()
@@ -21,6 +21,8 @@ def schematic_netlist(cdl, out):
             continue
         if line[:1].upper() == "M":
             line = "X" + line[1:]
+            if pre_layout is not None:
+                line += f" pre_layout={pre_layout}"
         converted.append(line)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(converted) + "\n")
@@ -43,20 +45,21 @@ def deck(corner, netlist):
     return "\n".join(lines) + "\n"
 
 
+def measure_fanout(waves, vdd):
+    """Fall and rise delay in ps of the stage under test, on the second pair of its input's edges."""
+    time, source, target = waves["time"], waves["v(a)"], waves["v(b)"]
+    first_rise = measure.crossing(time, source, vdd / 2, "rise")
+    first_fall = measure.crossing(time, source, vdd / 2, "fall", first_rise)
+    second_rise = measure.crossing(time, source, vdd / 2, "rise", first_fall)
+    second_fall = measure.crossing(time, source, vdd / 2, "fall", second_rise)
+    fall = measure.delay(time, source, target, vdd, "rise", "fall", second_rise - 1e-12)
+    rise = measure.delay(time, source, target, vdd, "fall", "rise", second_fall - 1e-12)
+    return fall * 1e12, rise * 1e12
+
+
 def fanout4(corner, netlist, folder):
     waves = characterise.run_ngspice(folder, deck(corner, netlist))
-    vdd = corner["vdd"]
-
-    # Measure the second pair of edges, after the shaping stage has settled
-    first_rise = measure.crossing(waves["time"], waves["v(a)"], vdd / 2, "rise")
-    second_rise = measure.crossing(waves["time"], waves["v(a)"], vdd / 2, "rise", first_rise + 1e-9)
-    first_fall = measure.crossing(waves["time"], waves["v(a)"], vdd / 2, "fall", first_rise)
-    second_fall = measure.crossing(waves["time"], waves["v(a)"], vdd / 2, "fall", second_rise)
-    if not first_fall < second_rise:
-        raise measure.MeasureError("the shaping stage does not alternate its edges")
-    fall = measure.delay(waves["time"], waves["v(a)"], waves["v(b)"], vdd, "rise", "fall", second_rise - 1e-12)
-    rise = measure.delay(waves["time"], waves["v(a)"], waves["v(b)"], vdd, "fall", "rise", second_fall - 1e-12)
-    return fall * 1e12, rise * 1e12
+    return measure_fanout(waves, corner["vdd"])
 
 
 def main(argv=None):
@@ -74,9 +77,12 @@ def main(argv=None):
             raise characterise.CharacteriseError(f"{arguments.config}: no corner {arguments.corner}")
         corner = corners[arguments.corner]
         work = Path(arguments.work) / arguments.corner
+        # Run the schematic also as the kit models an extracted device, with
+        # pre_layout = 0, so that the wiring's own cost shows
         netlists = {
             "extracted": Path(arguments.extracted),
             "schematic": schematic_netlist(arguments.schematic, work / "schematic.spice"),
+            "bare": schematic_netlist(arguments.schematic, work / "bare.spice", pre_layout=0),
         }
         results = {}
         for view, netlist in netlists.items():
@@ -89,8 +95,9 @@ def main(argv=None):
     print(f"{'netlist':<10} {'fall ps':>8} {'rise ps':>8} {'mean ps':>8}")
     for view, (fall, rise) in results.items():
         print(f"{view:<10} {fall:8.1f} {rise:8.1f} {(fall + rise) / 2:8.1f}")
-    extracted, schematic = (sum(results[view]) for view in ("extracted", "schematic"))
+    extracted, schematic, bare = (sum(results[view]) for view in ("extracted", "schematic", "bare"))
     print(f"extracted over schematic: {extracted / schematic:.3f}")
+    print(f"extracted over bare: {extracted / bare:.3f}")
     return 0
 
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from pokick import liberty, verilog
+from pokick import compare, liberty, verilog
 from pokick.liberty import LibertyError
 
 CORNER = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 25}
@@ -126,3 +126,27 @@ def test_verilog_of_an_empty_library(tmp_path):
     path.write_text("library (empty) {\n}\n")
     with pytest.raises(LibertyError, match="no cell"):
         verilog.write(path, tmp_path / "out")
+
+
+# Comparison with the kit
+
+def test_interpolate_on_and_between_points():
+    table = ([0.1, 0.2], [0.01, 0.03], [[1.0, 3.0], [2.0, 6.0]])
+    assert compare.interpolate(table, 0.1, 0.01) == 1.0
+    assert compare.interpolate(table, 0.2, 0.03) == 6.0
+    assert compare.interpolate(table, 0.15, 0.02) == pytest.approx(3.0)
+    assert compare.interpolate(table, 0.1, 0.02) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("slew, load", [(0.09, 0.02), (0.21, 0.02), (0.15, 0.009), (0.15, 0.031)])
+def test_interpolate_outside_fails(slew, load):
+    table = ([0.1, 0.2], [0.01, 0.03], [[1.0, 3.0], [2.0, 6.0]])
+    with pytest.raises(LibertyError, match="outside"):
+        compare.interpolate(table, slew, load)
+
+
+def test_compare_without_the_kit_library(tmp_path, capsys):
+    path = tmp_path / "hv33_tt.lib"
+    path.write_text(liberty.write("hv33_tt", CORNER, [inverter()], "make lib"))
+    assert compare.main([str(path), "--kit", str(tmp_path / "absent.lib")]) == 1
+    assert "compare: error" in capsys.readouterr().err
