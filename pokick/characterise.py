@@ -130,6 +130,21 @@ def model_lines(corner):
     return lines
 
 
+def control_lines(vectors):
+    """One run, its vectors written with one time column and their names."""
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        "run",
+        "wrdata waves.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+
+
 def instance(index, cell, ports, nets):
     return f"x{index} " + " ".join(nets[port] for port in ports) + f" {cell}"
 
@@ -169,16 +184,8 @@ def timing_deck(cell, corner, netlist, ports, pin, output, slew_ns, loads_pf, se
         "",
         ".option reltol=1e-4 trtol=1",
         f".tran 1p {stop + 0.5:.6g}n 0 50p",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
-        "run",
-        "wrdata waves.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
     ]
+    lines += control_lines(vectors)
     return "\n".join(lines) + "\n"
 
 
@@ -197,19 +204,8 @@ def leakage_deck(cell, corner, netlist, ports, pin, output):
             instance(index, cell, ports, nets),
         ]
         vectors += [f"i(vin{index})", f"i(vdd{index})", f"v(y{index})"]
-    lines += [
-        "",
-        ".tran 1p 10p",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
-        "run",
-        "wrdata waves.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
-    ]
+    lines += ["", ".tran 1p 10p"]
+    lines += control_lines(vectors)
     return "\n".join(lines) + "\n"
 
 

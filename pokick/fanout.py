@@ -40,8 +40,7 @@ def deck(corner, netlist):
     lines += characterise.model_lines(corner)
     lines.append(f".include {Path(netlist).resolve()}")
     lines += body[1:-1]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              "run", "wrdata waves.txt v(a) v(b)", ".endc", ".end"]
+    lines += characterise.control_lines(["v(a)", "v(b)"])
     return "\n".join(lines) + "\n"
 
 

@@ -161,3 +161,42 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 def test_ngspice_without_waves_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="ngspice failed"):
         characterise.run_ngspice(tmp_path, "* no output\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n")
+
+
+# Assembly of one cell
+
+def fake_point(rise_pf, fall_pf):
+    edge = {"delay_ns": 0.1, "slew_ns": 0.05, "energy_pj": 0.02, "window_ns": 10.0}
+    return {"rise": dict(edge, input_after="fall"), "fall": dict(edge, input_after="rise"),
+            "input_rise_pf": rise_pf, "input_fall_pf": fall_pf}
+
+
+@pytest.mark.parametrize("low_leakage_state", [0, 1])
+def test_assemble_ranges_and_leakage(low_leakage_state):
+    cell = {"function": {"Y": "!A"}, "loads_pf": [0.01, 0.02, 0.04], "footprint": "inv"}
+    grid = {"slews_ns": [0.1, 0.2, 0.4], "settle_ns": 10}
+    leakage = [100.0, 100.0]
+    leakage[1 - low_leakage_state] = 1e6
+    results = [({"kind": "leakage", "cell": "inv_1", "corner": TYPICAL, "pin": "A"}, leakage)]
+    capacitances = [[(0.0071, 0.0069), (0.0072, 0.0068), (0.0070, 0.0070)],
+                    [(0.0075, 0.0060), (0.0073, 0.0067), (0.0069, 0.0074)],
+                    [(0.0074, 0.0066), (0.0068, 0.0073), (0.0070, 0.0071)]]
+    for index in (2, 0, 1):
+        row = [fake_point(*pair) for pair in capacitances[index]]
+        results.append(({"kind": "timing", "cell": "inv_1", "corner": TYPICAL, "pin": "A", "slew_index": index}, row))
+
+    entry = characterise.assemble({"inv_1": cell}, grid, TYPICAL, ROOT / "build/gds", ROOT / "build/extracted",
+                                  results)[0]
+    print(entry["input"], entry["leakage"])
+    assert entry["area"] == pytest.approx(1.92 * 7.56)
+    assert entry["input"]["rise_pf"] == 0.0073 and entry["input"]["fall_pf"] == 0.0067
+    assert entry["input"]["rise_range"] == (0.0068, 0.0075)
+    assert entry["input"]["fall_range"] == (0.0060, 0.0074)
+
+    # The output rises when the input falls and leaves state 0, and falls into state 1
+    drop = 1e6 * 10e-9
+    rise_power = entry["tables"]["rise_power"][0][0]
+    fall_power = entry["tables"]["fall_power"][0][0]
+    expected = {0: (0.02 - 100e-8, 0.02 - drop), 1: (0.02 - drop, 0.02 - 100e-8)}[low_leakage_state]
+    assert (rise_power, fall_power) == pytest.approx(expected)
+    assert entry["leakage"][low_leakage_state][1] == 100.0

@@ -40,13 +40,7 @@ def on_currents(tmp_path):
         f"vsp sp 0 {VDD}",
         f"xp dp gp sp sp sg13_hv_pmos w={PMOS['w']} l={PMOS['l']} ng=1",
         ".tran 1p 10p",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata waves.txt i(vdn) i(vsp)",
-        ".endc",
-        ".end",
+        *characterise.control_lines(["i(vdn)", "i(vsp)"]),
     ]) + "\n"
     waves = characterise.run_ngspice(tmp_path, deck)
     return -waves["i(vdn)"][0], -waves["i(vsp)"][0]
