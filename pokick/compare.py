@@ -16,6 +16,8 @@ SLEW_NS = 0.1
 def interpolate(table, slew, load):
     """Bilinear value of a Liberty table inside its index range."""
     slews, loads, values = table
+    if len(slews) < 2 or len(loads) < 2:
+        raise liberty.LibertyError("a table needs two points on each index to interpolate")
     if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
         raise liberty.LibertyError(f"{slew} ns, {load} pF lies outside the table")
     row = min(max(bisect_right(slews, slew) - 1, 0), len(slews) - 2)

@@ -51,8 +51,8 @@ def measure_fanout(waves, vdd):
     first_fall = measure.crossing(time, source, vdd / 2, "fall", first_rise)
     second_rise = measure.crossing(time, source, vdd / 2, "rise", first_fall)
     second_fall = measure.crossing(time, source, vdd / 2, "fall", second_rise)
-    fall = measure.delay(time, source, target, vdd, "rise", "fall", second_rise - 1e-12)
-    rise = measure.delay(time, source, target, vdd, "fall", "rise", second_fall - 1e-12)
+    fall = measure.delay(time, source, target, vdd, "rise", "fall", first_fall)
+    rise = measure.delay(time, source, target, vdd, "fall", "rise", second_rise)
     return fall * 1e12, rise * 1e12
 
 

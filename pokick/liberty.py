@@ -303,6 +303,8 @@ def read_table(group):
     slews = numbers(" ".join(complex_attribute(group, "index_1")))
     loads = numbers(" ".join(complex_attribute(group, "index_2")))
     rows = [numbers(line) for line in complex_attribute(group, "values")]
+    if not slews or not loads:
+        raise LibertyError(f"{group.kind}: an index is empty")
     if len(rows) != len(slews) or any(len(line) != len(loads) for line in rows):
         raise LibertyError(f"{group.kind}: values are not {len(slews)} by {len(loads)}")
     return slews, loads, rows

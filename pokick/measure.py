@@ -63,8 +63,10 @@ def crossing(time, values, level, direction, after=0.0):
 
 
 def delay(time, source, target, supply, source_direction, target_direction, after, threshold=0.5):
+    # Search both crossings from the edge's start, because a slow input can
+    # let the output cross first and the delay be negative
     start = crossing(time, source, threshold * supply, source_direction, after)
-    end = crossing(time, target, threshold * supply, target_direction, start)
+    end = crossing(time, target, threshold * supply, target_direction, after)
     return end - start
 
 

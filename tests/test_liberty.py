@@ -150,3 +150,15 @@ def test_compare_without_the_kit_library(tmp_path, capsys):
     path.write_text(liberty.write("hv33_tt", CORNER, [inverter()], "make lib"))
     assert compare.main([str(path), "--kit", str(tmp_path / "absent.lib")]) == 1
     assert "compare: error" in capsys.readouterr().err
+
+
+def test_table_with_an_empty_index():
+    top = liberty.parse('library (x) {\n  cell_rise (t) {\n    index_1 ("");\n    index_2 ("");\n'
+                        '    values ();\n  }\n}\n')
+    with pytest.raises(LibertyError, match="index is empty"):
+        liberty.read_table(top.one("cell_rise"))
+
+
+def test_interpolate_needs_two_points():
+    with pytest.raises(LibertyError, match="two points"):
+        compare.interpolate(([0.1], [0.01, 0.03], [[1.0, 3.0]]), 0.1, 0.02)

@@ -137,3 +137,11 @@ def test_garbled_wrdata(tmp_path, text, message):
 def test_missing_wrdata(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_negative_delay():
+    time = [0.0, 1e-9, 1.2e-9, 1.3e-9, 3e-9, 5e-9]
+    source = [0.0, 0.0, 0.2 * SUPPLY, 0.26 * SUPPLY, SUPPLY, SUPPLY]
+    target = [SUPPLY, SUPPLY, SUPPLY, 0.0, 0.0, 0.0]
+    crossing = 1.3e-9 + (0.5 - 0.26) / (1 - 0.26) * 1.7e-9
+    assert measure.delay(time, source, target, SUPPLY, "rise", "fall", 0.0) == pytest.approx(1.25e-9 - crossing)
