@@ -62,26 +62,32 @@ Tap
 ============================  ==========================  =====================================================
 Item                          Value                       Set by
 ============================  ==========================  =====================================================
-Tap width                     1.92 um (4 sites)           the NWell tie and its nBuLay below
+Tap width                     1.92 um (4 sites)           the NWell tie below and NW.e1 on both sides
 Substrate tie                 Activ 1.0 x 1.0 um at       TGO.a; NW.f1, 0.62 um from the NWell
                               (0.46, 0.34)
-NWell tie                     Activ 0.52 x 1.5 um at      NBL.a: the PCell's nBuLay grows 0.24 um all round,
-                              (0.70, 4.84)                to 1.00 x 1.98 um; NW.e1: 0.62 um inside the NWell
-NWell tie nBuLay to the side  0.46 um                     NBL.f: 0.57 um to a neighbour's P+ Activ
+NWell tie                     Activ 0.52 x 1.5 um at      NW.e1: 0.62 um inside the NWell, 0.70 um from
+                              (0.70, 4.84), no nBuLay     each side of the tap
 pSD around the NWell tie      opened 0.03 um around it    pSD.d1
 Largest tap spacing           38 um                       LU.a and LU.b, 20 um, allow 40.52 um between the
                                                           NWell ties' centres; at 38 um the farthest Activ is
                                                           18.74 um from an NWell tie
 ============================  ==========================  =====================================================
 
+The NWell tie is the kit's ``ntap1`` PCell without its nBuLay, which an NWell
+tie does not need. The PCell's nBuLay is 1.00 um wide and would sit 0.46 um
+from each side of the tap, so two taps placed side by side would leave their
+nBuLay 0.92 um apart and break NBL.b, which asks for 1.5 um. A block's tapcell
+step can place taps that way, so the tap carries no nBuLay at all.
+
 Checks
 ------
 
 ``python3 -m pokick.row build/gds/*.gds`` holds the template's numbers to
 these rules and each built cell to the template: its outline on the site, both
-rails, and the NWell, pSD and ThickGateOx bands along both cell sides.
-``tests/test_row.py`` moves each number just past its limit and expects the
-named rule to fail. One case there is a listed miss, marked as an expected
+rails, and the NWell, pSD and ThickGateOx bands along both cell sides. It also
+refuses any nBuLay in the tap. ``tests/test_row.py`` moves each number just
+past its limit and expects the named rule to fail, and draws nBuLay into a tap,
+which must fail too. One case there is a listed miss, marked as an expected
 failure. pSD.i1 at the top of the row can't break alone, because it measures
 the same span as NW.c1 at the top, whose 0.62 um limit breaks first. ``tests/test_pocket_rows.py`` places a pocket in three
 flipped rows and measures the nearest NWell of another net.

@@ -20,7 +20,8 @@ module Pokick
   PSD_BOTTOM = NWELL_BOTTOM
   ACTIV_SIDE_MARGIN = 0.11
 
-  # Tap, with its ties' lower-left corners and sizes; 0.52 um gives the NWell tie's nBuLay NBL.a
+  # Tap, with its ties' lower-left corners and sizes. The NWell tie is drawn without the
+  # PCell's nBuLay, because two abutted taps would put theirs 0.92 um apart (NBL.b, 1.5 um).
   TAP_SITES = 4
   PTAP_X = 0.46
   PTAP_Y = 0.34
@@ -54,7 +55,7 @@ module Pokick
   KEPT_FROM_PCELL = {
     "nmosHV" => [:activ, :gatpoly, :cont, :metal1],
     "pmosHV" => [:activ, :gatpoly, :cont, :metal1],
-    "ntap1" => [:activ, :cont, :metal1, :nbulay],
+    "ntap1" => [:activ, :cont, :metal1],
     "ptap1" => [:activ, :cont, :metal1, :psd]
   }
 

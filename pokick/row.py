@@ -18,16 +18,16 @@ RULES = {
     "M1.a": 0.16, "M1.b": 0.18, "M1.e width": 0.30, "Act.b": 0.21,
     "TGO.a": 0.27, "TGO.c": 0.34, "NW.c1": 0.62, "NW.d1": 0.62, "NW.e1": 0.62, "NW.f1": 0.62,
     "NW.b1": 1.80, "pSD.a": 0.31, "pSD.i1": 0.40, "pSD.j1": 0.40, "pSD.d1": 0.03,
-    "NBL.a": 1.00, "NBL.f": 0.50, "LU.a": 20.0, "LU.b": 20.0,
+    "LU.a": 20.0, "LU.b": 20.0,
 }
 
 # Thick-oxide rating of the SG13G2 Process Specification, Sections 2.4 and 2.5
 RATED_LENGTH = {"NMOS": 0.60, "PMOS": 0.50}
 
 KIT_ROW_HEIGHT = 3.78
-NBULAY_MARGIN = 0.24
 TRACK_WIRE = 0.16
-LAYERS = {"metal1": (8, 0), "nwell": (31, 0), "psd": (14, 0), "thickgateox": (44, 0)}
+LAYERS = {"metal1": (8, 0), "nwell": (31, 0), "psd": (14, 0), "nbulay": (32, 0), "thickgateox": (44, 0)}
+TAP = "tap"
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
 
 
@@ -85,7 +85,6 @@ NAMES = [
 def conditions(n):
     tap_width = n["TAP_SITES"] * n["SITE_WIDTH"]
     track_one_space = n["TRACK_PITCH"] - TRACK_WIRE / 2 - n["RAIL_WIDTH"] / 2
-    nbulay_side = n["NTAP_X"] - NBULAY_MARGIN
     hole_left = n["NTAP_X"] - RULES["pSD.d1"]
     hole_right = n["NTAP_X"] + n["NTAP_WIDTH"] + RULES["pSD.d1"]
 
@@ -110,15 +109,10 @@ def conditions(n):
         ("NW.f1", "substrate tie below the NWell", n["NWELL_BOTTOM"] - n["PTAP_Y"] - n["PTAP_LENGTH"], RULES["NW.f1"], ">="),
         ("Act.b", "substrate tie inside the tap's sides",
          min(n["PTAP_X"], tap_width - n["PTAP_X"] - n["PTAP_WIDTH"]), n["ACTIV_SIDE_MARGIN"], ">="),
-        ("NBL.a", "nBuLay width of the NWell tie", n["NTAP_WIDTH"] + 2 * NBULAY_MARGIN, RULES["NBL.a"], ">="),
-        ("NBL.a", "nBuLay length of the NWell tie", n["NTAP_LENGTH"] + 2 * NBULAY_MARGIN, RULES["NBL.a"], ">="),
         ("NW.e1", "NWell tie above the NWell edge", n["NTAP_Y"] - n["NWELL_BOTTOM"], RULES["NW.e1"], ">="),
         ("NW.e1", "NWell tie below the NWell edge", n["ROW_HEIGHT"] - n["NTAP_Y"] - n["NTAP_LENGTH"], RULES["NW.e1"], ">="),
         ("NW.e1", "NWell tie inside the tap's sides",
          min(n["NTAP_X"], tap_width - n["NTAP_X"] - n["NTAP_WIDTH"]), RULES["NW.e1"], ">="),
-        ("NBL.f", "nBuLay to a neighbour's P+ Activ",
-         min(nbulay_side, tap_width - n["NTAP_X"] - n["NTAP_WIDTH"] - NBULAY_MARGIN) + n["ACTIV_SIDE_MARGIN"],
-         RULES["NBL.f"], ">="),
         ("pSD.a", "pSD beside the NWell tie's opening", min(hole_left, tap_width - hole_right), RULES["pSD.a"], ">="),
         ("LU.a", "farthest P+ Activ from an NWell tie", (n["TAP_SPACING"] - n["NTAP_WIDTH"]) / 2, RULES["LU.a"], "<="),
         ("LU.b", "farthest N+ Activ from a substrate tie", (n["TAP_SPACING"] - n["PTAP_WIDTH"]) / 2, RULES["LU.b"], "<="),
@@ -184,6 +178,13 @@ def cell_violations(path, numbers):
                 failed.append(f"{key} at the side x = {x * dbu:g} um leaves the band {box.to_dtype(dbu)}")
         if not (region - db.Region(outline)).is_empty():
             failed.append(f"{key} crosses the outline")
+
+    # Refuse any nBuLay in the tap. Taps abut, and the 1.92 um tap leaves two nBuLay of the
+    # 1.00 um NBL.a width at most 0.92 um apart, where NBL.b asks for 1.5 um.
+    if cell.name == TAP:
+        nbulay = layer_region(layout, cell, "nbulay")
+        if not nbulay.is_empty():
+            failed.append(f"nbulay in the tap at {nbulay.bbox().to_dtype(dbu)}, two abutted taps break NBL.b")
     return failed
 
 

@@ -56,14 +56,10 @@ PAST = [
     ("PTAP_LENGTH", 1.685, "NW.f1"),
     ("PTAP_X", 0.105, "Act.b"),
     ("PTAP_X", 0.815, "Act.b"),
-    ("NTAP_WIDTH", 0.515, "NBL.a"),
-    ("NTAP_LENGTH", 0.515, "NBL.a"),
     ("NTAP_Y", 3.255, "NW.e1"),
     ("NTAP_Y", 5.445, "NW.e1"),
     ("NTAP_X", 0.615, "NW.e1"),
     ("NTAP_X", 0.785, "NW.e1"),
-    ("NTAP_X", 0.625, "NBL.f"),
-    ("NTAP_X", 0.775, "NBL.f"),
     ("NTAP_X", 0.335, "pSD.a"),
     ("NTAP_X", 1.065, "pSD.a"),
     ("TAP_SPACING", 40.525, "LU.a"),
@@ -81,8 +77,7 @@ def test_just_past_a_limit_fails(numbers, name, value, rule):
 # Set the same numbers just inside
 INSIDE = [
     ("RAIL_WIDTH", 0.30), ("NMOS_BOTTOM", 0.34), ("PSD_BOTTOM", 2.86), ("PSD_BOTTOM", 2.42),
-    ("PTAP_X", 0.11), ("PTAP_X", 0.81), ("NTAP_X", 0.63), ("NTAP_X", 0.77), ("NTAP_LENGTH", 0.52),
-    ("TAP_SPACING", 40.52),
+    ("PTAP_X", 0.11), ("PTAP_X", 0.81), ("TAP_SPACING", 40.52),
 ]
 
 
@@ -93,8 +88,6 @@ def test_just_inside_a_limit_passes(numbers, name, value):
 
 # Move the NWell tie past one side of the tap while the other side holds
 TAP_SIDES = [
-    ("NBL.f", 0.625, 0.495, "left"),
-    ("NBL.f", 0.775, 0.495, "right"),
     ("pSD.a", 0.335, 0.305, "left"),
     ("pSD.a", 1.065, 0.305, "right"),
 ]
@@ -219,10 +212,10 @@ def test_band_deviates_near_the_lower_edge(tmp_path, numbers, layer, cut, add, s
     assert sides_reported(broken, layer, 1.92) == {side}
 
 
-def template_cell(folder, numbers, nwell_bottom=None, rail=None, extra_top=False):
+def template_cell(folder, numbers, nwell_bottom=None, rail=None, extra_top=False, name="probe", nbulay=None):
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("probe")
+    cell = layout.create_cell(name)
     um = lambda value: int(round(value * 1000))
     width, height = um(1.92), um(numbers["ROW_HEIGHT"])
     half = um((rail or numbers["RAIL_WIDTH"]) / 2)
@@ -234,9 +227,11 @@ def template_cell(folder, numbers, nwell_bottom=None, rail=None, extra_top=False
     cell.shapes(layout.layer(14, 0)).insert(db.Box(0, um(numbers["PSD_BOTTOM"]), width, height))
     cell.shapes(layout.layer(8, 0)).insert(db.Box(0, -half, width, half))
     cell.shapes(layout.layer(8, 0)).insert(db.Box(0, height - half, width, height + half))
+    if nbulay:
+        cell.shapes(layout.layer(32, 0)).insert(db.DBox(*nbulay).to_itype(layout.dbu))
     if extra_top:
         layout.create_cell("stray")
-    path = folder / "probe.gds"
+    path = folder / f"{name}.gds"
     layout.write(str(path))
     return path
 
@@ -254,6 +249,36 @@ def test_rail_too_narrow(tmp_path, numbers):
     broken = row.cell_violations(template_cell(tmp_path, numbers, rail=0.27), numbers)
     assert any(line.startswith("rail VSS") for line in broken)
     assert any(line.startswith("rail VDD") for line in broken)
+
+
+# Draw nBuLay into a tap, in um
+TAP_NBULAY = [
+    ("pcell-size", (0.46, 4.60, 1.46, 6.58)),
+    ("one-unit", (0.96, 5.00, 0.961, 5.001)),
+]
+
+
+@pytest.mark.parametrize("name, box", TAP_NBULAY, ids=[name for name, _ in TAP_NBULAY])
+def test_nbulay_in_a_tap_fails(tmp_path, numbers, name, box):
+    broken = row.cell_violations(template_cell(tmp_path, numbers, name="tap", nbulay=box), numbers)
+    print(f"tap with nBuLay {box}: {broken}")
+    assert [line for line in broken if line.startswith("nbulay in the tap")]
+
+
+def test_tap_without_nbulay_passes(tmp_path, numbers):
+    assert row.cell_violations(template_cell(tmp_path, numbers, name="tap"), numbers) == []
+
+
+def test_built_tap_with_nbulay_fails(tmp_path, numbers):
+    path = altered_cell(tmp_path, "tap", "nbulay", add=(0.46, 4.60, 1.46, 6.58))
+    broken = row.cell_violations(path, numbers)
+    print(f"built tap with the PCell's nBuLay: {broken}")
+    assert broken == ["nbulay in the tap at (0.46,4.6;1.46,6.58), two abutted taps break NBL.b"]
+
+
+def test_nbulay_outside_the_tap_is_left_alone(tmp_path, numbers):
+    path = template_cell(tmp_path, numbers, nbulay=(0.46, 4.60, 1.46, 6.58))
+    assert row.cell_violations(path, numbers) == []
 
 
 def test_missing_gds(tmp_path, numbers):
@@ -281,5 +306,5 @@ def test_lef_writer_uses_the_template_site(numbers):
 def test_command_line_reports(capsys):
     assert row.main([str(ROOT / "build" / "gds" / "inv_1.gds")]) == 0
     output = capsys.readouterr().out
-    assert "29 rules, 0 broken" in output
+    assert "26 rules, 0 broken" in output
     assert "follows the template" in output
