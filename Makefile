@@ -1,6 +1,7 @@
 # Pokick thick-oxide library
 
 CELLS := tap fill_1 fill_2 fill_4 fill_8 inv_1 buf_4
+LOADS := rcload
 PYTHON ?= python3
 KLAYOUT ?= klayout
 SHELL := /bin/bash
@@ -11,7 +12,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORNERS := tt ss
 JOBS ?= $(shell nproc)
 
-GDS := $(CELLS:%=build/gds/%.gds)
+GDS := $(CELLS:%=build/gds/%.gds) $(LOADS:%=build/gds/%.gds)
 LEF := lef/hv_site.lef $(CELLS:%=lef/%.lef)
 BUILT_LEF := build/lef/hv_site.lef $(CELLS:%=build/lef/%.lef)
 LIB := $(CORNERS:%=lib/hv33_%.lib)
@@ -22,7 +23,7 @@ BUILT_VERILOG := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).v)
 # Print how long each target took
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef lib verilog signoff test sizing fanout compare clean
+.PHONY: all cells lef lib verilog signoff signoff-hv33 signoff-boot15 test sizing driver-sizing driver-tables fanout compare clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -74,14 +75,32 @@ $(BUILT_VERILOG) &: build/lib/hv33_tt.lib pokick/verilog.py pokick/liberty.py
 cells/%.v: build/cells/%.v
 	cp $< $@
 
-signoff: cells $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG)
+signoff: signoff-hv33 signoff-boot15
+
+signoff-hv33: cells $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG)
 	$(call TIMED,signoff run signoff/hv33.toml)
+
+# Run after hv33, so that the two runs never share the cores
+signoff-boot15: cells $(BUILT_LEF) | signoff-hv33
+	$(call TIMED,signoff run signoff/boot15.toml)
 
 # Schematic sizing run, one ngspice thread in a folder of its own
 sizing:
 	@mkdir -p build/sizing
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/
 	$(call TIMED,cd build/sizing && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../benches/inverter_ratio.sp 2>&1 | grep -E '^(ratio|[0-9])')
+
+# bsdrv_4 sizing sweep on the schematic
+driver-sizing:
+	$(call TIMED,$(PYTHON) -m pokick.driver_sizing --jobs $(JOBS))
+
+# Driver tables and the bsdrv_4 datasheet draft from the last boot15 run
+DRIVER_RUN := build/signoff/boot15/spec/drivers
+driver-tables:
+	$(PYTHON) -m pokick.driver_table $(DRIVER_RUN) --run "signoff run signoff/boot15.toml" --out doc/driver_figures.rst
+	$(PYTHON) -m pokick.datasheet bsdrv_4 $(DRIVER_RUN) --run "signoff run signoff/boot15.toml" \
+		--state "The cell is designed on schematic and not drawn yet, so every figure here comes from the schematic, with the N pocket's junction estimated from its planned size." \
+		--out cells/bsdrv_4/datasheet.md
 
 # inv_1 fanout-of-4 delay, extracted beside schematic
 fanout: build/extracted/stamp

@@ -4,46 +4,52 @@ Design review findings
 The architecture had one design review before any design work. It looked for
 failures at limits and mode changes and for budgets that do not close, but not
 yet at ordinary operation. A second reading of the architecture added the case
-marked C1. Each finding below names
+marked C1, and boot15's first abutment run found the case marked T1. Each
+finding below names
 the test or run that covers it, or the row of ``signoff/pending`` that stands
 for it until the part it concerns is built.
 
-======  =======================================  ========  ===============================================  ============================================
+======  =======================================  ========  ===============================================  ============================================================
 Id      Failing case                             Severity  Fix                                              Covered by
-======  =======================================  ========  ===============================================  ============================================
-L1      VDD k predicts twice the boost that      serious   compare the step of P and N with                 ``unbuilt:bench:charge_sharing``,
-        the MOS boost capacitor gives                      VDD C_b / (C_b + C_par), C_b from charge over    ``unbuilt:row:charge_sharing_ratio``
-                                                           the swing, and the level with the precharge
-                                                           formula, within 0.8 to 1.25
-L2      a 20 ns droop window cannot tell MN4's   serious   a 2 us hold measured from 200 ns after the       ``unbuilt:row:bsdrv_4_droop``,
-        gate on INB from Fig. 2                            edge, at most 5 mV/us for bsdrv_4 and at least   ``unbuilt:row:bsconv_4_droop``,
-                                                           10 mV/us for bsconv_4                            ``unbuilt:fault:mn4_gate_on_inb``
-L3      the first edge from the DC point is      moderate  characterise each arc after an opposite edge,    ``pokick/characterise.py`` lets the input
-        8.3% faster than a settled one                     state signoff's start state, compare the         fall once before the measured edges;
-                                                           bench's settled delay with Liberty               ``unbuilt:bench:drivers``,
-                                                                                                            ``unbuilt:view:liberty``
-L4      the opposite edge lifts P to +0.77 V     moderate  delay the inverter so the clamp is on first,     ``unbuilt:row:pocket_forward_bias``
-        and forward biases the P pocket                    hold each pocket's forward bias to 0.4 V
-L5      the 3.3 V rating is given at 27 C only   moderate  quote the rating with its condition, use the     ``tests/test_row.py`` holds the gate lengths
-                                                           27 C value at -40 C and 125 C and give the       to the rating; ``unbuilt:row:*_peak`` and
-                                                           margin                                           ``unbuilt:view:datasheet``
-B1      pocket junctions cut k to 0.49 and       serious   square full-height pockets, the P pocket as the  ``unbuilt:row:boost_ratio``,
-        0.34 and are missing from extraction               kit's isolbox, the N pocket's junction through   ``unbuilt:row:n_pocket_junction``
-                                                           ``extracted`` or a 'tool:' row, k of at least
-                                                           0.5 per side
-B2      the boost rule leaves out the precharge  serious   the precharge formula, with C_pre and C_par      ``unbuilt:bench:charge_sharing``
-        of PP and NN                                       from gate charge over the swing
-B3      CI cannot close on 2 cores               serious   budgets in core-minutes, characterisation 12,    ``.ci/run`` prints each make target's time;
-                                                           signoff 60, CI 100                               ``bash .ci/run`` in a clean clone took 16 s,
-                                                                                                            0.8 core-minutes, on 8 cores
+======  =======================================  ========  ===============================================  ============================================================
+L1      VDD k predicts twice the boost that the  serious   compare the step of P and N with VDD C_b / (C_b  ``tests/test_charge_sharing.py``; rows
+        MOS boost capacitor gives                          + C_par), C_b from charge over the swing, and    ``bsdrv_4_p_step_sharing`` to ``bsdrv_4_n_level_sharing`` of
+                                                           the level with the precharge formula, within     ``signoff run signoff/boot15.toml``, met on the schematic at
+                                                           0.8 to 1.25                                      0.91 to 1.03
+L2      a 20 ns droop window cannot tell MN4's   serious   a 2 us hold measured from 200 ns after the       row ``bsdrv_4_droop``, met on the schematic at 1.8 mV/us at
+        gate on INB from Fig. 2                            edge, at most 5 mV/us for bsdrv_4 and at least   most; droop cases in ``tests/test_drivers.py``;
+                                                           10 mV/us for bsconv_4                            ``unbuilt:row:bsconv_4_droop``,
+                                                                                                            ``unbuilt:fault:mn4_gate_on_inb``
+L3      the first edge from the DC point is      moderate  characterise each arc after an opposite edge,    ``pokick/characterise.py`` lets the input fall once before
+        8.3% faster than a settled one                     state signoff's start state, compare the         the measured edges; ``pokick/drivers.py`` measures each
+                                                           bench's settled delay with Liberty               delay after an opposite edge with Y settled
+                                                                                                            (``tests/test_drivers.py``); ``unbuilt:view:liberty``
+L4      the opposite edge lifts P to +0.77 V     moderate  delay the inverter so the clamp is on first,     row ``bsdrv_4_forward_bias``, met on the schematic at 0.317
+        and forward biases the P pocket                    hold each pocket's forward bias to 0.4 V         V at ff; ``make driver-sizing`` shows MP4 at 1 um reaching
+                                                                                                            0.507 V
+L5      the 3.3 V rating is given at 27 C only   moderate  quote the rating with its condition, use the 27  ``tests/test_row.py`` holds the gate lengths to the rating;
+                                                           C value at -40 C and 125 C and give the margin   ``cells/bsdrv_4/datasheet.md`` quotes the rating at 27 C and
+                                                                                                            the margin at each corner; the locked peak rows at -40 C and
+                                                                                                            125 C
+B1      pocket junctions cut k to 0.49 and 0.34  serious   square full-height pockets, the P pocket as the  the isolbox in ``cells/bsdrv_4/bsdrv_4.cdl``; the N pocket
+        and are missing from extraction                    kit's isolbox, the N pocket's junction through   junction in ``benches/drivers.sp``; rows
+                                                           ``extracted`` or a 'tool:' row, k of at least    ``bsdrv_4_p_boost_ratio`` and ``bsdrv_4_n_boost_ratio``, met
+                                                           0.5 per side                                     on the schematic at 0.548 and 0.611;
+                                                                                                            ``unbuilt:row:n_pocket_junction``
+B2      the boost rule leaves out the precharge  serious   the precharge formula, with C_pre and C_par      rows ``bsdrv_4_p_level_sharing`` and
+        of PP and NN                                       from gate charge over the swing                  ``bsdrv_4_n_level_sharing``, with C_pre from the second
+                                                                                                            simulation; ``tests/test_charge_sharing.py``
+B3      CI cannot close on 2 cores               serious   budgets in core-minutes, characterisation 12,    ``.ci/run`` prints each make target's time; ``bash .ci/run``
+                                                           signoff 60, CI 100                               in a clean clone took 16 s, 0.8 core-minutes, on 8 cores
 B4      the droop window rests on the wrong      moderate  as L2                                            as L2
         physics
-B5      a 1.80 V supply passes every peak check  moderate  keep 1.65 V as the stated limit, report the      ``unbuilt:fault:nn_peak_supply``,
-                                                           supply where the worst corner reaches 3.3 V,     ``unbuilt:fault:pp_peak_supply``
-                                                           plant the peak faults just beyond it
-C1      full-height N pockets in flipped rows    serious   pocket NWell at least 0.9 um from the VSS edge,  ``tests/test_pocket_rows.py``: full-height
-        touch the next row's NWells (NW.b1)                N pocket at least 1.8 um from the VDD edge,      pockets touch (0 um), inset ones keep
-                                                           row NWell ending on the cell edge                1.8 um; ``tests/test_row.py``;
-                                                                                                            ``unbuilt:case:n_pocket_rows``
+B5      a 1.80 V supply passes every peak check  moderate  keep 1.65 V as the stated limit, report the      the locked peak rows, met on the schematic at 2.78 V at
+                                                           supply where the worst corner reaches 3.3 V,     most; ``unbuilt:fault:nn_peak_supply``,
+                                                           plant the peak faults just beyond it             ``unbuilt:fault:pp_peak_supply``
+C1      full-height N pockets in flipped rows    serious   pocket NWell at least 0.9 um from the VSS edge,  ``tests/test_pocket_rows.py``: full-height pockets touch (0
+        touch the next row's NWells (NW.b1)                N pocket at least 1.8 um from the VDD edge, row  um), inset ones keep 1.8 um; ``tests/test_row.py``;
+                                                           NWell ending on the cell edge                    ``unbuilt:case:n_pocket_rows``
+T1      two taps side by side break NBL.b        serious   NWell tie drawn without nBuLay; the row check    ``signoff run signoff/boot15.toml``, abutment;
+                                                           refuses nBuLay in the tap                        ``tests/test_row.py``
 O       ordinary operation has had no review     unrated   the next design review covers it                 not covered yet
-======  =======================================  ========  ===============================================  ============================================
+======  =======================================  ========  ===============================================  ============================================================

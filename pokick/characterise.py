@@ -211,7 +211,7 @@ def leakage_deck(cell, corner, netlist, ports, pin, output):
 
 # Runs
 
-def run_ngspice(folder, deck):
+def run_ngspice(folder, deck, output="waves.txt"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
@@ -220,7 +220,7 @@ def run_ngspice(folder, deck):
         (folder / ".spiceinit").write_text(spiceinit.read_text())
     except OSError as error:
         raise CharacteriseError(f"{spiceinit}: {error.strerror}") from None
-    waves = folder / "waves.txt"
+    waves = folder / output
     waves.unlink(missing_ok=True)
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     with open(folder / "ngspice.log", "w") as log:

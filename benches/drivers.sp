@@ -1,0 +1,33 @@
+drivers
+* Each driver into its own rcload, four cycles at 10 MHz, then a 2 us hold
+* high and a 2 us hold low
+
+* Input, 0.1 ns edges, rises at 20 ns and every 100 ns after
+va a 0 pwl(0 0 20n 0 20.1n {vdd} 70n {vdd} 70.1n 0
++ 120n 0 120.1n {vdd} 170n {vdd} 170.1n 0
++ 220n 0 220.1n {vdd} 270n {vdd} 270.1n 0
++ 320n 0 320.1n {vdd} 370n {vdd} 370.1n 0
++ 420n 0 420.1n {vdd} 2420n {vdd} 2420.1n 0)
+
+* Baseline
+vdd_buf_4 vdd_buf_4 0 {vdd}
+xbuf_4 a y_buf_4 vdd_buf_4 0 buf_4
+xload_buf_4 y_buf_4 0 rcload
+
+* Fig. 2 driver with its N pocket junction
+vdd_bsdrv_4 vdd_bsdrv_4 0 {vdd}
+xbsdrv_4 a y_bsdrv_4 vdd_bsdrv_4 0 bsdrv_4
+xload_bsdrv_4 y_bsdrv_4 0 rcload
+xnpocket_bsdrv_4 xbsdrv_4.n 0 ddnwpsub w=4.86u l=9.3u
+
+.option reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran 0.1n 4420n 0 2n
+wrdata drivers_buf_4.txt v(a) v(y_buf_4) i(vdd_buf_4)
+wrdata drivers_bsdrv_4.txt v(a) v(y_bsdrv_4) i(vdd_bsdrv_4) v(xbsdrv_4.inb) v(xbsdrv_4.p) v(xbsdrv_4.pp) v(xbsdrv_4.n) v(xbsdrv_4.nn)
+.endc
+.end

@@ -1,0 +1,144 @@
+# bsdrv_4 sizing sweep
+
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from pokick import drivers
+from pokick.characterise import CharacteriseError, run_ngspice
+from pokick.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "bsdrv_4"
+BENCH = ROOT / "benches/drivers.sp"
+SCHEMATIC = ROOT / "cells/bsdrv_4/bsdrv_4.cdl"
+
+# rcload at its stated values, because the schematic alone has no wire resistance
+STATED_LOAD = """.subckt rcload A VSS
+rwire A far 1k
+cplate far VSS 1p
+.ends
+"""
+
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.5, "temp": 25, "passives": "typ"},
+    "ss": {"process": "ss", "vdd": 1.35, "temp": 125, "passives": "wcs"},
+    "ff": {"process": "ff", "vdd": 1.65, "temp": -40, "passives": "bcs"},
+}
+
+# Each variant changes device sizes of the committed schematic, as DEVICE.w or DEVICE.l
+# in um; the pockets follow the boost capacitors as doc/drivers.rst derives them
+VARIANTS = {
+    "C_P 3.6 x 3": {"MCP.l": 3.0},
+    "C_P 3.6 x 4": {"MCP.l": 4.0},
+    "C_P 3.6 x 5": {"MCP.l": 5.0},
+    "C_P 3.6 x 6 (chosen)": {},
+    "C_P 3.6 x 7": {"MCP.l": 7.0},
+    "C_N 3.4 x 3": {"MCN.l": 3.0},
+    "C_N 3.4 x 4": {"MCN.l": 4.0},
+    "C_N 3.4 x 6": {"MCN.l": 6.0},
+    "MN4 and MP2 at 1 um": {"MN4.w": 1.0, "MP2.w": 1.0},
+    "MP4 at 1 um": {"MP4.w": 1.0},
+}
+
+FIGURES = ["rise_ns", "fall_ns", "boost_neg_mv", "boost_pos_mv", "p_k", "n_k", "forward_p_v", "forward_n_v",
+           "droop_mv_per_us", "nn_peak_v", "pp_peak_v"]
+
+
+class SizingError(Exception):
+    pass
+
+
+def sized(text, changes):
+    """The schematic with some device sizes changed, and its pockets resized to match."""
+    lines = text.splitlines()
+    for key, value in changes.items():
+        device, parameter = key.split(".")
+        pattern = re.compile(rf"^({device} .*\b{parameter}=)([0-9.]+)u", re.M)
+        hits = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if len(hits) != 1:
+            raise SizingError(f"{key}: {len(hits)} devices match")
+        lines[hits[0]] = pattern.sub(rf"\g<1>{value:g}u", lines[hits[0]])
+    text = "\n".join(lines) + "\n"
+    size = {key: float(re.search(rf"^{device} .*\b{key[-1]}=([0-9.]+)u", text, re.M)[1])
+            for key, device in (("cp_w", "MCP"), ("cp_l", "MCP"), ("cn_w", "MCN"), ("cn_l", "MCN"))}
+
+    # Resize the isolbox around C_P, MN3, MN4 and its tie
+    isolbox = f"XISO P VDD VSS isolbox l={size['cp_l'] + 5.2:.3g}u w={size['cp_w'] + 2.7:.3g}u"
+    text, count = re.subn(r"^XISO .*$", isolbox, text, flags=re.M)
+    if count != 1:
+        raise SizingError("the schematic has no single isolbox")
+    return text, pocket_length(size["cn_l"])
+
+
+def pocket_length(capacitor_length):
+    """N pocket length around C_N, MP3, MP4 and its tie, with NW.c1 on both ends."""
+    return capacitor_length + 4.3
+
+
+def deck(corner, pocket):
+    """The driver bench with its N pocket junction resized, behind a header for one corner."""
+    settings = CORNERS[corner]
+    text = BENCH.read_text()
+    text, count = re.subn(r"(xnpocket_bsdrv_4 \S+ 0 ddnwpsub w=\S+ l=)\S+", rf"\g<1>{pocket:.3g}u", text)
+    if count != 1:
+        raise SizingError("the driver bench has no single N pocket junction")
+    lines = text.splitlines()
+    header = [
+        f".lib cornerMOShv.lib mos_{settings['process']}",
+        f".lib cornerDIO.lib dio_{settings['process']}",
+        f".lib cornerCAP.lib cap_{settings['passives']}",
+        f".lib cornerRES.lib res_{settings['passives']}",
+        f".temp {settings['temp']}",
+        f".param vdd={settings['vdd']}",
+        ".include cells.spice",
+    ]
+    return "\n".join(lines[:1] + header + lines[1:]) + "\n"
+
+
+def schematic(text):
+    """CDL devices as the kit's ngspice subcircuits."""
+    return "\n".join(re.sub(r"^M", "XM", line) for line in text.splitlines()) + "\n"
+
+
+def job(arguments):
+    name, corner, folder = arguments
+    try:
+        text, pocket = sized(SCHEMATIC.read_text(), VARIANTS[name])
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        baseline = (ROOT / "cells/buf_4/buf_4.cdl").read_text()
+        (folder / "cells.spice").write_text(schematic(text) + schematic(baseline) + STATED_LOAD)
+        run_ngspice(folder, deck(corner, pocket), output=f"drivers_{CELL}.txt")
+        (folder / "run.sp").write_text((folder / "deck.sp").read_text())
+        run = drivers.read_run(folder / f"drivers_{CELL}.txt", CORNERS[corner]["vdd"])
+        return name, corner, drivers.measure_run(run), None
+    except (SizingError, MeasureError, CharacteriseError, OSError) as error:
+        return name, corner, None, str(error)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="bsdrv_4 sizing sweep on the schematic")
+    parser.add_argument("--out", default="build/sizing/bsdrv_4")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    arguments = parser.parse_args(argv)
+    jobs = [(name, corner, f"{arguments.out}/{index}_{corner}")
+            for index, name in enumerate(VARIANTS) for corner in CORNERS]
+    print(f"driver_sizing: {len(VARIANTS)} variants at {', '.join(CORNERS)}, {arguments.jobs} jobs")
+    failures = 0
+    print("variant corner " + " ".join(FIGURES))
+    with ProcessPoolExecutor(arguments.jobs) as pool:
+        for name, corner, figures, error in pool.map(job, jobs):
+            if error:
+                print(f"driver_sizing: error: {name} at {corner}: {error}", file=sys.stderr)
+                failures += 1
+                continue
+            print(f"{name!r} {corner} " + " ".join(f"{figures[key]:.3g}" for key in FIGURES))
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,165 @@
+# Driver comparison table
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from pokick import compare, liberty
+
+KIT_CELL = "sg13g2_buf_16"
+KIT_LIBRARIES = {
+    "tt": "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p50V_25C.lib",
+    "ss": "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p35V_125C.lib",
+}
+SUPPLY = {"tt": 1.5, "ss": 1.35}
+CORNERS = ("tt", "ss")
+DRIVERS = ("bsdrv_4", "buf_4")
+
+# The bench's load, its input edge and its frequency
+LOAD_PF = 1.0
+SLEW_NS = 0.1
+FREQUENCY_MHZ = 10.0
+
+# Area of bsdrv_4 until it is drawn: buf_4's 10 sites, 2 sites for MP2 and MN2,
+# the P pocket's 11.2 um isolbox, the N pocket's 9.3 um NWell and 1.8 um of NW.b1
+# on each side of it make 63 sites
+AREA_UM2 = {"buf_4": 36.288, "bsdrv_4": 63 * 0.48 * 7.56}
+ESTIMATED = {"bsdrv_4"}
+
+# The letter's Fig. 3(e), at 0.4 V into 2.5 pF
+LETTER = [
+    ("Device count", "12", "16", "12"),
+    ("Input capacitance (fF)", "2.5", "3.4", "2.5"),
+    ("Positive boost (mV)", "270", "337", "350"),
+    ("Negative boost (mV)", "-270", "-317", "-325"),
+    ("Rise delay (ns)", "13.2", "11.5", "11.0"),
+    ("Fall delay (ns)", "16.1", "12.5", "11.3"),
+    ("Power (nW)", "4.45", "2.88", "2.44"),
+    ("Power-delay product (aJ)", "71.7", "35.9", "27.6"),
+]
+
+
+class TableError(Exception):
+    pass
+
+
+def read_post_log(path):
+    """The 'name = number' figures that the bench's post script printed."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"{path}: {error.strerror}") from None
+    figures = {}
+    for line in lines:
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        try:
+            figures[match[1]] = float(match[2])
+        except ValueError:
+            raise TableError(f"{path}: not a number: {line!r}") from None
+    return figures
+
+
+def need(figures, name, where):
+    if name not in figures:
+        raise TableError(f"{where}: no figure {name}")
+    return figures[name]
+
+
+def kit_figures(corner):
+    path = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / KIT_LIBRARIES[corner]
+    cell = liberty.read(path).one("cell", KIT_CELL)
+    output = [pin for pin in cell.find("pin") if pin.attribute("direction") == "output"][0]
+    timing, power = output.one("timing"), output.one("internal_power")
+
+    def value(group, kind):
+        return compare.interpolate(liberty.read_table(group.one(kind)), SLEW_NS, LOAD_PF)
+
+    rise, fall = value(timing, "cell_rise"), value(timing, "cell_fall")
+    energy = value(power, "rise_power") + value(power, "fall_power") + LOAD_PF * SUPPLY[corner] ** 2
+    watts = energy * FREQUENCY_MHZ
+    return {"rise_ns": rise, "fall_ns": fall, "power_uw": watts, "energy_pj": energy,
+            "pdp_fj": watts * max(rise, fall), "area": float(cell.attribute("area"))}
+
+
+def rows(folder):
+    table = []
+    for corner in CORNERS:
+        log = Path(folder) / corner / "post.log"
+        figures = read_post_log(log)
+        for cell in DRIVERS:
+            row = {key: need(figures, f"{cell}_{key}", log)
+                   for key in ("rise_ns", "fall_ns", "power_uw", "energy_pj", "pdp_fj")}
+            if cell != "buf_4":
+                row["boost"] = f"-{need(figures, f'{cell}_boost_neg_mv', log):.0f} / +{need(figures, f'{cell}_boost_pos_mv', log):.0f}"
+            area = f"{AREA_UM2[cell]:.0f}" + (" (estimate)" if cell in ESTIMATED else "")
+            table.append((cell, corner, row, area))
+        kit = kit_figures(corner)
+        table.append((f"{KIT_CELL} (kit, context)", corner, kit, f"{kit['area']:.2f}"))
+    return table
+
+
+def sharing_rows(folder):
+    table = []
+    for corner in ("tt", "ss", "ff"):
+        log = Path(folder) / corner / "post.log"
+        figures = read_post_log(log)
+        for side in ("p", "n"):
+            keys = ("cb_ff", "cpar_ff", "cpre_ff", "k", "step_ratio", "level_ratio")
+            values = [need(figures, f"bsdrv_4_{side}_{key}", log) for key in keys]
+            table.append([corner, side.upper()] + [f"{value:.1f}" for value in values[:3]]
+                         + [f"{value:.3f}" for value in values[3:]])
+    return table
+
+
+def grid(header, lines):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    out = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    out += ["  ".join(str(text).ljust(width) for text, width in zip(line, widths)).rstrip() for line in lines]
+    return out + [rule]
+
+
+def render(folder, run):
+    header = ["Cell", "Corner", "Rise (ns)", "Fall (ns)", "Power (uW)", "Energy (pJ)", "PDP (fJ)",
+              "Boost (mV)", "Area (um2)"]
+    lines = [[cell, corner, f"{row['rise_ns']:.3f}", f"{row['fall_ns']:.3f}", f"{row['power_uw']:.2f}",
+              f"{row['energy_pj']:.3f}", f"{row['pdp_fj']:.2f}", row.get("boost", ""), area]
+             for cell, corner, row, area in rows(folder)]
+    text = [
+        ".. Generated by python3 -m pokick.driver_table; do not edit.",
+        "",
+        f"Made by ``{run}``, from the post script's figures at tt and ss.",
+        "",
+    ]
+    text += grid(header, lines)
+    text += ["", "Charge sharing of bsdrv_4 on the same run, at each corner.", ""]
+    text += grid(["Corner", "Side", "C_b (fF)", "C_par (fF)", "C_pre (fF)", "k", "Step ratio", "Level ratio"],
+                 sharing_rows(folder))
+    text += ["", "The letter's Fig. 3(e), at 0.4 V into 2.5 pF, printed as context only.", ""]
+    text += grid(["Figure", "Fig. 1(a)", "Fig. 1(b)", "Fig. 2"], LETTER)
+    return "\n".join(text) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="bsdrv_4 beside buf_4 and the kit's buffer")
+    parser.add_argument("folder", help="the drivers bench's folder of a signoff run")
+    parser.add_argument("--run", required=True, help="the command that made the run, for the table's caption")
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+    print(f"driver_table: reading {arguments.folder}")
+    try:
+        text = render(arguments.folder, arguments.run)
+    except (TableError, liberty.LibertyError) as error:
+        print(f"driver_table: error: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.out).write_text(text)
+    print(f"driver_table: wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,288 @@
+# Driver bench measurements
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from pokick import charge_sharing, measure
+from pokick.measure import MeasureError
+
+BASELINE = ("buf_4",)
+BOOSTED_NODES = ("inb", "p", "pp", "n", "nn")
+VSS = 0.0
+
+# Share of the supply that counts as settled, or as having left a rail
+SETTLED = 0.01
+
+# The boost is read once Y has settled, and must not have moved over the window before
+BOOST_READ = 200e-9
+BOOST_WINDOW = 50e-9
+
+
+@dataclass
+class Edges:
+    rises: list
+    falls: list
+    period: float
+    high_end: float
+    low_end: float
+
+    @property
+    def hold_rise(self):
+        return self.rises[-1]
+
+    @property
+    def hold_fall(self):
+        return self.falls[-1]
+
+
+@dataclass
+class Run:
+    cell: str
+    folder: Path
+    supply: float
+    time: list
+    signals: dict
+    edges: Edges
+    waves: dict
+
+    @property
+    def bootstrapped(self):
+        return self.cell not in BASELINE
+
+
+# Waveforms
+
+def columns_of(cell):
+    names = {"a": "v(a)", "y": f"v(y_{cell})", "current": f"i(vdd_{cell})"}
+    if cell not in BASELINE:
+        names.update({node: f"v(x{cell}.{node})" for node in BOOSTED_NODES})
+    return names
+
+
+def read_run(path, supply):
+    path = Path(path)
+    cell = path.stem.removeprefix("drivers_")
+    if not cell or cell == path.stem:
+        raise MeasureError(f"{path}: not a drivers_CELL.txt file")
+    columns = measure.read_wrdata(path)
+    signals = {}
+    for key, name in columns_of(cell).items():
+        if name not in columns:
+            raise MeasureError(f"{path}: no column {name!r} (has {' '.join(columns)})")
+        signals[key] = columns[name]
+    time = columns["time"]
+    return Run(cell, path.parent, supply, time, signals, find_edges(time, signals["a"], supply), columns)
+
+
+# Input edges
+
+def find_edges(time, a, supply):
+    middle = supply / 2
+    if a[0] >= middle:
+        raise MeasureError(f"A starts at {a[0]:.4g} V, not low")
+
+    # Walk the 50% crossings of A, alternating rise and fall from the low start
+    rises, falls = [], []
+    direction, moment = "rise", time[0]
+    while True:
+        try:
+            moment = measure.crossing(time, a, middle, direction, moment)
+        except MeasureError:
+            break
+        (rises if direction == "rise" else falls).append(moment)
+        direction = "fall" if direction == "rise" else "rise"
+
+    # Check the pattern: periodic cycles, a hold high, then a hold low to the end
+    if len(rises) < 3:
+        raise MeasureError(f"A rises {len(rises)} times, where two periodic cycles and a hold need three")
+    if len(falls) != len(rises):
+        raise MeasureError("A ends high, so there is no hold low")
+    period = rises[1] - rises[0]
+    for earlier, later in zip(rises, rises[1:]):
+        if abs(later - earlier - period) > SETTLED * period:
+            raise MeasureError(f"A rises at {earlier:.4g} s and {later:.4g} s, not one period "
+                               f"of {period:.4g} s apart")
+
+    # Find where A leaves its rail at the end of the hold high
+    high_end = measure.crossing(time, a, (1 - SETTLED) * supply, "fall", rises[-1])
+    low_end = time[-1]
+    for start, end, level in ((rises[-1], high_end, "high"), (falls[-1], low_end, "low")):
+        if end - start <= BOOST_READ:
+            raise MeasureError(f"the hold {level} lasts {end - start:.4g} s, not over {BOOST_READ:.4g} s")
+    return Edges(rises, falls, period, high_end, low_end)
+
+
+def departure(run, direction, after):
+    """Moment at which A leaves its rail for the next edge in direction after a time."""
+    level = SETTLED * run.supply if direction == "rise" else (1 - SETTLED) * run.supply
+    return measure.crossing(run.time, run.signals["a"], level, direction, after)
+
+
+# Delay and power
+
+def delays(run):
+    edges = run.edges
+    figures = {}
+
+    # Take the last periodic rise and fall, each after an opposite edge
+    measured = (("rise", edges.falls[-3], VSS), ("fall", edges.rises[-2], run.supply))
+    for direction, opposite, rail in measured:
+        start = departure(run, direction, opposite)
+        try:
+            measure.settled(run.time, run.signals["y"], rail, run.supply, start, SETTLED)
+        except MeasureError as error:
+            raise MeasureError(f"Y has not settled before the last periodic {direction}: {error}") from None
+        found = measure.delay(run.time, run.signals["a"], run.signals["y"], run.supply,
+                              direction, direction, start)
+        figures[f"{direction}_ns"] = found * 1e9
+    return figures
+
+
+def power(run, slowest_ns):
+    start, end = run.edges.rises[-3], run.edges.rises[-1]
+    drawn = [-run.supply * current for current in run.signals["current"]]
+    energy = measure.integral(run.time, drawn, start, end)
+    cycles = (end - start) / run.edges.period
+    average = energy / (end - start)
+    return {
+        "power_uw": average * 1e6,
+        "energy_pj": energy / cycles * 1e12,
+        "pdp_fj": average * slowest_ns * 1e-9 * 1e15,
+    }
+
+
+# Boosted nodes
+
+def extremes(time, values, start, end):
+    inside = [value for moment, value in zip(time, values) if start < moment < end]
+    inside += [measure.value_at(time, values, start), measure.value_at(time, values, end)]
+    return min(inside), max(inside)
+
+
+def settled_boost(run, node, moment):
+    lowest, highest = extremes(run.time, run.signals[node], moment - BOOST_WINDOW, moment)
+    if highest - lowest > SETTLED * run.supply:
+        raise MeasureError(f"a boost that never settles: {node.upper()} moves {(highest - lowest) * 1e3:.3g} mV "
+                           f"in the {BOOST_WINDOW * 1e9:.0f} ns before {moment:.4g} s, over "
+                           f"{SETTLED:.0%} of {run.supply:.4g} V")
+    return measure.value_at(run.time, run.signals[node], moment)
+
+
+def boost(run):
+    edges = run.edges
+    below = settled_boost(run, "pp", edges.hold_rise + BOOST_READ)
+    above = settled_boost(run, "nn", edges.hold_fall + BOOST_READ)
+    return {"boost_neg_mv": (VSS - below) * 1e3, "boost_pos_mv": (above - run.supply) * 1e3}
+
+
+def droop(run):
+    edges = run.edges
+    windows = {
+        "p": (edges.hold_rise + BOOST_READ, edges.high_end, 1),
+        "pp": (edges.hold_rise + BOOST_READ, edges.high_end, 1),
+        "n": (edges.hold_fall + BOOST_READ, edges.low_end, -1),
+        "nn": (edges.hold_fall + BOOST_READ, edges.low_end, -1),
+    }
+    figures = {}
+    for node, (start, end, towards_rail) in windows.items():
+        values = run.signals[node]
+        change = measure.value_at(run.time, values, end) - measure.value_at(run.time, values, start)
+        figures[f"droop_{node}_mv_per_us"] = towards_rail * change / (end - start) * 1e-3
+    figures["droop_mv_per_us"] = max(figures.values())
+    return figures
+
+
+def forward_bias(run):
+    p, pp, n, nn = (run.signals[node] for node in ("p", "pp", "n", "nn"))
+
+    # Take the worst junction of each pocket at every time point
+    p_pocket = max(max(p_value - VSS, p_value - pp_value) for p_value, pp_value in zip(p, pp))
+    n_pocket = max(max(run.supply - n_value, nn_value - n_value) for n_value, nn_value in zip(n, nn))
+    return {"forward_p_v": p_pocket, "forward_n_v": n_pocket, "forward_bias_v": max(p_pocket, n_pocket)}
+
+
+def peaks(run):
+    highest = max(max(run.signals["n"]), max(run.signals["nn"]))
+    lowest = min(min(run.signals["p"]), min(run.signals["pp"]))
+    return {"nn_peak_v": highest - VSS, "pp_peak_v": run.supply - lowest}
+
+
+# Measurements of the bootstrapped drivers
+
+# Each takes one driver's run and returns its figures without the cell prefix
+BOOTSTRAPPED_MEASUREMENTS = [boost, droop, forward_bias, peaks]
+
+
+# Second simulation of the bootstrapped drivers
+
+def charge_sharing_figures(run):
+    figures = charge_sharing.figures(run.cell, run.waves, run.supply, run.edges.hold_rise, run.edges.hold_fall,
+                                     run.folder / "cells.spice", run.folder / "run.sp", run.folder / "charge_sharing")
+    return {name.removeprefix(f"{run.cell}_"): value for name, value in figures.items()}
+
+
+SECOND_SIMULATIONS = [charge_sharing_figures]
+
+
+def measure_run(run):
+    figures = delays(run)
+    figures.update(power(run, max(figures["rise_ns"], figures["fall_ns"])))
+    if run.bootstrapped:
+        for measurement in BOOTSTRAPPED_MEASUREMENTS + SECOND_SIMULATIONS:
+            added = measurement(run)
+            if repeated := set(added) & set(figures):
+                raise MeasureError(f"{measurement.__name__} prints {', '.join(sorted(repeated))} a second time")
+            figures.update(added)
+    return figures
+
+
+# Bench post script
+
+def supply_from(environment):
+    text = environment.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    try:
+        supply = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not supply > 0 or supply == float("inf"):
+        raise MeasureError(f"SIGNOFF_VDD of {supply} V is not a supply")
+    return supply
+
+
+def main(environment=None):
+    environment = os.environ if environment is None else environment
+    try:
+        supply = supply_from(environment)
+        if not environment.get("SIGNOFF_DIR"):
+            raise MeasureError("SIGNOFF_DIR is not set")
+        folder = Path(environment["SIGNOFF_DIR"])
+        paths = sorted(folder.glob("drivers_*.txt"))
+        if not paths:
+            raise MeasureError(f"{folder}: no drivers_CELL.txt waveform file")
+    except MeasureError as error:
+        print(f"drivers: error: {error}", file=sys.stderr)
+        return 1
+
+    # Measure every driver, so that one failure still shows the others
+    failures = 0
+    for path in paths:
+        try:
+            run = read_run(path, supply)
+            figures = measure_run(run)
+        except MeasureError as error:
+            print(f"drivers: error: {path.name}: {error}", file=sys.stderr)
+            failures += 1
+            continue
+        print(f"drivers: {run.cell} at {supply:.4g} V, {len(run.time)} points, period "
+              f"{run.edges.period * 1e9:.4g} ns, hold from {run.edges.hold_rise * 1e9:.4g} ns")
+        for name, value in figures.items():
+            print(f"{run.cell}_{name} = {value:.6g}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

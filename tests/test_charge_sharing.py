@@ -1,0 +1,151 @@
+# Charge-sharing check of the driver bench
+
+import re
+from pathlib import Path
+
+import pytest
+
+from pokick import charge_sharing, drivers
+from pokick.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+EPSILON_0 = 8.854e-12
+VDD = 1.5
+
+# Oxide thickness of the kit's typical hv models
+TOX = {"nmos": 7.4256e-9, "pmos": 6.945e-9}
+
+SCHEMATIC_BODY = [
+    "XMP1 Y PP VDD VDD sg13_hv_pmos w=8.79u l=0.5u ng=3",
+    "XMN3 PP A P P sg13_hv_nmos w=2.0u l=0.6u ng=1",
+    "XMCP P INB P P sg13_hv_nmos w=3.6u l=6.0u ng=1",
+    "XMCN N INB N N sg13_hv_pmos w=3.4u l=5.0u ng=1",
+    "XISO P VDD VSS isolbox l=11.2u w=6.3u",
+]
+
+
+# Netlist reading
+
+def test_subcircuit_with_continuation_lines():
+    text = ".subckt cell A Y VDD VSS\nX1 P INB\n+ P P sg13_hv_nmos w=1u l=1u\n.ends\n"
+    ports, body = charge_sharing.read_subckt(text, "cell")
+    assert ports == ["A", "Y", "VDD", "VSS"]
+    assert body == ["X1 P INB P P sg13_hv_nmos w=1u l=1u"]
+
+
+@pytest.mark.parametrize("text", ["", ".subckt other A\n.ends\n", ".subckt cell A\nX1 a b c d m\n"])
+def test_missing_or_open_subcircuit(text):
+    with pytest.raises(MeasureError, match="no complete subcircuit"):
+        charge_sharing.read_subckt(text, "cell")
+
+
+# Boost capacitance found by its nets
+
+def test_schematic_boost_capacitors():
+    for side, device in (("p", "XMCP"), ("n", "XMCN")):
+        rest, boost = charge_sharing.split_boost(SCHEMATIC_BODY, side)
+        print(f"{side} side: {boost}")
+        assert [line.split()[0] for line in boost] == [device]
+        assert len(rest) == len(SCHEMATIC_BODY) - 1
+
+
+def test_extracted_wiring_between_the_plates_joins_the_capacitor():
+    body = ["X7 P INB P P sg13_hv_nmos w=3.6u l=6u", "Cw1 INB P 1e-16", "Cw2 INB PP 2e-16", "Cw3 INB Y 3e-16",
+            "Cw4 P VSS 4e-16"]
+    rest, boost = charge_sharing.split_boost(body, "p")
+    assert [line.split()[0] for line in boost] == ["X7", "Cw1", "Cw2"]
+    assert [line.split()[0] for line in rest] == ["Cw3", "Cw4"]
+
+
+def test_wiring_alone_is_no_boost_capacitor():
+    with pytest.raises(MeasureError, match="no boost capacitor"):
+        charge_sharing.split_boost(["Cw1 INB P 1e-16", "XMN3 PP A P P sg13_hv_nmos w=2u l=0.6u"], "p")
+
+
+def test_renamed_plates_keep_the_parameters():
+    line = charge_sharing.rename_nets("XMCP P INB P P sg13_hv_nmos w=3.6u l=6.0u", {"inb": "gate", "p": "plate"})
+    assert line == "XMCP plate gate plate plate sg13_hv_nmos w=3.6u l=6.0u"
+
+
+# Header and elements from signoff's deck
+
+def write_deck(folder, lines):
+    path = folder / "run.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_header_and_inner_elements(tmp_path):
+    path = write_deck(tmp_path, [
+        "tt", ".lib models.lib mos_tt", ".temp 25", ".include cells.spice",
+        "xbsdrv_4 a y vdd 0 bsdrv_4", "xnpocket xbsdrv_4.n 0 ddnwpsub w=4.86u l=9.3u",
+        ".control", "wrdata out.txt v(xbsdrv_4.p)", ".endc",
+    ])
+    header, extras = charge_sharing.deck_parts(path, "xbsdrv_4")
+    assert header == [".lib models.lib mos_tt", ".temp 25"]
+    assert extras == ["xnpocket xbsdrv_4.n 0 ddnwpsub w=4.86u l=9.3u"]
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["tt", ".lib models.lib mos_tt", ".temp 25"], "no '.include cells.spice'"),
+    (["tt", ".temp 25", ".include cells.spice"], "no model library"),
+])
+def test_garbled_deck(tmp_path, lines, message):
+    with pytest.raises(MeasureError, match=message):
+        charge_sharing.deck_parts(write_deck(tmp_path, lines), "xbsdrv_4")
+
+
+def test_missing_deck(tmp_path):
+    with pytest.raises(MeasureError, match="No such file"):
+        charge_sharing.deck_parts(tmp_path / "run.sp", "xbsdrv_4")
+
+
+# Charge over swing
+
+def test_capacitance_of_a_linear_curve():
+    curve = ([-1.0, 0.0, 1.0, 2.0], [-3e-15, 0.0, 3e-15, 6e-15])
+    assert charge_sharing.capacitance(curve, 0.5, 1.5) == pytest.approx(3e-15)
+    assert charge_sharing.capacitance(curve, 1.5, 0.5) == pytest.approx(3e-15)
+
+
+def test_capacitance_needs_a_swing():
+    with pytest.raises(MeasureError, match="under 1 mV"):
+        charge_sharing.capacitance(([0.0, 1.0], [0.0, 1e-15]), 0.5, 0.5005)
+
+
+# Whole check on the schematic at tt
+
+@pytest.fixture(scope="module")
+def bench(driver_bench):
+    run = drivers.read_run(driver_bench / "drivers_bsdrv_4.txt", VDD)
+    return drivers.charge_sharing_figures(run)
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_ratios_lie_in_the_band(bench, side):
+    print({name: round(value, 4) for name, value in bench.items() if name.startswith(side)})
+    assert 0.8 <= bench[f"{side}_step_ratio"] <= 1.25
+    assert 0.8 <= bench[f"{side}_level_ratio"] <= 1.25
+    assert bench[f"{side}_k"] >= 0.5
+
+
+# Hold C_b to the oxide capacitance by hand: over a swing that ends below
+# threshold the MOS capacitor gives less than Cox W L, but never half of it
+def drawn_size(device):
+    text = (ROOT / "cells/bsdrv_4/bsdrv_4.cdl").read_text()
+    line = re.search(rf"^{device} .*$", text, re.M)[0]
+    return [float(re.search(rf"\b{key}=([0-9.]+)u", line)[1]) for key in ("w", "l")]
+
+
+@pytest.mark.parametrize("side, kind, device", [("p", "nmos", "MCP"), ("n", "pmos", "MCN")])
+def test_boost_capacitance_against_the_oxide(bench, side, kind, device):
+    width, length = drawn_size(device)
+    oxide = 3.9 * EPSILON_0 / TOX[kind] * width * length * 1e-12 * 1e15
+    measured = bench[f"{side}_cb_ff"]
+    print(f"{side} side: C_b {measured:.1f} fF, Cox W L {oxide:.1f} fF")
+    assert 0.6 * oxide <= measured <= 1.0 * oxide
+
+
+def test_precharge_is_part_of_the_parasitic(bench):
+    for side in ("p", "n"):
+        assert 0 < bench[f"{side}_cpre_ff"] < bench[f"{side}_cpar_ff"]

@@ -1,0 +1,91 @@
+# Driver tables and datasheet
+
+import pytest
+
+from pokick import datasheet, driver_table
+from pokick.driver_table import TableError
+
+FIGURES = {
+    "rise_ns": 1.2, "fall_ns": 1.1, "power_uw": 26.8, "energy_pj": 2.68, "pdp_fj": 32.2,
+    "boost_neg_mv": 678.0, "boost_pos_mv": 838.0, "droop_mv_per_us": 0.1,
+    "nn_peak_v": 2.5, "pp_peak_v": 2.35,
+    "p_cb_ff": 90.0, "p_cpar_ff": 59.0, "p_cpre_ff": 24.0, "p_k": 0.57, "p_step_ratio": 0.97, "p_level_ratio": 1.02,
+    "n_cb_ff": 73.0, "n_cpar_ff": 32.0, "n_cpre_ff": 15.0, "n_k": 0.61, "n_step_ratio": 0.92, "n_level_ratio": 1.01,
+}
+
+
+def write_log(folder, name, figures, extra=""):
+    run = folder / name
+    run.mkdir(parents=True)
+    lines = ["drivers: bsdrv_4 at 1.5 V"]
+    for cell in ("bsdrv_4", "buf_4"):
+        lines += [f"{cell}_{key} = {value}" for key, value in figures.items()]
+    (run / "post.log").write_text("\n".join(lines) + "\n" + extra)
+
+
+def test_post_log_figures(tmp_path):
+    write_log(tmp_path, "tt", {"rise_ns": 1.25})
+    figures = driver_table.read_post_log(tmp_path / "tt/post.log")
+    assert figures == {"bsdrv_4_rise_ns": 1.25, "buf_4_rise_ns": 1.25}
+
+
+def test_garbled_post_log(tmp_path):
+    write_log(tmp_path, "tt", {"rise_ns": 1.25}, extra="bsdrv_4_fall_ns = fast\n")
+    with pytest.raises(TableError, match="not a number"):
+        driver_table.read_post_log(tmp_path / "tt/post.log")
+
+
+def test_missing_post_log(tmp_path):
+    with pytest.raises(TableError, match="No such file"):
+        driver_table.read_post_log(tmp_path / "tt/post.log")
+
+
+def test_missing_figure(tmp_path):
+    for corner in ("tt", "ss", "ff"):
+        write_log(tmp_path, corner, {key: value for key, value in FIGURES.items() if key != "p_k"})
+    with pytest.raises(TableError, match="no figure bsdrv_4_p_k"):
+        driver_table.sharing_rows(tmp_path)
+
+
+def test_table_holds_both_corners_and_the_kit_cell(tmp_path):
+    for corner in ("tt", "ss", "ff"):
+        write_log(tmp_path, corner, FIGURES)
+    text = driver_table.render(tmp_path, "a test run")
+    print(text)
+    assert text.count("sg13g2_buf_16 (kit, context)") == 2
+    assert "-678 / +838" in text
+    assert "Made by ``a test run``" in text
+
+
+# Datasheet margins
+
+def test_margins_against_the_rating(tmp_path):
+    write_log(tmp_path, "ff_temp_125", dict(FIGURES, nn_peak_v=2.778, pp_peak_v=2.6))
+    rows = datasheet.peak_rows("bsdrv_4", datasheet.runs(tmp_path))
+    print(rows)
+    assert rows == ["| ff | 1.65 | 125 | 2.778 | 0.522 | 2.600 | 0.700 |"]
+
+
+def test_rows_run_from_cold_to_hot(tmp_path):
+    write_log(tmp_path, "tt_temp_125", FIGURES)
+    write_log(tmp_path, "tt_temp_-40", FIGURES)
+    write_log(tmp_path, "tt", FIGURES)
+    temperatures = [row.split("|")[3].strip() for row in datasheet.peak_rows("bsdrv_4", datasheet.runs(tmp_path))]
+    assert temperatures == ["-40", "25", "125"]
+
+
+def test_unknown_run_folder(tmp_path):
+    write_log(tmp_path, "typical", FIGURES)
+    with pytest.raises(TableError, match="not a corner's run folder"):
+        datasheet.runs(tmp_path)
+
+
+def test_no_run_folder(tmp_path):
+    with pytest.raises(TableError, match="no run folder"):
+        datasheet.runs(tmp_path)
+
+
+def test_datasheet_needs_both_nominal_corners(tmp_path):
+    write_log(tmp_path, "tt", FIGURES)
+    with pytest.raises(TableError, match="no run at ss"):
+        datasheet.render("bsdrv_4", tmp_path, "a test run", "")

@@ -1,0 +1,346 @@
+# Driver bench post script tests
+
+from bisect import bisect_right
+from dataclasses import dataclass, field
+
+import pytest
+
+from pokick import drivers
+from pokick.measure import MeasureError
+
+SUPPLY = 1.5
+CELL = "bsdrv_4"
+NS = 1e-9
+EDGE = 0.1 * NS
+RESPONSE = 0.2 * NS
+SWING = 1 * NS
+END = 4420 * NS
+RISES = [(20 + 100 * cycle) * NS for cycle in range(5)]
+FALLS = [(70 + 100 * cycle) * NS for cycle in range(4)] + [2420 * NS]
+OXIDE_LIMIT = 3.3
+
+
+@dataclass
+class Driver:
+    rises: list = field(default_factory=lambda: list(RISES))
+    falls: list = field(default_factory=lambda: list(FALLS))
+    rise_delay: float = 0.7 * NS
+    fall_delay: float = 0.9 * NS
+    y_low: float = 0.0
+    leakage: float = 10e-6
+    pulse: float = 2e-3
+    below: float = 0.4
+    above: float = 0.45
+    slopes: dict = field(default_factory=lambda: {"p": 0.0, "pp": 0.0, "n": 0.0, "nn": 0.0})
+    spikes: list = field(default_factory=list)
+
+
+def interpolate(points, moment):
+    times = [time for time, _ in points]
+    index = bisect_right(times, moment)
+    if index == 0:
+        return points[0][1]
+    if index == len(points):
+        return points[-1][1]
+    (t0, v0), (t1, v1) = points[index - 1], points[index]
+    return v0 + (moment - t0) / (t1 - t0) * (v1 - v0)
+
+
+def intervals(driver):
+    """A's low and high stretches as (start, end, high), from the start of each edge."""
+    edges = sorted([(moment, True) for moment in driver.rises] + [(moment, False) for moment in driver.falls])
+    stretches, start, high = [], 0.0, False
+    for moment, rising in edges:
+        stretches.append((start, moment, high))
+        start, high = moment, rising
+    stretches.append((start, END, high))
+    return stretches
+
+
+def boosted(driver, node):
+    """Breakpoints of one boosted node: at rest in one state, boosted and drifting in the other."""
+    low_side = node in ("p", "pp")
+    rest = {"p": 0.0, "pp": SUPPLY, "n": SUPPLY, "nn": 0.0}[node]
+    level = -driver.below if low_side else SUPPLY + driver.above
+    points = []
+    for start, end, high in intervals(driver):
+        boosting = high == low_side
+        begin = start + RESPONSE + SWING if start > 0 else 0.0
+        finish = end + RESPONSE if end < END else END
+        if boosting:
+            points += [(begin, level), (finish, level + driver.slopes[node] * (finish - begin))]
+        else:
+            points += [(begin, rest), (finish, rest)]
+    return points
+
+
+def signals(driver):
+    stretches = intervals(driver)
+    a = [(0.0, 0.0)]
+    y = [(0.0, driver.y_low)]
+    current = [(0.0, -driver.leakage)]
+    for start, _, high in stretches[1:]:
+        a += [(start, 0.0 if high else SUPPLY), (start + EDGE, SUPPLY if high else 0.0)]
+        shift = driver.rise_delay if high else driver.fall_delay
+        centre = start + EDGE / 2 + shift
+        y += [(centre - EDGE, driver.y_low if high else SUPPLY), (centre + EDGE, SUPPLY if high else driver.y_low)]
+        if high:
+            current += [(start + 0.3 * NS, -driver.leakage), (start + 1.3 * NS, -driver.leakage - driver.pulse),
+                        (start + 2.3 * NS, -driver.leakage)]
+    a.append((END, a[-1][1]))
+    y.append((END, y[-1][1]))
+    current.append((END, -driver.leakage))
+    inb = [(moment, SUPPLY - value) for moment, value in a]
+    nodes = {"a": a, "y": y, "current": current, "inb": inb}
+    nodes.update({node: boosted(driver, node) for node in ("p", "pp", "n", "nn")})
+    for node, moment, value in driver.spikes:
+        points = nodes[node]
+        around = [(moment - 1e-12, interpolate(points, moment - 1e-12)), (moment, value),
+                  (moment + 1e-12, interpolate(points, moment + 1e-12))]
+        nodes[node] = sorted(points + around)
+    return nodes
+
+
+# Leave out the second simulation, which needs a netlist; tests/test_charge_sharing.py runs it
+@pytest.fixture(autouse=True)
+def waveforms_only(monkeypatch):
+    monkeypatch.setattr(drivers, "SECOND_SIMULATIONS", [])
+
+
+def write_run(folder, driver=None, cell=CELL, drop=None, garble=None):
+    nodes = signals(driver or Driver())
+    names = drivers.columns_of(cell)
+    keys = [key for key in names if key != drop]
+    times = sorted({moment for key in keys for moment, _ in nodes[key]})
+    lines = [" ".join(["time"] + [names[key] for key in keys])]
+    for moment in times:
+        values = [moment] + [interpolate(nodes[key], moment) for key in keys]
+        lines.append(" ".join(f"{value:.12e}" for value in values))
+    if garble:
+        lines[garble] = lines[garble].rsplit(" ", 1)[0] + " 1.5e-0x"
+    path = folder / f"drivers_{cell}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def measured(folder, driver=None, cell=CELL):
+    path = write_run(folder, driver, cell)
+    return drivers.measure_run(drivers.read_run(path, SUPPLY))
+
+
+def run_main(folder, capsys):
+    status = drivers.main({"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(SUPPLY)})
+    output = capsys.readouterr()
+    printed = {}
+    for line in output.out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            printed[name] = float(value)
+    return status, printed, output.err
+
+
+def holds(value, limit):
+    return value <= limit
+
+
+# Hand checks
+
+def test_hand_check_of_delay_power_and_droop(tmp_path):
+    driver = Driver(slopes={"p": 2e3, "pp": 5e3, "n": 1e3, "nn": -3e3})
+    figures = measured(tmp_path, driver)
+    print(f"figures: {figures}")
+
+    # Take the delays from the 50% points of the drawn ramps
+    assert figures["rise_ns"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["fall_ns"] == pytest.approx(0.9, abs=1e-6)
+
+    # Charge one cycle by 2 pC of pulse and 10 uA for 100 ns, from 1.5 V
+    assert figures["energy_pj"] == pytest.approx(1.5 * (2.0 + 1.0), rel=1e-6)
+    assert figures["power_uw"] == pytest.approx(4.5e-12 / 100e-9 * 1e6, rel=1e-6)
+    assert figures["pdp_fj"] == pytest.approx(45 * 0.9, rel=1e-6)
+
+    # Boost at 200 ns into each hold, after 199 ns of drift
+    assert figures["boost_neg_mv"] == pytest.approx(400 - 5e3 * 198.85e-9 * 1e3, abs=1e-3)
+    assert figures["boost_pos_mv"] == pytest.approx(450 - 3e3 * 198.85e-9 * 1e3, abs=1e-3)
+
+    # Drift of 5 mV/us towards VSS is a positive droop, and N rising away from VDD a negative one
+    assert figures["droop_p_mv_per_us"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["droop_pp_mv_per_us"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["droop_n_mv_per_us"] == pytest.approx(-1.0, rel=1e-6)
+    assert figures["droop_nn_mv_per_us"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["droop_mv_per_us"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_quiet_pockets_and_peaks(tmp_path):
+    figures = measured(tmp_path)
+    assert figures["forward_p_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["forward_n_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["nn_peak_v"] == pytest.approx(SUPPLY + 0.45)
+    assert figures["pp_peak_v"] == pytest.approx(SUPPLY + 0.4)
+
+
+def test_baseline_has_no_boost_figures(tmp_path):
+    figures = measured(tmp_path, cell="buf_4")
+    assert set(figures) == {"rise_ns", "fall_ns", "power_uw", "energy_pj", "pdp_fj"}
+    assert figures["fall_ns"] == pytest.approx(0.9, abs=1e-6)
+
+
+# Droop
+
+@pytest.mark.parametrize("slopes, worst, value", [
+    ({"p": 6e3, "pp": 1e3, "n": -1e3, "nn": -1e3}, "p", 6.0),
+    ({"p": 1e3, "pp": 6e3, "n": -1e3, "nn": -1e3}, "pp", 6.0),
+    ({"p": 1e3, "pp": 1e3, "n": -6e3, "nn": -1e3}, "n", 6.0),
+    ({"p": 1e3, "pp": 1e3, "n": -1e3, "nn": -6e3}, "nn", 6.0),
+])
+def test_droop_picks_the_worst_node(tmp_path, slopes, worst, value):
+    figures = measured(tmp_path, Driver(slopes=slopes))
+    print(f"{worst} droops most: {figures['droop_mv_per_us']:.4g} mV/us")
+    assert figures[f"droop_{worst}_mv_per_us"] == pytest.approx(value)
+    assert figures["droop_mv_per_us"] == pytest.approx(value)
+
+
+def test_droop_of_a_deepening_boost_is_negative(tmp_path):
+    figures = measured(tmp_path, Driver(slopes={"p": -2e3, "pp": -2e3, "n": 4e3, "nn": 3e3}))
+    assert figures["droop_nn_mv_per_us"] == pytest.approx(-3.0)
+    assert figures["droop_n_mv_per_us"] == pytest.approx(-4.0)
+    assert figures["droop_mv_per_us"] == pytest.approx(-2.0)
+
+
+# Boost settling
+
+@pytest.mark.parametrize("node", ["pp", "nn"])
+@pytest.mark.parametrize("moved_mv, settles", [(14.0, True), (16.0, False)])
+def test_boost_that_never_settles(tmp_path, node, moved_mv, settles):
+    slope = moved_mv * 1e-3 / 50e-9 * (1 if node == "pp" else -1)
+    slopes = {"p": 0.0, "pp": 0.0, "n": 0.0, "nn": 0.0, node: slope}
+    print(f"{node} moves {moved_mv} mV in 50 ns, against 15 mV")
+    if settles:
+        measured(tmp_path, Driver(slopes=slopes))
+    else:
+        with pytest.raises(MeasureError, match="never settles"):
+            measured(tmp_path, Driver(slopes=slopes))
+
+
+# Output settling before the measured edges
+
+@pytest.mark.parametrize("share, settles", [(0.009, True), (0.011, False)])
+def test_output_settles_before_the_edge(tmp_path, share, settles):
+    driver = Driver(y_low=share * SUPPLY)
+    if settles:
+        measured(tmp_path, driver)
+    else:
+        with pytest.raises(MeasureError, match="not settled"):
+            measured(tmp_path, driver)
+
+
+# Pocket forward bias
+
+@pytest.mark.parametrize("spikes, p_pocket, n_pocket", [
+    ([("p", 3000 * NS, 0.3), ("n", 1000 * NS, SUPPLY - 0.2)], 0.3, 0.2),
+    ([("p", 3000 * NS, 0.2), ("n", 1000 * NS, SUPPLY - 0.3)], 0.2, 0.3),
+    ([("pp", 1000 * NS, -0.7), ("nn", 3000 * NS, SUPPLY + 0.45 + 0.2)], 0.3, 0.2),
+    ([("pp", 1000 * NS, -0.6), ("nn", 3000 * NS, SUPPLY + 0.45 + 0.3)], 0.2, 0.3),
+])
+def test_forward_bias_picks_the_worst_junction(tmp_path, spikes, p_pocket, n_pocket):
+    figures = measured(tmp_path, Driver(spikes=spikes))
+    print(f"P pocket {figures['forward_p_v']:.4g} V, N pocket {figures['forward_n_v']:.4g} V")
+    assert figures["forward_p_v"] == pytest.approx(p_pocket)
+    assert figures["forward_n_v"] == pytest.approx(n_pocket)
+    assert figures["forward_bias_v"] == pytest.approx(max(p_pocket, n_pocket))
+
+
+# Oxide peaks
+
+@pytest.mark.parametrize("node", ["n", "nn"])
+@pytest.mark.parametrize("peak, within", [(3.2999, True), (3.3001, False)])
+def test_high_side_peak_against_the_rating(tmp_path, node, peak, within):
+    moment = 3000 * NS if node == "nn" else 1000 * NS
+    figures = measured(tmp_path, Driver(spikes=[(node, moment, peak)]))
+    print(f"{node} peaks at {figures['nn_peak_v']:.5f} V")
+    assert figures["nn_peak_v"] == pytest.approx(peak, abs=1e-9)
+    assert holds(figures["nn_peak_v"], OXIDE_LIMIT) is within
+
+
+@pytest.mark.parametrize("node", ["p", "pp"])
+@pytest.mark.parametrize("peak, within", [(3.2999, True), (3.3001, False)])
+def test_low_side_peak_against_the_rating(tmp_path, node, peak, within):
+    figures = measured(tmp_path, Driver(spikes=[(node, 1000 * NS, SUPPLY - peak)]))
+    print(f"{node} falls {figures['pp_peak_v']:.5f} V below VDD")
+    assert figures["pp_peak_v"] == pytest.approx(peak, abs=1e-9)
+    assert holds(figures["pp_peak_v"], OXIDE_LIMIT) is within
+
+
+@pytest.mark.parametrize("low, high", [("n", "nn"), ("nn", "n")])
+def test_peak_picks_the_higher_node(tmp_path, low, high):
+    spikes = [(low, 3000 * NS, 2.5), (high, 3500 * NS, 2.7)]
+    assert measured(tmp_path, Driver(spikes=spikes))["nn_peak_v"] == pytest.approx(2.7)
+
+
+# Input pattern
+
+def test_hold_out_of_step_with_the_period(tmp_path):
+    driver = Driver(rises=RISES[:-1] + [RISES[-1] + 30 * NS])
+    with pytest.raises(MeasureError, match="not one period"):
+        measured(tmp_path, driver)
+
+
+def test_input_that_ends_high(tmp_path):
+    driver = Driver(falls=FALLS[:-1])
+    with pytest.raises(MeasureError, match="ends high"):
+        measured(tmp_path, driver)
+
+
+# Post script
+
+def test_post_script_prints_every_driver(tmp_path, capsys):
+    write_run(tmp_path)
+    write_run(tmp_path, cell="buf_4")
+    status, printed, _ = run_main(tmp_path, capsys)
+    assert status == 0
+    assert printed["buf_4_fall_ns"] == pytest.approx(0.9, abs=1e-5)
+    assert printed["bsdrv_4_pp_peak_v"] == pytest.approx(1.9, abs=1e-5)
+    assert not any(name.startswith("buf_4_boost") for name in printed)
+
+
+def test_missing_waveform_file(tmp_path, capsys):
+    status, printed, error = run_main(tmp_path, capsys)
+    assert status == 1 and not printed
+    assert "no drivers_CELL.txt" in error
+
+
+def test_missing_supply(tmp_path, capsys):
+    write_run(tmp_path)
+    assert drivers.main({"SIGNOFF_DIR": str(tmp_path)}) == 1
+    assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+def test_garbled_line(tmp_path, capsys):
+    write_run(tmp_path, garble=40)
+    status, _, error = run_main(tmp_path, capsys)
+    assert status == 1
+    assert "not a number" in error
+
+
+@pytest.mark.parametrize("column", ["nn", "current"])
+def test_missing_column(tmp_path, capsys, column):
+    write_run(tmp_path, drop=column)
+    status, printed, error = run_main(tmp_path, capsys)
+    assert status == 1 and not printed
+    assert "no column" in error
+
+
+def test_one_bad_driver_fails_the_run(tmp_path, capsys):
+    write_run(tmp_path, cell="buf_4")
+    write_run(tmp_path, drop="p")
+    status, printed, _ = run_main(tmp_path, capsys)
+    assert status == 1
+    assert "buf_4_rise_ns" in printed
+
+
+# Measurement list
+
+def test_measurement_that_repeats_a_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(drivers, "BOOTSTRAPPED_MEASUREMENTS", drivers.BOOTSTRAPPED_MEASUREMENTS + [drivers.peaks])
+    with pytest.raises(MeasureError, match="second time"):
+        measured(tmp_path)
