@@ -192,8 +192,9 @@ whole swing C_P gives 90 fF at tt, 0.90 of its Cox W L of 100 fF, which
 Results
 -------
 
-The tables come from one whole ``signoff run signoff/boot15.toml`` on the
-schematic, and ``python3 -m pokick.driver_table`` wrote them. The kit's
+The tables come from one whole ``signoff run signoff/boot15.toml``, with
+bsdrv_4 simulated from its schematic and buf_4 and rcload from their
+extracted layouts, and ``make driver-tables`` wrote them. The kit's
 sg13g2_buf_16 is a thin-oxide cell, read from the kit's 1.5 V and 1.35 V
 Liberty at 1 pF and a 0.1 ns input slew. It and the letter's figures are
 context only and never a pass mark.

@@ -95,10 +95,10 @@ def rows(folder):
                    for key in ("rise_ns", "fall_ns", "power_uw", "energy_pj", "pdp_fj")}
             if cell != "buf_4":
                 row["boost"] = f"-{need(figures, f'{cell}_boost_neg_mv', log):.0f} / +{need(figures, f'{cell}_boost_pos_mv', log):.0f}"
-            area = f"{AREA_UM2[cell]:.0f}" + (" (estimate)" if cell in ESTIMATED else "")
+            area = f"{AREA_UM2[cell]:.1f}" + (" (estimate)" if cell in ESTIMATED else "")
             table.append((cell, corner, row, area))
         kit = kit_figures(corner)
-        table.append((f"{KIT_CELL} (kit, context)", corner, kit, f"{kit['area']:.2f}"))
+        table.append((f"{KIT_CELL} (kit, context)", corner, kit, f"{kit['area']:.1f}"))
     return table
 
 
