@@ -129,14 +129,14 @@ def test_ratios_lie_in_the_band(bench, side):
     assert bench[f"{side}_k"] >= 0.5
 
 
-# Hold C_b to the oxide capacitance by hand: over a swing that ends below
-# threshold the MOS capacitor gives less than Cox W L, but never half of it
 def drawn_size(device):
     text = (ROOT / "cells/bsdrv_4/bsdrv_4.cdl").read_text()
     line = re.search(rf"^{device} .*$", text, re.M)[0]
     return [float(re.search(rf"\b{key}=([0-9.]+)u", line)[1]) for key in ("w", "l")]
 
 
+# Hold C_b to a hand calculation of the oxide capacitance: over a swing that ends
+# below threshold the MOS capacitor gives less than Cox W L, but never half of it
 @pytest.mark.parametrize("side, kind, device", [("p", "nmos", "MCP"), ("n", "pmos", "MCN")])
 def test_boost_capacitance_against_the_oxide(bench, side, kind, device):
     width, length = drawn_size(device)

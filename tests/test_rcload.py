@@ -282,6 +282,6 @@ def test_post_script_fails_on_an_unknown_corner(tmp_path, capsys):
 def test_drawn_cell_meets_its_stated_values():
     path = ROOT / "build" / "gds" / "rcload.gds"
     values = rcload.hand(rcload.read_geometry(path))
-    print(f"rcload: {values['resistance_ohm']:.2f} ohm and {values['mim_pf']:.5f} pF by hand")
+    print(f"rcload: {values['resistance_ohm']:.2f} ohm and {values['mim_pf']:.5f} pF from the hand calculation")
     assert values["resistance_ohm"] == pytest.approx(1000, rel=0.002)
     assert values["mim_pf"] == pytest.approx(1.0, rel=0.001)
