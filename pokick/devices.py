@@ -160,6 +160,10 @@ def main(argv=None):
         print(f"devices: error: none of {', '.join(DRIVERS)} is in {cells}", file=sys.stderr)
         return 1
 
+    # Say so when no simulated netlist is given, because its cross-check then does not run
+    if not arguments.netlist:
+        print("devices: no netlist given, so the count is not checked against a simulated netlist")
+
     counts = {}
     try:
         for cell in present:

@@ -92,9 +92,11 @@ def test_missing_schematic(tmp_path):
 def test_command_prints_each_present_driver(tmp_path, capsys):
     write(tmp_path, DRIVER)
     write(tmp_path, DRIVER.replace("bsdrv_4", "bsee_4"), cell="bsee_4")
-    assert devices.main(["--root", str(tmp_path)]) == 0
-    printed = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
+    assert devices.main(["--root", str(tmp_path), "--netlist", ""]) == 0
+    output = capsys.readouterr().out
+    printed = [line for line in output.splitlines() if " = " in line]
     assert printed == ["bsdrv_4 = 5", "bsee_4 = 5"]
+    assert "not checked against a simulated netlist" in output
 
 
 def test_command_fails_on_a_driver_without_schematic(tmp_path, capsys):
