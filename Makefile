@@ -23,7 +23,7 @@ BUILT_VERILOG := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).v)
 # Print how long each target took
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef lib verilog signoff signoff-hv33 signoff-boot15 test sizing driver-sizing driver-tables fanout compare clean
+.PHONY: all cells lef lib verilog block block-tables signoff signoff-hv33 signoff-boot15 test sizing driver-sizing driver-tables fanout compare clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -75,9 +75,48 @@ $(BUILT_VERILOG) &: build/lib/hv33_tt.lib pokick/verilog.py pokick/liberty.py
 cells/%.v: build/cells/%.v
 	cp $< $@
 
+# Routed hv33 block through OpenROAD-flow-scripts, on a copy of the flow's platform.
+# Run the flow's own make with -j1, because its targets race under a job server;
+# OpenROAD still takes NUM_CORES threads
+BLOCK_WORK := build/block/hv33
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/hv33/base
+BLOCK_LOGS := $(BLOCK_WORK)/logs/ihp-sg13g2/hv33/base
+BLOCK_PLATFORM := build/block/platform/ihp-sg13g2
+BLOCK_STEPS := synth floorplan place cts route finish
+BLOCK_FLOW = $(MAKE) -j1 --no-print-directory -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/block/hv33/config.mk PLATFORM_DIR=$(CURDIR)/$(BLOCK_PLATFORM) NUM_CORES=$(JOBS)
+BLOCK_CHECK := --source block/hv33/hv33_block.v --routed $(BLOCK_RESULTS)/6_final.def \
+	--route-metrics $(BLOCK_LOGS)/5_2_route.json
+
+block: build/block/hv33.stamp
+
+# Run the flow step by step, so that each step's time is printed
+build/block/hv33.stamp: $(CELLS:%=build/gds/%.gds) $(wildcard block/hv33/*) pokick/block.py
+	@rm -rf $(BLOCK_WORK) $(BLOCK_PLATFORM) $@
+	@mkdir -p $(BLOCK_WORK) $(dir $(BLOCK_PLATFORM))
+	cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 $(BLOCK_PLATFORM)
+	@for step in $(BLOCK_STEPS); do \
+		start=$$(date +%s); \
+		$(BLOCK_FLOW) $$step > $(BLOCK_WORK)/$$step.log 2>&1 || { tail -40 $(BLOCK_WORK)/$$step.log; echo "block: $$step failed"; exit 1; }; \
+		echo "block: $$step took $$(( $$(date +%s) - start )) s"; \
+	done
+	$(PYTHON) -m pokick.block check $(BLOCK_CHECK)
+	@for corner in $(CORNERS); do \
+		BLOCK_LIB=lib/hv33_$$corner.lib BLOCK_RESULTS=$(BLOCK_RESULTS) sta -no_splash -exit block/hv33/timing.tcl \
+			> $(BLOCK_WORK)/timing_$$corner.txt 2>&1 || { cat $(BLOCK_WORK)/timing_$$corner.txt; exit 1; }; \
+		$(PYTHON) -m pokick.block timing $(BLOCK_WORK)/timing_$$corner.txt --corner $$corner || exit 1; \
+	done
+	@touch $@
+
+# Block tables of doc/block.rst from the last block run
+block-tables:
+	$(PYTHON) -m pokick.block tables $(BLOCK_CHECK) --final-metrics $(BLOCK_LOGS)/6_report.json \
+		--timing $(foreach corner,$(CORNERS),$(corner)=$(BLOCK_WORK)/timing_$(corner).txt) \
+		--run "make block" --out doc/block_figures.rst
+
 signoff: signoff-hv33 signoff-boot15
 
-signoff-hv33: cells $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG)
+signoff-hv33: cells block $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG)
 	$(call TIMED,signoff run signoff/hv33.toml)
 
 # Run after hv33, so that the two runs never share the cores

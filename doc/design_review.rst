@@ -2,12 +2,13 @@ Design review findings
 ======================
 
 The architecture had one design review before any design work. It looked for
-failures at limits and mode changes and for budgets that do not close, but not
-yet at ordinary operation. A second reading of the architecture added the case
-marked C1, and boot15's first abutment run found the case marked T1. Each
-finding below names
-the test or run that covers it, or the row of ``signoff/pending`` that stands
-for it until the part it concerns is built.
+failures at limits and mode changes and for budgets that do not close. A second
+review looked at ordinary operation (the cases marked O) after the row and its
+first cells had landed, and a route probe found the cases marked R. A second
+reading of the architecture added the case marked C1, and boot15's first
+abutment run found the case marked T1. Each finding below names the test or
+run that covers it, or the row of ``signoff/pending`` that stands for it until
+the part it concerns is built.
 
 ======  =======================================  ========  ===============================================  ============================================================
 Id      Failing case                             Severity  Fix                                              Covered by
@@ -51,5 +52,21 @@ C1      full-height N pockets in flipped rows    serious   pocket NWell at least
                                                            NWell ending on the cell edge                    ``unbuilt:case:n_pocket_rows``
 T1      two taps side by side break NBL.b        serious   NWell tie drawn without nBuLay; the row check    ``signoff run signoff/boot15.toml``, abutment;
                                                            refuses nBuLay in the tap                        ``tests/test_row.py``
-O       ordinary operation has had no review     unrated   the next design review covers it                 not covered yet
+O1      the flow deletes every cell whose        serious   every instance and signal net dont_touch before  ``make block``: ``pokick/block.py check`` finds every source
+        function is Y = A                                  floorplan, no port buffers, and each cell's      instance in the routed block with its cell;
+                                                           count in the source and the routed block         ``tests/test_block.py``
+O2      the platform's 0.44 um follow-pins       serious   the block's own ``pdn.tcl`` with 0.28 um         ``signoff run signoff/hv33.toml``, routed: the kit's DRC
+        break M1.b in every cell                           follow-pins, and its own track and tap scripts   finds nothing; ``tests/test_block.py`` holds the follow-pins
+                                                                                                            to the rail width
+O3      no ring oscillator can be built from     serious   inv_1 in boot15 closes each driver's ring,       ``unbuilt:case:boot15_rings``
+        the boot15 cells                                   written as keep and dont_touch instances
+O4      the pads' core side is 1.2 V (1.5 V)     moderate  a level-down inverter and a level-up stage, or   ``unbuilt:case:pad_core_levels``
+        logic, not 3.3 V                                   an analog pad, settled in the top's review
+O5      the flow stops in floorplan without      moderate  skip the tie repair with its reason, name        ``make block`` runs through floorplan without tie cells;
+        tie cells                                          buf_4 in both buffer settings                    ``tests/test_block.py`` reads the settings and the reason
+R1      a row that ends on inv_1 or buf_4        serious   fill_2 at each row end from the tapcell step     ``signoff run signoff/hv33.toml``, routed: the kit's DRC
+        breaks NW.c1                                                                                        finds nothing; ``pokick/block.py check`` finds an end cell
+                                                                                                            at both ends of every row
+R2      the platform's tracks swap the Metal1    moderate  the block's own ``make_tracks.tcl`` at the       ``tests/test_block.py`` holds each layer's tracks to the
+        and Metal2 pitches                                 technology LEF's pitches                         technology LEF's pitch
 ======  =======================================  ========  ===============================================  ============================================================

@@ -1,0 +1,359 @@
+# Routed block checks and tables
+
+import argparse
+import json
+import re
+import sys
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+# Ties at most 38 um apart along a row (LU.a, LU.b)
+MAX_TAP_GAP_UM = 38.0
+VERILOG_KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign", "supply0", "supply1"}
+
+
+class BlockError(Exception):
+    pass
+
+
+@dataclass
+class Component:
+    name: str
+    cell: str
+    x: int
+    y: int
+
+
+@dataclass
+class Row:
+    name: str
+    x: int
+    y: int
+    orient: str
+    sites: int
+    step: int
+    cells: list = field(default_factory=list)
+
+
+@dataclass
+class Layout:
+    units: int
+    die: tuple
+    rows: list
+    components: list
+
+
+def read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path}: no such file")
+    return path.read_text()
+
+
+def verilog_instances(path):
+    """Return the cell of each instance of a flat structural Verilog netlist."""
+    text = read_text(path)
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
+    if not re.search(r"\bmodule\b", text) or not re.search(r"\bendmodule\b", text):
+        raise BlockError(f"{path}: no complete module")
+
+    instances = {}
+    body = re.sub(r"\bendmodule\b", ";", text)
+    for statement in body.split(";"):
+        statement = " ".join(statement.split())
+        if not statement:
+            continue
+        word = statement.split()[0]
+        if word in VERILOG_KEYWORDS:
+            continue
+        match = re.fullmatch(r"([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\((.*)\)", statement)
+        if not match:
+            raise BlockError(f"{path}: can't read the statement '{statement[:60]}'")
+        name = match.group(2).lstrip("\\")
+        if name in instances:
+            raise BlockError(f"{path}: {name} is instantiated twice")
+        instances[name] = match.group(1)
+    if not instances:
+        raise BlockError(f"{path}: no cell instance")
+    return instances
+
+
+def section(text, name, path):
+    match = re.search(rf"^{name}\s+(\d+)\s*;(.*?)^END {name}\b", text, flags=re.S | re.M)
+    if not match:
+        raise BlockError(f"{path}: no {name} section")
+    return int(match.group(1)), match.group(2)
+
+
+def read_def(path):
+    text = read_text(path)
+    units = re.search(r"^UNITS DISTANCE MICRONS (\d+)\s*;", text, flags=re.M)
+    die = re.search(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)\s*;", text, flags=re.M)
+    if not units or not die:
+        raise BlockError(f"{path}: no UNITS or DIEAREA")
+
+    # Read the rows
+    rows = []
+    for match in re.finditer(r"^ROW (\S+) \S+ (-?\d+) (-?\d+) (\S+) DO (\d+) BY 1 STEP (\d+) 0\s*;", text, flags=re.M):
+        name, x, y, orient, sites, step = match.groups()
+        rows.append(Row(name, int(x), int(y), orient, int(sites), int(step)))
+    if not rows:
+        raise BlockError(f"{path}: no ROW")
+
+    # Read the placed components
+    expected, body = section(text, "COMPONENTS", path)
+    components = []
+    for statement in body.split(";"):
+        statement = " ".join(statement.split())
+        if not statement:
+            continue
+        match = re.fullmatch(r"- (\S+) (\S+)(?: \+ SOURCE \w+)? \+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) \w+", statement)
+        if not match:
+            raise BlockError(f"{path}: can't read the component '{statement[:60]}'")
+        name, cell, x, y = match.groups()
+        components.append(Component(name, cell, int(x), int(y)))
+    if len(components) != expected:
+        raise BlockError(f"{path}: COMPONENTS says {expected}, but {len(components)} are listed")
+    return Layout(int(units.group(1)), tuple(int(value) for value in die.groups()), rows, components)
+
+
+def place_in_rows(layout, path):
+    by_y = {}
+    for row in layout.rows:
+        row.cells = []
+        by_y[row.y] = row
+    for component in layout.components:
+        row = by_y.get(component.y)
+        if row is None or not row.x <= component.x < row.x + row.sites * row.step:
+            raise BlockError(f"{path}: {component.name} lies in no row")
+        row.cells.append(component)
+    for row in layout.rows:
+        row.cells.sort(key=lambda component: component.x)
+
+
+def compare_instances(source, routed):
+    """Return the faults of source instances that are missing or swapped in the routed block."""
+    faults = []
+    for name, cell in source.items():
+        if name not in routed:
+            faults.append(f"{name} ({cell}) is not in the routed block")
+        elif routed[name] != cell:
+            faults.append(f"{name} is {routed[name]} in the routed block, {cell} in the source")
+    return faults
+
+
+def compare_counts(source, routed, physical):
+    """Return the lines of the count table and the list of faults."""
+    lines = [f"{'cell':<10} {'source':>8} {'routed':>8}"]
+    faults = []
+    for cell in sorted(set(source) | set(routed)):
+        lines.append(f"{cell:<10} {source.get(cell, 0):>8} {routed.get(cell, 0):>8}")
+        if cell in source and routed.get(cell, 0) != source[cell]:
+            faults.append(f"{cell}: {source[cell]} in the source, {routed.get(cell, 0)} routed")
+        elif cell not in source and cell not in physical:
+            faults.append(f"{cell}: {routed[cell]} routed, none in the source and not a tap, fill or end cell")
+    return lines, faults
+
+
+def row_figures(layout, tap, endcaps, width_um):
+    """Return the largest tap gap of each row, in um, and the list of faults."""
+    faults = []
+    gaps = {}
+    half = width_um / 2
+    for row in layout.rows:
+        if not row.cells:
+            faults.append(f"{row.name}: empty")
+            continue
+        first, last = row.cells[0], row.cells[-1]
+        if first.x != row.x or first.cell not in endcaps:
+            faults.append(f"{row.name}: starts with {first.cell} at x = {first.x / layout.units:.2f}, not an end cell")
+        if last.cell not in endcaps:
+            faults.append(f"{row.name}: ends with {last.cell}, not an end cell")
+        centres = [cell.x / layout.units + half for cell in row.cells if cell.cell == tap]
+        if not centres:
+            faults.append(f"{row.name}: no {tap}")
+            continue
+        gap = max((b - a for a, b in zip(centres, centres[1:])), default=0.0)
+        gaps[row.name] = gap
+        if gap > MAX_TAP_GAP_UM:
+            faults.append(f"{row.name}: taps {gap:.2f} um apart, more than {MAX_TAP_GAP_UM:g} um")
+    return gaps, faults
+
+
+def check(args):
+    instances = verilog_instances(args.source)
+    layout = read_def(args.routed)
+    place_in_rows(layout, args.routed)
+    source = Counter(instances.values())
+    routed = Counter(component.cell for component in layout.components)
+
+    # Compare instance counts and names
+    print(f"block: instances by cell in {args.source} and {args.routed}")
+    lines, faults = compare_counts(source, routed, set(args.physical) | {args.tap} | set(args.endcap))
+    for line in lines:
+        print(f"  {line}")
+    faults += compare_instances(instances, {component.name: component.cell for component in layout.components})
+
+    # Check row ends and tap gaps
+    gaps, row_faults = row_figures(layout, args.tap, set(args.endcap), args.tap_width)
+    faults += row_faults
+    if gaps:
+        worst = max(gaps, key=gaps.get)
+        print(f"block: {len(layout.rows)} rows, largest tap gap {gaps[worst]:.2f} um in {worst}")
+
+    # Check detailed routing
+    metrics = read_metrics(args.route_metrics)
+    errors = metric(metrics, "detailedroute__route__drc_errors", args.route_metrics)
+    print(f"block: detailed routing ends with {errors} violations")
+    if errors != 0:
+        faults.append(f"detailed routing ends with {errors} violations")
+
+    for fault in faults:
+        print(f"block: FAIL {fault}")
+    print("block: PASS" if not faults else f"block: FAIL, {len(faults)} faults")
+    return 1 if faults else 0
+
+
+def read_metrics(path):
+    try:
+        return json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise BlockError(f"{path}: not JSON ({error})")
+
+
+def metric(metrics, key, path):
+    if key not in metrics:
+        raise BlockError(f"{path}: no {key}")
+    value = metrics[key]
+    if not isinstance(value, (int, float)):
+        raise BlockError(f"{path}: {key} is not a number")
+    return value
+
+
+def read_timing(path):
+    figures = {}
+    for line in read_text(path).splitlines():
+        if line.startswith("figure "):
+            parts = line.split()
+            if len(parts) != 3:
+                raise BlockError(f"{path}: can't read '{line}'")
+            figures[parts[1]] = parts[2]
+    needed = ("worst_setup_slack_ns", "worst_arrival_ns", "worst_startpoint", "worst_endpoint",
+              "worst_hold_slack_ns", "max_slew_slack_ns", "max_capacitance_slack_pf")
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise BlockError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+SLACKS = ("worst_setup_slack_ns", "worst_hold_slack_ns", "max_slew_slack_ns", "max_capacitance_slack_pf")
+
+
+def timing(args):
+    figures = read_timing(args.report)
+    for name, value in figures.items():
+        print(f"block: {args.corner} {name} {value}")
+
+    # Fail on any negative slack
+    faults = []
+    for name in SLACKS:
+        try:
+            value = float(figures[name])
+        except ValueError:
+            raise BlockError(f"{args.report}: {name} is not a number")
+        if value < 0:
+            faults.append(f"{args.corner} {name} is {figures[name]}")
+    for fault in faults:
+        print(f"block: FAIL {fault}")
+    return 1 if faults else 0
+
+
+def simple_table(header, rows):
+    widths = [max(len(str(line[column])) for line in (header, *rows)) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    text = [rule, "  ".join(f"{cell:<{width}}" for cell, width in zip(header, widths)).rstrip(), rule]
+    text += ["  ".join(f"{cell:<{width}}" for cell, width in zip(line, widths)).rstrip() for line in rows]
+    return text + [rule]
+
+
+def tables(args):
+    source = Counter(verilog_instances(args.source).values())
+    layout = read_def(args.routed)
+    place_in_rows(layout, args.routed)
+    routed = Counter(component.cell for component in layout.components)
+    gaps, _ = row_figures(layout, args.tap, set(args.endcap), args.tap_width)
+    if not gaps:
+        raise BlockError(f"{args.routed}: no row holds a {args.tap}")
+    route = read_metrics(args.route_metrics)
+    final = read_metrics(args.final_metrics)
+    timing = {}
+    for item in args.timing:
+        corner, _, path = item.partition("=")
+        timing[corner] = read_timing(path)
+
+    units = layout.units
+    x0, y0, x1, y1 = layout.die
+    row = layout.rows[0]
+    summary = [
+        ("Die", f"{(x1 - x0) / units:.2f} um x {(y1 - y0) / units:.2f} um"),
+        ("Rows", f"{len(layout.rows)} HvSite rows of {row.sites} sites, {row.sites * row.step / units:.2f} um long"),
+        ("Core area", f"{metric(final, 'finish__design__core__area', args.final_metrics):.0f} um2"),
+        ("Utilisation", f"{100 * metric(final, 'finish__design__instance__utilization', args.final_metrics):.1f}% "
+                        "of the core"),
+        ("Wire length", f"{metric(route, 'detailedroute__route__wirelength', args.route_metrics):.0f} um"),
+        ("Detailed routing violations", f"{metric(route, 'detailedroute__route__drc_errors', args.route_metrics)}"),
+        ("Largest tap gap in a row", f"{max(gaps.values()):.2f} um"),
+    ]
+    counts = [(cell, str(source.get(cell, 0)), str(routed.get(cell, 0))) for cell in sorted(set(source) | set(routed))]
+    paths = [(corner, f"{figures['worst_arrival_ns']} ns", f"{figures['worst_setup_slack_ns']} ns",
+              f"{figures['worst_hold_slack_ns']} ns", f"{figures['max_slew_slack_ns']} ns",
+              f"{figures['max_capacitance_slack_pf']} pF",
+              f"{figures['worst_startpoint']} to {figures['worst_endpoint']}")
+             for corner, figures in timing.items()]
+
+    lines = [f".. Generated by {args.generator}; do not edit.", "",
+             f"Made by ``{args.run}``, from the routed DEF, the flow's metrics and ``block/hv33/timing.tcl``.", ""]
+    lines += simple_table(("Item", "Value"), summary)
+    lines += ["", "Instances by cell, in the source netlist and in the routed block.", ""]
+    lines += simple_table(("Cell", "Source", "Routed"), counts)
+    lines += ["", "Worst paths from OpenSTA with the project's Liberty, on the flow's parasitics.", ""]
+    lines += simple_table(("Corner", "Arrival", "Setup slack", "Hold slack", "Slew slack", "Load slack", "Path"), paths)
+    lines.append("")
+    args.out.write_text("\n".join(lines))
+    print(f"block: wrote {args.out}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check the routed block and write its tables.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name in ("check", "tables"):
+        command = commands.add_parser(name)
+        command.add_argument("--source", type=Path, required=True, help="the block's structural netlist")
+        command.add_argument("--routed", type=Path, required=True, help="the routed DEF")
+        command.add_argument("--route-metrics", type=Path, required=True, help="the flow's 5_2_route.json")
+        command.add_argument("--tap", default="tap")
+        command.add_argument("--tap-width", type=float, default=1.92, help="the tap's width in um")
+        command.add_argument("--endcap", nargs="+", default=["fill_2"])
+        command.add_argument("--physical", nargs="*", default=["fill_1", "fill_2", "fill_4", "fill_8"])
+    table = commands.choices["tables"]
+    table.add_argument("--final-metrics", type=Path, required=True, help="the flow's 6_report.json")
+    table.add_argument("--timing", nargs="+", required=True, help="CORNER=FILE from timing.tcl")
+    table.add_argument("--run", required=True)
+    table.add_argument("--generator", default="make block-tables")
+    table.add_argument("--out", type=Path, required=True)
+    report = commands.add_parser("timing")
+    report.add_argument("report", type=Path, help="the output of timing.tcl")
+    report.add_argument("--corner", required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        return {"check": check, "tables": tables, "timing": timing}[args.command](args)
+    except BlockError as error:
+        print(f"block: FAIL {error}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

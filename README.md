@@ -2,7 +2,7 @@
 
 Pokick is a small standard-cell library on the thick-oxide devices of IHP SG13G2 (`sg13_hv_nmos` and `sg13_hv_pmos`), and the test die that measures it on a shuttle. It gives the I/O side of a chip a 3.3 V logic row, and it carries three bootstrapped drivers so that the die can show whether the leakage-free driver of the enhanced bootstrapped CMOS driver letter is worth a place in that logic.
 
-The row and its numbers are described in `doc/row.rst`, the cells, their sizes and their characterisation in `doc/cells.rst`, and the bootstrapped drivers, their bench and the shared load in `doc/drivers.rst`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`.
+The row and its numbers are described in `doc/row.rst`, the cells, their sizes and their characterisation in `doc/cells.rst`, the routed hv33 block and how you use the library in your own OpenROAD-flow-scripts design in `doc/block.rst`, and the bootstrapped drivers, their bench and the shared load in `doc/drivers.rst`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`.
 
 ## Cells
 
@@ -15,20 +15,20 @@ The row and its numbers are described in `doc/row.rst`, the cells, their sizes a
 | bsdrv_4 | Y = A, the letter's Fig. 2 | designed and sized on schematic, not drawn yet |
 | rcload | the drivers' shared 1 kOhm, 1 pF load, not a row cell | drawn and checked by its bench |
 
-Every check of `signoff run signoff/hv33.toml` passes for the hv33 cells except `routed`, because the routed block is not built yet. `signoff run signoff/boot15.toml` judges buf_4, tap, the fill cells, bsdrv_4 and rcload at the 1.5 V corners. bsdrv_4's rows hold on its schematic until it is drawn. That and everything else that the specification names stands in `signoff/pending`.
+`signoff run signoff/hv33.toml` passes for the hv33 cells, with the routed hv33 block of 320 inv_1 and buf_4 instances. `signoff run signoff/boot15.toml` judges buf_4, tap, the fill cells, bsdrv_4 and rcload at the 1.5 V corners. bsdrv_4's rows hold on its schematic until it is drawn. That and everything else that the specification names stands in `signoff/pending`.
 
 ## Setting up
 
-You need these tools on the PATH: `klayout` (0.30), `magic`, `netgen`, `ngspice`, `make`, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. The IHP SG13G2 kit must be installed under `$PDK_ROOT/ihp-sg13g2`.
+You need these tools on the PATH: `klayout` (0.30), `magic`, `netgen`, `ngspice`, `openroad`, `yosys`, `sta`, `make`, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. `$FLOW_HOME` must name the `flow` folder of OpenROAD-flow-scripts. The IHP SG13G2 kit must be installed under `$PDK_ROOT/ihp-sg13g2`.
 
 Two commands do the work.
 
 | command | what it does |
 |---|---|
-| `make` | draws every cell into `build/gds/`, writes the LEF views into `build/lef/`, characterises the extracted cells into `build/lib/`, writes their Verilog models into `build/cells/` and runs `signoff run signoff/hv33.toml` and `signoff run signoff/boot15.toml` |
+| `make` | draws every cell into `build/gds/`, writes the LEF views into `build/lef/`, characterises the extracted cells into `build/lib/`, writes their Verilog models into `build/cells/`, routes the hv33 block into `build/block/hv33/` and runs `signoff run signoff/hv33.toml` and `signoff run signoff/boot15.toml` |
 | `make test` | runs the tests in `tests/` |
 
-`make lef`, `make lib` and `make verilog` copy the rebuilt LEF views, Liberty files and Verilog models into `lef/`, `lib/` and `cells/` for committing. Signoff compares the committed views with the ones it has just seen built. `make sizing` runs the schematic sizing bench of the unit inverter, `make driver-sizing` the sizing sweep of bsdrv_4, `make driver-tables` writes the driver tables of `doc/drivers.rst` and the draft datasheet of bsdrv_4 from the last boot15 run, `make fanout` the fanout-of-4 delay of inv_1 on its extracted and schematic netlists, and `make compare` sets inv_1 and buf_4 beside the kit's cells. CI runs `.ci/run`, which installs the packages, prints `signoff/pending`, runs `make` and then `make test`.
+`make lef`, `make lib` and `make verilog` copy the rebuilt LEF views, Liberty files and Verilog models into `lef/`, `lib/` and `cells/` for committing. Signoff compares the committed views with the ones it has just seen built. `make block` routes the hv33 block alone and `make block-tables` writes the tables of `doc/block.rst` from its last run. `make sizing` runs the schematic sizing bench of the unit inverter, `make driver-sizing` the sizing sweep of bsdrv_4, `make driver-tables` writes the driver tables of `doc/drivers.rst` and the draft datasheet of bsdrv_4 from the last boot15 run, `make fanout` the fanout-of-4 delay of inv_1 on its extracted and schematic netlists, and `make compare` sets inv_1 and buf_4 beside the kit's cells. CI runs `.ci/run`, which installs the packages, prints `signoff/pending`, runs `make block` and `make` with the time of each, and then `make test`.
 
 ## Sign-off
 
@@ -42,12 +42,13 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `cells/CELL/` | a cell's CDL schematic, its KLayout Ruby layout macro and its generated Verilog model |
 | `cells/hv33.toml` | the cell functions and index grids of the characterisation |
 | `cells/bsdrv_4/datasheet.md` | the draft datasheet of bsdrv_4, generated |
+| `block/hv33/` | the routed block's generated netlist, constraints, flow configuration and its own flow scripts |
 | `lef/` | generated LEF views, committed |
 | `lib/` | generated Liberty files, `hv33_tt.lib` and `hv33_ss.lib`, committed |
-| `pokick/` | Python drivers: the LEF writer, the row checks, the characteriser with its Liberty and Verilog writers, the fanout and kit comparisons, and the post scripts of the driver, device-count and rcload benches |
+| `pokick/` | Python drivers: the LEF writer, the row checks, the characteriser with its Liberty and Verilog writers, the fanout and kit comparisons, the block's netlist writer and checks, and the post scripts of the driver, device-count and rcload benches |
 | `benches/` | SPICE benches, among them `drivers.sp` and `rcload.sp` |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest tests, with `tests/faults/` for planted faults |
-| `doc/` | the row, the cells, the drivers, the design review |
+| `doc/` | the row, the cells, the routed block, the drivers, the design review |
 
-GDS files, extraction output and waveforms are built into `build/` and never committed.
+GDS files, extraction output, waveforms and the flow's results are built into `build/` and never committed.
