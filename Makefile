@@ -8,6 +8,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export FLOW_HOME ?= /opt/orfs/flow
 
 CORNERS := tt ss
 JOBS ?= $(shell nproc)
