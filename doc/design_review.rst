@@ -41,7 +41,8 @@ B2      the boost rule leaves out the precharge  serious   the precharge formula
         of PP and NN                                       from gate charge over the swing                  ``bsdrv_4_n_level_sharing``, with C_pre from the second
                                                                                                             simulation; ``tests/test_charge_sharing.py``
 B3      CI cannot close on 2 cores               serious   budgets in core-minutes, characterisation 12,    ``.ci/run`` prints each make target's time; ``bash .ci/run``
-                                                           signoff 60, CI 100                               in a clean clone took 56 s, 3.9 core-minutes, on 8 cores
+                                                           signoff 60, CI 100                               in a clean clone, with the routed block, took 86 s and 4.4
+                                                                                                            core-minutes on 8 cores, and 131 s on 2 cores
 B4      the droop window rests on the wrong      moderate  as L2                                            as L2
         physics
 B5      a 1.80 V supply passes every peak check  moderate  keep 1.65 V as the stated limit, report the      the locked peak rows, met on the schematic at 2.78 V at

@@ -30,6 +30,9 @@ override export ABC_DRIVER_CELL = buf_4
 # holds no constants; floorplan.tcl would stop looking up the platform's tie cells (O5)
 export SKIP_REPAIR_TIE_FANOUT = 1
 
+# Leave the platform's tie names to Yosys's hilomap, which maps nothing here because
+# the netlist holds no constants
+
 # Own scripts for HvSite rows (O2, R1, R2)
 override export PDN_TCL = $(BLOCK_HOME)/pdn.tcl
 override export TAPCELL_TCL = $(BLOCK_HOME)/tapcell.tcl
