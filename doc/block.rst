@@ -127,7 +127,8 @@ variables without ``?=``, so give each one with ``override export``.
 Take ``pdn.tcl``, ``make_tracks.tcl``, ``tapcell.tcl`` and ``dont_touch.tcl``
 from ``block/hv33/`` as well. Keep ``dont_touch.tcl`` whenever your netlist
 instantiates buf_4 or another cell with Y = A, because OpenROAD's
-``remove_buffers`` deletes such cells and the repair steps resize them. A
+``remove_buffers`` deletes such cells and later repair steps may insert or
+swap them. A
 synthesised design that should be buffered freely can leave that hook out.
 Run ``pokick/block.py check`` on your routed DEF to print each cell's count
 and to check the row ends and tap gaps.
