@@ -1,6 +1,7 @@
 # Pokick thick-oxide library
 
 CELLS := tap fill_1 fill_2 fill_4 fill_8 inv_1 buf_4
+BOOT15_CELLS := bsdrv_4
 LOADS := rcload
 PYTHON ?= python3
 KLAYOUT ?= klayout
@@ -13,9 +14,9 @@ export FLOW_HOME ?= /opt/orfs/flow
 CORNERS := tt ss
 JOBS ?= $(shell nproc)
 
-GDS := $(CELLS:%=build/gds/%.gds) $(LOADS:%=build/gds/%.gds)
-LEF := lef/hv_site.lef $(CELLS:%=lef/%.lef)
-BUILT_LEF := build/lef/hv_site.lef $(CELLS:%=build/lef/%.lef)
+GDS := $(CELLS:%=build/gds/%.gds) $(BOOT15_CELLS:%=build/gds/%.gds) $(LOADS:%=build/gds/%.gds)
+LEF := lef/hv_site.lef $(CELLS:%=lef/%.lef) $(BOOT15_CELLS:%=lef/%.lef)
+BUILT_LEF := build/lef/hv_site.lef $(CELLS:%=build/lef/%.lef) $(BOOT15_CELLS:%=build/lef/%.lef)
 LIB := $(CORNERS:%=lib/hv33_%.lib)
 BUILT_LIB := $(CORNERS:%=build/lib/hv33_%.lib)
 VERILOG := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)

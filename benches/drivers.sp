@@ -14,11 +14,19 @@ vdd_buf_4 vdd_buf_4 0 {vdd}
 xbuf_4 a y_buf_4 vdd_buf_4 0 buf_4
 xload_buf_4 y_buf_4 0 rcload
 
-* Fig. 2 driver with its N pocket junction
+* Fig. 2 driver with its pocket junctions, which neither the schematic nor Magic's
+* extraction carries. The sizes are the drawn ones: the isolbox's outer ring, and
+* the N pocket's NWell.
 vdd_bsdrv_4 vdd_bsdrv_4 0 {vdd}
 xbsdrv_4 a y_bsdrv_4 vdd_bsdrv_4 0 bsdrv_4
 xload_bsdrv_4 y_bsdrv_4 0 rcload
-xnpocket_bsdrv_4 xbsdrv_4.n 0 ddnwpsub w=4.86u l=9.3u
+xppocket_bsdrv_4 xbsdrv_4.p vdd_bsdrv_4 0 isolbox l=16.32u w=5.66u
+xnpocket_bsdrv_4 xbsdrv_4.n 0 ddnwpsub w=3.46u l=12.51u
+
+* The same driver without them
+vdd_bsdrv_4_bare vdd_bsdrv_4_bare 0 {vdd}
+xbsdrv_4_bare a y_bsdrv_4_bare vdd_bsdrv_4_bare 0 bsdrv_4
+xload_bsdrv_4_bare y_bsdrv_4_bare 0 rcload
 
 .option reltol=1e-4
 .control
@@ -29,5 +37,6 @@ option numdgt=10
 tran 0.1n 4420n 0 2n
 wrdata drivers_buf_4.txt v(a) v(y_buf_4) i(vdd_buf_4)
 wrdata drivers_bsdrv_4.txt v(a) v(y_bsdrv_4) i(vdd_bsdrv_4) v(xbsdrv_4.inb) v(xbsdrv_4.p) v(xbsdrv_4.pp) v(xbsdrv_4.n) v(xbsdrv_4.nn)
+wrdata drivers_bsdrv_4_bare.txt v(a) v(y_bsdrv_4_bare) i(vdd_bsdrv_4_bare) v(xbsdrv_4_bare.inb) v(xbsdrv_4_bare.p) v(xbsdrv_4_bare.pp) v(xbsdrv_4_bare.n) v(xbsdrv_4_bare.nn)
 .endc
 .end

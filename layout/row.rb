@@ -33,9 +33,15 @@ module Pokick
   NTAP_LENGTH = 1.5
   TAP_SPACING = 38.0
 
-  # Insets of a well pocket of its own from the cell edges, so that flipped rows keep NW.b1
+  # Insets of a well pocket of its own from the cell edges, so that flipped rows keep NW.b1.
+  # A cell with pockets draws NWell and nBuLay strips along its VDD edge, because NWell or
+  # generated nBuLay that ends on that edge inside a cell breaks NW.b or NBL.b against a
+  # flipped copy of the cell at some site offset. The kit generates nBuLay 1.0 um inside
+  # NWell, so a 1.0 um NWell strip lets a flipped band's generated nBuLay reach the edge
+  # and meet the drawn strip. The N pocket keeps NBL.d to the nBuLay strip.
   POCKET_VSS_INSET = 0.9
-  N_POCKET_VDD_INSET = 1.8
+  VDD_STRIP = 1.0
+  N_POCKET_VDD_INSET = 3.2
 
   # Gate lengths at the thick-oxide rating
   NMOS_LENGTH = 0.60
@@ -48,15 +54,20 @@ module Pokick
   LAYERS = {
     activ: [1, 0], gatpoly: [5, 0], cont: [6, 0], metal1: [8, 0],
     metal1_pin: [8, 2], metal1_label: [8, 25], psd: [14, 0], nwell: [31, 0],
-    nbulay: [32, 0], thickgateox: [44, 0], boundary: [189, 4]
+    nbulay: [32, 0], thickgateox: [44, 0], boundary: [189, 4],
+    via1: [19, 0], metal2: [10, 0], recog_diode: [99, 31], text: [63, 0]
   }
+
+  # Layers that hold texts and are never merged
+  TEXT_LAYERS = [:metal1_label, :text]
 
   # Layers a PCell may bring into a cell; markers, labels and wells are left behind
   KEPT_FROM_PCELL = {
     "nmosHV" => [:activ, :gatpoly, :cont, :metal1],
     "pmosHV" => [:activ, :gatpoly, :cont, :metal1],
     "ntap1" => [:activ, :cont, :metal1],
-    "ptap1" => [:activ, :cont, :metal1, :psd]
+    "ptap1" => [:activ, :cont, :metal1, :psd],
+    "isolbox" => [:nbulay, :nwell, :recog_diode, :text]
   }
 
   # Device placed in a cell
@@ -157,6 +168,12 @@ module Pokick
       pin("VDD", 0, ROW_HEIGHT - half, @width, ROW_HEIGHT + half)
     end
 
+    # NWell and nBuLay strips along the VDD edge, for a cell with pockets
+    def vdd_strip
+      box(:nwell, 0, ROW_HEIGHT - VDD_STRIP, @width, ROW_HEIGHT)
+      box(:nbulay, 0, ROW_HEIGHT - VDD_STRIP, @width, ROW_HEIGHT)
+    end
+
     # Copy a kit PCell's kept layers into the cell at (x, y)
     def place_pcell(pcell, parameters, x, y)
       variant = @layout.create_cell(pcell, "SG13_dev", parameters)
@@ -171,6 +188,8 @@ module Pokick
           if shape.is_box? || shape.is_polygon? || shape.is_path?
             polygon = shape.dpolygon.transformed(iterator.dtrans)
             @cell.shapes(index).insert(polygon.transformed(move))
+          elsif shape.is_text? && TEXT_LAYERS.include?(key)
+            @cell.shapes(index).insert(shape.dtext.transformed(iterator.dtrans).transformed(move))
           end
           iterator.next
         end
@@ -215,6 +234,27 @@ module Pokick
       box(:metal1, x - pad_width / 2, y - pad_height / 2, x + pad_width / 2, y + pad_height / 2)
     end
 
+    # Via1 with square Metal1 and Metal2 landings, centred at (x, y). The Metal2
+    # landing is 0.20 um high, so that it lines up with a 0.20 um horizontal wire.
+    def via(x, y)
+      box(:via1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+      box(:metal1, x - 0.145, y - 0.165, x + 0.145, y + 0.165)
+      box(:metal2, x - 0.145, y - 0.10, x + 0.145, y + 0.10)
+    end
+
+    # Horizontal Metal2 wire, 0.20 um wide, from one via centre to another
+    def wire(left, right, y)
+      box(:metal2, left - 0.145, y - 0.10, right + 0.145, y + 0.10)
+    end
+
+    # Column of contacts along a vertical Activ strip from bottom to top, with Metal1 over it
+    def contact_column(x, bottom, top)
+      count = ((top - bottom - 0.30) / 0.34).floor + 1
+      start = (bottom + top) / 2 - (count - 1) * 0.17
+      count.times { |k| box(:cont, x - 0.08, start + k * 0.34 - 0.08, x + 0.08, start + k * 0.34 + 0.08) }
+      box(:metal1, x - 0.08, start - 0.13, x + 0.08, start + (count - 1) * 0.34 + 0.13)
+    end
+
     def track(index)
       (index * TRACK_PITCH).round(3)
     end
@@ -222,7 +262,7 @@ module Pokick
     # Merge every layer and write the GDS
     def write(path)
       @layers.each do |key, index|
-        next if key == :metal1_label
+        next if TEXT_LAYERS.include?(key)
         merged = RBA::Region.new(@cell.begin_shapes_rec(index)).merged.each.map(&:dup)
         @cell.shapes(index).clear
         merged.each { |polygon| @cell.shapes(index).insert(polygon) }

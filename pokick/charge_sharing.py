@@ -203,12 +203,13 @@ def capacitance(curve, first, second):
 
 # Figures
 
-def side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, folder):
+def side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, folder, label=None):
     config = SIDES[side]
-    instance = f"x{cell}"
+    label = label or cell
+    instance = f"x{label}"
     time = waves["time"]
     series = {name: waves[f"v({instance}.{name})"] for name in ("inb", config["node"], config["partner"])}
-    output = waves[f"v(y_{cell})"]
+    output = waves[f"v(y_{label})"]
     inb, node, partner = series["inb"], series[config["node"]], series[config["partner"]]
 
     def at(values, moment):
@@ -229,7 +230,7 @@ def side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, fold
     # Sweep the boost capacitance alone
     rest, boost = split_boost(body, side)
     across = [at(inb, moment) - at(node, moment) for moment in (first, second, before, after)]
-    curve_waves = simulate(Path(folder) / f"{cell}_{side}_replica",
+    curve_waves = simulate(Path(folder) / f"{label}_{side}_replica",
                               replica_deck(header, boost, side, min(across) - 0.1, max(across) + 0.1))
     curve = charge_curve(curve_waves)
     boost_step = capacitance(curve, across[0], across[1])
@@ -241,7 +242,7 @@ def side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, fold
         (at(partner, before), at(node, before), at(output, before), at(output, before)),
         (at(node, before), at(node, after), at(output, before), at(output, after)),
     ]
-    forced = simulate(Path(folder) / f"{cell}_{side}_forced",
+    forced = simulate(Path(folder) / f"{label}_{side}_forced",
                          node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases))
     parasitic_step = (delivered(forced, "vnode", 0) + delivered(forced, "vpartner", 0)) / (phases[0][1] - phases[0][0])
     precharge = (delivered(forced, "vpartner", 1) + delivered(forced, "vpartner", 2)) / (phases[2][1] - phases[1][0])
@@ -258,7 +259,7 @@ def side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, fold
     predicted_level = abs(swing) * (boost_level - precharge) / (boost_level + parasitic)
     if abs(predicted_step) < 1e-3 or predicted_level <= 1e-3:
         raise MeasureError(f"{cell} {side.upper()} side: the predicted boost is under 1 mV")
-    prefix = f"{cell}_{side}"
+    prefix = f"{label}_{side}"
     return {
         f"{prefix}_k": node_step / inb_step,
         f"{prefix}_cb_ff": boost_level * 1e15,
@@ -276,15 +277,17 @@ def simulate(folder, deck):
         raise MeasureError(str(error)) from None
 
 
-def figures(cell, waves, vdd, rise_edge, fall_edge, netlist, run_deck, folder):
-    """Charge-sharing figures of both sides of one boosted driver."""
+def figures(cell, waves, vdd, rise_edge, fall_edge, netlist, run_deck, folder, label=None):
+    """Charge-sharing figures of both sides of one boosted driver, instance x{label} of cell."""
+    label = label or cell
     try:
         text = Path(netlist).read_text()
     except OSError as error:
         raise MeasureError(f"{netlist}: {error.strerror}") from None
     ports, body = read_subckt(text, cell)
-    header, extras = deck_parts(run_deck, f"x{cell}")
+    header, extras = deck_parts(run_deck, f"x{label}")
+    extras = [rename_nets(line, {f"vdd_{label}": "vdd"}) for line in extras]
     result = {}
-    result.update(side_figures(cell, "p", waves, vdd, rise_edge, header, ports, body, extras, folder))
-    result.update(side_figures(cell, "n", waves, vdd, fall_edge, header, ports, body, extras, folder))
+    for side, edge in (("p", rise_edge), ("n", fall_edge)):
+        result.update(side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, folder, label))
     return result

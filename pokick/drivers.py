@@ -9,6 +9,9 @@ from pokick import charge_sharing, measure
 from pokick.measure import MeasureError
 
 BASELINE = ("buf_4",)
+
+# A run labelled CELL_bare is CELL without the bench's pocket junction elements
+BARE = "_bare"
 BOOSTED_NODES = ("inb", "p", "pp", "n", "nn")
 VSS = 0.0
 
@@ -39,7 +42,7 @@ class Edges:
 
 @dataclass
 class Run:
-    cell: str
+    label: str
     folder: Path
     supply: float
     time: list
@@ -48,32 +51,36 @@ class Run:
     waves: dict
 
     @property
+    def cell(self):
+        return self.label.removesuffix(BARE)
+
+    @property
     def bootstrapped(self):
         return self.cell not in BASELINE
 
 
 # Waveforms
 
-def columns_of(cell):
-    names = {"a": "v(a)", "y": f"v(y_{cell})", "current": f"i(vdd_{cell})"}
-    if cell not in BASELINE:
-        names.update({node: f"v(x{cell}.{node})" for node in BOOSTED_NODES})
+def columns_of(label):
+    names = {"a": "v(a)", "y": f"v(y_{label})", "current": f"i(vdd_{label})"}
+    if label.removesuffix(BARE) not in BASELINE:
+        names.update({node: f"v(x{label}.{node})" for node in BOOSTED_NODES})
     return names
 
 
 def read_run(path, supply):
     path = Path(path)
-    cell = path.stem.removeprefix("drivers_")
-    if not cell or cell == path.stem:
+    label = path.stem.removeprefix("drivers_")
+    if not label.removesuffix(BARE) or label == path.stem:
         raise MeasureError(f"{path}: not a drivers_CELL.txt file")
     columns = measure.read_wrdata(path)
     signals = {}
-    for key, name in columns_of(cell).items():
+    for key, name in columns_of(label).items():
         if name not in columns:
             raise MeasureError(f"{path}: no column {name!r} (has {' '.join(columns)})")
         signals[key] = columns[name]
     time = columns["time"]
-    return Run(cell, path.parent, supply, time, signals, find_edges(time, signals["a"], supply), columns)
+    return Run(label, path.parent, supply, time, signals, find_edges(time, signals["a"], supply), columns)
 
 
 # Input edges
@@ -219,8 +226,9 @@ BOOTSTRAPPED_MEASUREMENTS = [boost, droop, forward_bias, peaks]
 
 def charge_sharing_figures(run):
     figures = charge_sharing.figures(run.cell, run.waves, run.supply, run.edges.hold_rise, run.edges.hold_fall,
-                                     run.folder / "cells.spice", run.folder / "run.sp", run.folder / "charge_sharing")
-    return {name.removeprefix(f"{run.cell}_"): value for name, value in figures.items()}
+                                     run.folder / "cells.spice", run.folder / "run.sp", run.folder / "charge_sharing",
+                                     label=run.label)
+    return {name.removeprefix(f"{run.label}_"): value for name, value in figures.items()}
 
 
 SECOND_SIMULATIONS = [charge_sharing_figures]
@@ -277,10 +285,10 @@ def main(environment=None):
             print(f"drivers: error: {path.name}: {error}", file=sys.stderr)
             failures += 1
             continue
-        print(f"drivers: {run.cell} at {supply:.4g} V, {len(run.time)} points, period "
+        print(f"drivers: {run.label} at {supply:.4g} V, {len(run.time)} points, period "
               f"{run.edges.period * 1e9:.4g} ns, hold from {run.edges.hold_rise * 1e9:.4g} ns")
         for name, value in figures.items():
-            print(f"{run.cell}_{name} = {value:.6g}")
+            print(f"{run.label}_{name} = {value:.6g}")
     return 1 if failures else 0
 
 

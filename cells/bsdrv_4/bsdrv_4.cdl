@@ -9,10 +9,9 @@ MP1 Y PP VDD VDD sg13_hv_pmos w=8.79u l=0.5u ng=3 m=1
 MP2 PP A VDD VDD sg13_hv_pmos w=2.0u l=0.5u ng=1 m=1
 MN3 PP A P P sg13_hv_nmos w=2.0u l=0.6u ng=1 m=1
 MN4 P PP VSS P sg13_hv_nmos w=2.0u l=0.6u ng=1 m=1
-MCP P INB P P sg13_hv_nmos w=3.6u l=6.0u ng=1 m=1
+MCP P INB P P sg13_hv_nmos w=3.32u l=7.8u ng=1 m=1
 MN2 NN A VSS VSS sg13_hv_nmos w=1.0u l=0.6u ng=1 m=1
 MP3 NN A N N sg13_hv_pmos w=2.0u l=0.5u ng=1 m=1
 MP4 N NN VDD N sg13_hv_pmos w=2.0u l=0.5u ng=1 m=1
-MCN N INB N N sg13_hv_pmos w=3.4u l=5.0u ng=1 m=1
-XISO P VDD VSS isolbox l=11.2u w=6.3u
+MCN N INB N N sg13_hv_pmos w=2.22u l=7.66u ng=1 m=1
 .ENDS
