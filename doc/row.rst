@@ -92,6 +92,35 @@ failure. pSD.i1 at the top of the row can't break alone, because it measures
 the same span as NW.c1 at the top, whose 0.62 um limit breaks first. ``tests/test_pocket_rows.py`` places a pocket in three
 flipped rows and measures the nearest NWell of another net.
 
+The row deck, ``decks/hvrow.drc``, reads the drawn layers of one row cell and
+counts what breaks each of its three rules. ``python3 -m pokick.hvrow
+signoff/hv33.toml`` runs it on every row cell of a configuration, rcload and
+other cells with ``row = false`` left out, and prints each count summed over
+the cells as ``hvrow_RULE``. The ``hvrow`` bench of the configuration holds
+each count to 0.
+
+============  ==============================================================
+Rule          What it holds
+============  ==============================================================
+thickgateox   every gate, GatPoly over Activ, wholly under ThickGateOx
+thin_oxide    every Activ piece wholly under ThickGateOx, so no thin-oxide
+              device or tie
+pocket        every boost capacitor wholly inside its pocket
+============  ==============================================================
+
+A boost capacitor is a gate with no width under 1.0 um, and the deck counts
+each Activ piece that holds one as one capacitor. An NMOS capacitor, whose gate
+has no pSD over it, must lie in an isolated p-well, which is a hole in the
+NWell wholly over nBuLay. A PMOS capacitor must lie in an NWell island that
+reaches neither cell side and holds no nBuLay. The driver also counts the
+capacitors of the cell's schematic, each a MOS device whose drain, source and
+body are one net, and fails when the two counts differ. Under signoff it
+counts them in signoff's netlist of the cell too, with the fingers of each
+capacitor joined, and that count must agree as well. It fails when
+it can't run the deck on a cell, so a missing or unreadable GDS never reads as
+a count of 0. ``tests/test_hvrow.py`` draws probe cells just inside and just
+past the edge of each rule.
+
 Area
 ----
 
