@@ -203,6 +203,26 @@ def capacitance(curve, first, second):
 
 # Figures
 
+def steps(side, waves, vdd, edge, label):
+    """Times of INB's 95% and 5% points on the boosting edge, and INB's and the node's steps between them."""
+    config = SIDES[side]
+    time = waves["time"]
+    inb, node = (waves[f"v(x{label}.{name})"] for name in ("inb", config["node"]))
+    inb_direction = "fall" if side == "p" else "rise"
+    early, late = (0.95, 0.05) if side == "p" else (0.05, 0.95)
+    first = measure.crossing(time, inb, early * vdd, inb_direction, edge)
+    second = measure.crossing(time, inb, late * vdd, inb_direction, edge)
+    inb_step = measure.value_at(time, inb, second) - measure.value_at(time, inb, first)
+    node_step = measure.value_at(time, node, second) - measure.value_at(time, node, first)
+    return first, second, inb_step, node_step
+
+
+def boost_ratio(side, waves, vdd, edge, label):
+    """k, the share of INB's swing that reaches the side's boosted node."""
+    first, second, inb_step, node_step = steps(side, waves, vdd, edge, label)
+    return node_step / inb_step
+
+
 def side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, folder, label=None):
     config = SIDES[side]
     label = label or cell
@@ -216,13 +236,8 @@ def side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, fold
         return measure.value_at(time, values, moment)
 
     # Measure the step across INB's swing and the settled level
-    inb_direction = "fall" if side == "p" else "rise"
-    early, late = (0.95, 0.05) if side == "p" else (0.05, 0.95)
-    first = measure.crossing(time, inb, early * vdd, inb_direction, edge)
-    second = measure.crossing(time, inb, late * vdd, inb_direction, edge)
+    first, second, inb_step, node_step = steps(side, waves, vdd, edge, label)
     before, after = edge - BEFORE, edge + SETTLE
-    inb_step = at(inb, second) - at(inb, first)
-    node_step = at(node, second) - at(node, first)
     swing = at(inb, after) - at(inb, before)
     rail = 0 if side == "p" else vdd
     level = config["sign"] * (at(node, after) - rail)
@@ -261,7 +276,6 @@ def side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, fold
         raise MeasureError(f"{cell} {side.upper()} side: the predicted boost is under 1 mV")
     prefix = f"{label}_{side}"
     return {
-        f"{prefix}_k": node_step / inb_step,
         f"{prefix}_cb_ff": boost_level * 1e15,
         f"{prefix}_cpar_ff": parasitic * 1e15,
         f"{prefix}_cpre_ff": precharge * 1e15,

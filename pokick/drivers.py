@@ -216,10 +216,15 @@ def peaks(run):
     return {"nn_peak_v": highest - VSS, "pp_peak_v": run.supply - lowest}
 
 
+def boost_ratios(run):
+    return {"p_k": charge_sharing.boost_ratio("p", run.waves, run.supply, run.edges.hold_rise, run.label),
+            "n_k": charge_sharing.boost_ratio("n", run.waves, run.supply, run.edges.hold_fall, run.label)}
+
+
 # Measurements of the bootstrapped drivers
 
 # Each takes one driver's run and returns its figures without the cell prefix
-BOOTSTRAPPED_MEASUREMENTS = [boost, droop, forward_bias, peaks]
+BOOTSTRAPPED_MEASUREMENTS = [boost, droop, forward_bias, peaks, boost_ratios]
 
 
 # Second simulation of the bootstrapped drivers
@@ -234,15 +239,31 @@ def charge_sharing_figures(run):
 SECOND_SIMULATIONS = [charge_sharing_figures]
 
 
+class PartialMeasure(MeasureError):
+    """A second simulation failed after the first run's figures were measured."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
 def measure_run(run):
     figures = delays(run)
     figures.update(power(run, max(figures["rise_ns"], figures["fall_ns"])))
-    if run.bootstrapped:
-        for measurement in BOOTSTRAPPED_MEASUREMENTS + SECOND_SIMULATIONS:
+    if not run.bootstrapped:
+        return figures
+    for measurement in BOOTSTRAPPED_MEASUREMENTS + SECOND_SIMULATIONS:
+        try:
             added = measurement(run)
-            if repeated := set(added) & set(figures):
-                raise MeasureError(f"{measurement.__name__} prints {', '.join(sorted(repeated))} a second time")
-            figures.update(added)
+        except MeasureError as error:
+            if measurement not in SECOND_SIMULATIONS:
+                raise
+
+            # Keep the first run's figures, so that a broken boost path still prints its k
+            raise PartialMeasure(f"{measurement.__name__}: {error}", figures) from None
+        if repeated := set(added) & set(figures):
+            raise MeasureError(f"{measurement.__name__} prints {', '.join(sorted(repeated))} a second time")
+        figures.update(added)
     return figures
 
 
@@ -281,6 +302,10 @@ def main(environment=None):
         try:
             run = read_run(path, supply)
             figures = measure_run(run)
+        except PartialMeasure as error:
+            print(f"drivers: error: {path.name}: {error}; the first run's figures follow", file=sys.stderr)
+            failures += 1
+            figures = error.figures
         except MeasureError as error:
             print(f"drivers: error: {path.name}: {error}", file=sys.stderr)
             failures += 1

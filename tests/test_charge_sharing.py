@@ -118,7 +118,7 @@ def test_capacitance_needs_a_swing():
 @pytest.fixture(scope="module")
 def bench(driver_bench):
     run = drivers.read_run(driver_bench / "drivers_bsdrv_4.txt", VDD)
-    return drivers.charge_sharing_figures(run)
+    return {**drivers.boost_ratios(run), **drivers.charge_sharing_figures(run)}
 
 
 @pytest.mark.parametrize("side", ["p", "n"])

@@ -101,10 +101,14 @@ def signals(driver):
     return nodes
 
 
-# Leave out the second simulation, which needs a netlist; tests/test_charge_sharing.py runs it
+# Leave out the second simulation, which needs a netlist, and k, which needs INB to lag
+# A as a real inverter does; tests/test_charge_sharing.py measures both on the bench
 @pytest.fixture(autouse=True)
 def waveforms_only(monkeypatch):
     monkeypatch.setattr(drivers, "SECOND_SIMULATIONS", [])
+    monkeypatch.setattr(drivers, "BOOTSTRAPPED_MEASUREMENTS",
+                        [measurement for measurement in drivers.BOOTSTRAPPED_MEASUREMENTS
+                         if measurement is not drivers.boost_ratios])
 
 
 def write_run(folder, driver=None, cell=CELL, drop=None, garble=None):
@@ -344,3 +348,39 @@ def test_measurement_that_repeats_a_figure(tmp_path, monkeypatch):
     monkeypatch.setattr(drivers, "BOOTSTRAPPED_MEASUREMENTS", drivers.BOOTSTRAPPED_MEASUREMENTS + [drivers.peaks])
     with pytest.raises(MeasureError, match="second time"):
         measured(tmp_path)
+
+
+# A failed second simulation keeps the first run's figures
+def failing_second_simulation(run):
+    raise MeasureError("no boost capacitor between INB and N")
+
+
+def test_second_simulation_failure_keeps_the_first_figures(tmp_path, monkeypatch):
+    monkeypatch.setattr(drivers, "SECOND_SIMULATIONS", [failing_second_simulation])
+    path = write_run(tmp_path)
+    with pytest.raises(drivers.PartialMeasure, match="no boost capacitor") as caught:
+        drivers.measure_run(drivers.read_run(path, SUPPLY))
+    print(sorted(caught.value.figures))
+    assert "boost_neg_mv" in caught.value.figures and "rise_ns" in caught.value.figures
+
+
+def test_post_script_prints_the_first_figures_and_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(drivers, "SECOND_SIMULATIONS", [failing_second_simulation])
+    write_run(tmp_path)
+    status, printed, errors = run_main(tmp_path, capsys)
+    print(errors)
+    assert status == 1
+    assert f"{CELL}_boost_neg_mv" in printed
+    assert "the first run's figures follow" in errors
+
+
+def failing_first_measurement(run):
+    raise MeasureError("no edge")
+
+
+def test_first_run_failure_is_no_partial_measure(tmp_path, monkeypatch):
+    monkeypatch.setattr(drivers, "BOOTSTRAPPED_MEASUREMENTS", [failing_first_measurement])
+    path = write_run(tmp_path)
+    with pytest.raises(MeasureError, match="no edge") as caught:
+        drivers.measure_run(drivers.read_run(path, SUPPLY))
+    assert not isinstance(caught.value, drivers.PartialMeasure)
