@@ -51,10 +51,30 @@ Gate length                   NMOS 0.60 um, PMOS 0.50 um  the 3.3 V rating, SG13
 ============================  ==========================  =====================================================
 
 The NWell stops on the cell edge, so a flipped row above meets it edge to
-edge. A cell with a well pocket of its own keeps the pocket's NWell at least
-0.9 um from the VSS edge and an N pocket at least 1.8 um from the VDD edge. Two
-pockets that face each other across a VSS rail then stay 1.8 um apart, and an N
-pocket stays 1.8 um from the next row's NWell, as NW.b1 asks.
+edge. A cell with well pockets of its own, such as bsdrv_4, needs more care,
+because its NWell band can't run along the whole VDD edge. Any NWell that ends
+on the VDD edge inside the cell leaves a gap or notch against a flipped copy of
+the cell at some site offset. The same holds for the nBuLay that the kit
+generates 1.0 um inside NWell. Such a gap breaks NW.b, 0.62 um, or NBL.b,
+1.5 um, the spaces between shapes of the same net.
+
+A cell with pockets therefore draws two strips along its whole VDD edge, one of
+NWell and one of nBuLay, each 1.0 um high. The NWell strip is as high as the
+inset of the generated nBuLay, so the generated nBuLay of the flipped row's band
+reaches the VDD edge and meets the drawn nBuLay strip there. nBuLay then runs
+unbroken along the edge, and the drawn strip is as wide as NBL.a asks. Where
+the cell's own band stops short of a side, you bring it back at that side at
+least 2.0 um wide. Its generated nBuLay then meets the strip over the 1.0 um of
+NBL.a.
+
+You keep each pocket's NWell at least 0.9 um from the VSS edge. Two pockets that
+face each other across a VSS rail then stay 1.8 um apart, as NW.b1 asks of
+NWell on different nets. You keep an N pocket at least 3.2 um from the VDD
+edge. That leaves 2.2 um to the nBuLay strip, as NBL.d asks of nBuLay and an
+NWell on another net, and more than the 1.8 um of NW.b1 to the NWell strip. A P
+pocket is the kit's ``isolbox``, an isolated p-well in an NWell ring at VDD.
+The ring is on the strips' net, so its upper side may lie on the VDD edge
+inside them.
 
 Tap
 ---
@@ -82,15 +102,24 @@ step can place taps that way, so the tap carries no nBuLay at all.
 Checks
 ------
 
-``python3 -m pokick.row build/gds/*.gds`` holds the template's numbers to
-these rules and each built cell to the template: its outline on the site, both
-rails, and the NWell, pSD and ThickGateOx bands along both cell sides. It also
-refuses any nBuLay in the tap. ``tests/test_row.py`` moves each number just
-past its limit and expects the named rule to fail, and draws nBuLay into a tap,
-which must fail too. One case there is a listed miss, marked as an expected
-failure. pSD.i1 at the top of the row can't break alone, because it measures
-the same span as NW.c1 at the top, whose 0.62 um limit breaks first. ``tests/test_pocket_rows.py`` places a pocket in three
-flipped rows and measures the nearest NWell of another net.
+``python3 -m pokick.row build/gds/CELL.gds ...``, given the row cells,
+holds the template's numbers to these rules and each built cell to the
+template: its outline on the site, both rails, and the NWell, pSD and
+ThickGateOx bands along both cell sides. It also refuses any nBuLay in the
+tap. rcload is no row cell, so you leave it out. ``tests/test_row.py`` moves
+each number just past its limit and expects the named rule to fail, and draws
+nBuLay into a tap, which must fail too. Two cases there are listed misses,
+marked as expected failures. pSD.i1 at the top of the row can't break alone,
+because it measures the same span as NW.c1 at the top, whose 0.62 um limit
+breaks first. NW.b1 to the NWell strip can't break alone either, because it
+measures the same span as NBL.d, which breaks first.
+
+``tests/test_pocket_rows.py`` reads the built
+bsdrv_4, finds its pockets in the drawn NWell and nBuLay, and checks their
+insets and both strips. It then places a flipped copy of the cell below and
+above at every site offset, plain and mirrored, and once with full NWell bands
+in their place. It holds each pocket to NW.b1, NBL.c and NBL.d against the
+NWell and nBuLay of other nets, and a pocket moved just past a limit must fail.
 
 The row deck, ``decks/hvrow.drc``, reads the drawn layers of one row cell and
 counts what breaks each of its three rules. ``python3 -m pokick.hvrow

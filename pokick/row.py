@@ -18,8 +18,11 @@ RULES = {
     "M1.a": 0.16, "M1.b": 0.18, "M1.e width": 0.30, "Act.b": 0.21,
     "TGO.a": 0.27, "TGO.c": 0.34, "NW.c1": 0.62, "NW.d1": 0.62, "NW.e1": 0.62, "NW.f1": 0.62,
     "NW.b1": 1.80, "pSD.a": 0.31, "pSD.i1": 0.40, "pSD.j1": 0.40, "pSD.d1": 0.03,
-    "LU.a": 20.0, "LU.b": 20.0,
+    "NBL.a": 1.00, "NBL.c": 3.20, "NBL.d": 2.20, "LU.a": 20.0, "LU.b": 20.0,
 }
+
+# Inset of the nBuLay that the kit generates inside NWell, SG13G2 Layout Rules, Section 4.2
+GENERATED_NBULAY_INSET = 1.00
 
 # Thick-oxide rating of the SG13G2 Process Specification, Sections 2.4 and 2.5
 RATED_LENGTH = {"NMOS": 0.60, "PMOS": 0.50}
@@ -78,7 +81,7 @@ NAMES = [
     "NMOS_TOP_LIMIT", "PMOS_BOTTOM_LIMIT", "PMOS_TOP", "PSD_BOTTOM", "ACTIV_SIDE_MARGIN",
     "TAP_SITES", "PTAP_X", "PTAP_Y", "PTAP_WIDTH", "PTAP_LENGTH",
     "NTAP_X", "NTAP_Y", "NTAP_WIDTH", "NTAP_LENGTH", "TAP_SPACING", "NMOS_LENGTH", "PMOS_LENGTH",
-    "POCKET_VSS_INSET", "N_POCKET_VDD_INSET",
+    "POCKET_VSS_INSET", "VDD_STRIP", "N_POCKET_VDD_INSET",
 ]
 
 
@@ -118,6 +121,11 @@ def conditions(n):
         ("LU.b", "farthest N+ Activ from a substrate tie", (n["TAP_SPACING"] - n["PTAP_WIDTH"]) / 2, RULES["LU.b"], "<="),
         ("NW.b1", "pocket to a flipped neighbour's pocket across VSS", 2 * n["POCKET_VSS_INSET"], RULES["NW.b1"], ">="),
         ("NW.b1", "N pocket to the next row's NWell across VDD", n["N_POCKET_VDD_INSET"], RULES["NW.b1"], ">="),
+        ("NBL.a", "nBuLay strip along the VDD edge", n["VDD_STRIP"], RULES["NBL.a"], ">="),
+        ("generated nBuLay", "NWell strip, so that a flipped band's nBuLay reaches the VDD edge",
+         n["VDD_STRIP"], GENERATED_NBULAY_INSET, ">="),
+        ("NBL.d", "N pocket to the nBuLay strip", n["N_POCKET_VDD_INSET"] - n["VDD_STRIP"], RULES["NBL.d"], ">="),
+        ("NW.b1", "N pocket to the NWell strip", n["N_POCKET_VDD_INSET"] - n["VDD_STRIP"], RULES["NW.b1"], ">="),
     ]
 
 

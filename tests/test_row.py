@@ -9,7 +9,7 @@ import pytest
 from pokick import lef, row
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["tap", "fill_1", "fill_2", "fill_4", "fill_8", "inv_1", "buf_4"]
+CELLS = ["tap", "fill_1", "fill_2", "fill_4", "fill_8", "inv_1", "buf_4", "bsdrv_4"]
 
 
 @pytest.fixture(scope="module")
@@ -34,6 +34,9 @@ def test_template_values(numbers):
     assert numbers["NMOS_TOP_LIMIT"] == 2.02
     assert numbers["PMOS_BOTTOM_LIMIT"] == 3.26
     assert numbers["PMOS_TOP"] == 6.94
+    assert numbers["POCKET_VSS_INSET"] == 0.9
+    assert numbers["VDD_STRIP"] == 1.0
+    assert numbers["N_POCKET_VDD_INSET"] == 3.2
 
 
 # Set one number just past its limit
@@ -66,6 +69,12 @@ PAST = [
     ("TAP_SPACING", 41.005, "LU.b"),
     ("POCKET_VSS_INSET", 0.895, "NW.b1"),
     ("N_POCKET_VDD_INSET", 1.795, "NW.b1"),
+    ("VDD_STRIP", 0.995, "NBL.a"),
+    ("VDD_STRIP", 0.995, "generated nBuLay"),
+    ("VDD_STRIP", 1.005, "NBL.d"),
+    ("VDD_STRIP", 1.405, "NW.b1"),
+    ("N_POCKET_VDD_INSET", 3.195, "NBL.d"),
+    ("N_POCKET_VDD_INSET", 2.795, "NW.b1"),
 ]
 
 
@@ -78,6 +87,7 @@ def test_just_past_a_limit_fails(numbers, name, value, rule):
 INSIDE = [
     ("RAIL_WIDTH", 0.30), ("NMOS_BOTTOM", 0.34), ("PSD_BOTTOM", 2.86), ("PSD_BOTTOM", 2.42),
     ("PTAP_X", 0.11), ("PTAP_X", 0.81), ("TAP_SPACING", 40.52),
+    ("VDD_STRIP", 1.0), ("N_POCKET_VDD_INSET", 3.2),
 ]
 
 
@@ -105,6 +115,19 @@ def test_each_tap_side_counts(numbers, rule, tie_x, value, side):
                                        "at the top, and NW.c1's 0.62 um limit always breaks before pSD.i1's 0.40 um")
 def test_psd_i1_at_the_top_breaks_alone(numbers):
     assert broken_rules(numbers, PMOS_TOP=7.165) == {"pSD.i1"}
+
+
+def test_n_pocket_to_the_nwell_strip_counts(numbers):
+    lines = [line for line in row.violations(dict(numbers, N_POCKET_VDD_INSET=2.795)) if line.startswith("NW.b1:")]
+    print(f"N_POCKET_VDD_INSET = 2.795: {lines}")
+    assert lines == ["NW.b1: N pocket to the NWell strip is 1.795 um, the rule wants >= 1.8"]
+
+
+@pytest.mark.xfail(strict=True, reason="NW.b1 to the NWell strip measures N_POCKET_VDD_INSET - VDD_STRIP, the same "
+                                       "span as NBL.d to the nBuLay strip, and NBL.d's 2.2 um limit always breaks "
+                                       "before NW.b1's 1.8 um")
+def test_nw_b1_to_the_nwell_strip_breaks_alone(numbers):
+    assert broken_rules(numbers, N_POCKET_VDD_INSET=2.795) == {"NW.b1"}
 
 
 # Template file errors
@@ -140,10 +163,12 @@ def test_unsupported_operator(tmp_path, value):
     assert str(caught.value) == f"{path}:{line}: cannot read the value"
 
 
-def test_template_without_a_number(tmp_path):
+@pytest.mark.parametrize("line", ["TAP_SPACING = 38.0", "VDD_STRIP = 1.0"], ids=["TAP_SPACING", "VDD_STRIP"])
+def test_template_without_a_number(tmp_path, line):
+    name = line.split()[0]
     path = tmp_path / "row.rb"
-    path.write_text((ROOT / "layout" / "row.rb").read_text().replace("TAP_SPACING = 38.0", ""))
-    with pytest.raises(row.RowError, match="no value for TAP_SPACING"):
+    path.write_text((ROOT / "layout" / "row.rb").read_text().replace(line, ""))
+    with pytest.raises(row.RowError, match=f"no value for {name}"):
         row.read_template(path)
 
 
@@ -303,8 +328,10 @@ def test_lef_writer_uses_the_template_site(numbers):
     assert lef.SITE_WIDTH == round(numbers["SITE_WIDTH"] * 1000)
 
 
-def test_command_line_reports(capsys):
-    assert row.main([str(ROOT / "build" / "gds" / "inv_1.gds")]) == 0
+@pytest.mark.parametrize("cell", ["inv_1", "bsdrv_4"])
+def test_command_line_reports(capsys, cell):
+    assert row.main([str(ROOT / "build" / "gds" / f"{cell}.gds")]) == 0
     output = capsys.readouterr().out
-    assert "26 rules, 0 broken" in output
-    assert "follows the template" in output
+    print(output)
+    assert "30 rules, 0 broken" in output
+    assert f"{cell}.gds: follows the template" in output
