@@ -20,7 +20,7 @@ xload_buf_4 y_buf_4 0 rcload
 vdd_bsdrv_4 vdd_bsdrv_4 0 {vdd}
 xbsdrv_4 a y_bsdrv_4 vdd_bsdrv_4 0 bsdrv_4
 xload_bsdrv_4 y_bsdrv_4 0 rcload
-xppocket_bsdrv_4 xbsdrv_4.p vdd_bsdrv_4 0 isolbox l=16.32u w=5.66u
+xppocket_bsdrv_4 xbsdrv_4.p vdd_bsdrv_4 0 isolbox l=14.29u w=6.66u
 xnpocket_bsdrv_4 xbsdrv_4.n 0 ddnwpsub w=3.46u l=12.51u
 
 * The same driver without them

@@ -30,19 +30,27 @@ CORNERS = {
 }
 
 # Each variant changes device sizes of the committed schematic, as DEVICE.w or DEVICE.l
-# in um; the pockets follow the boost capacitors as doc/drivers.rst derives them
+# in um. The capacitors keep the widths that the pockets leave them, and only grow longer.
 VARIANTS = {
-    "C_P 3.6 x 3": {"MCP.l": 3.0},
-    "C_P 3.6 x 4": {"MCP.l": 4.0},
-    "C_P 3.6 x 5": {"MCP.l": 5.0},
-    "C_P 3.6 x 6 (chosen)": {},
-    "C_P 3.6 x 7": {"MCP.l": 7.0},
-    "C_N 3.4 x 3": {"MCN.l": 3.0},
-    "C_N 3.4 x 4": {"MCN.l": 4.0},
-    "C_N 3.4 x 6": {"MCN.l": 6.0},
+    "C_P 3.32 x 4.0": {"MCP.l": 4.0},
+    "C_P 3.32 x 5.5": {"MCP.l": 5.5},
+    "C_P 3.32 x 6.5": {"MCP.l": 6.5},
+    "C_P 3.32 x 7.8 (chosen)": {},
+    "C_P 3.32 x 9.0": {"MCP.l": 9.0},
+    "C_N 2.22 x 4.6": {"MCN.l": 4.6},
+    "C_N 2.22 x 6.1": {"MCN.l": 6.1},
+    "C_N 2.22 x 9.2": {"MCN.l": 9.2},
     "MN4 and MP2 at 1 um": {"MN4.w": 1.0, "MP2.w": 1.0},
     "MP4 at 1 um": {"MP4.w": 1.0},
 }
+
+# Drawn pockets round the capacitors: the isolbox's outside and the N pocket's NWell.
+# The heights are the row's, and the lengths add what each pocket holds beside its
+# capacitor, as cells/bsdrv_4/bsdrv_4.rb draws it.
+P_POCKET_WIDTH = 6.66
+P_POCKET_BESIDE = 6.49
+N_POCKET_WIDTH = 3.46
+N_POCKET_BESIDE = 4.85
 
 FIGURES = ["rise_ns", "fall_ns", "boost_neg_mv", "boost_pos_mv", "p_k", "n_k", "forward_p_v", "forward_n_v",
            "droop_mv_per_us", "nn_peak_v", "pp_peak_v"]
@@ -53,7 +61,7 @@ class SizingError(Exception):
 
 
 def sized(text, changes):
-    """The schematic with some device sizes changed, and its pockets resized to match."""
+    """The schematic with some device sizes changed, and the pocket lengths that follow."""
     lines = text.splitlines()
     for key, value in changes.items():
         device, parameter = key.split(".")
@@ -63,30 +71,30 @@ def sized(text, changes):
             raise SizingError(f"{key}: {len(hits)} devices match")
         lines[hits[0]] = pattern.sub(rf"\g<1>{value:g}u", lines[hits[0]])
     text = "\n".join(lines) + "\n"
-    size = {key: float(re.search(rf"^{device} .*\b{key[-1]}=([0-9.]+)u", text, re.M)[1])
-            for key, device in (("cp_w", "MCP"), ("cp_l", "MCP"), ("cn_w", "MCN"), ("cn_l", "MCN"))}
-
-    # Resize the isolbox around C_P, MN3, MN4 and its tie
-    isolbox = f"XISO P VDD VSS isolbox l={size['cp_l'] + 5.2:.3g}u w={size['cp_w'] + 2.7:.3g}u"
-    text, count = re.subn(r"^XISO .*$", isolbox, text, flags=re.M)
-    if count != 1:
-        raise SizingError("the schematic has no single isolbox")
-    return text, pocket_length(size["cn_l"])
+    lengths = {}
+    for device in ("MCP", "MCN"):
+        found = re.search(rf"^{device} .*\bl=([0-9.]+)u", text, re.M)
+        if not found:
+            raise SizingError(f"the schematic has no {device} with a length")
+        lengths[device] = float(found[1])
+    return text, {"p": lengths["MCP"] + P_POCKET_BESIDE, "n": lengths["MCN"] + N_POCKET_BESIDE}
 
 
-def pocket_length(capacitor_length):
-    """N pocket length around C_N, MP3, MP4 and its tie, with NW.c1 on both ends."""
-    return capacitor_length + 4.3
-
-
-def deck(corner, pocket):
-    """The driver bench with its N pocket junction resized, behind a header for one corner."""
+def deck(corner, pockets):
+    """The driver bench with its pocket junctions resized, behind a header for one corner."""
     settings = CORNERS[corner]
     text = BENCH.read_text()
-    text, count = re.subn(r"(xnpocket_bsdrv_4 \S+ 0 ddnwpsub w=\S+ l=)\S+", rf"\g<1>{pocket:.3g}u", text)
-    if count != 1:
-        raise SizingError("the driver bench has no single N pocket junction")
-    lines = text.splitlines()
+    replacements = [
+        (r"(xppocket_bsdrv_4 \S+ \S+ 0 isolbox l=)\S+( w=)\S+", rf"\g<1>{pockets['p']:.4g}u\g<2>{P_POCKET_WIDTH}u", "P"),
+        (r"(xnpocket_bsdrv_4 \S+ 0 ddnwpsub w=)\S+( l=)\S+", rf"\g<1>{N_POCKET_WIDTH}u\g<2>{pockets['n']:.4g}u", "N"),
+    ]
+    for pattern, replacement, side in replacements:
+        text, count = re.subn(pattern, replacement, text)
+        if count != 1:
+            raise SizingError(f"the driver bench has no single {side} pocket junction")
+
+    # Leave out the driver without junctions, which the sweep does not read
+    lines = [line for line in text.splitlines() if "bsdrv_4_bare" not in line]
     header = [
         f".lib cornerMOShv.lib mos_{settings['process']}",
         f".lib cornerDIO.lib dio_{settings['process']}",
@@ -107,12 +115,12 @@ def schematic(text):
 def job(arguments):
     name, corner, folder = arguments
     try:
-        text, pocket = sized(SCHEMATIC.read_text(), VARIANTS[name])
+        text, pockets = sized(SCHEMATIC.read_text(), VARIANTS[name])
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         baseline = (ROOT / "cells/buf_4/buf_4.cdl").read_text()
         (folder / "cells.spice").write_text(schematic(text) + schematic(baseline) + STATED_LOAD)
-        run_ngspice(folder, deck(corner, pocket), output=f"drivers_{CELL}.txt")
+        run_ngspice(folder, deck(corner, pockets), output=f"drivers_{CELL}.txt")
         (folder / "run.sp").write_text((folder / "deck.sp").read_text())
         run = drivers.read_run(folder / f"drivers_{CELL}.txt", CORNERS[corner]["vdd"])
         return name, corner, drivers.measure_run(run), None
