@@ -12,6 +12,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export FLOW_HOME ?= /opt/orfs/flow
 
 CORNERS := tt ss
+DRIVER_RUN := build/signoff/boot15/spec/drivers
 JOBS ?= $(shell nproc)
 
 GDS := $(CELLS:%=build/gds/%.gds) $(BOOT15_CELLS:%=build/gds/%.gds) $(LOADS:%=build/gds/%.gds)
@@ -25,10 +26,10 @@ BUILT_VERILOG := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).v)
 # Print how long each target took
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef lib verilog block block-tables signoff signoff-hv33 signoff-boot15 test sizing driver-sizing driver-tables fanout compare clean
+.PHONY: all cells lef lib verilog block block-tables signoff signoff-hv33 signoff-boot15 fault-bench test sizing driver-sizing driver-tables fanout compare clean
 .DELETE_ON_ERROR:
 
-all: signoff
+all: signoff fault-bench
 
 cells: $(GDS)
 
@@ -125,6 +126,14 @@ signoff-hv33: cells block $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG)
 signoff-boot15: cells $(BUILT_LEF) | signoff-hv33
 	$(call TIMED,signoff run signoff/boot15.toml)
 
+# Driver bench on the faulty extraction of cn_contact_cut_boost, whose inner nets signoff
+# can't probe, from the artefacts of the boot15 run
+fault-bench: signoff-boot15
+	$(call TIMED,$(PYTHON) -m pokick.fault_bench build/signoff/boot15/netlists/bsdrv_4.spice \
+		build/signoff/boot15/faults/cn_contact_cut_boost/run/netlists/bsdrv_4.spice --cell bsdrv_4 \
+		--runs $(DRIVER_RUN) --corners $(CORNERS) --config signoff/boot15.toml --spec bsdrv_4_n_boost_ratio \
+		--fault cn_contact_cut_boost --figure n_k --out build/fault_bench/cn_contact_cut_boost)
+
 # Schematic sizing run, one ngspice thread in a folder of its own
 sizing:
 	@mkdir -p build/sizing
@@ -135,12 +144,18 @@ sizing:
 driver-sizing:
 	$(call TIMED,$(PYTHON) -m pokick.driver_sizing --jobs $(JOBS))
 
-# Driver tables and the bsdrv_4 datasheet draft from the last boot15 run
-DRIVER_RUN := build/signoff/boot15/spec/drivers
+# Driver tables and the bsdrv_4 datasheet draft from the last boot15 run, with the
+# schematic's boost beside the extracted netlist's
+SCHEMATIC_RUN := build/signoff/boot15.sim.drivers/spec/drivers
 driver-tables:
-	$(PYTHON) -m pokick.driver_table $(DRIVER_RUN) --run "signoff run signoff/boot15.toml" --out doc/driver_figures.rst
+	@# signoff sim ends non-zero while the bsconv_4 and bsee_4 rows print nothing; the table
+	@# script fails on any figure of bsdrv_4 or buf_4 that the run did not print
+	-signoff sim signoff/boot15.toml drivers --schematic > build/driver_schematic.log 2>&1
+	$(PYTHON) -m pokick.driver_table $(DRIVER_RUN) --run "signoff run signoff/boot15.toml" \
+		--schematic $(SCHEMATIC_RUN) --schematic-run "signoff sim signoff/boot15.toml drivers --schematic" \
+		--out doc/driver_figures.rst
 	$(PYTHON) -m pokick.datasheet bsdrv_4 $(DRIVER_RUN) --run "signoff run signoff/boot15.toml" \
-		--state "The cell is designed on schematic and not drawn yet, so every figure here comes from the schematic, with the N pocket's junction estimated from its planned size." \
+		--state "The cell is drawn, and every figure here comes from its extracted netlist with the pocket junctions that the driver bench adds at their drawn sizes." \
 		--out cells/bsdrv_4/datasheet.md
 
 # inv_1 fanout-of-4 delay, extracted beside schematic

@@ -14,13 +14,29 @@ FIGURES = {
 }
 
 
-def write_log(folder, name, figures, extra=""):
+def write_log(folder, name, figures, extra="", labels=("bsdrv_4", "buf_4")):
     run = folder / name
     run.mkdir(parents=True)
     lines = ["drivers: bsdrv_4 at 1.5 V"]
-    for cell in ("bsdrv_4", "buf_4"):
+    for cell in labels:
         lines += [f"{cell}_{key} = {value}" for key, value in figures.items()]
     (run / "post.log").write_text("\n".join(lines) + "\n" + extra)
+
+
+def write_lef(folder, cell, width, height=7.56):
+    folder.mkdir(exist_ok=True)
+    path = folder / f"{cell}.lef"
+    path.write_text(f"MACRO {cell}\n  CLASS CORE ;\n  SIZE {width} BY {height} ;\nEND {cell}\n")
+    return path
+
+
+def write_runs(folder):
+    labels = ("bsdrv_4", "bsdrv_4_bare", "buf_4")
+    for run in ("extracted", "schematic"):
+        for corner in ("tt", "ss", "ff"):
+            write_log(folder / run, corner, FIGURES, labels=labels)
+    write_lef(folder / "lef", "bsdrv_4", 40.32)
+    write_lef(folder / "lef", "buf_4", 4.8)
 
 
 def test_post_log_figures(tmp_path):
@@ -48,13 +64,59 @@ def test_missing_figure(tmp_path):
 
 
 def test_table_holds_both_corners_and_the_kit_cell(tmp_path):
-    for corner in ("tt", "ss", "ff"):
-        write_log(tmp_path, corner, FIGURES)
-    text = driver_table.render(tmp_path, "a test run")
+    write_runs(tmp_path)
+    text = driver_table.render(tmp_path / "extracted", "a test run", tmp_path / "schematic", "a schematic run",
+                               tmp_path / "lef")
     print(text)
     assert text.count("sg13g2_buf_16 (kit, context)") == 2
     assert "-678 / +838" in text
     assert "Made by ``a test run``" in text
+    assert "``a schematic run``" in text
+    assert text.count("304.8") == 2 and text.count("36.3") == 2
+
+
+# Areas from the LEF views
+
+def test_area_from_the_lef(tmp_path):
+    path = write_lef(tmp_path, "bsdrv_4", 40.32)
+    assert driver_table.lef_area(path) == pytest.approx(304.8192)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("MACRO bsdrv_4\nEND bsdrv_4\n", "0 SIZE lines"),
+    ("SIZE 1 BY 7.56 ;\nSIZE 2 BY 7.56 ;\n", "2 SIZE lines"),
+    ("SIZE wide BY 7.56 ;\n", "not a size"),
+])
+def test_garbled_lef(tmp_path, text, message):
+    path = tmp_path / "bsdrv_4.lef"
+    path.write_text(text)
+    with pytest.raises(TableError, match=message):
+        driver_table.lef_area(path)
+
+
+def test_missing_lef(tmp_path):
+    with pytest.raises(TableError, match="No such file"):
+        driver_table.lef_area(tmp_path / "bsdrv_4.lef")
+
+
+# Boost on each netlist
+
+def test_boost_rows_keep_each_netlist_apart(tmp_path):
+    write_runs(tmp_path)
+    (tmp_path / "schematic/tt/post.log").write_text("\n".join(
+        [f"bsdrv_4_{key} = {value}" for key, value in FIGURES.items()]
+        + [f"bsdrv_4_bare_{key} = {value}" for key, value in dict(FIGURES, p_k=0.75).items()]) + "\n")
+    rows = driver_table.boost_rows(tmp_path / "extracted", tmp_path / "schematic")
+    print(rows)
+    assert [row[1] for row in rows[:4]] == [name for name, label in driver_table.NETLISTS]
+    assert rows[3][4] == "0.750" and rows[2][4] == "0.570"
+
+
+def test_boost_rows_need_the_bare_driver(tmp_path):
+    write_runs(tmp_path)
+    (tmp_path / "schematic/ss/post.log").write_text("\n".join(f"bsdrv_4_{key} = {value}" for key, value in FIGURES.items()) + "\n")
+    with pytest.raises(TableError, match="no figure bsdrv_4_bare_boost_neg_mv"):
+        driver_table.boost_rows(tmp_path / "extracted", tmp_path / "schematic")
 
 
 # Datasheet margins
