@@ -6,7 +6,8 @@ failures at limits and mode changes and for budgets that do not close. A second
 review looked at ordinary operation (the cases marked O) after the row and its
 first cells had landed, and a route probe found the cases marked R. A second
 reading of the architecture added the case marked C1, and boot15's first
-abutment run found the case marked T1. Each finding below names the test or
+abutment run found the case marked T1. Drawing bsdrv_4 found the cases marked
+T2 to T4. Each finding below names the test or
 run that covers it, or the row of ``signoff/pending`` that stands for it until
 the part it concerns is built.
 
@@ -15,9 +16,9 @@ Id      Failing case                             Severity  Fix                  
 ======  =======================================  ========  ===============================================  ============================================================
 L1      VDD k predicts twice the boost that the  serious   compare the step of P and N with VDD C_b / (C_b  ``tests/test_charge_sharing.py``; rows
         MOS boost capacitor gives                          + C_par), C_b from charge over the swing, and    ``bsdrv_4_p_step_sharing`` to ``bsdrv_4_n_level_sharing`` of
-                                                           the level with the precharge formula, within     ``signoff run signoff/boot15.toml``, met on the schematic at
-                                                           0.8 to 1.25                                      0.91 to 1.03
-L2      a 20 ns droop window cannot tell MN4's   serious   a 2 us hold measured from 200 ns after the       row ``bsdrv_4_droop``, met on the schematic at 1.8 mV/us at
+                                                           the level with the precharge formula, within     ``signoff run signoff/boot15.toml``, met on
+                                                           0.8 to 1.25                                      the extracted netlist at 0.89 to 1.01
+L2      a 20 ns droop window cannot tell MN4's   serious   a 2 us hold measured from 200 ns after the       row ``bsdrv_4_droop``, met on the extracted netlist at 1.9 mV/us at
         gate on INB from Fig. 2                            edge, at most 5 mV/us for bsdrv_4 and at least   most; droop cases in ``tests/test_drivers.py``;
                                                            10 mV/us for bsconv_4                            ``unbuilt:row:bsconv_4_droop``,
                                                                                                             ``unbuilt:fault:mn4_gate_on_inb``
@@ -25,18 +26,20 @@ L3      the first edge from the DC point is      moderate  characterise each arc
         8.3% faster than a settled one                     state signoff's start state, compare the         the measured edges; ``pokick/drivers.py`` measures each
                                                            bench's settled delay with Liberty               delay after an opposite edge with Y settled
                                                                                                             (``tests/test_drivers.py``); ``unbuilt:view:liberty``
-L4      the opposite edge lifts P to +0.77 V     moderate  delay the inverter so the clamp is on first,     row ``bsdrv_4_forward_bias``, met on the schematic at 0.317
-        and forward biases the P pocket                    hold each pocket's forward bias to 0.4 V         V at ff; ``make driver-sizing`` shows MP4 at 1 um reaching
-                                                                                                            0.507 V
+L4      the opposite edge lifts P to +0.77 V     moderate  delay the inverter so the clamp is on first,     row ``bsdrv_4_forward_bias``, met on the extracted netlist at
+        and forward biases the P pocket                    hold each pocket's forward bias to 0.4 V         0.293 V at ff; ``make driver-sizing`` shows MP4 at 1 um
+                                                                                                            reaching 0.48 V
 L5      the 3.3 V rating is given at 27 C only   moderate  quote the rating with its condition, use the 27  ``tests/test_row.py`` holds the gate lengths to the rating;
                                                            C value at -40 C and 125 C and give the margin   ``cells/bsdrv_4/datasheet.md`` quotes the rating at 27 C and
                                                                                                             the margin at each corner; the locked peak rows at -40 C and
                                                                                                             125 C
-B1      pocket junctions cut k to 0.49 and 0.34  serious   square full-height pockets, the P pocket as the  the isolbox in ``cells/bsdrv_4/bsdrv_4.cdl``; the N pocket
-        and are missing from extraction                    kit's isolbox, the N pocket's junction through   junction in ``benches/drivers.sp``; rows
-                                                           ``extracted`` or a 'tool:' row, k of at least    ``bsdrv_4_p_boost_ratio`` and ``bsdrv_4_n_boost_ratio``, met
-                                                           0.5 per side                                     on the schematic at 0.548 and 0.611;
-                                                                                                            ``unbuilt:row:n_pocket_junction``
+B1      pocket junctions cut k to 0.49 and 0.34  serious   square full-height pockets, the P pocket as the  ``signoff run signoff/boot15.toml`` on the drawn cell: rows
+        and are missing from extraction                    kit's isolbox, the N pocket's junction through   ``bsdrv_4_p_boost_ratio`` and ``bsdrv_4_n_boost_ratio`` met on
+                                                           ``extracted`` or a 'tool:' row, k of at least    the extracted netlist at 0.559 and 0.583 at ss, with both
+                                                           0.5 per side                                     junctions added in ``benches/drivers.sp`` at their drawn
+                                                                                                            sizes (``tests/test_pocket_junctions.py``) and the driver
+                                                                                                            printed without them as bsdrv_4_bare; the 'tool:' row
+                                                                                                            ``tool:pocket_junctions:bsdrv_4``
 B2      the boost rule leaves out the precharge  serious   the precharge formula, with C_pre and C_par      rows ``bsdrv_4_p_level_sharing`` and
         of PP and NN                                       from gate charge over the swing                  ``bsdrv_4_n_level_sharing``, with C_pre from the second
                                                                                                             simulation; ``tests/test_charge_sharing.py``
@@ -45,14 +48,25 @@ B3      CI cannot close on 2 cores               serious   budgets in core-minut
                                                                                                             core-minutes on 8 cores, and 131 s on 2 cores
 B4      the droop window rests on the wrong      moderate  as L2                                            as L2
         physics
-B5      a 1.80 V supply passes every peak check  moderate  keep 1.65 V as the stated limit, report the      the locked peak rows, met on the schematic at 2.78 V at
+B5      a 1.80 V supply passes every peak check  moderate  keep 1.65 V as the stated limit, report the      the locked peak rows, met on the extracted netlist at 2.71 V at
                                                            supply where the worst corner reaches 3.3 V,     most; ``unbuilt:fault:nn_peak_supply``,
                                                            plant the peak faults just beyond it             ``unbuilt:fault:pp_peak_supply``
-C1      full-height N pockets in flipped rows    serious   pocket NWell at least 0.9 um from the VSS edge,  ``tests/test_pocket_rows.py``: full-height pockets touch (0
-        touch the next row's NWells (NW.b1)                N pocket at least 1.8 um from the VDD edge, row  um), inset ones keep 1.8 um; ``tests/test_row.py``;
-                                                           NWell ending on the cell edge                    ``unbuilt:case:n_pocket_rows``
+C1      full-height N pockets in flipped rows    serious   pocket NWell at least 0.9 um from the VSS edge,  ``signoff run signoff/boot15.toml`` on the drawn cell:
+        touch the next row's NWells (NW.b1)                N pocket at least 1.8 um from the VDD edge, row  abutment in both flips and the kit's DRC pass;
+                                                           NWell ending on the cell edge                    ``tests/test_pocket_rows.py`` places the built bsdrv_4 in
+                                                                                                            flipped rows at every site offset and holds each pocket to
+                                                                                                            NW.b1, NBL.c and NBL.d; ``tests/test_row.py``
 T1      two taps side by side break NBL.b        serious   NWell tie drawn without nBuLay; the row check    ``signoff run signoff/boot15.toml``, abutment;
                                                            refuses nBuLay in the tap                        ``tests/test_row.py``
+T2      NWell, or the nBuLay generated in it,    serious   NWell and nBuLay strips, 1.0 um high, along the  ``signoff run signoff/boot15.toml``, abutment and drc;
+        that ends on the VDD edge inside a cell            VDD edge of a cell with pockets, the N pocket    ``tests/test_pocket_rows.py``; ``tests/test_row.py`` holds
+        breaks NW.b or NBL.b against a flipped             3.2 um below that edge                           the strips and the inset to NBL.a and NBL.d
+        copy at some site offset
+T3      PP beside A across the cell cuts the P   serious   PP on a track of its own past the logic, 1.26    ``signoff run signoff/boot15.toml``, row
+        side's extracted k at ss to 0.43                   um from A                                        ``bsdrv_4_p_boost_ratio``, met at 0.559 at ss
+T4      the drawn isolbox is 30% larger than     serious   C_P from 21.6 um2 to 25.9 um2, drawn 3.32 um by  ``make driver-sizing`` with the drawn pocket rule, held to
+        the sizing's estimate, so k at ss falls            7.8 um                                           the layout by ``tests/test_pocket_junctions.py``; row
+        to 0.511 on the schematic                                                                           ``bsdrv_4_p_boost_ratio``
 O1      the flow deletes every cell whose        serious   every instance and signal net dont_touch before  ``make block``: ``pokick/block.py check`` finds every source
         function is Y = A                                  floorplan, no port buffers, and each cell's      instance in the routed block with its cell;
                                                            count in the source and the routed block         ``tests/test_block.py``

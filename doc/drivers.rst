@@ -5,9 +5,10 @@ bsdrv_4 is the leakage-free bootstrapped driver of the enhanced bootstrapped
 CMOS driver letter (Section 3, Fig. 2), built from the SG13G2 thick-oxide
 devices. Its output stage is buf_4's, so that the drivers and their baseline
 differ only in how the output gates are driven. It runs from the boot15
-supplies, 1.35 V to 1.65 V. This page covers its schematic, its sizes, the
-bench that judges it and the first comparison with buf_4. The cell is not
-drawn yet, so every figure here comes from the schematic.
+supplies, 1.35 V to 1.65 V. This page covers its schematic, its layout, its
+sizes, the bench that judges it and the first comparison with buf_4. Unless a
+table says otherwise, its figures come from the extracted netlist of the drawn
+cell.
 
 Circuit
 -------
@@ -40,33 +41,88 @@ MN1     sg13_hv_nmos  3.99 in 3 fingers   0.6     substrate  buf_4's output stag
 MP2     sg13_hv_pmos  2.0                 0.5     row NWell  recharges PP ahead of INB's rise
 MN3     sg13_hv_nmos  2.0                 0.6     P pocket   joins PP to P
 MN4     sg13_hv_nmos  2.0                 0.6     P pocket   clamps P before INB rises
-MCP     sg13_hv_nmos  3.6                 6.0     P pocket   C_P, gate on INB, the rest on P
+MCP     sg13_hv_nmos  3.32                7.8     P pocket   C_P, gate on INB, the rest on P
 MN2     sg13_hv_nmos  1.0                 0.6     substrate  discharges NN
 MP3     sg13_hv_pmos  2.0                 0.5     N pocket   joins NN to N
 MP4     sg13_hv_pmos  2.0                 0.5     N pocket   clamps N before INB falls
-MCN     sg13_hv_pmos  3.4                 5.0     N pocket   C_N, gate on INB, the rest on N
-XISO    isolbox       11.2 x 6.3 outside          P pocket   the isolated p-well at P in an NWell ring at VDD
+MCN     sg13_hv_pmos  2.22                7.66    N pocket   C_N, gate on INB, the rest on N
 ======  ============  ==================  ======  =========  ===============================================================
 
 Every gate is at the rated length or longer, 0.6 um on the NMOS and 0.5 um on
 the PMOS. The schematic counts 12 transistors and boost capacitors, as Fig. 2
-does. The isolbox is listed as a device so that the P pocket's junction is
-part of every simulation. The N pocket is a plain NWell at N, whose junction
-to the substrate no extraction carries, so the driver bench adds it as the
-kit's ``ddnwpsub`` element of 4.86 um by 9.3 um on N. Both pocket sizes are
-estimates from the devices that they hold until the layout is drawn. The P
-pocket's outside height stays under the 6.66 um that the row leaves between
-its 0.9 um inset from VSS and the VDD edge, and the N pocket's height is the
-4.86 um that its insets of 0.9 um and 1.8 um leave.
+does.
+
+The pockets' junctions are not devices of the schematic. signoff's netlist
+reader knows no ``isolbox`` or ``ddnwpsub`` device, and Magic extracts no well
+junction, so neither the schematic nor the extracted netlist can carry them
+and still match in LVS. ``benches/drivers.sp`` therefore adds both at their
+drawn sizes, the kit's ``isolbox`` element of 14.29 um by 6.66 um on P and its
+``ddnwpsub`` element of 12.51 um by 3.46 um on N, and runs a second copy of
+the driver without them, which it prints as ``bsdrv_4_bare``.
+``tests/test_pocket_junctions.py`` holds both elements to the drawn pockets.
+The gap stands in ``signoff/pending`` with a reason that starts with
+``tool:``.
+
+Layout
+------
+
+bsdrv_4 is 84 sites wide, 40.32 um, and 304.8 um2. It keeps the row's rails,
+ThickGateOx over the whole cell and the NWell and pSD bands at both sides, so
+it abuts every row cell. From left to right it holds these parts.
+
+=================  ===============  ===========================================================
+Part               x (um)           Content
+=================  ===============  ===========================================================
+Logic              0 to 7.17        MP0, MN0, MP2, MN2 and buf_4's output stage, an NWell tie
+Substrate tie      7.79 to 8.35     between the row NWell and the N pocket (NW.f1)
+N pocket           8.97 to 21.48    NWell at N, 12.51 x 3.46 um, with MP3, MP4, C_N and its tie
+P pocket           23.28 to 37.57   the kit's isolbox, 14.29 x 6.66 um, with MN3, MN4, C_P and
+                                    a P tie
+Right band         38.19 to 40.32   the row NWell, with the tie that holds the isolbox ring
+=================  ===============  ===========================================================
+
+Both pockets sit 0.9 um above the VSS edge. Along the VDD edge the cell draws
+an NWell strip and an nBuLay strip, each 1.0 um high, across its whole width.
+Without them, NWell or the nBuLay that the kit generates inside NWell ends on
+the VDD edge inside the cell, and a flipped copy of the cell at some site
+offset breaks NW.b or NBL.b against it. signoff's abutment check found both.
+``doc/row.rst`` gives the insets that follow. The N pocket keeps 2.2 um to the
+nBuLay strip (NBL.d), so its top lies 3.2 um below the VDD edge. The isolbox
+ring's top side lies on the VDD edge, inside both strips. The ring is only
+1.05 um wide, too narrow for a tie inside ThickGateOx (NW.e1), so the right
+band carries the tie, 0.62 um from the ring.
+
+The pockets' heights set the capacitors' widths, 3.32 um for C_P and 2.22 um
+for C_N, so both are drawn longer and narrower than the schematic first had
+them. The wires between the logic and the pockets run on Metal2. PP leaves the
+logic on a track of its own, 1.26 um above A, because A rises as PP falls and
+their coupling takes from the P side's boost. With PP beside A across the
+whole cell, the extracted k of the P side at ss was 0.43.
+
+The area beside the other cells of the same drive comes from the LEF views
+and, for the kit's cell, its Liberty. The kit's cell is context only.
+
+=======================  ===========  ===========================================
+Cell                     Area (um2)   Note
+=======================  ===========  ===========================================
+bsdrv_4                  304.8        drawn, 84 sites
+buf_4                    36.3         drawn, 10 sites, the same output stage
+sg13g2_buf_16 (kit)      45.4         thin-oxide, 3.78 um high, context only
+=======================  ===========  ===========================================
+
+bsdrv_4 takes 8.4 times buf_4's area. The pockets take 28.6 um of its
+40.32 um, and their junctions are what the boost pays for them.
 
 Sizing
 ------
 
 ``make driver-sizing`` runs ``python3 -m pokick.driver_sizing``. It changes
-one group of sizes of the committed schematic at a time, resizes the pockets
-to match, runs ``benches/drivers.sp`` at the three boot15 corners and measures
-the waveforms with the driver bench's own post script. The figures below come
-from that run.
+one group of sizes of the committed schematic at a time, resizes the pocket
+junctions as the layout would draw them, runs ``benches/drivers.sp`` at the
+three boot15 corners and measures the waveforms with the driver bench's own
+post script. The pockets' heights are the row's, so a capacitor grows only in
+length, and its pocket grows by as much. The figures below come from that run
+on the schematic.
 
 The boost capacitors are the main choice. A longer capacitor raises the
 boost, but the pocket and its junction grow with it, so the boost per unit of
@@ -74,32 +130,33 @@ capacitor area peaks and then falls. The table gives the boost at tt and the
 least k over the corners, where k is the share of INB's swing that reaches
 the boosted node.
 
-=============  =================  =====================  =========  ==============
-Capacitor      Area (um2)         Boost at tt (mV)       mV / um2   Least k
-=============  =================  =====================  =========  ==============
-C_P 3.6 x 3    10.8               289                    26.8       0.336 (ss)
-C_P 3.6 x 4    14.4               473                    32.8       0.439 (ss)
-C_P 3.6 x 5    18.0               597                    33.2       0.503 (ss)
-C_P 3.6 x 6    21.6               679                    31.4       0.546 (ss)
-C_P 3.6 x 7    25.2               740                    29.4       0.577 (ss)
-C_N 3.4 x 3    10.2               559                    54.8       0.450 (ss)
-C_N 3.4 x 4    13.6               732                    53.8       0.545 (ss)
-C_N 3.4 x 5    17.0               838                    49.3       0.609 (ss)
-C_N 3.4 x 6    20.4               915                    44.9       0.656 (ss)
-=============  =================  =====================  =========  ==============
+=================  ==========  ================  =========  ==========
+Capacitor          Area (um2)  Boost at tt (mV)  mV / um2   Least k
+=================  ==========  ================  =========  ==========
+C_P 3.32 x 4.0     13.3        372               28.0       0.376 (ss)
+C_P 3.32 x 5.5     18.3        556               30.4       0.471 (ss)
+C_P 3.32 x 6.5     21.6        633               29.3       0.511 (ss)
+C_P 3.32 x 7.8     25.9        706               27.3       0.549 (ss)
+C_P 3.32 x 9.0     29.9        758               25.4       0.576 (ss)
+C_N 2.22 x 4.6     10.2        551               54.0       0.451 (ss)
+C_N 2.22 x 6.1     13.5        721               53.2       0.542 (ss)
+C_N 2.22 x 7.66    17.0        828               48.7       0.606 (ss)
+C_N 2.22 x 9.2     20.4        903               44.2       0.652 (ss)
+=================  ==========  ================  =========  ==========
 
-C_P peaks at 5 um, but k at ss is then 0.503, with nothing left for the
-wiring that extraction adds. At 6 um k keeps 0.046 of margin. C_N peaks at
-3 um to 4 um. It is drawn at 5 um, one step longer than the P side's rule
-would give, because the N pocket's junction is an estimate that no extraction
-checks, and the N side keeps 0.1 of margin for it.
+The schematic first had C_P at 21.6 um2 in an isolbox of 11.2 um by 6.3 um.
+The drawn isolbox must keep 0.62 um between the ring and every Activ inside
+(NW.d1 and NW.f1) and hold MN3, MN4 and the P tie beside C_P, so at that area
+its p-well is 30% larger than planned, and k at ss falls to 0.511 on the
+schematic, with nothing left for the wiring that extraction adds. At 25.9 um2
+k at ss is 0.549. C_N keeps its 17.0 um2, where k at ss is 0.606.
 
 The clamps and the inverter set the pocket junctions' forward bias. On A's
 fall, INB rises and pushes P up until MN4 conducts, and on A's rise INB falls
 and pulls N down until MP4 conducts. With MN4 and MP2 at 1 um, P rises to
-0.241 V above VSS at ff and the fall delay at tt grows from 1.14 ns to 1.36 ns.
-With MP4 at 1 um, N falls 0.507 V below VDD at ff, past the 0.4 V limit. At
-2 um the worst forward bias is 0.317 V, on the N side at ff. The inverter is
+0.181 V above VSS at ff and the fall delay at tt grows from 1.19 ns to 1.44 ns.
+With MP4 at 1 um, N falls 0.48 V below VDD at ff, past the 0.4 V limit. At
+2 um the worst forward bias is 0.299 V, on the N side at ff. The inverter is
 kept small, 1.0 um and 2.0 um, so that it lags the clamps.
 
 The load
@@ -159,6 +216,11 @@ Figure                              Definition
                                     N
 ==================================  ==================================================================
 
+bsdrv_4 runs twice, with the pocket junctions as ``bsdrv_4`` and without
+them as ``bsdrv_4_bare``, each with its own supply and load. Only the first
+is judged. The second gives each figure under ``bsdrv_4_bare_``, so that you
+can see what the junctions cost.
+
 The boost must have settled by the time it is read. If it moved by more than
 1% of VDD over the 50 ns before, the post script fails. A droop is signed, so
 a node that deepens during the hold prints a negative droop, and signoff fails
@@ -171,7 +233,8 @@ The post script checks the boost against charge sharing in a second
 simulation. It takes the cell's netlist from the run, splits off the boost
 capacitance (the MOS capacitor and any wiring between INB and the boosted
 pair), and measures each capacitance as charge over the swing that the first
-run actually made.
+run actually made. The bench's elements on the driver's inner nets, the
+pocket junctions among them, go into the second simulation too.
 
 * C_b comes from the boost capacitance alone, its gate swept across the
   voltages that it saw.
@@ -186,27 +249,34 @@ step times C_b / (C_b + C_par). The level beyond the rail, 200 ns after the
 edge, is compared with VDD (C_b - C_pre) / (C_b + C_par). Each ratio must lie
 between 0.8 and 1.25. Because C_b drops to about 40% of its inverted value at
 the end of the boost, the capacitances are never taken as Cox W L. Over the
-whole swing C_P gives 90 fF at tt, 0.90 of its Cox W L of 100 fF, which
-``tests/test_charge_sharing.py`` holds between 0.6 and 1.0.
+whole swing C_P gives 108 fF at tt on the schematic, 0.90 of its Cox W L of
+120 fF, which ``tests/test_charge_sharing.py`` holds between 0.6 and 1.0.
 
 Results
 -------
 
 The tables come from one whole ``signoff run signoff/boot15.toml``, with
-bsdrv_4 simulated from its schematic and buf_4 and rcload from their
-extracted layouts, and ``make driver-tables`` wrote them. The kit's
-sg13g2_buf_16 is a thin-oxide cell, read from the kit's 1.5 V and 1.35 V
-Liberty at 1 pF and a 0.1 ns input slew. It and the letter's figures are
-context only and never a pass mark.
+bsdrv_4, buf_4 and rcload simulated from their extracted layouts, and from
+``signoff sim signoff/boot15.toml drivers --schematic`` for the schematic's
+boost. ``make driver-tables`` wrote them. The kit's sg13g2_buf_16 is a
+thin-oxide cell, read from the kit's 1.5 V and 1.35 V Liberty at 1 pF and a
+0.1 ns input slew. It and the letter's figures are context only and never a
+pass mark.
 
 .. include:: driver_figures.rst
 
-At tt, bsdrv_4 switches rcload 2.5 times faster than buf_4 on the rise and
-1.9 times faster on the fall, for 14% more energy per cycle, so its
-power-delay product is 46% of buf_4's. Most of the energy is the load's
+At tt, bsdrv_4 switches rcload 2.3 times faster than buf_4 on the rise and
+1.7 times faster on the fall, for 15% more energy per cycle, so its
+power-delay product is half of buf_4's. Most of the energy is the load's
 C V squared of 2.36 pJ. The bench drives both cells from an ideal source,
 which hides one cost. bsdrv_4's A carries 5.4 um2 of gate against buf_4's
 2.3 um2, and the boot15 Liberty will give each cell's input capacitance.
+
+The pocket junctions take a quarter of each boost. At ss the P side's k falls
+from 0.747 without them to 0.559 with them, and the N side's from 0.644 to
+0.583. The extracted netlist and the schematic agree within 0.03 in k. The
+extracted P side gains a little from the wiring between INB and P, which acts
+as boost capacitance, and the extracted N side loses a little to N's wiring.
 
 Limits and their rows
 ---------------------
@@ -214,8 +284,37 @@ Limits and their rows
 The rows of ``signoff/boot15.toml`` hold bsdrv_4's droop to 5 mV/us at tt and
 ss, each pocket's forward bias to 0.4 V, k to at least 0.5 on each side, and
 each charge-sharing ratio to 0.8 to 1.25. The locked rows hold the peaks to
-3.3 V at every corner and at -40 C and 125 C, and the device count to 12.
-Until the cell is drawn, each row stands in ``signoff/pending`` and its
-ROW/schematic item holds the schematic to it. The draft datasheet,
-``cells/bsdrv_4/datasheet.md``, gives the oxide rating with its 27 C
-condition and the margin at each corner.
+3.3 V at every corner and at -40 C and 125 C, and the device count to 12. In
+``signoff run signoff/boot15.toml`` every row holds on the extracted netlist.
+
+=========================  ========================  =============
+Row                        Worst value               Limit
+=========================  ========================  =============
+``bsdrv_4_droop``          1.85 mV/us at ss          5 mV/us
+``bsdrv_4_forward_bias``   0.293 V at ff             0.4 V
+``bsdrv_4_p_boost_ratio``  0.559 at ss               0.5
+``bsdrv_4_n_boost_ratio``  0.583 at ss               0.5
+charge-sharing ratios      0.893 to 1.010            0.8 to 1.25
+``bsdrv_4_nn_peak``        2.712 V at ff and 125 C   3.3 V
+``bsdrv_4_pp_peak``        2.685 V at ff and -40 C   3.3 V
+=========================  ========================  =============
+
+The draft datasheet, ``cells/bsdrv_4/datasheet.md``, gives the oxide rating
+with its 27 C condition and the margin at each corner.
+
+Faults
+------
+
+Two planted faults test the drawn cell. ``tests/faults/thickgateox_removed.patch``
+cuts ThickGateOx from a gate of inv_1, which fails lvs and the row deck's
+``hvrow_thickgateox`` row in ``signoff run signoff/hv33.toml``.
+``tests/faults/cn_contact_cut.patch`` leaves out the contact cut on C_N's gate
+poly, so C_N no longer joins INB. It fails lvs in ``signoff run
+signoff/boot15.toml``. Its second half, the N side's k, is one that signoff
+can't judge, because it names the nets of an extraction that fails LVS after
+their positions and the bench finds no ``xbsdrv_4.inb``. ``make fault-bench``
+stands in. ``python3 -m pokick.fault_bench`` names the faulty extraction's nets
+after the good one's by their devices, runs the driver bench on it at tt and
+ss and holds k to the row's limit. In the run of ``make`` it reads k of
+-0.177 at tt and -0.157 at ss on the N side, so the row fails and the fault is
+caught.
