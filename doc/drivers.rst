@@ -99,8 +99,9 @@ logic on a track of its own, 1.26 um above A, because A rises as PP falls and
 their coupling takes from the P side's boost. With PP beside A across the
 whole cell, the extracted k of the P side at ss was 0.43.
 
-The area beside the other cells of the same drive comes from the LEF views
-and, for the kit's cell, its Liberty. The kit's cell is context only.
+The areas of the project's cells are the ``CELL.area_um2`` figures of
+``signoff run signoff/boot15.toml``, and the kit's cell's is the area of its
+Liberty. The kit's cell is context only.
 
 =======================  ===========  ===========================================
 Cell                     Area (um2)   Note
@@ -111,7 +112,11 @@ sg13g2_buf_16 (kit)      45.4         thin-oxide, 3.78 um high, context only
 =======================  ===========  ===========================================
 
 bsdrv_4 takes 8.4 times buf_4's area. The pockets take 28.6 um of its
-40.32 um, and their junctions are what the boost pays for them.
+40.32 um, and their junctions are what the boost pays for them. Neither pocket
+is close to square, as the design review's fix for B1 asked. The row leaves
+the N pocket 3.46 um of height and the isolbox 6.66 um, so both are much
+wider than they are high. The junction elements carry the real area and perimeter,
+and k still holds on both sides.
 
 Sizing
 ------
@@ -291,6 +296,7 @@ each charge-sharing ratio to 0.8 to 1.25. The locked rows hold the peaks to
 Row                        Worst value               Limit
 =========================  ========================  =============
 ``bsdrv_4_droop``          1.85 mV/us at ss          5 mV/us
+                           0.11 mV/us at tt
 ``bsdrv_4_forward_bias``   0.293 V at ff             0.4 V
 ``bsdrv_4_p_boost_ratio``  0.559 at ss               0.5
 ``bsdrv_4_n_boost_ratio``  0.583 at ss               0.5
