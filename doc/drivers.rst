@@ -322,5 +322,7 @@ their positions and the bench finds no ``xbsdrv_4.inb``. ``make fault-bench``
 stands in. ``python3 -m pokick.fault_bench`` names the faulty extraction's nets
 after the good one's by their devices, runs the driver bench on it at tt and
 ss and holds k to the row's limit. In the run of ``make`` it reads k of
--0.177 at tt and -0.157 at ss on the N side, so the row fails and the fault is
-caught.
+-0.177 at tt and -0.156 at ss on the N side, so the row fails and the fault is
+caught. C_N's floating gate gives ngspice no DC path, so ngspice's transient
+operating point sets the gate's start voltage, and the stand-in adds nothing
+to the netlist to give it one.
