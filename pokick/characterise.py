@@ -10,7 +10,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from pokick import lef, liberty, measure
+from pokick import config, lef, liberty, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
@@ -26,18 +26,12 @@ class CharacteriseError(Exception):
 def read_corners(config_path):
     """Corners of a signoff configuration and its includes, merged by name."""
     corners = {}
-    pending = [Path(config_path)]
-    while pending:
-        path = pending.pop(0)
-        try:
-            with open(path, "rb") as handle:
-                data = tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise CharacteriseError(f"{path}: {error}") from None
-        includes = data.get("include", [])
-        pending += [ROOT / name for name in ([includes] if isinstance(includes, str) else includes)]
-        for corner in data.get("corner", []):
-            corners.setdefault(corner["name"], {}).update(corner)
+    try:
+        entries = config.tables(config_path, "corner")
+    except config.ConfigError as error:
+        raise CharacteriseError(str(error)) from None
+    for corner in entries:
+        corners.setdefault(corner["name"], {}).update(corner)
     if not corners:
         raise CharacteriseError(f"{config_path}: no [[corner]]")
     for name, corner in corners.items():

@@ -97,7 +97,8 @@ def subcircuits(path):
 
 # Devices
 
-def devices_of(path, cell):
+def mos_devices(path, cell):
+    """The thick-oxide MOS devices of a subcircuit, which may hold none."""
     bodies = subcircuits(path)
     if cell.lower() not in bodies:
         raise DevicesError(f"{path}: no subcircuit {cell}")
@@ -133,6 +134,11 @@ def devices_of(path, cell):
             raise DevicesError(f"{where}: a multiplier other than 1: {line!r}")
         drain, gate, source, body = (net.lower() for net in positional[:4])
         found.append(Device(fields[0], model, drain, gate, source, body))
+    return found
+
+
+def devices_of(path, cell):
+    found = mos_devices(path, cell)
     if not found:
         raise DevicesError(f"{path}: {cell} holds no transistor")
     return found

@@ -4,17 +4,16 @@ import argparse
 import re
 import shutil
 import sys
-import tomllib
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
+from pokick import config as configuration
 from pokick import drivers
 from pokick.characterise import CharacteriseError, read_corners, run_ngspice
 from pokick.charge_sharing import read_subckt, rename_nets
 from pokick.measure import MeasureError
 
-ROOT = Path(__file__).resolve().parent.parent
 SIZES = ("w", "l", "ng", "nf", "m")
 SPLIT = "_split"
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -280,27 +279,12 @@ def simulate(folder, deck, cell, corner):
 
 # Limit of the spec row
 
-def read_tables(config):
-    tables, pending = {"spec": [], "fault": []}, [Path(config)]
-    while pending:
-        path = pending.pop(0)
-        try:
-            with open(path, "rb") as handle:
-                data = tomllib.load(handle)
-        except OSError as error:
-            raise FaultBenchError(f"{path}: {error.strerror}") from None
-        except tomllib.TOMLDecodeError as error:
-            raise FaultBenchError(f"{path}: {error}") from None
-        includes = data.get("include", [])
-        pending += [ROOT / name for name in ([includes] if isinstance(includes, str) else includes)]
-        for kind in tables:
-            tables[kind] += data.get(kind, [])
-    return tables
-
-
 def read_limit(config, spec, fault, cell, figure):
-    tables = read_tables(config)
-    rows = [row for row in tables["spec"] if row.get("name") == spec]
+    try:
+        specs, faults = (configuration.tables(config, kind) for kind in ("spec", "fault"))
+    except configuration.ConfigError as error:
+        raise FaultBenchError(str(error)) from None
+    rows = [row for row in specs if row.get("name") == spec]
     if len(rows) != 1:
         raise FaultBenchError(f"{config}: {len(rows)} [[spec]] rows named {spec}, not one")
     row = rows[0]
@@ -310,7 +294,7 @@ def read_limit(config, spec, fault, cell, figure):
     limit = {key: row[key] for key in ("min", "max") if key in row}
     if not limit or not all(isinstance(value, (int, float)) for value in limit.values()):
         raise FaultBenchError(f"{config}: [[spec]] {spec} has no numeric min or max")
-    faults = [row for row in tables["fault"] if row.get("name") == fault]
+    faults = [row for row in faults if row.get("name") == fault]
     if len(faults) != 1:
         raise FaultBenchError(f"{config}: {len(faults)} [[fault]] rows named {fault}, not one")
     if faults[0].get("fails") != f"spec:{spec}":

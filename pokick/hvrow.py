@@ -7,16 +7,14 @@ import shutil
 import signal
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from pokick import devices
+from pokick import config, devices
 
 RULES = ("thickgateox", "thin_oxide", "pocket")
 COUNTED = (*RULES, "capacitors")
-MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 DECK = "decks/hvrow.drc"
 
 # Stop a hung KLayout. A deck run takes a few seconds.
@@ -43,23 +41,18 @@ class Result:
 
 # Configuration
 
-def read_config(root, path, seen=()):
+def read_config(root, path):
     """[library] and the [[cell]] entries of a configuration and of the files that it includes."""
-    path = Path(path)
-    if path.resolve() in seen:
-        raise RowDeckError(f"{path} includes itself")
     try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise RowDeckError(f"{path}: {error.strerror}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise RowDeckError(f"{path}: {error}") from None
-    library, entries = dict(data.get("library", {})), list(data.get("cell", []))
-    included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        other_library, other_entries = read_config(root, Path(root) / name, (*seen, path.resolve()))
-        library = other_library | library
-        entries += other_entries
+        found = config.documents(path, root)
+    except config.ConfigError as error:
+        raise RowDeckError(str(error)) from None
+
+    # Let a file's own [library] keys win over those of the files that it includes
+    library, entries = {}, []
+    for _, data in found:
+        library = dict(data.get("library", {})) | library
+        entries += data.get("cell", [])
     return library, entries
 
 
@@ -94,30 +87,11 @@ def row_cells(root, path):
 def capacitors_of(path, cell):
     """Boost capacitors of a cell: MOS devices whose drain, source and body are one net, as (model, gate, net)."""
     try:
-        bodies = devices.subcircuits(path)
+        found = devices.mos_devices(path, cell)
     except devices.DevicesError as error:
         raise RowDeckError(str(error)) from None
-    if cell.lower() not in bodies:
-        raise RowDeckError(f"{path}: no subcircuit {cell}")
-    found = []
-    for where, line in bodies[cell.lower()]:
-        fields = line.split()
-        letter = fields[0][0].upper()
-        positional = [field for field in fields[1:] if "=" not in field]
-        if letter not in "MX" or letter == "X" and positional[-1:] and positional[-1].lower() not in MOS_MODELS:
-            continue
-        if len(positional) != 5:
-            raise RowDeckError(f"{where}: a MOS needs four nets and a model: {line!r}")
-        drain, gate, source, body = (net.lower() for net in positional[:4])
-        if not drain == source == body:
-            continue
-
-        # Refuse a multiplier, because one statement would then stand for several capacitors
-        multipliers = [field.split("=", 1)[1] for field in fields if field.lower().startswith("m=")]
-        if any(value not in ("1", "1.0") for value in multipliers):
-            raise RowDeckError(f"{where}: a capacitor with a multiplier other than 1: {line!r}")
-        found.append((positional[4].lower(), gate, drain))
-    return found
+    return [(device.model, device.gate, device.drain) for device in found
+            if device.drain == device.source == device.body]
 
 
 # Deck runs
