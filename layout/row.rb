@@ -255,6 +255,18 @@ module Pokick
       box(:metal1, x - 0.08, start - 0.13, x + 0.08, start + (count - 1) * 0.34 + 0.13)
     end
 
+    # NWell tie 0.36 um wide across the PMOS band, with the pSD band opened round it
+    # (pSD.d1) and Metal1 up to the VDD rail
+    def band_nwell_tie(left)
+      right = left + 0.36
+      x = (left + right) / 2
+      box(:activ, left, PMOS_BOTTOM_LIMIT, right, PMOS_TOP)
+      cut(:psd, left - 0.03, PMOS_BOTTOM_LIMIT - 0.03, right + 0.03, PMOS_TOP + 0.03)
+      contact_column(x, PMOS_BOTTOM_LIMIT, PMOS_TOP)
+      box(:metal1, x - 0.08, PMOS_TOP - 0.5, x + 0.08, ROW_HEIGHT)
+      [left, right]
+    end
+
     def track(index)
       (index * TRACK_PITCH).round(3)
     end

@@ -58,7 +58,7 @@ cell.box(:metal1, pair_p.column(0)[0], PP_Y, pair_p.column(0)[1], pair_p.top)
 cell.via(pp_x, PP_Y)
 
 # MN1 gates on one poly bar, fed with NN
-bar_bottom, bar_top = mn1.top + 0.18, 2.25
+bar_top = 2.25
 (0..2).each { |k| cell.box(:gatpoly, mn1.gate(k)[0], mn1.top, mn1.gate(k)[1], bar_top) }
 cell.box(:gatpoly, mn1.gate(0)[0], 1.95, mn1.gate(2)[1], bar_top)
 cell.poly_contact(5.0, NN_Y, 0.29, 0.29)
@@ -77,15 +77,11 @@ cell.box(:metal1, y_left, mn1.bottom, [mp1.column(1)[1], mn1.column(1)[1]].max, 
 cell.box(:metal1, [mp1.column(3)[0], mn1.column(3)[0]].min, mn1.bottom, y_right, mp1.top)
 cell.pin("Y", y_left, 2.61, y_right, 2.85)
 
-# NWell tie beside MP1, with the pSD band opened around it alone (pSD.d1)
-n_tie = [mp1.right + 0.35, mp1.right + 0.71]
-cell.cut(:psd, n_tie[0] - 0.03, PMOS_BOTTOM_LIMIT - 0.03, n_tie[1] + 0.03, PMOS_TOP + 0.03)
-cell.box(:activ, n_tie[0], PMOS_BOTTOM_LIMIT, n_tie[1], PMOS_TOP)
-cell.contact_column((n_tie[0] + n_tie[1]) / 2, PMOS_BOTTOM_LIMIT, PMOS_TOP)
-cell.box(:metal1, (n_tie[0] + n_tie[1]) / 2 - 0.08, PMOS_TOP - 0.5, (n_tie[0] + n_tie[1]) / 2 + 0.08, ROW_HEIGHT)
+# NWell tie beside MP1
+logic_tie = cell.band_nwell_tie(mp1.right + 0.35)
 
 # Row NWell ends 0.62 um past its tie (NW.e1), and comes back as a stub at the right side
-band_end = n_tie[1] + 0.62
+band_end = logic_tie[1] + 0.62
 cell.cut(:nwell, band_end, NWELL_BOTTOM, cell.width, ROW_HEIGHT)
 
 # NWell and nBuLay strips along the VDD edge
@@ -208,12 +204,7 @@ stub_left = p_right + 0.62
 cell.box(:nwell, stub_left, NWELL_BOTTOM, cell.width, ROW_HEIGHT)
 
 # Band tie
-stub_tie = [stub_left + 0.62, stub_left + 0.98]
-cell.box(:activ, stub_tie[0], PMOS_BOTTOM_LIMIT, stub_tie[1], PMOS_TOP)
-cell.cut(:psd, stub_tie[0] - 0.03, PMOS_BOTTOM_LIMIT - 0.03, stub_tie[1] + 0.03, PMOS_TOP + 0.03)
-stub_tie_x = (stub_tie[0] + stub_tie[1]) / 2
-cell.contact_column(stub_tie_x, PMOS_BOTTOM_LIMIT, PMOS_TOP)
-cell.box(:metal1, stub_tie_x - 0.08, PMOS_TOP - 0.5, stub_tie_x + 0.08, ROW_HEIGHT)
+stub_tie = cell.band_nwell_tie(stub_left + 0.62)
 
 # Metal2 wires
 cell.wire(nn_x, nn_via_x, NN_Y)
