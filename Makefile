@@ -146,10 +146,13 @@ driver-sizing:
 
 # Driver tables and the bsdrv_4 datasheet draft from the last boot15 run, with the
 # schematic's boost beside the extracted netlist's
-SCHEMATIC_RUN := build/signoff/boot15.sim.drivers/spec/drivers
+SCHEMATIC_SIM := build/signoff/boot15.sim.drivers
+SCHEMATIC_RUN := $(SCHEMATIC_SIM)/spec/drivers
 driver-tables:
 	@# signoff sim ends non-zero while the bsconv_4 and bsee_4 rows print nothing; the table
-	@# script fails on any figure of bsdrv_4 or buf_4 that the run did not print
+	@# script fails on any figure of bsdrv_4 or buf_4 that the run did not print. Clear the
+	@# last run first, so that a sim that dies early leaves no old figures to read.
+	rm -rf $(SCHEMATIC_SIM)
 	-signoff sim signoff/boot15.toml drivers --schematic > build/driver_schematic.log 2>&1
 	$(PYTHON) -m pokick.driver_table $(DRIVER_RUN) --run "signoff run signoff/boot15.toml" \
 		--schematic $(SCHEMATIC_RUN) --schematic-run "signoff sim signoff/boot15.toml drivers --schematic" \

@@ -64,7 +64,8 @@ T2      NWell, or the nBuLay generated in it,    serious   NWell and nBuLay stri
         breaks NW.b or NBL.b against a flipped             3.2 um below that edge                           the strips and the inset to NBL.a and NBL.d
         copy at some site offset
 T3      PP beside A across the cell cuts the P   serious   PP on a track of its own past the logic, 1.26    ``signoff run signoff/boot15.toml``, row
-        side's extracted k at ss to 0.43                   um from A                                        ``bsdrv_4_p_boost_ratio``, met at 0.559 at ss
+        side's extracted k at ss to 0.434 on a             um from A                                        ``bsdrv_4_p_boost_ratio``, met at 0.559 at ss
+        draft of the cell
 T4      the drawn isolbox is 30% larger than     serious   C_P from 21.6 um2 to 25.9 um2, drawn 3.32 um by  ``make driver-sizing`` with the drawn pocket rule, held to
         the sizing's estimate, so k at ss falls            7.8 um                                           the layout by ``tests/test_pocket_junctions.py``; row
         to 0.511 on the schematic                                                                           ``bsdrv_4_p_boost_ratio``

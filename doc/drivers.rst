@@ -96,8 +96,11 @@ The pockets' heights set the capacitors' widths, 3.32 um for C_P and 2.22 um
 for C_N, so both are drawn longer and narrower than the schematic first had
 them. The wires between the logic and the pockets run on Metal2. PP leaves the
 logic on a track of its own, 1.26 um above A, because A rises as PP falls and
-their coupling takes from the P side's boost. With PP beside A across the
-whole cell, the extracted k of the P side at ss was 0.43.
+their coupling takes from the P side's boost. An earlier draft of the cell,
+which is not kept, had PP beside A across the whole cell. On it
+``signoff run signoff/boot15.toml`` extracted 7.9 fF between A and PP and
+gave the P side a k of 0.434 at ss. The same extracted netlist with that
+capacitor set to 1 fF by hand, run on the bench at ss, gave 0.529.
 
 The areas of the project's cells are the ``CELL.area_um2`` figures of
 ``signoff run signoff/boot15.toml``, and the kit's cell's is the area of its
@@ -152,7 +155,8 @@ C_N 2.22 x 9.2     20.4        903               44.2       0.652 (ss)
 The schematic first had C_P at 21.6 um2 in an isolbox of 11.2 um by 6.3 um.
 The drawn isolbox must keep 0.62 um between the ring and every Activ inside
 (NW.d1 and NW.f1) and hold MN3, MN4 and the P tie beside C_P, so at that area
-its p-well is 30% larger than planned, and k at ss falls to 0.511 on the
+its p-well is 10.89 um by 4.56 um, 49.7 um2 against the 38.2 um2 planned, 30%
+larger. k at ss then falls to 0.511 on the
 schematic, with nothing left for the wiring that extraction adds. At 25.9 um2
 k at ss is 0.549. C_N keeps its 17.0 um2, where k at ss is 0.606.
 
