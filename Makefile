@@ -26,7 +26,7 @@ BUILT_VERILOG := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).v)
 # Print how long each target took
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef lib verilog block block-tables signoff signoff-hv33 signoff-boot15 fault-bench test sizing driver-sizing driver-tables fanout compare clean
+.PHONY: all cells lef lib verilog block block-hv33 block-boot15 block-tables signoff signoff-hv33 signoff-boot15 fault-bench test sizing driver-sizing driver-tables fanout compare clean
 .DELETE_ON_ERROR:
 
 all: signoff fault-bench
@@ -78,52 +78,65 @@ $(BUILT_VERILOG) &: build/lib/hv33_tt.lib pokick/verilog.py pokick/liberty.py
 cells/%.v: build/cells/%.v
 	cp $< $@
 
-# Routed hv33 block through OpenROAD-flow-scripts, on a copy of the flow's platform.
+# Routed blocks through OpenROAD-flow-scripts, each on a copy of the flow's platform of its own.
 # Run the flow's own make with -j1, because its targets race under a job server;
 # OpenROAD still takes NUM_CORES threads
-BLOCK_WORK := build/block/hv33
-BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/hv33/base
-BLOCK_LOGS := $(BLOCK_WORK)/logs/ihp-sg13g2/hv33/base
-BLOCK_PLATFORM := build/block/platform/ihp-sg13g2
+BLOCKS := hv33 boot15
 BLOCK_STEPS := synth floorplan place cts route finish
-BLOCK_FLOW = $(MAKE) -j1 --no-print-directory -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile \
-	DESIGN_CONFIG=$(CURDIR)/block/hv33/config.mk PLATFORM_DIR=$(CURDIR)/$(BLOCK_PLATFORM) NUM_CORES=$(JOBS)
-BLOCK_CHECK := --source block/hv33/hv33_block.v --routed $(BLOCK_RESULTS)/6_final.def \
-	--route-metrics $(BLOCK_LOGS)/5_2_route.json
+BLOCK_CORNERS_hv33 := $(CORNERS)
+BLOCK_CORNERS_boot15 := tt ss ff
+BLOCK_GDS_hv33 := $(CELLS:%=build/gds/%.gds)
+BLOCK_GDS_boot15 := $(CELLS:%=build/gds/%.gds) $(BOOT15_CELLS:%=build/gds/%.gds)
+block_work = build/block/$(1)
+block_results = build/block/$(1)/results/ihp-sg13g2/$(1)/base
+block_logs = build/block/$(1)/logs/ihp-sg13g2/$(1)/base
+block_platform = build/block/platform/$(1)/ihp-sg13g2
+block_flow = $(MAKE) -j1 --no-print-directory -C $(call block_work,$(1)) -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/block/$(1)/config.mk PLATFORM_DIR=$(CURDIR)/$(call block_platform,$(1)) NUM_CORES=$(JOBS)
+block_check = --source block/$(1)/$(1)_block.v --routed $(call block_results,$(1))/6_final.def \
+	--route-metrics $(call block_logs,$(1))/5_2_route.json --ties block/common/ties.toml
 
-block: build/block/hv33.stamp
+block: $(BLOCKS:%=block-%)
+
+block-hv33: build/block/hv33.stamp
+
+block-boot15: build/block/boot15.stamp
 
 # Run the flow step by step, so that each step's time is printed
-build/block/hv33.stamp: $(CELLS:%=build/gds/%.gds) $(wildcard block/hv33/*) pokick/block.py
-	@rm -rf $(BLOCK_WORK) $(BLOCK_PLATFORM) $@
-	@mkdir -p $(BLOCK_WORK) $(dir $(BLOCK_PLATFORM))
-	cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 $(BLOCK_PLATFORM)
+build/block/%.stamp: $$(BLOCK_GDS_$$*) $$(wildcard block/$$*/*) $$(wildcard block/common/*) pokick/block.py
+	@rm -rf $(call block_work,$*) $(dir $(call block_platform,$*)) $@
+	@mkdir -p $(call block_work,$*) $(dir $(call block_platform,$*))
+	cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 $(call block_platform,$*)
 	@for step in $(BLOCK_STEPS); do \
 		start=$$(date +%s); \
-		$(BLOCK_FLOW) $$step > $(BLOCK_WORK)/$$step.log 2>&1 || { tail -40 $(BLOCK_WORK)/$$step.log; echo "block: $$step failed"; exit 1; }; \
-		echo "block: $$step took $$(( $$(date +%s) - start )) s"; \
+		$(call block_flow,$*) $$step > $(call block_work,$*)/$$step.log 2>&1 || { tail -40 $(call block_work,$*)/$$step.log; echo "block $*: $$step failed"; exit 1; }; \
+		echo "block $*: $$step took $$(( $$(date +%s) - start )) s"; \
 	done
-	$(PYTHON) -m pokick.block check $(BLOCK_CHECK)
-	@for corner in $(CORNERS); do \
-		BLOCK_LIB=lib/hv33_$$corner.lib BLOCK_RESULTS=$(BLOCK_RESULTS) sta -no_splash -exit block/hv33/timing.tcl \
-			> $(BLOCK_WORK)/timing_$$corner.txt 2>&1 || { cat $(BLOCK_WORK)/timing_$$corner.txt; exit 1; }; \
-		$(PYTHON) -m pokick.block timing $(BLOCK_WORK)/timing_$$corner.txt --corner $$corner || exit 1; \
+	$(PYTHON) -m pokick.block check $(call block_check,$*)
+	@for corner in $(BLOCK_CORNERS_$*); do \
+		BLOCK_LIB=lib/$*_$$corner.lib BLOCK_DESIGN=$*_block BLOCK_RESULTS=$(call block_results,$*) \
+			sta -no_splash -exit block/common/timing.tcl > $(call block_work,$*)/timing_$$corner.txt 2>&1 \
+			|| { cat $(call block_work,$*)/timing_$$corner.txt; exit 1; }; \
+		$(PYTHON) -m pokick.block timing $(call block_work,$*)/timing_$$corner.txt --corner $$corner || exit 1; \
 	done
 	@touch $@
 
-# Block tables of doc/block.rst from the last block run
+# Block tables of doc/block.rst from the last run of each block
+block_tables = $(PYTHON) -m pokick.block tables $(call block_check,$(1)) --final-metrics $(call block_logs,$(1))/6_report.json \
+	--timing $(foreach corner,$(BLOCK_CORNERS_$(1)),$(corner)=$(call block_work,$(1))/timing_$(corner).txt) \
+	--run "make block" --out doc/block_$(1)_figures.rst
+
 block-tables:
-	$(PYTHON) -m pokick.block tables $(BLOCK_CHECK) --final-metrics $(BLOCK_LOGS)/6_report.json \
-		--timing $(foreach corner,$(CORNERS),$(corner)=$(BLOCK_WORK)/timing_$(corner).txt) \
-		--run "make block" --out doc/block_figures.rst
+	$(call block_tables,hv33)
+	$(call block_tables,boot15)
 
 signoff: signoff-hv33 signoff-boot15
 
-signoff-hv33: cells block $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG)
+signoff-hv33: cells block-hv33 $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG)
 	$(call TIMED,signoff run signoff/hv33.toml)
 
 # Run after hv33, so that the two runs never share the cores
-signoff-boot15: cells $(BUILT_LEF) | signoff-hv33
+signoff-boot15: cells block-boot15 $(BUILT_LEF) | signoff-hv33
 	$(call TIMED,signoff run signoff/boot15.toml)
 
 # Driver bench on the faulty extraction of cn_contact_cut_boost, whose inner nets signoff

@@ -4,14 +4,20 @@ import argparse
 import json
 import re
 import sys
+import tomllib
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from pokick.driver_table import grid
 
-# Ties at most 38 um apart along a row (LU.a, LU.b)
-MAX_TAP_GAP_UM = 38.0
+# Ties of each well at most 38 um apart along a row (LU.a, LU.b)
+MAX_TIE_GAP_UM = 38.0
+WELLS = {"nwell": "NWell", "substrate": "substrate"}
+
+# Orientations that a row allows, whether each reads the cell from its right side, and
+# the row orientation that each fits
+ORIENTATIONS = {"N": (False, "N"), "FN": (True, "N"), "FS": (False, "FS"), "S": (True, "FS")}
 VERILOG_KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign", "supply0", "supply1"}
 
 
@@ -25,6 +31,7 @@ class Component:
     cell: str
     x: int
     y: int
+    orient: str
 
 
 @dataclass
@@ -44,6 +51,13 @@ class Layout:
     die: tuple
     rows: list
     components: list
+
+
+@dataclass
+class TieCell:
+    name: str
+    width: float
+    ties: dict
 
 
 def read_text(path):
@@ -110,14 +124,50 @@ def read_def(path):
         statement = " ".join(statement.split())
         if not statement:
             continue
-        match = re.fullmatch(r"- (\S+) (\S+)(?: \+ SOURCE \w+)? \+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) \w+", statement)
+        match = re.fullmatch(r"- (\S+) (\S+)(?: \+ SOURCE \w+)? \+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\w+)", statement)
         if not match:
             raise BlockError(f"{path}: can't read the component '{statement[:60]}'")
-        name, cell, x, y = match.groups()
-        components.append(Component(name, cell, int(x), int(y)))
+        name, cell, x, y, orient = match.groups()
+        components.append(Component(name, cell, int(x), int(y), orient))
     if len(components) != expected:
         raise BlockError(f"{path}: COMPONENTS says {expected}, but {len(components)} are listed")
     return Layout(int(units.group(1)), tuple(int(value) for value in die.groups()), rows, components)
+
+
+def read_ties(path):
+    """Return the tie cells of a ties file, each with its width and tie offsets per well."""
+    try:
+        data = tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise BlockError(f"{path}: not TOML ({error})")
+    cells = {}
+    for name, entry in data.items():
+        if not isinstance(entry, dict):
+            raise BlockError(f"{path}: {name} is not a table")
+        unknown = sorted(set(entry) - {"width", *WELLS})
+        if unknown:
+            raise BlockError(f"{path}: {name} has unknown keys {', '.join(unknown)}")
+        width = entry.get("width")
+        if isinstance(width, bool) or not isinstance(width, (int, float)) or width <= 0:
+            raise BlockError(f"{path}: {name} has no positive width")
+
+        # Read each well's offsets, which must lie inside the cell
+        ties = {}
+        for well in WELLS:
+            offsets = entry.get(well, [])
+            if not isinstance(offsets, list) or any(isinstance(offset, bool) or not isinstance(offset, (int, float))
+                                                    for offset in offsets):
+                raise BlockError(f"{path}: {name}.{well} is not a list of numbers")
+            outside = [offset for offset in offsets if not 0 <= offset <= width]
+            if outside:
+                raise BlockError(f"{path}: {name}.{well} has {outside} outside the cell's {width:g} um")
+            ties[well] = [float(offset) for offset in offsets]
+        if not any(ties.values()):
+            raise BlockError(f"{path}: {name} holds no tie")
+        cells[name] = TieCell(name, float(width), ties)
+    if not cells:
+        raise BlockError(f"{path}: no tie cell")
+    return cells
 
 
 def place_in_rows(layout, path):
@@ -158,11 +208,19 @@ def compare_counts(source, routed, physical):
     return lines, faults
 
 
-def row_figures(layout, tap, endcaps, width_um):
-    """Return the largest tap gap of each row, in um, and the list of faults."""
+def tie_centres(component, cell, units):
+    """Return the centre of each tie of a placed cell, by well, in um."""
+    mirrored, _ = ORIENTATIONS[component.orient]
+    left = component.x / units
+    return {well: [left + (cell.width - offset if mirrored else offset) for offset in offsets]
+            for well, offsets in cell.ties.items()}
+
+
+def row_figures(layout, tie_cells, endcaps):
+    """Return the largest tie gap of each well in each row in um, the ties by well and cell, and the faults."""
     faults = []
-    gaps = {}
-    half = width_um / 2
+    gaps = {well: {} for well in WELLS}
+    counts = Counter()
     for row in layout.rows:
         if not row.cells:
             faults.append(f"{row.name}: empty")
@@ -172,15 +230,39 @@ def row_figures(layout, tap, endcaps, width_um):
             faults.append(f"{row.name}: starts with {first.cell} at x = {first.x / layout.units:.2f}, not an end cell")
         if last.cell not in endcaps:
             faults.append(f"{row.name}: ends with {last.cell}, not an end cell")
-        centres = [cell.x / layout.units + half for cell in row.cells if cell.cell == tap]
-        if not centres:
-            faults.append(f"{row.name}: no {tap}")
-            continue
-        gap = max((b - a for a, b in zip(centres, centres[1:])), default=0.0)
-        gaps[row.name] = gap
-        if gap > MAX_TAP_GAP_UM:
-            faults.append(f"{row.name}: taps {gap:.2f} um apart, more than {MAX_TAP_GAP_UM:g} um")
-    return gaps, faults
+
+        # Collect the ties of each well, each cell read in its own orientation
+        centres = {well: [] for well in WELLS}
+        for component in row.cells:
+            if component.orient not in ORIENTATIONS:
+                faults.append(f"{row.name}: {component.name} is turned {component.orient}, which no row allows")
+                continue
+            if ORIENTATIONS[component.orient][1] != row.orient:
+                faults.append(f"{row.name}: {component.name} is {component.orient} in a row of {row.orient}")
+                continue
+            if component.cell in tie_cells:
+                for well, found in tie_centres(component, tie_cells[component.cell], layout.units).items():
+                    if found:
+                        centres[well] += found
+                        counts[well, component.cell] += len(found)
+
+        # Hold the ties of each well within the gap
+        for well, name in WELLS.items():
+            found = sorted(centres[well])
+            if not found:
+                faults.append(f"{row.name}: no {name} tie")
+                continue
+            gap = max((b - a for a, b in zip(found, found[1:])), default=0.0)
+            gaps[well][row.name] = gap
+            if gap > MAX_TIE_GAP_UM:
+                faults.append(f"{row.name}: {name} ties {gap:.2f} um apart, more than {MAX_TIE_GAP_UM:g} um")
+    return gaps, counts, faults
+
+
+def tie_summary(counts, well):
+    """Return the number of ties of a well and their split by cell."""
+    cells = sorted((cell, count) for (each, cell), count in counts.items() if each == well)
+    return sum(count for _, count in cells), ", ".join(f"{cell} {count}" for cell, count in cells)
 
 
 def check(args):
@@ -190,19 +272,24 @@ def check(args):
     source = Counter(instances.values())
     routed = Counter(component.cell for component in layout.components)
 
+    tie_cells = read_ties(args.ties)
+
     # Compare instance counts and names
     print(f"block: instances by cell in {args.source} and {args.routed}")
-    lines, faults = compare_counts(source, routed, set(args.physical) | {args.tap} | set(args.endcap))
+    lines, faults = compare_counts(source, routed, set(args.physical) | set(args.endcap))
     for line in lines:
         print(f"  {line}")
     faults += compare_instances(instances, {component.name: component.cell for component in layout.components})
 
-    # Check row ends and tap gaps
-    gaps, row_faults = row_figures(layout, args.tap, set(args.endcap), args.tap_width)
+    # Check row ends and the tie gaps of each well
+    gaps, counts, row_faults = row_figures(layout, tie_cells, set(args.endcap))
     faults += row_faults
-    if gaps:
-        worst = max(gaps, key=gaps.get)
-        print(f"block: {len(layout.rows)} rows, largest tap gap {gaps[worst]:.2f} um in {worst}")
+    print(f"block: {len(layout.rows)} rows")
+    for well, name in WELLS.items():
+        total, split = tie_summary(counts, well)
+        if gaps[well]:
+            worst = max(gaps[well], key=gaps[well].get)
+            print(f"block: {total} {name} ties ({split}), largest gap {gaps[well][worst]:.2f} um in {worst}")
 
     # Check detailed routing
     metrics = read_metrics(args.route_metrics)
@@ -276,9 +363,10 @@ def tables(args):
     layout = read_def(args.routed)
     place_in_rows(layout, args.routed)
     routed = Counter(component.cell for component in layout.components)
-    gaps, _ = row_figures(layout, args.tap, set(args.endcap), args.tap_width)
-    if not gaps:
-        raise BlockError(f"{args.routed}: no row holds a {args.tap}")
+    gaps, counts, _ = row_figures(layout, read_ties(args.ties), set(args.endcap))
+    for well, name in WELLS.items():
+        if not gaps[well]:
+            raise BlockError(f"{args.routed}: no row holds a {name} tie")
     route = read_metrics(args.route_metrics)
     final = read_metrics(args.final_metrics)
     timing = {}
@@ -297,8 +385,11 @@ def tables(args):
                         "of the core"),
         ("Wire length", f"{metric(route, 'detailedroute__route__wirelength', args.route_metrics):.0f} um"),
         ("Detailed routing violations", f"{metric(route, 'detailedroute__route__drc_errors', args.route_metrics)}"),
-        ("Largest tap gap in a row", f"{max(gaps.values()):.2f} um"),
     ]
+    for well, name in WELLS.items():
+        total, split = tie_summary(counts, well)
+        summary.append((f"{name.capitalize()} ties", f"{total}, {split}"))
+        summary.append((f"Largest {name} tie gap in a row", f"{max(gaps[well].values()):.2f} um"))
     counts = [(cell, str(source.get(cell, 0)), str(routed.get(cell, 0))) for cell in sorted(set(source) | set(routed))]
     paths = [(corner, f"{figures['worst_arrival_ns']} ns", f"{figures['worst_setup_slack_ns']} ns",
               f"{figures['worst_hold_slack_ns']} ns", f"{figures['max_slew_slack_ns']} ns",
@@ -307,7 +398,7 @@ def tables(args):
              for corner, figures in timing.items()]
 
     lines = [f".. Generated by {args.generator}; do not edit.", "",
-             f"Made by ``{args.run}``, from the routed DEF, the flow's metrics and ``block/hv33/timing.tcl``.", ""]
+             f"Made by ``{args.run}``, from the routed DEF, the flow's metrics and ``block/common/timing.tcl``.", ""]
     lines += grid(("Item", "Value"), summary)
     lines += ["", "Instances by cell, in the source netlist and in the routed block.", ""]
     lines += grid(("Cell", "Source", "Routed"), counts)
@@ -327,10 +418,9 @@ def main(argv=None):
         command.add_argument("--source", type=Path, required=True, help="the block's structural netlist")
         command.add_argument("--routed", type=Path, required=True, help="the routed DEF")
         command.add_argument("--route-metrics", type=Path, required=True, help="the flow's 5_2_route.json")
-        command.add_argument("--tap", default="tap")
-        command.add_argument("--tap-width", type=float, default=1.92, help="the tap's width in um")
+        command.add_argument("--ties", type=Path, required=True, help="the tie offsets of each cell that holds ties")
         command.add_argument("--endcap", nargs="+", default=["fill_2"])
-        command.add_argument("--physical", nargs="*", default=["fill_1", "fill_2", "fill_4", "fill_8"])
+        command.add_argument("--physical", nargs="*", default=["tap", "fill_1", "fill_2", "fill_4", "fill_8"])
     table = commands.choices["tables"]
     table.add_argument("--final-metrics", type=Path, required=True, help="the flow's 6_report.json")
     table.add_argument("--timing", nargs="+", required=True, help="CORNER=FILE from timing.tcl")

@@ -15,6 +15,9 @@ from pokick.block import BlockError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/block"
 BLOCK = ROOT / "block/hv33"
+BOOT15 = ROOT / "block/boot15"
+COMMON = ROOT / "block/common"
+TIES = COMMON / "ties.toml"
 
 
 @pytest.fixture
@@ -24,9 +27,10 @@ def case(tmp_path):
     return tmp_path
 
 
-def run_check(folder, capsys):
-    status = block.main(["check", "--source", str(folder / "source.v"), "--routed", str(folder / "routed.def"),
-                         "--route-metrics", str(folder / "route.json")])
+def run_check(folder, capsys, prefix="", ties=TIES):
+    status = block.main(["check", "--source", str(folder / f"{prefix}source.v"),
+                         "--routed", str(folder / f"{prefix}routed.def"),
+                         "--route-metrics", str(folder / "route.json"), "--ties", str(ties)])
     output = capsys.readouterr().out
     print(output)
     return status, output
@@ -44,7 +48,8 @@ def test_case_passes(case, capsys):
     status, output = run_check(case, capsys)
     assert status == 0
     assert "inv_1             2        2" in output
-    assert "largest tap gap 38.00 um in ROW_0" in output
+    assert "3 NWell ties (tap 3), largest gap 38.00 um in ROW_0" in output
+    assert "3 substrate ties (tap 3), largest gap 38.00 um in ROW_0" in output
     assert output.rstrip().endswith("block: PASS")
 
 
@@ -96,7 +101,8 @@ def test_tap_gap_just_past_the_limit_fails(case, capsys):
          "TAP_TAPCELL_ROW_0_5 tap + SOURCE DIST + FIXED ( 38970 0 )")
     status, output = run_check(case, capsys)
     assert status == 1
-    assert "ROW_0: taps 38.01 um apart" in output
+    assert "ROW_0: NWell ties 38.01 um apart" in output
+    assert "ROW_0: substrate ties 38.01 um apart" in output
 
 
 @pytest.mark.parametrize("first, second", [(30000, 40000), (40000, 30000)])
@@ -107,7 +113,7 @@ def test_largest_tap_gap_is_the_worst_row(case, capsys, first, second):
          f"    - TAP_TAPCELL_ROW_1_7 tap + SOURCE DIST + FIXED ( {10080 + second} 7560 ) FS ;\nEND COMPONENTS")
     status, output = run_check(case, capsys)
     worst, row = max((first, "ROW_0"), (second, "ROW_1"))
-    assert f"largest tap gap {worst / 1000:.2f} um in {row}" in output
+    assert f"largest gap {worst / 1000:.2f} um in {row}" in output
     assert status == 1
 
 
@@ -122,7 +128,8 @@ def test_row_without_tap_fails(case, capsys):
     edit(case / "routed.def", "TAP_TAPCELL_ROW_1_6 tap", "TAP_TAPCELL_ROW_1_6 fill_4")
     status, output = run_check(case, capsys)
     assert status == 1
-    assert "ROW_1: no tap" in output
+    assert "ROW_1: no NWell tie" in output
+    assert "ROW_1: no substrate tie" in output
 
 
 def test_component_outside_every_row_fails(case, capsys):
@@ -130,6 +137,196 @@ def test_component_outside_every_row_fails(case, capsys):
     status, output = run_check(case, capsys)
     assert status == 1
     assert "third lies in no row" in output
+
+
+# Ties inside bsdrv_4
+
+def test_driver_case_passes(case, capsys):
+    status, output = run_check(case, capsys, prefix="driver_")
+    assert status == 0
+    assert "11 NWell ties (bsdrv_4 4, tap 7), largest gap 32.62 um" in output
+    assert "9 substrate ties (bsdrv_4 2, tap 7), largest gap 33.21 um" in output
+
+
+# The tap after an N driver and the tap before an S driver stand just within and just
+# past 38 um of the driver's substrate tie, while its NWell ties stay close
+@pytest.mark.parametrize("old, new, row, status", [
+    ("TAP_DRIVER_0 tap + FIXED ( 43200 0 )", "TAP_DRIVER_0 tap + FIXED ( 47990 0 )", "ROW_0", 0),
+    ("TAP_DRIVER_0 tap + FIXED ( 43200 0 )", "TAP_DRIVER_0 tap + FIXED ( 48000 0 )", "ROW_0", 1),
+    ("TAP_TAPCELL_ROW_1_7 tap + SOURCE DIST + FIXED ( 10000 7560 )",
+     "TAP_TAPCELL_ROW_1_7 tap + SOURCE DIST + FIXED ( 5210 7560 )", "ROW_1", 0),
+    ("TAP_TAPCELL_ROW_1_7 tap + SOURCE DIST + FIXED ( 10000 7560 )",
+     "TAP_TAPCELL_ROW_1_7 tap + SOURCE DIST + FIXED ( 5200 7560 )", "ROW_1", 1),
+])
+def test_substrate_gap_beside_a_driver(case, capsys, old, new, row, status):
+    edit(case / "driver_routed.def", old, new)
+    code, output = run_check(case, capsys, prefix="driver_")
+    assert code == status
+    assert f"largest gap {38.0 + 0.01 * status:.2f} um in {row}" in output
+    assert (f"{row}: substrate ties 38.01 um apart" in output) == bool(status)
+    assert "NWell ties 3" not in output
+
+
+@pytest.mark.parametrize("orient, nwell, substrate", [
+    ("N", [16.37, 48.99], [18.07]),
+    ("FS", [16.37, 48.99], [18.07]),
+    ("FN", [11.33, 43.95], [42.25]),
+    ("S", [11.33, 43.95], [42.25]),
+])
+def test_driver_ties_follow_its_orientation(orient, nwell, substrate):
+    driver = block.read_ties(TIES)["bsdrv_4"]
+    centres = block.tie_centres(block.Component("drive", "bsdrv_4", 10000, 0, orient), driver, 1000)
+    assert sorted(centres["nwell"]) == pytest.approx(nwell)
+    assert sorted(centres["substrate"]) == pytest.approx(substrate)
+
+
+# Without the tap before it, an S driver leaves its substrate tie 42.25 um from the row's
+# first tap, while the same driver as FS brings it within 18.07 um
+def test_driver_turned_in_its_row_moves_its_substrate_tie(case, capsys):
+    edit(case / "driver_routed.def", "TAP_TAPCELL_ROW_1_7 tap", "TAP_TAPCELL_ROW_1_7 fill_4")
+    status, output = run_check(case, capsys, prefix="driver_")
+    assert status == 1
+    assert "ROW_1: substrate ties 42.25 um apart" in output
+    assert "ROW_1: NWell ties" not in output
+    edit(case / "driver_routed.def", "- hold bsdrv_4 + FIXED ( 11920 7560 ) S", "- hold bsdrv_4 + FIXED ( 11920 7560 ) FS")
+    status, output = run_check(case, capsys, prefix="driver_")
+    assert status == 0
+
+
+@pytest.mark.parametrize("orient, message", [
+    ("N", "hold is N in a row of FS"),
+    ("E", "hold is turned E, which no row allows"),
+])
+def test_driver_in_no_orientation_of_its_row_fails(case, capsys, orient, message):
+    edit(case / "driver_routed.def", "- hold bsdrv_4 + FIXED ( 11920 7560 ) S", f"- hold bsdrv_4 + FIXED ( 11920 7560 ) {orient}")
+    status, output = run_check(case, capsys, prefix="driver_")
+    assert status == 1
+    assert f"ROW_1: {message}" in output
+
+
+def synthetic_layout(rows):
+    """Return a layout of 96 um rows, each between end cells, from (cell, x in um) lists."""
+    layout = block.Layout(1000, (0, 0, 96000, 7560 * len(rows)), [], [])
+    for index, cells in enumerate(rows):
+        orient = "N" if index % 2 == 0 else "FS"
+        y = 7560 * index
+        layout.rows.append(block.Row(f"ROW_{index}", 0, y, orient, 200, 480))
+        placed = [("fill_2", 0.0)] + cells + [("fill_2", 95.04)]
+        for number, (cell, x) in enumerate(placed):
+            layout.components.append(block.Component(f"{cell}_{index}_{number}", cell, round(x * 1000), y, orient))
+    block.place_in_rows(layout, "synthetic")
+    return layout
+
+
+# Ties of one well only, so that each well's gap can be set alone
+ONE_WELL = {
+    "ntie": block.TieCell("ntie", 1.0, {"nwell": [0.5], "substrate": []}),
+    "ptie": block.TieCell("ptie", 1.0, {"nwell": [], "substrate": [0.5]}),
+}
+
+
+def row_with_gaps(nwell_gap, substrate_gap):
+    return [("ntie", 2.0), ("ptie", 4.0), ("ntie", 2.0 + nwell_gap), ("ptie", 4.0 + substrate_gap)]
+
+
+@pytest.mark.parametrize("well, other", [("nwell", "substrate"), ("substrate", "nwell")])
+@pytest.mark.parametrize("gap, faults", [(38.0, 0), (38.01, 1)])
+def test_each_well_is_held_alone(well, other, gap, faults):
+    gaps = {well: gap, other: 20.0}
+    layout = synthetic_layout([row_with_gaps(gaps["nwell"], gaps["substrate"])])
+    found, counts, row_faults = block.row_figures(layout, ONE_WELL, {"fill_2"})
+    print(found, row_faults)
+    assert found[well]["ROW_0"] == pytest.approx(gap)
+    assert found[other]["ROW_0"] == pytest.approx(20.0)
+    assert len(row_faults) == faults
+    if faults:
+        assert row_faults[0] == f"ROW_0: {block.WELLS[well]} ties {gap:.2f} um apart, more than 38 um"
+    assert counts == {("nwell", "ntie"): 2, ("substrate", "ptie"): 2}
+
+
+@pytest.mark.parametrize("first, second", [(30.0, 35.0), (35.0, 30.0)])
+def test_largest_gap_of_each_well_is_its_own(capsys, first, second):
+    layout = synthetic_layout([row_with_gaps(first, second), row_with_gaps(second, first)])
+    gaps, _, faults = block.row_figures(layout, ONE_WELL, {"fill_2"})
+    assert not faults
+    for well, row_0 in (("nwell", first), ("substrate", second)):
+        worst = max(gaps[well], key=gaps[well].get)
+        assert gaps[well][worst] == pytest.approx(max(first, second))
+        assert worst == ("ROW_0" if row_0 > 30.0 else "ROW_1")
+
+
+# The ties file
+
+@pytest.mark.parametrize("text, message", [
+    ("[tap\nwidth = 1.92", "not TOML"),
+    ("width = 1.92", "width is not a table"),
+    ("[tap]\nnwell = [0.96]", "tap has no positive width"),
+    ("[tap]\nwidth = 0\nnwell = [0.96]", "tap has no positive width"),
+    ("[tap]\nwidth = 1.92\nnwell = 0.96", "tap.nwell is not a list of numbers"),
+    ("[tap]\nwidth = 1.92\nsubstrate = ['0.96']", "tap.substrate is not a list of numbers"),
+    ("[tap]\nwidth = 1.92\nnwell = [1.93]", "tap.nwell has [1.93] outside the cell's 1.92 um"),
+    ("[tap]\nwidth = 1.92\nnwell = [-0.01]", "outside the cell's"),
+    ("[tap]\nwidth = 1.92\npwell = [0.96]", "tap has unknown keys pwell"),
+    ("[tap]\nwidth = 1.92", "tap holds no tie"),
+    ("", "no tie cell"),
+])
+def test_garbled_ties_file_fails(case, capsys, text, message):
+    (case / "ties.toml").write_text(text)
+    status, output = run_check(case, capsys, ties=case / "ties.toml")
+    assert status == 1
+    assert message in output
+
+
+def test_missing_ties_file_fails(case, capsys):
+    status, output = run_check(case, capsys, ties=case / "ties.toml")
+    assert status == 1
+    assert "ties.toml: no such file" in output
+
+
+def gds_ties(path):
+    """Return the width and the tie centres by well of a built cell, each tie found by its rail."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+
+    def region(number):
+        return db.Region(top.begin_shapes_rec(layout.layer(number, 0))).merged()
+
+    activ, gatpoly, cont, metal1, psd = region(1), region(5), region(6), region(8), region(14)
+    width = top.bbox().width()
+    height = round(7.56 * 1000 / layout.dbu) if layout.dbu != 0.001 else 7560
+    vdd = metal1.interacting(db.Region(db.Box(0, height - 10, width, height)))
+    vss = metal1.interacting(db.Region(db.Box(0, 0, width, 10)))
+    ties = {"nwell": [], "substrate": []}
+    for polygon in activ.each():
+        piece = db.Region(polygon)
+        if not (piece & gatpoly).is_empty():
+            continue
+        contacts = cont & piece
+        p_type = not (piece & psd).is_empty()
+        centre = (polygon.bbox().left + polygon.bbox().right) / 2 * layout.dbu
+        if not p_type and not (vdd & contacts).is_empty():
+            ties["nwell"].append(round(centre, 3))
+        elif p_type and not (vss & contacts).is_empty():
+            ties["substrate"].append(round(centre, 3))
+    return width * layout.dbu, {well: sorted(found) for well, found in ties.items()}
+
+
+def test_tie_offsets_are_those_of_the_built_layouts():
+    cells = block.read_ties(TIES)
+    names = set(re.search(r"^BLOCK_CELLS := (.*)$", (BOOT15 / "config.mk").read_text(), flags=re.M).group(1).split())
+    assert set(cells) <= names
+    for name in sorted(names):
+        width, ties = gds_ties(built(ROOT / f"build/gds/{name}.gds"))
+        print(f"{name}: {width:.2f} um wide, NWell ties at {ties['nwell']}, substrate ties at {ties['substrate']}")
+        if name not in cells:
+            assert ties == {"nwell": [], "substrate": []}, name
+            continue
+        assert width == pytest.approx(cells[name].width, abs=0.001)
+        for well in block.WELLS:
+            assert ties[well] == pytest.approx(sorted(cells[name].ties[well]), abs=0.005), (name, well)
 
 
 # Routing
@@ -238,7 +435,7 @@ def test_slack_that_is_no_number_fails(tmp_path, capsys):
 def test_tables_hold_every_figure(case, capsys):
     out = case / "figures.rst"
     status = block.main(["tables", "--source", str(case / "source.v"), "--routed", str(case / "routed.def"),
-                         "--route-metrics", str(case / "route.json"), "--final-metrics", str(case / "final.json"),
+                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES), "--final-metrics", str(case / "final.json"),
                          "--timing", f"tt={case / 'timing_tt.txt'}", "--run", "a test", "--out", str(out)])
     assert status == 0
     text = out.read_text()
@@ -247,53 +444,84 @@ def test_tables_hold_every_figure(case, capsys):
     assert "2 HvSite rows of 200 sites, 96.00 um long" in text
     assert "25.0%" in text
     assert re.search(r"^inv_1 +2 +2$", text, flags=re.M)
+    assert re.search(r"^Nwell ties +3, tap 3$", text, flags=re.M)
+    assert re.search(r"^Largest substrate tie gap in a row +38.00 um$", text, flags=re.M)
     assert re.search(r"^tt +4.209 ns +3.791 ns +4.917 ns +1.379 ns +0.1247 pF +a to y$", text, flags=re.M)
 
 
 def test_tables_without_a_metric_fail(case, capsys):
     (case / "final.json").write_text('{"finish__design__core__area": 756.0}')
     status = block.main(["tables", "--source", str(case / "source.v"), "--routed", str(case / "routed.def"),
-                         "--route-metrics", str(case / "route.json"), "--final-metrics", str(case / "final.json"),
+                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES), "--final-metrics", str(case / "final.json"),
                          "--timing", f"tt={case / 'timing_tt.txt'}", "--run", "a test",
                          "--out", str(case / "figures.rst")])
     assert status == 1
     assert "no finish__design__instance__utilization" in capsys.readouterr().out
 
 
-# The block's netlist
+# The blocks' netlists
 
-def test_committed_netlist_is_the_generator_output(tmp_path):
-    committed = (BLOCK / "hv33_block.v").read_text()
+@pytest.mark.parametrize("folder, name", [(BLOCK, "hv33_block.v"), (BOOT15, "boot15_block.v")])
+def test_committed_netlist_is_the_generator_output(tmp_path, folder, name):
+    committed = (folder / name).read_text()
     command = committed.splitlines()[0].removeprefix("// Generated by python3 -m pokick.block_netlist ")
     arguments = command.split(";")[0].split()
-    assert arguments[arguments.index("--out") + 1] == "block/hv33/hv33_block.v"
-    arguments[arguments.index("--out") + 1] = str(tmp_path / "hv33_block.v")
+    assert arguments[arguments.index("--out") + 1] == f"block/{folder.name}/{name}"
+    arguments[arguments.index("--out") + 1] = str(tmp_path / name)
     block_netlist.main(arguments)
-    fresh = (tmp_path / "hv33_block.v").read_text()
+    fresh = (tmp_path / name).read_text()
     assert fresh.splitlines()[1:] == committed.splitlines()[1:]
 
 
-def test_netlist_drives_every_net_once_with_fanouts_of_one_to_four():
-    text = (BLOCK / "hv33_block.v").read_text()
-    stages = re.findall(r"^\s+(\w+) (\w+) \(\.A\(([^)]+)\), \.Y\(([^)]+)\)\);", text, flags=re.M)
-    assert len(stages) == len(block.verilog_instances(BLOCK / "hv33_block.v")) == 320
+def netlist_stages(path):
+    stages = re.findall(r"^\s+(\w+) (\w+) \(\.A\(([^)]+)\), \.Y\(([^)]+)\)\);", path.read_text(), flags=re.M)
+    assert len(stages) == len(block.verilog_instances(path))
+    return stages
+
+
+@pytest.mark.parametrize("path, instances, outputs", [(BLOCK / "hv33_block.v", 320, 56),
+                                                      (BOOT15 / "boot15_block.v", 200, 35)])
+def test_netlist_drives_every_net_once_with_fanouts_of_one_to_four(path, instances, outputs):
+    stages = netlist_stages(path)
+    assert len(stages) == instances
     drivers = Counter(output for _, _, _, output in stages)
     assert max(drivers.values()) == 1
     loads = Counter(source for _, _, source, _ in stages)
-    outputs = {output for _, _, _, output in stages}
-    assert all(source in outputs or source.startswith("a[") for source in loads)
+    driven = {output for _, _, _, output in stages}
+    assert all(source in driven or source.startswith("a[") for source in loads)
     cell_of = {output: cell for cell, _, _, output in stages}
     seen = {(cell_of[net], count) for net, count in loads.items() if net in cell_of}
-    print(f"hv33 block: (cell, fanout) pairs {sorted(seen)}")
+    print(f"{path.name}: (cell, fanout) pairs {sorted(seen)}")
     for cell in ("inv_1", "buf_4"):
         for fanout in (1, 2, 3, 4):
             assert (cell, fanout) in seen
-    ports = [output for output in outputs if output.startswith("y[")]
-    assert len(ports) == 56
-    assert not [output for output in outputs if output not in loads and not output.startswith("y[")]
+    ports = [output for output in driven if output.startswith("y[")]
+    assert len(ports) == outputs
+    assert not [output for output in driven if output not in loads and not output.startswith("y[")]
 
 
-# The block's flow settings
+def test_boot15_netlist_uses_every_logic_cell_with_drivers_on_the_trunks():
+    stages = netlist_stages(BOOT15 / "boot15_block.v")
+    cells = Counter(cell for cell, _, _, _ in stages)
+    print(f"boot15_block.v: {dict(cells)}")
+    assert set(cells) == {"inv_1", "buf_4", "bsdrv_4"}
+    assert 8 <= cells["bsdrv_4"] <= 12
+    drivers = [name for cell, name, _, _ in stages if cell == "bsdrv_4"]
+    assert all(re.fullmatch(r"lane\d+_trunk\d+", name) for name in drivers)
+    loads = Counter(source for _, _, source, _ in stages)
+    fanouts = {loads[output] for cell, _, _, output in stages if cell == "bsdrv_4" and output in loads}
+    print(f"boot15_block.v: bsdrv_4 fanouts {sorted(fanouts)}")
+    assert len(fanouts) > 1
+
+
+def test_netlist_generator_refuses_a_driver_without_stages(tmp_path):
+    with pytest.raises(SystemExit, match="together"):
+        block_netlist.main(["--driver", "bsdrv_4", "--out", str(tmp_path / "block.v")])
+    with pytest.raises(SystemExit, match="outside a trunk"):
+        block_netlist.main(["--driver", "bsdrv_4", "--driver-stages", "16", "--out", str(tmp_path / "block.v")])
+
+
+# The blocks' flow settings
 
 def test_tracks_follow_the_technology_lef():
     lef = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/ihp-sg13g2/lef/sg13g2_tech.lef"
@@ -303,7 +531,7 @@ def test_tracks_follow_the_technology_lef():
         if pitch:
             pitches[layer.split()[0]] = pitch.group(1)
     tracks = re.findall(r"^make_tracks (\w+) -x_offset \S+ -x_pitch (\S+) -y_offset \S+ -y_pitch (\S+)",
-                        (BLOCK / "make_tracks.tcl").read_text(), flags=re.M)
+                        (COMMON / "make_tracks.tcl").read_text(), flags=re.M)
     assert len(tracks) == 7
     for layer, x_pitch, y_pitch in tracks:
         assert float(x_pitch) == float(y_pitch) == float(pitches[layer]), layer
@@ -313,25 +541,43 @@ def test_tracks_follow_the_technology_lef():
 def test_follow_pins_are_as_wide_as_the_rails():
     rail = re.search(r"PIN VSS.*?RECT 0.000 (-?[\d.]+) 1.920 ([\d.]+) ;", (ROOT / "lef/inv_1.lef").read_text(), flags=re.S)
     width = float(rail.group(2)) - float(rail.group(1))
-    followpins = re.search(r"-layer \{Metal1\} -width \{([\d.]+)\} -followpins", (BLOCK / "pdn.tcl").read_text())
+    followpins = re.search(r"-layer \{Metal1\} -width \{([\d.]+)\} -followpins", (COMMON / "pdn.tcl").read_text())
     assert float(followpins.group(1)) == pytest.approx(width) == pytest.approx(0.28)
 
 
 def test_tap_distance_keeps_ties_within_38_um():
-    distance = float(re.search(r"tapcell -distance ([\d.]+)", (BLOCK / "tapcell.tcl").read_text()).group(1))
+    distance = float(re.search(r"tapcell -distance ([\d.]+)", (COMMON / "tapcell.tcl").read_text()).group(1))
     assert distance < 19.2
-    assert "-endcap_master fill_2" in (BLOCK / "tapcell.tcl").read_text()
+    assert "-endcap_master fill_2" in (COMMON / "tapcell.tcl").read_text()
+
+
+def test_each_block_takes_its_own_tap_script():
+    assert re.search(r"^BLOCK_TAPCELL = \$\(COMMON_HOME\)/tapcell.tcl$", (BLOCK / "config.mk").read_text(), flags=re.M)
+    assert re.search(r"^BLOCK_TAPCELL = \$\(BLOCK_HOME\)/tapcell.tcl$", (BOOT15 / "config.mk").read_text(), flags=re.M)
+    script = (BOOT15 / "tapcell.tcl").read_text()
+    assert "source [file join [file dirname [info script]] .. common tapcell.tcl]" in script
+    assert script.index("common tapcell.tcl") < script.index("setLocation")
 
 
 def test_flow_settings_keep_instances_and_name_buf_4():
-    config = (BLOCK / "config.mk").read_text()
+    config = (COMMON / "config.mk").read_text()
     assert re.search(r"^override export MIN_BUF_CELL_AND_PORTS = buf_4 A Y$", config, flags=re.M)
     assert re.search(r"^override export ABC_DRIVER_CELL = buf_4$", config, flags=re.M)
-    assert re.search(r"^export PRE_FLOORPLAN_TCL = \$\(BLOCK_HOME\)/dont_touch.tcl$", config, flags=re.M)
+    assert re.search(r"^export PRE_FLOORPLAN_TCL = \$\(COMMON_HOME\)/dont_touch.tcl$", config, flags=re.M)
+    assert re.search(r"^override export DONT_USE_CELLS = \$\(BLOCK_DONT_USE\)$", config, flags=re.M)
     skip = re.search(r"((?:^#.*\n)+)^export SKIP_REPAIR_TIE_FANOUT = 1$", config, flags=re.M)
     assert skip and "tiehi" in skip.group(1)
-    hook = (BLOCK / "dont_touch.tcl").read_text()
+    hook = (COMMON / "dont_touch.tcl").read_text()
     assert hook.index("global_connect") < hook.index("set_dont_touch [get_cells *]")
+    for folder in (BLOCK, BOOT15):
+        assert re.search(r"^include \$\(BLOCK_HOME\)/\.\./common/config.mk$", (folder / "config.mk").read_text(), flags=re.M)
+
+
+def test_boot15_keeps_its_driver_out_of_the_flows_buffering():
+    config = (BOOT15 / "config.mk").read_text()
+    assert re.search(r"^BLOCK_DONT_USE := bsdrv_4$", config, flags=re.M)
+    assert re.search(r"^BLOCK_LIBERTY := lib/boot15_tt.lib$", config, flags=re.M)
+    assert not re.search(r"^BLOCK_DONT_USE :=[ \t]*\S", (BLOCK / "config.mk").read_text(), flags=re.M)
 
 
 # Liberty limits

@@ -1,53 +1,14 @@
 # hv33 routed block
 
-export PLATFORM = ihp-sg13g2
 export DESIGN_NAME = hv33_block
 export DESIGN_NICKNAME = hv33
 
 BLOCK_HOME := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
-PROJECT_HOME := $(abspath $(BLOCK_HOME)/../..)
-HV33_CELLS := tap fill_1 fill_2 fill_4 fill_8 inv_1 buf_4
+BLOCK_CELLS := tap fill_1 fill_2 fill_4 fill_8 inv_1 buf_4
+BLOCK_LIBERTY := lib/hv33_tt.lib
+BLOCK_DONT_USE :=
+BLOCK_TAPCELL = $(COMMON_HOME)/tapcell.tcl
 
-export VERILOG_FILES = $(BLOCK_HOME)/hv33_block.v
-export SDC_FILE = $(BLOCK_HOME)/constraint.sdc
+include $(BLOCK_HOME)/../common/config.mk
 
-# Project views
-# Override the platform's own settings, because its config.mk is read after this one
-# and assigns several of them without ?=
-override export SC_LEF = $(PROJECT_HOME)/lef/hv_site.lef
-override export ADDITIONAL_LEFS = $(HV33_CELLS:%=$(PROJECT_HOME)/lef/%.lef)
-override export LIB_FILES = $(PROJECT_HOME)/lib/hv33_tt.lib
-override export GDS_FILES = $(HV33_CELLS:%=$(PROJECT_HOME)/build/gds/%.gds)
-override export PLACE_SITE = HvSite
-override export DONT_USE_CELLS =
-override export FILL_CELLS = fill_8 fill_4 fill_2 fill_1
-
-# Buffer choices (O5)
-override export MIN_BUF_CELL_AND_PORTS = buf_4 A Y
-override export ABC_DRIVER_CELL = buf_4
-
-# Skip the tie repair, because the library has no tiehi or tielo yet and the block's netlist
-# holds no constants; floorplan.tcl would stop looking up the platform's tie cells (O5)
-export SKIP_REPAIR_TIE_FANOUT = 1
-
-# Leave the platform's tie names to Yosys's hilomap, which maps nothing here because
-# the netlist holds no constants
-
-# Own scripts for HvSite rows (O2, R1, R2)
-override export PDN_TCL = $(BLOCK_HOME)/pdn.tcl
-override export TAPCELL_TCL = $(BLOCK_HOME)/tapcell.tcl
-export MAKE_TRACKS = $(BLOCK_HOME)/make_tracks.tcl
-
-# Keep every source instance (O1)
-export PRE_FLOORPLAN_TCL = $(BLOCK_HOME)/dont_touch.tcl
-export DONT_BUFFER_PORTS = 1
-export SYNTH_INSBUF = 0
-
-# Skip antenna repair, because the library has no antenna diode cell
-export SKIP_ANTENNA_REPAIR = 1
-
-# Floorplan and placement
 export CORE_UTILIZATION = 40
-export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY = 0.60
-export OR_SEED = 1

@@ -1,4 +1,4 @@
-# hv33 block power grid
+# Block power grid
 
 # Connect the row cells' supplies
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power

@@ -1,9 +1,9 @@
-# hv33 block timing at one corner
+# Block timing at one corner
 
 # Read the routed block with the project's Liberty and the flow's parasitics
 read_liberty $::env(BLOCK_LIB)
 read_verilog $::env(BLOCK_RESULTS)/6_final.v
-link_design hv33_block
+link_design $::env(BLOCK_DESIGN)
 read_sdc $::env(BLOCK_RESULTS)/6_final.sdc
 read_spef $::env(BLOCK_RESULTS)/6_final.spef
 
