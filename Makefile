@@ -12,24 +12,27 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export FLOW_HOME ?= /opt/orfs/flow
 
 CORNERS := tt ss
+BOOT15_CORNERS := tt ss ff
 DRIVER_RUN := build/signoff/boot15/spec/drivers
 JOBS ?= $(shell nproc)
 
 GDS := $(CELLS:%=build/gds/%.gds) $(BOOT15_CELLS:%=build/gds/%.gds) $(LOADS:%=build/gds/%.gds)
 LEF := lef/hv_site.lef $(CELLS:%=lef/%.lef) $(BOOT15_CELLS:%=lef/%.lef)
 BUILT_LEF := build/lef/hv_site.lef $(CELLS:%=build/lef/%.lef) $(BOOT15_CELLS:%=build/lef/%.lef)
-LIB := $(CORNERS:%=lib/hv33_%.lib)
+LIB := $(CORNERS:%=lib/hv33_%.lib) $(BOOT15_CORNERS:%=lib/boot15_%.lib)
 BUILT_LIB := $(CORNERS:%=build/lib/hv33_%.lib)
-VERILOG := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+BOOT15_BUILT_LIB := $(BOOT15_CORNERS:%=build/lib/boot15_%.lib)
+VERILOG := $(foreach cell,$(CELLS) $(BOOT15_CELLS),cells/$(cell)/$(cell).v)
 BUILT_VERILOG := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).v)
+BOOT15_BUILT_VERILOG := $(foreach cell,$(BOOT15_CELLS),build/cells/$(cell)/$(cell).v)
 
 # Print how long each target took
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef lib verilog block block-tables signoff signoff-hv33 signoff-boot15 fault-bench test sizing driver-sizing driver-tables fanout compare clean
+.PHONY: all cells lef lib verilog block block-tables signoff signoff-hv33 signoff-boot15 fault-bench cycle-energy test sizing driver-sizing driver-tables fanout compare clean
 .DELETE_ON_ERROR:
 
-all: signoff fault-bench
+all: signoff fault-bench cycle-energy
 
 cells: $(GDS)
 
@@ -54,17 +57,23 @@ build/lef/%.lef: build/gds/%.gds pokick/lef.py
 lef/%.lef: build/lef/%.lef
 	cp $< $@
 
-# Extracted netlists, the ones that signoff simulates
-build/extracted/stamp: $(GDS) signoff/hv33.toml
+# Extracted netlists, the ones that signoff simulates; both configurations write the
+# same netlist of a cell that they share
+build/extracted/stamp: $(GDS) signoff/hv33.toml signoff/boot15.toml
 	@mkdir -p $(@D)
-	$(call TIMED,signoff extract signoff/hv33.toml)
+	$(call TIMED,signoff extract signoff/hv33.toml && signoff extract signoff/boot15.toml)
 	@touch $@
 
-# Liberty for both corners, written to build/lib and copied to lib/ for committing
+# Liberty for each configuration's corners, written to build/lib and copied to lib/ for committing
 lib: $(LIB)
 
-$(BUILT_LIB) &: build/extracted/stamp cells/hv33.toml signoff/hv33.limits.toml pokick/characterise.py pokick/measure.py pokick/liberty.py
-	$(call TIMED,$(PYTHON) -m pokick.characterise signoff/hv33.toml --jobs $(JOBS))
+CHARACTERISER := pokick/characterise.py pokick/measure.py pokick/liberty.py
+
+$(BUILT_LIB) &: build/extracted/stamp cells/hv33.toml signoff/hv33.limits.toml $(CHARACTERISER)
+	$(call TIMED,$(PYTHON) -m pokick.characterise signoff/hv33.toml --cells cells/hv33.toml --jobs $(JOBS))
+
+$(BOOT15_BUILT_LIB) &: build/extracted/stamp cells/boot15.toml signoff/boot15.limits.toml $(CHARACTERISER)
+	$(call TIMED,$(PYTHON) -m pokick.characterise signoff/boot15.toml --cells cells/boot15.toml --jobs $(JOBS))
 
 lib/%.lib: build/lib/%.lib
 	cp $< $@
@@ -73,7 +82,11 @@ lib/%.lib: build/lib/%.lib
 verilog: $(VERILOG)
 
 $(BUILT_VERILOG) &: build/lib/hv33_tt.lib pokick/verilog.py pokick/liberty.py
-	$(call TIMED,$(PYTHON) -m pokick.verilog build/lib/hv33_tt.lib --out build/cells)
+	$(call TIMED,$(PYTHON) -m pokick.verilog build/lib/hv33_tt.lib --cells $(CELLS) --out build/cells)
+
+# The drivers' models come from the boot15 Liberty, the row cells' from hv33's
+$(BOOT15_BUILT_VERILOG) &: build/lib/boot15_tt.lib pokick/verilog.py pokick/liberty.py
+	$(call TIMED,$(PYTHON) -m pokick.verilog build/lib/boot15_tt.lib --cells $(BOOT15_CELLS) --out build/cells)
 
 cells/%.v: build/cells/%.v
 	cp $< $@
@@ -123,7 +136,7 @@ signoff-hv33: cells block $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG)
 	$(call TIMED,signoff run signoff/hv33.toml)
 
 # Run after hv33, so that the two runs never share the cores
-signoff-boot15: cells $(BUILT_LEF) | signoff-hv33
+signoff-boot15: cells $(BUILT_LEF) $(BOOT15_BUILT_LIB) $(BOOT15_BUILT_VERILOG) | signoff-hv33
 	$(call TIMED,signoff run signoff/boot15.toml)
 
 # Driver bench on the faulty extraction of cn_contact_cut_boost, whose inner nets signoff
@@ -133,6 +146,11 @@ fault-bench: signoff-boot15
 		build/signoff/boot15/faults/cn_contact_cut_boost/run/netlists/bsdrv_4.spice --cell bsdrv_4 \
 		--runs $(DRIVER_RUN) --corners $(CORNERS) --config signoff/boot15.toml --spec bsdrv_4_n_boost_ratio \
 		--fault cn_contact_cut_boost --figure n_k --out build/fault_bench/cn_contact_cut_boost)
+
+# bsdrv_4's switching energy in Liberty against the driver bench of the boot15 run,
+# standing in for signoff's energy item, whose deck starts each edge from the DC state
+cycle-energy: signoff-boot15
+	$(call TIMED,$(PYTHON) -m pokick.cycle_energy $(DRIVER_RUN) --libraries build/lib --corners $(BOOT15_CORNERS))
 
 # Schematic sizing run, one ngspice thread in a folder of its own
 sizing:

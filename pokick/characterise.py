@@ -65,7 +65,21 @@ def read_cells(path):
         loads = cell["loads_pf"]
         if sorted(loads) != loads or loads[0] <= 0:
             raise CharacteriseError(f"{path}: {name}: loads_pf must be positive and rising")
+        if "nodeset" in cell:
+            check_nodeset(path, name, cell["nodeset"])
     return grid, cells
+
+
+def check_nodeset(path, name, nodeset):
+    if sorted(nodeset) != ["high", "low"]:
+        raise CharacteriseError(f"{path}: {name}: nodeset needs a low and a high table, not {sorted(nodeset)}")
+    for level, nodes in nodeset.items():
+        for net, share in nodes.items():
+            if not re.fullmatch(r"[a-z_][a-z0-9_]*", net):
+                raise CharacteriseError(f"{path}: {name}: nodeset {level}: {net!r} is no inner net name")
+            if isinstance(share, bool) or not isinstance(share, (int, float)) or not 0 <= share <= 1:
+                raise CharacteriseError(f"{path}: {name}: nodeset {level}: {net} must be a share of VDD "
+                                        f"from 0 to 1, not {share!r}")
 
 
 # Netlists
@@ -143,6 +157,13 @@ def instance(index, cell, ports, nets):
     return f"x{index} " + " ".join(nets[port] for port in ports) + f" {cell}"
 
 
+def nodeset_line(index, nodes, vdd):
+    """A .nodeset of an instance's inner nets, from their shares of VDD."""
+    if not nodes:
+        return []
+    return [".nodeset " + " ".join(f"v(x{index}.{net})={share * vdd:.6g}" for net, share in sorted(nodes.items()))]
+
+
 def edges(slew_ns, settle_ns):
     """Times in ns of the input's first fall, its measured rise and fall, and the end of the run."""
     ramp = slew_ns / 0.6
@@ -152,7 +173,7 @@ def edges(slew_ns, settle_ns):
     return ramp, first, rise, fall, fall + ramp + settle_ns
 
 
-def timing_deck(cell, corner, netlist, ports, pin, output, slew_ns, loads_pf, settle_ns):
+def timing_deck(cell, corner, netlist, ports, pin, output, slew_ns, loads_pf, settle_ns, nodeset=None):
     vdd = corner["vdd"]
     ramp, first, rise, fall, stop = edges(slew_ns, settle_ns)
     lines = [f"* {cell} at {corner['name']}, input slew {slew_ns} ns", ""]
@@ -171,6 +192,7 @@ def timing_deck(cell, corner, netlist, ports, pin, output, slew_ns, loads_pf, se
             instance(index, cell, ports, nets),
             f"cload{index} y{index} 0 {load}p",
         ]
+        lines += nodeset_line(index, (nodeset or {}).get("high"), vdd)
         vectors += [f"v(a{index})", f"v(y{index})", f"i(vin{index})", f"i(vdd{index})"]
     # Tighten the error control rather than the step, so that the flat settling
     # stretches cost few points. Slews then agree with a 1 ps fixed step within 0.5 ps.
@@ -183,7 +205,7 @@ def timing_deck(cell, corner, netlist, ports, pin, output, slew_ns, loads_pf, se
     return "\n".join(lines) + "\n"
 
 
-def leakage_deck(cell, corner, netlist, ports, pin, output):
+def leakage_deck(cell, corner, netlist, ports, pin, output, nodeset=None):
     vdd = corner["vdd"]
     lines = [f"* {cell} leakage at {corner['name']}", ""]
     lines += model_lines(corner)
@@ -197,6 +219,7 @@ def leakage_deck(cell, corner, netlist, ports, pin, output):
             f"vdd{index} vdd{index} 0 {vdd}",
             instance(index, cell, ports, nets),
         ]
+        lines += nodeset_line(index, (nodeset or {}).get("high" if level else "low"), vdd)
         vectors += [f"i(vin{index})", f"i(vdd{index})", f"v(y{index})"]
     lines += ["", ".tran 1p 10p"]
     lines += control_lines(vectors)
@@ -284,7 +307,7 @@ def measure_leakage(waves, corner):
 def timing_job(job):
     waves = run_ngspice(job["folder"], timing_deck(job["cell"], job["corner"], job["netlist"], job["ports"],
                                                    job["pin"], job["output"], job["slew_ns"], job["loads_pf"],
-                                                   job["settle_ns"]))
+                                                   job["settle_ns"], job.get("nodeset")))
     try:
         return measure_timing(waves, job["corner"], job["slew_ns"], job["loads_pf"], job["settle_ns"], job["sense"])
     except measure.MeasureError as error:
@@ -293,7 +316,7 @@ def timing_job(job):
 
 def leakage_job(job):
     waves = run_ngspice(job["folder"], leakage_deck(job["cell"], job["corner"], job["netlist"], job["ports"],
-                                                    job["pin"], job["output"]))
+                                                    job["pin"], job["output"], job.get("nodeset")))
     try:
         return measure_leakage(waves, job["corner"])
     except measure.MeasureError as error:
@@ -320,7 +343,7 @@ def plan(cells, grid, corners, netlists, work):
             output, function = next(iter(cell["function"].items()))
             pin = inputs[0]
             common = {"cell": name, "corner": corner, "netlist": str(netlist.resolve()), "ports": ports,
-                      "pin": pin, "output": output}
+                      "pin": pin, "output": output, "nodeset": cell.get("nodeset")}
             folder = Path(work) / corner["name"] / name
             jobs.append(dict(common, kind="leakage", folder=str(folder / "leakage")))
             for index, slew in enumerate(grid["slews_ns"]):
@@ -395,13 +418,14 @@ def main(argv=None):
     parser.add_argument("--cells", default="cells/hv33.toml")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("--work", default="build/characterise")
+    parser.add_argument("--work", help="run folder, build/characterise/LIBRARY unless given")
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     arguments = parser.parse_args(argv)
 
     began = time.monotonic()
     library = Path(arguments.config).stem
+    arguments.work = arguments.work or f"build/characterise/{library}"
     try:
         corners = read_corners(arguments.config)
         grid, cells = read_cells(arguments.cells)

@@ -63,6 +63,71 @@ def test_garbled_cells(tmp_path, text, message):
         characterise.read_cells(path)
 
 
+def test_boot15_carries_three_corners_and_the_driver():
+    corners = characterise.read_corners(ROOT / "signoff/boot15.toml")
+    assert set(corners) == {"tt", "ss", "ff"}
+    assert corners["ff"]["vdd"] == 1.65 and corners["ff"]["temp"] == -40
+    _, cells = characterise.read_cells(ROOT / "cells/boot15.toml")
+    assert {"inv_1", "buf_4", "bsdrv_4"} <= set(cells)
+    assert cells["bsdrv_4"]["nodeset"]["high"] == {"p": 0, "pp": 0, "n": 1, "nn": 0}
+
+
+NODESET_CELL = ('[grid]\nslews_ns = [0.1, 0.2]\nsettle_ns = 30\n[cell.bsdrv_4]\nfunction = {Y = "A"}\n'
+                'loads_pf = [0.01, 0.02]\nfootprint = "buf"\n')
+
+
+@pytest.mark.parametrize("nodeset, message", [
+    ("[cell.bsdrv_4.nodeset]\nlow = {p = 0}\n", "needs a low and a high table"),
+    ("[cell.bsdrv_4.nodeset]\nlow = {p = 0}\nhigh = {p = 0}\nmiddle = {p = 0}\n", "needs a low and a high table"),
+    ("[cell.bsdrv_4.nodeset]\nlow = {p = 0}\nhigh = {p = 1.01}\n", "share of VDD"),
+    ("[cell.bsdrv_4.nodeset]\nlow = {p = -0.01}\nhigh = {p = 0}\n", "share of VDD"),
+    ("[cell.bsdrv_4.nodeset]\nlow = {p = true}\nhigh = {p = 0}\n", "share of VDD"),
+    ("[cell.bsdrv_4.nodeset]\nlow = {p = \"vdd\"}\nhigh = {p = 0}\n", "share of VDD"),
+    ("[cell.bsdrv_4.nodeset]\nlow = {P = 0}\nhigh = {p = 0}\n", "no inner net name"),
+])
+def test_garbled_nodeset(tmp_path, nodeset, message):
+    path = tmp_path / "cells.toml"
+    path.write_text(NODESET_CELL + nodeset)
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.read_cells(path)
+
+
+def test_nodeset_at_both_ends_of_the_range(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text(NODESET_CELL + "[cell.bsdrv_4.nodeset]\nlow = {p = 0}\nhigh = {p = 1}\n")
+    _, cells = characterise.read_cells(path)
+    assert cells["bsdrv_4"]["nodeset"] == {"low": {"p": 0}, "high": {"p": 1}}
+
+
+# Decks
+
+NODESET = {"low": {"p": 0, "pp": 1}, "high": {"p": 0, "pp": 0}}
+BOOT15 = {"name": "tt", "process": "tt", "vdd": 1.5, "temp": 25}
+
+
+def test_timing_deck_starts_high_with_the_high_nodeset():
+    deck = characterise.timing_deck("bsdrv_4", BOOT15, "/x/bsdrv_4.spice", ["A", "Y", "VDD", "VSS"], "A", "Y",
+                                    0.1, [0.01, 0.02], 60, NODESET)
+    assert ".nodeset v(x0.p)=0 v(x0.pp)=0" in deck
+    assert ".nodeset v(x1.p)=0 v(x1.pp)=0" in deck
+    assert "vin0 a0 0 pwl(0 1.5 " in deck
+
+
+def test_leakage_deck_takes_each_level_its_nodeset():
+    deck = characterise.leakage_deck("bsdrv_4", BOOT15, "/x/bsdrv_4.spice", ["A", "Y", "VDD", "VSS"], "A", "Y",
+                                     NODESET)
+    lines = deck.splitlines()
+    assert "vin0 a0 0 0" in lines and ".nodeset v(x0.p)=0 v(x0.pp)=1.5" in lines
+    assert "vin1 a1 0 1.5" in lines and ".nodeset v(x1.p)=0 v(x1.pp)=0" in lines
+
+
+def test_decks_without_a_nodeset_have_none():
+    deck = characterise.timing_deck("inv_1", TYPICAL, "/x/inv_1.spice", ["A", "Y", "VDD", "VSS"], "A", "Y",
+                                    0.1, [0.01], 30)
+    deck += characterise.leakage_deck("inv_1", TYPICAL, "/x/inv_1.spice", ["A", "Y", "VDD", "VSS"], "A", "Y")
+    assert ".nodeset" not in deck
+
+
 # Functions and senses
 
 @pytest.mark.parametrize("function, sense", [("!A", "negative_unate"), ("A", "positive_unate"),

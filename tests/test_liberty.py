@@ -121,6 +121,17 @@ def test_verilog_of_a_bidirectional_pin():
         verilog.module(liberty.parse(text).one("cell", "inv_1"), "hv33_tt")
 
 
+def test_verilog_of_named_cells_only(tmp_path):
+    path = tmp_path / "boot15_tt.lib"
+    buffer = dict(inverter(), name="bsdrv_4")
+    path.write_text(liberty.write("boot15_tt", CORNER, [inverter(), buffer], "make lib"))
+    written = verilog.write(path, tmp_path / "out", ["bsdrv_4"])
+    assert [item.name for item in written] == ["bsdrv_4.v"]
+    assert not (tmp_path / "out/inv_1").exists()
+    with pytest.raises(LibertyError, match="no cell buf_16"):
+        verilog.write(path, tmp_path / "out", ["bsdrv_4", "buf_16"])
+
+
 def test_verilog_of_an_empty_library(tmp_path):
     path = tmp_path / "empty.lib"
     path.write_text("library (empty) {\n}\n")
