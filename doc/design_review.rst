@@ -72,8 +72,9 @@ T4      the drawn isolbox is 30% larger than     serious   C_P from 21.6 um2 to 
 O1      the flow deletes every cell whose        serious   every instance and signal net dont_touch before  ``make block``: ``pokick/block.py check`` finds every source
         function is Y = A                                  floorplan, no port buffers, and each cell's      instance in the routed block with its cell;
                                                            count in the source and the routed block         ``tests/test_block.py``
-O2      the platform's 0.44 um follow-pins       serious   the block's own ``pdn.tcl`` with 0.28 um         ``signoff run signoff/hv33.toml``, routed: the kit's DRC
-        break M1.b in every cell                           follow-pins, and its own track and tap scripts   finds nothing; ``tests/test_block.py`` holds the follow-pins
+O2      the platform's 0.44 um follow-pins       serious   the block's own ``pdn.tcl`` with 0.28 um         ``signoff run signoff/hv33.toml`` and
+        break M1.b in every cell                           follow-pins, and its own track and tap scripts   ``signoff run signoff/boot15.toml``, routed: the kit's DRC
+                                                                                                            finds nothing; ``tests/test_block.py`` holds the follow-pins
                                                                                                             to the rail width
 O3      no ring oscillator can be built from     serious   inv_1 in boot15 closes each driver's ring,       ``unbuilt:case:boot15_rings``
         the boot15 cells                                   written as keep and dont_touch instances
@@ -81,8 +82,9 @@ O4      the pads' core side is 1.2 V (1.5 V)     moderate  a level-down inverter
         logic, not 3.3 V                                   an analog pad, settled in the top's review
 O5      the flow stops in floorplan without      moderate  skip the tie repair with its reason, name        ``make block`` runs through floorplan without tie cells;
         tie cells                                          buf_4 in both buffer settings                    ``tests/test_block.py`` reads the settings and the reason
-R1      a row that ends on inv_1 or buf_4        serious   fill_2 at each row end from the tapcell step     ``signoff run signoff/hv33.toml``, routed: the kit's DRC
-        breaks NW.c1                                                                                        finds nothing; ``pokick/block.py check`` finds an end cell
+R1      a row that ends on inv_1 or buf_4        serious   fill_2 at each row end from the tapcell step     ``signoff run signoff/hv33.toml`` and
+        breaks NW.c1                                                                                        ``signoff run signoff/boot15.toml``, routed: the kit's DRC
+                                                                                                            finds nothing; ``pokick/block.py check`` finds an end cell
                                                                                                             at both ends of every row
 R2      the platform's tracks swap the Metal1    moderate  the block's own ``make_tracks.tcl`` at the       ``tests/test_block.py`` holds each layer's tracks to the
         and Metal2 pitches                                 technology LEF's pitches                         technology LEF's pitch

@@ -216,6 +216,23 @@ def tie_centres(component, cell, units):
             for well, offsets in cell.ties.items()}
 
 
+def row_ties(row, tie_cells, units):
+    """Return the ties of each well in a row as sorted (centre in um, instance, cell), and the faults of orientation."""
+    faults = []
+    ties = {well: [] for well in WELLS}
+    for component in row.cells:
+        if component.orient not in ORIENTATIONS:
+            faults.append(f"{row.name}: {component.name} is turned {component.orient}, which no row allows")
+            continue
+        if ORIENTATIONS[component.orient][1] != row.orient:
+            faults.append(f"{row.name}: {component.name} is {component.orient} in a row of {row.orient}")
+            continue
+        if component.cell in tie_cells:
+            for well, found in tie_centres(component, tie_cells[component.cell], units).items():
+                ties[well] += [(centre, component.name, component.cell) for centre in found]
+    return {well: sorted(found) for well, found in ties.items()}, faults
+
+
 def row_figures(layout, tie_cells, endcaps):
     """Return the largest tie gap of each well in each row in um, the ties by well and cell, and the faults."""
     faults = []
@@ -232,31 +249,34 @@ def row_figures(layout, tie_cells, endcaps):
             faults.append(f"{row.name}: ends with {last.cell}, not an end cell")
 
         # Collect the ties of each well, each cell read in its own orientation
-        centres = {well: [] for well in WELLS}
-        for component in row.cells:
-            if component.orient not in ORIENTATIONS:
-                faults.append(f"{row.name}: {component.name} is turned {component.orient}, which no row allows")
-                continue
-            if ORIENTATIONS[component.orient][1] != row.orient:
-                faults.append(f"{row.name}: {component.name} is {component.orient} in a row of {row.orient}")
-                continue
-            if component.cell in tie_cells:
-                for well, found in tie_centres(component, tie_cells[component.cell], layout.units).items():
-                    if found:
-                        centres[well] += found
-                        counts[well, component.cell] += len(found)
+        ties, orient_faults = row_ties(row, tie_cells, layout.units)
+        faults += orient_faults
 
         # Hold the ties of each well within the gap
         for well, name in WELLS.items():
-            found = sorted(centres[well])
+            found = ties[well]
+            counts.update((well, cell) for _, _, cell in found)
             if not found:
                 faults.append(f"{row.name}: no {name} tie")
                 continue
-            gap = max((b - a for a, b in zip(found, found[1:])), default=0.0)
+            gap = max((b[0] - a[0] for a, b in zip(found, found[1:])), default=0.0)
             gaps[well][row.name] = gap
             if gap > MAX_TIE_GAP_UM:
                 faults.append(f"{row.name}: {name} ties {gap:.2f} um apart, more than {MAX_TIE_GAP_UM:g} um")
     return gaps, counts, faults
+
+
+def instance_gaps(layout, tie_cells, names):
+    """Return the row of each named instance and, for each well, the largest gap that ends at one of its ties."""
+    found = {}
+    for row in layout.rows:
+        ties, _ = row_ties(row, tie_cells, layout.units)
+        for well, pairs in ties.items():
+            for (left, first, _), (right, second, _) in zip(pairs, pairs[1:]):
+                for name in {first, second} & names:
+                    entry = found.setdefault(name, {"row": row.name, **{each: 0.0 for each in WELLS}})
+                    entry[well] = max(entry[well], right - left)
+    return found
 
 
 def tie_summary(counts, well):
@@ -290,6 +310,12 @@ def check(args):
         if gaps[well]:
             worst = max(gaps[well], key=gaps[well].get)
             print(f"block: {total} {name} ties ({split}), largest gap {gaps[well][worst]:.2f} um in {worst}")
+
+    # Print the gaps beside each logic cell that holds ties of its own
+    held = {name for name, cell in instances.items() if cell in tie_cells}
+    for name, entry in sorted(instance_gaps(layout, tie_cells, held).items()):
+        print(f"block: {name} ({instances[name]}) in {entry['row']}, largest gap "
+              + ", ".join(f"{entry[well]:.2f} um of {well_name} ties" for well, well_name in WELLS.items()))
 
     # Check detailed routing
     metrics = read_metrics(args.route_metrics)
@@ -359,11 +385,13 @@ def timing(args):
 
 
 def tables(args):
-    source = Counter(verilog_instances(args.source).values())
+    instances = verilog_instances(args.source)
+    source = Counter(instances.values())
     layout = read_def(args.routed)
     place_in_rows(layout, args.routed)
     routed = Counter(component.cell for component in layout.components)
-    gaps, counts, _ = row_figures(layout, read_ties(args.ties), set(args.endcap))
+    tie_cells = read_ties(args.ties)
+    gaps, counts, _ = row_figures(layout, tie_cells, set(args.endcap))
     for well, name in WELLS.items():
         if not gaps[well]:
             raise BlockError(f"{args.routed}: no row holds a {name} tie")
@@ -388,7 +416,7 @@ def tables(args):
     ]
     for well, name in WELLS.items():
         total, split = tie_summary(counts, well)
-        summary.append((f"{name.capitalize()} ties", f"{total}, {split}"))
+        summary.append((f"{name[0].upper()}{name[1:]} ties", f"{total}, {split}"))
         summary.append((f"Largest {name} tie gap in a row", f"{max(gaps[well].values()):.2f} um"))
     counts = [(cell, str(source.get(cell, 0)), str(routed.get(cell, 0))) for cell in sorted(set(source) | set(routed))]
     paths = [(corner, f"{figures['worst_arrival_ns']} ns", f"{figures['worst_setup_slack_ns']} ns",
@@ -396,12 +424,21 @@ def tables(args):
               f"{figures['max_capacitance_slack_pf']} pF",
               f"{figures['worst_startpoint']} to {figures['worst_endpoint']}")
              for corner, figures in timing.items()]
+    held = instance_gaps(layout, tie_cells, {name for name, cell in instances.items() if cell in tie_cells})
+    placed = {component.name: component for component in layout.components}
+    drivers = [(name, instances[name], entry["row"], f"{placed[name].x / units:.2f} um", placed[name].orient,
+                *(f"{entry[well]:.2f} um" for well in WELLS))
+               for name, entry in sorted(held.items(), key=lambda item: (placed[item[0]].y, placed[item[0]].x))]
 
     lines = [f".. Generated by {args.generator}; do not edit.", "",
              f"Made by ``{args.run}``, from the routed DEF, the flow's metrics and ``block/common/timing.tcl``.", ""]
     lines += grid(("Item", "Value"), summary)
     lines += ["", "Instances by cell, in the source netlist and in the routed block.", ""]
     lines += grid(("Cell", "Source", "Routed"), counts)
+    if drivers:
+        lines += ["", "Logic cells with ties of their own, from the bottom row up, with the largest gap of each well "
+                  "that ends at one of their ties.", ""]
+        lines += grid(("Instance", "Cell", "Row", "Left side", "Orientation", "NWell gap", "Substrate gap"), drivers)
     lines += ["", "Worst paths from OpenSTA with the project's Liberty, on the flow's parasitics.", ""]
     lines += grid(("Corner", "Arrival", "Setup slack", "Hold slack", "Slew slack", "Load slack", "Path"), paths)
     lines.append("")

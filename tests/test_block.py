@@ -146,6 +146,7 @@ def test_driver_case_passes(case, capsys):
     assert status == 0
     assert "11 NWell ties (bsdrv_4 4, tap 7), largest gap 32.62 um" in output
     assert "9 substrate ties (bsdrv_4 2, tap 7), largest gap 33.21 um" in output
+    assert "drive (bsdrv_4) in ROW_0, largest gap 32.62 um of NWell ties, 33.21 um of substrate ties" in output
 
 
 # The tap after an N driver and the tap before an S driver stand just within and just
@@ -253,6 +254,30 @@ def test_largest_gap_of_each_well_is_its_own(capsys, first, second):
         worst = max(gaps[well], key=gaps[well].get)
         assert gaps[well][worst] == pytest.approx(max(first, second))
         assert worst == ("ROW_0" if row_0 > 30.0 else "ROW_1")
+
+
+@pytest.mark.parametrize("left, right", [(22.5, 30.0), (30.0, 22.5)])
+def test_gap_beside_a_driver_is_the_larger_side(left, right):
+    cells = dict(ONE_WELL, drv=block.TieCell("drv", 10.0, {"nwell": [5.0], "substrate": [5.0]}),
+                 both=block.TieCell("both", 1.0, {"nwell": [0.5], "substrate": [0.5]}))
+    layout = synthetic_layout([[("both", 2.0), ("drv", 2.5 + left - 5.0), ("both", 2.0 + left + right)]])
+    found = block.instance_gaps(layout, cells, {"drv_0_2"})
+    assert found == {"drv_0_2": {"row": "ROW_0", "nwell": pytest.approx(max(left, right)),
+                                 "substrate": pytest.approx(max(left, right))}}
+
+
+def test_tables_list_each_driver(case, capsys):
+    out = case / "figures.rst"
+    status = block.main(["tables", "--source", str(case / "driver_source.v"), "--routed", str(case / "driver_routed.def"),
+                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES),
+                         "--final-metrics", str(case / "final.json"), "--timing", f"tt={case / 'timing_tt.txt'}",
+                         "--run", "a test", "--out", str(out)])
+    assert status == 0
+    text = out.read_text()
+    print(text)
+    assert re.search(r"^drive +bsdrv_4 +ROW_0 +2.88 um +N +32.62 um +33.21 um$", text, flags=re.M)
+    assert re.search(r"^hold +bsdrv_4 +ROW_1 +11.92 um +S +32.62 um +33.21 um$", text, flags=re.M)
+    assert re.search(r"^Substrate ties +9, bsdrv_4 2, tap 7$", text, flags=re.M)
 
 
 # The ties file
@@ -444,7 +469,7 @@ def test_tables_hold_every_figure(case, capsys):
     assert "2 HvSite rows of 200 sites, 96.00 um long" in text
     assert "25.0%" in text
     assert re.search(r"^inv_1 +2 +2$", text, flags=re.M)
-    assert re.search(r"^Nwell ties +3, tap 3$", text, flags=re.M)
+    assert re.search(r"^NWell ties +3, tap 3$", text, flags=re.M)
     assert re.search(r"^Largest substrate tie gap in a row +38.00 um$", text, flags=re.M)
     assert re.search(r"^tt +4.209 ns +3.791 ns +4.917 ns +1.379 ns +0.1247 pF +a to y$", text, flags=re.M)
 
@@ -597,11 +622,22 @@ def test_liberty_limits_are_the_top_of_each_table(corner):
         assert [float(value) for value in re.findall(r"max_capacitance : ([\d.]+);", cell)] == [loads.pop()], name
 
 
-# Figures of the last block run against hand calculations
+# Figures of the last block runs against hand calculations
 
-RUN = ROOT / "build/block/hv33"
-RESULTS = RUN / "results/ihp-sg13g2/hv33/base"
-LOGS = RUN / "logs/ihp-sg13g2/hv33/base"
+RUNS = {"hv33": ("tt", "ss"), "boot15": ("tt", "ss", "ff")}
+RUN_CORNERS = [(name, corner) for name, corners in RUNS.items() for corner in corners]
+
+
+def run_folder(name):
+    return ROOT / f"build/block/{name}"
+
+
+def results(name):
+    return run_folder(name) / f"results/ihp-sg13g2/{name}/base"
+
+
+def logs(name):
+    return run_folder(name) / f"logs/ihp-sg13g2/{name}/base"
 
 
 def built(path):
@@ -625,14 +661,14 @@ def path_stages(report):
     return stages
 
 
-# Catch a factor of 2 on each stage. A swap of rise and fall would move no stage by more
-# than 13%, because the rise and fall delays of inv_1 and buf_4 lie that close together.
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_worst_path_matches_liberty_lookups(corner):
+# Catch a factor of 2 on each stage. A swap of rise and fall would move no inv_1 or buf_4
+# stage by more than 13%, because their rise and fall delays lie that close together.
+@pytest.mark.parametrize("name, corner", RUN_CORNERS)
+def test_worst_path_matches_liberty_lookups(name, corner):
     from pokick import compare, liberty
 
-    library = liberty.read(ROOT / f"lib/hv33_{corner}.lib")
-    stages = path_stages(RUN / f"timing_{corner}.txt")
+    library = liberty.read(ROOT / f"lib/{name}_{corner}.lib")
+    stages = path_stages(run_folder(name) / f"timing_{corner}.txt")
     assert len(stages) >= 16
     reported = expected = 0.0
     for cell, edge, slew, load, delay in stages:
@@ -642,27 +678,31 @@ def test_worst_path_matches_liberty_lookups(corner):
         reported += delay
         expected += looked_up
         assert delay == pytest.approx(looked_up, rel=0.05, abs=0.002), (cell, edge, slew, load)
-    print(f"{corner}: {len(stages)} stages, {reported:.3f} ns reported, {expected:.3f} ns from the tables")
+    cells = Counter(cell for cell, _, _, _, _ in stages)
+    print(f"{name} {corner}: {len(stages)} stages {dict(cells)}, {reported:.3f} ns reported, "
+          f"{expected:.3f} ns from the tables")
     assert reported == pytest.approx(expected, rel=0.02)
 
 
-def test_utilisation_matches_cell_areas():
+@pytest.mark.parametrize("name", RUNS)
+def test_utilisation_matches_cell_areas(name):
     from pokick import liberty
 
-    library = liberty.read(ROOT / "lib/hv33_tt.lib")
-    layout = block.read_def(built(RESULTS / "6_final.def"))
+    library = liberty.read(ROOT / f"lib/{name}_tt.lib")
+    layout = block.read_def(built(results(name) / "6_final.def"))
     row_area = sum(row.sites * row.step / layout.units * 7.56 for row in layout.rows)
     counted = Counter(component.cell for component in layout.components
                       if not component.name.startswith("PHY_EDGE") and not component.cell.startswith("fill"))
     cells = sum(count * float(library.one("cell", cell).attribute("area")) for cell, count in counted.items())
-    metrics = json.loads(built(LOGS / "6_report.json").read_text())
-    print(f"utilisation: {cells:.0f} um2 of cells in {row_area:.0f} um2 of rows")
+    metrics = json.loads(built(logs(name) / "6_report.json").read_text())
+    print(f"{name} utilisation: {cells:.0f} um2 of cells in {row_area:.0f} um2 of rows")
     assert row_area == pytest.approx(metrics["finish__design__core__area"], rel=0.001)
     assert cells / row_area == pytest.approx(metrics["finish__design__instance__utilization"], rel=0.001)
 
 
-def test_wire_length_matches_the_routed_segments():
-    text = built(RESULTS / "6_final.def").read_text()
+@pytest.mark.parametrize("name", RUNS)
+def test_wire_length_matches_the_routed_segments(name):
+    text = built(results(name) / "6_final.def").read_text()
     nets = re.search(r"^NETS \d+ ;(.*?)^END NETS", text, flags=re.S | re.M).group(1)
     total = 0
     for statement in nets.split(";"):
@@ -674,6 +714,24 @@ def test_wire_length_matches_the_routed_segments():
                 if previous:
                     total += abs(point[0] - previous[0]) + abs(point[1] - previous[1])
                 previous = point
-    metrics = json.loads(built(LOGS / "5_2_route.json").read_text())
-    print(f"wire length: {total / 1000:.0f} um from the DEF, {metrics['detailedroute__route__wirelength']} um reported")
+    metrics = json.loads(built(logs(name) / "5_2_route.json").read_text())
+    print(f"{name} wire length: {total / 1000:.0f} um from the DEF, {metrics['detailedroute__route__wirelength']} um reported")
     assert total / 1000 == pytest.approx(metrics["detailedroute__route__wirelength"], rel=0.01)
+
+
+def test_every_driver_of_the_boot15_block_stands_between_taps():
+    layout = block.read_def(built(results("boot15") / "6_final.def"))
+    block.place_in_rows(layout, "boot15")
+    ties = block.read_ties(TIES)
+    drivers = 0
+    for row in layout.rows:
+        for left, driver, right in zip(row.cells, row.cells[1:], row.cells[2:]):
+            if driver.cell != "bsdrv_4":
+                continue
+            drivers += 1
+            assert left.cell == right.cell == "tap", (row.name, driver.name)
+            assert driver.x == left.x + round(ties["tap"].width * layout.units), driver.name
+            assert right.x == driver.x + round(ties["bsdrv_4"].width * layout.units), driver.name
+    rows = {component.y for component in layout.components if component.cell == "bsdrv_4"}
+    print(f"boot15: {drivers} drivers in {len(rows)} rows of {len(layout.rows)}")
+    assert drivers == 10 and len(rows) == 10

@@ -2,7 +2,7 @@
 
 Pokick is a small standard-cell library on the thick-oxide devices of IHP SG13G2 (`sg13_hv_nmos` and `sg13_hv_pmos`), and the test die that measures it on a shuttle. It gives the I/O side of a chip a 3.3 V logic row, and it carries three bootstrapped drivers so that the die can show whether the leakage-free driver of the enhanced bootstrapped CMOS driver letter is worth a place in that logic.
 
-The row and its numbers are described in `doc/row.rst`, the cells, their sizes and their characterisation in `doc/cells.rst`, the routed hv33 block and how you use the library in your own OpenROAD-flow-scripts design in `doc/block.rst`, and the bootstrapped drivers, their bench and the shared load in `doc/drivers.rst`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`.
+The row and its numbers are described in `doc/row.rst`, the cells, their sizes and their characterisation in `doc/cells.rst`, the routed hv33 and boot15 blocks and how you use the library in your own OpenROAD-flow-scripts design in `doc/block.rst`, and the bootstrapped drivers, their bench and the shared load in `doc/drivers.rst`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`.
 
 ## Cells
 
@@ -15,7 +15,7 @@ The row and its numbers are described in `doc/row.rst`, the cells, their sizes a
 | bsdrv_4 | Y = A, the letter's Fig. 2 | drawn and signed off as drawn, not characterised yet |
 | rcload | the drivers' shared 1 kOhm, 1 pF load, not a row cell | drawn and checked by its bench |
 
-`signoff run signoff/hv33.toml` passes for the hv33 cells, with the routed hv33 block of 320 inv_1 and buf_4 instances. `signoff run signoff/boot15.toml` judges buf_4, tap, the fill cells, bsdrv_4 and rcload at the 1.5 V corners, bsdrv_4's rows on its extracted netlist. Both configurations run the project's row deck, `decks/hvrow.drc`. What is not built yet, and what signoff can't judge, stands in `signoff/pending`.
+`signoff run signoff/hv33.toml` passes for the hv33 cells, with the routed hv33 block of 320 inv_1 and buf_4 instances. `signoff run signoff/boot15.toml` judges inv_1, buf_4, tap, the fill cells, bsdrv_4 and rcload at the 1.5 V corners, bsdrv_4's rows on its extracted netlist, and the routed boot15 block of 200 inv_1, buf_4 and bsdrv_4 instances. Both configurations run the project's row deck, `decks/hvrow.drc`. What is not built yet, and what signoff can't judge, stands in `signoff/pending`.
 
 ## Setting up
 
@@ -25,10 +25,10 @@ Two commands do the work.
 
 | command | what it does |
 |---|---|
-| `make` | draws every cell into `build/gds/`, writes the LEF views into `build/lef/`, characterises the extracted cells into `build/lib/`, writes their Verilog models into `build/cells/`, routes the hv33 block into `build/block/hv33/`, runs `signoff run signoff/hv33.toml` and `signoff run signoff/boot15.toml`, and then `make fault-bench` |
+| `make` | draws every cell into `build/gds/`, writes the LEF views into `build/lef/`, characterises the extracted cells into `build/lib/`, writes their Verilog models into `build/cells/`, routes the hv33 and boot15 blocks into `build/block/hv33/` and `build/block/boot15/`, runs `signoff run signoff/hv33.toml` and `signoff run signoff/boot15.toml`, and then `make fault-bench` |
 | `make test` | runs the tests in `tests/` |
 
-`make lef`, `make lib` and `make verilog` copy the rebuilt LEF views, Liberty files and Verilog models into `lef/`, `lib/` and `cells/` for committing. Signoff compares the committed views with the ones it has just seen built. `make block` routes the hv33 block alone and `make block-tables` writes the tables of `doc/block.rst` from its last run. `make sizing` runs the schematic sizing bench of the unit inverter, `make driver-sizing` the sizing sweep of bsdrv_4, `make driver-tables` writes the driver tables of `doc/drivers.rst` and the draft datasheet of bsdrv_4 from the last boot15 run and a run on the schematic, `make fault-bench` runs the driver bench on the faulty extraction of the C_N contact fault, whose inner nets signoff can't probe, `make fanout` the fanout-of-4 delay of inv_1 on its extracted and schematic netlists, and `make compare` sets inv_1 and buf_4 beside the kit's cells. CI runs `.ci/run`, which installs the packages, prints `signoff/pending`, runs `make block` and `make` with the time of each, and then `make test`.
+`make lef`, `make lib` and `make verilog` copy the rebuilt LEF views, Liberty files and Verilog models into `lef/`, `lib/` and `cells/` for committing. Signoff compares the committed views with the ones it has just seen built. `make block` routes both blocks without signing them off, `make block-hv33` and `make block-boot15` route one, and `make block-tables` writes the tables of `doc/block.rst` from their last runs. `make sizing` runs the schematic sizing bench of the unit inverter, `make driver-sizing` the sizing sweep of bsdrv_4, `make driver-tables` writes the driver tables of `doc/drivers.rst` and the draft datasheet of bsdrv_4 from the last boot15 run and a run on the schematic, `make fault-bench` runs the driver bench on the faulty extraction of the C_N contact fault, whose inner nets signoff can't probe, `make fanout` the fanout-of-4 delay of inv_1 on its extracted and schematic netlists, and `make compare` sets inv_1 and buf_4 beside the kit's cells. CI runs `.ci/run`, which installs the packages, prints `signoff/pending`, runs `make block` and `make` with the time of each, and then `make test`.
 
 ## Sign-off
 
@@ -42,7 +42,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `cells/CELL/` | a cell's CDL schematic, its KLayout Ruby layout macro and its generated Verilog model |
 | `cells/hv33.toml` | the cell functions and index grids of the characterisation |
 | `cells/bsdrv_4/datasheet.md` | the draft datasheet of bsdrv_4, generated |
-| `block/hv33/` | the routed block's generated netlist, constraints, flow configuration and its own flow scripts |
+| `block/hv33/`, `block/boot15/` | each routed block's generated netlist, constraints and flow configuration, and boot15's tap script, which places the drivers |
+| `block/common/` | the flow settings and scripts that both blocks share, and the tie offsets that the block check reads |
 | `lef/` | generated LEF views, committed |
 | `lib/` | generated Liberty files, `hv33_tt.lib` and `hv33_ss.lib`, committed |
 | `pokick/` | Python drivers: the LEF writer, the row checks, the characteriser with its Liberty and Verilog writers, the fanout and kit comparisons, the block's netlist writer and checks, the row deck's driver, the post scripts of the driver, device-count and rcload benches, and the driver bench's run on a faulty extraction |
@@ -50,6 +51,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `decks/` | the project's own KLayout Ruby deck, `hvrow.drc`, for the rules that the kit's decks leave to the row |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest tests, with `tests/faults/` for planted faults |
-| `doc/` | the row, the cells, the routed block, the drivers, the design review |
+| `doc/` | the row, the cells, the routed blocks, the drivers, the design review |
 
 GDS files, extraction output, waveforms and the flow's results are built into `build/` and never committed.
