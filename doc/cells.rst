@@ -49,30 +49,56 @@ diffusion per device type.
 Timing and power views
 ----------------------
 
-``make lib`` characterises every cell at the two corners of the locked limits,
-tt at 3.3 V and 25 C and ss at 3.0 V and 125 C, and writes
-``lib/hv33_tt.lib`` and ``lib/hv33_ss.lib``. It simulates the netlists that
-``signoff extract signoff/hv33.toml`` writes to ``build/extracted/``, the same
-ones that signoff simulates again, with the kit's hv MOS models of each corner.
-Each ngspice run has one thread and a folder of its own under
-``build/characterise/``, and the runs share as many workers as the machine has
-cores. The cell functions and the index grids are in ``cells/hv33.toml``. On 8
-cores the 32 runs of both corners take 4 s, which the make target prints.
+``make lib`` characterises every cell of each configuration at the corners of
+its locked limits and writes one Liberty file for each corner.
+
+=============  ===========================================  ======================  ==========================
+Configuration  Cells                                        Corners                 Files
+=============  ===========================================  ======================  ==========================
+hv33           tap, fill cells, inv_1, buf_4                tt 3.3 V 25 C,          ``lib/hv33_tt.lib``,
+                                                            ss 3.0 V 125 C          ``lib/hv33_ss.lib``
+boot15         tap, fill cells, inv_1, buf_4, bsdrv_4       tt 1.5 V 25 C,          ``lib/boot15_tt.lib``,
+                                                            ss 1.35 V 125 C,        ``lib/boot15_ss.lib``,
+                                                            ff 1.65 V -40 C         ``lib/boot15_ff.lib``
+=============  ===========================================  ======================  ==========================
+
+inv_1 is in boot15 because every other logic cell there is non-inverting, and
+the shuttle's driver rings need one inverting stage (design review, finding
+O3). The characteriser simulates the netlists that ``signoff extract`` writes
+to ``build/extracted/``, the same ones that signoff simulates again, with the
+kit's hv MOS models and the corner's resistor and capacitor models. Each
+ngspice run has one thread and a folder of its own under
+``build/characterise/CONFIGURATION/``, and the runs share as many workers as
+the machine has cores. The cell functions and the index grids are in
+``cells/hv33.toml`` and ``cells/boot15.toml``. On 8 cores the 32 runs of hv33
+take 4 s. On 2 cores ``python3 -m pokick.characterise signoff/boot15.toml``
+took 79 s for its 72 runs. The make target prints each time.
 
 The input is a straight ramp, whose 20% to 80% time is the table's slew. The
 input starts high and falls once before the measured rise and fall, so that
-each measured edge follows an opposite one. Each edge is given 30 ns to settle,
-and a run whose output is not within 1% of its rail at the end of a window
-fails instead of giving a value.
+each measured edge follows an opposite one. This matters for bsdrv_4, whose
+boosted nodes carry the last edge's charge into the next (design review,
+finding L3). A run whose output is not within 1% of its rail at the end of a
+window fails instead of giving a value. Each edge is given 30 ns to settle in
+hv33 and 60 ns in boot15.
+
+bsdrv_4's decks set ``.nodeset`` on P, PP, N and NN at their precharge levels
+for the input's starting level, as ``cells/boot15.toml`` lists them. Without
+it ngspice's first iteration can settle on a false point with P near -7.6 V,
+held by junction breakdown, that no power-up reaches (design review, finding
+S1).
 
 ==========================  ==========================================================
 Figure                      How it is taken
 ==========================  ==========================================================
 Delay                       50% of the input to 50% of the output
 Output slew                 20% to 80% of the supply
-Input slews                 0.02, 0.05, 0.1, 0.2, 0.4, 0.8 and 1.6 ns
+Input slews, hv33           0.02, 0.05, 0.1, 0.2, 0.4, 0.8 and 1.6 ns
+Input slews, boot15         0.02, 0.05, 0.12, 0.3, 0.8, 2.0 and 4.5 ns
 Loads, inv_1                0.001 to 0.16 pF in 7 steps
-Loads, buf_4                0.002 to 0.32 pF in 7 steps
+Loads, buf_4                0.002 to 0.32 pF in 7 steps in hv33, 0.005 to 1.2 pF in
+                            boot15, where it drives rcload's 1 pF on the die
+Loads, bsdrv_4              0.005 to 1.2 pF in 7 steps, buf_4's grid
 Pin capacitance             input charge over the swing, rise and fall; the larger is
                             ``capacitance``, taken at the middle of the grid
 Internal energy             supply energy over the edge's window, less the leakage of
@@ -82,10 +108,16 @@ Leakage                     a DC point in each input state, in pW; the cell's fi
                             is their mean
 ==========================  ==========================================================
 
-``make verilog`` writes ``cells/CELL/CELL.v`` from the typical Liberty file. The
-``specify`` delay of each arc is the middle entry of its ``cell_rise`` and
-``cell_fall`` tables, 0.2 ns of input slew and the fourth load, and a comment
-above it names the entry. The tap and fill cells are physical cells with no
+The largest input slew of each grid is about inv_1's output slew into its
+largest load at ss, 4.5 ns at 1.35 V, so that no table is read beyond its last
+slew in a block.
+
+``make verilog`` writes ``cells/CELL/CELL.v`` from the typical Liberty file,
+hv33's for the row cells and boot15's for bsdrv_4. The ``specify`` delay of
+each arc is the middle entry of its ``cell_rise`` and ``cell_fall`` tables, the
+fourth slew and the fourth load, and a comment above it names the entry.
+inv_1 and buf_4 keep one model for both configurations. Its delay lies inside
+the range of every boot15 table, which signoff's liberty check asks. The tap and fill cells are physical cells with no
 pins but VDD and VSS in Liberty, and with no ports in Verilog.
 
 Checks of the characteriser
@@ -93,7 +125,10 @@ Checks of the characteriser
 
 Signoff simulates every table again at chosen points, and the pin capacitance,
 leakage and energy as well. Two hand calculations in
-``tests/test_hand_checks.py`` check inv_1's figures in a second way.
+``tests/test_hand_checks.py`` check inv_1's figures in a second way. signoff's
+energy item for bsdrv_4 starts each edge from the DC state, so it stands open
+in ``signoff/pending`` with a reason that starts with ``tool:``, and ``make
+cycle-energy`` stands in. The page on the bootstrapped drivers gives both, under Timing views.
 
 ===================================  ==============  ==============  =====
 Figure at tt                         Hand            Liberty         Ratio

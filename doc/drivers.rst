@@ -6,7 +6,8 @@ CMOS driver letter (Section 3, Fig. 2), built from the SG13G2 thick-oxide
 devices. Its output stage is buf_4's, so that the drivers and their baseline
 differ only in how the output gates are driven. It runs from the boot15
 supplies, 1.35 V to 1.65 V. This page covers its schematic, its layout, its
-sizes, the bench that judges it and the first comparison with buf_4. Unless a
+sizes, the bench that judges it, its timing views and the first answer to the
+question it was built for. Unless a
 table says otherwise, its figures come from the extracted netlist of the drawn
 cell.
 
@@ -267,25 +268,86 @@ Results
 The tables come from one whole ``signoff run signoff/boot15.toml``, with
 bsdrv_4, buf_4 and rcload simulated from their extracted layouts, and from
 ``signoff sim signoff/boot15.toml drivers --schematic`` for the schematic's
-boost. ``make driver-tables`` wrote them. The kit's sg13g2_buf_16 is a
-thin-oxide cell, read from the kit's 1.5 V and 1.35 V Liberty at 1 pF and a
-0.1 ns input slew. It and the letter's figures are context only and never a
-pass mark.
+boost. ``make driver-tables`` wrote them. The input capacitance is that of the
+boot15 Liberty. The kit's sg13g2_buf_16 is a thin-oxide cell, read from the
+kit's 1.5 V and 1.35 V Liberty at 1 pF and a 0.1 ns input slew. It and the
+letter's figures are context only and never a pass mark.
 
 .. include:: driver_figures.rst
 
-At tt, bsdrv_4 switches rcload 2.3 times faster than buf_4 on the rise and
-1.7 times faster on the fall, for 15% more energy per cycle, so its
-power-delay product is half of buf_4's. Most of the energy is the load's
-C V squared of 2.36 pJ. The bench drives both cells from an ideal source,
-which hides one cost. bsdrv_4's A carries 5.4 um2 of gate against buf_4's
-2.3 um2, and the boot15 Liberty will give each cell's input capacitance.
+The first answer
+----------------
+
+Into the same rcload at 1.5 V, bsdrv_4 switches about twice as fast as buf_4,
+whose output stage it shares. At tt it rises 2.3 times and falls 1.7 times
+faster, and at ss both edges are about 2.0 times faster. It spends 13 to 15%
+more energy a cycle, so its power-delay product is about half of buf_4's at
+both corners. The gain is the boosted gate drive of MP1 and MN1, and it holds.
+The boosted node droops at most 1.85 mV/us (ss), the peaks stay at least
+0.58 V under the 3.3 V rating at every corner, and the pockets' junctions are
+forward biased by at most 0.293 V (ff).
+
+The price is area and input load. bsdrv_4 takes 8.4 times buf_4's area and
+4.6 times its input capacitance, and the pocket junctions that the area pays
+for also take a quarter of each boost. buf_4 is therefore not the baseline
+that decides whether the driver is worth its place (design review, finding
+Q1). The specification's schematic runs into an ideal 1 kOhm and 1 pF
+(architecture, The baseline at equal area) put a plain buffer with four times
+buf_4's output stage at 0.69 ns and 0.79 ns, faster than bsdrv_4, in about a
+third of its area. So far the answer is that at 1.5 V bsdrv_4 beats a buffer
+of the same output stage and loses to a plain buffer of the same area. The
+equal-area and equal-input buffers, run on the same bench, settle it, and
+the die's buf_4 and buf_16 rings give the two measured points of the plain
+buffer's curve.
+
+The kit's thin-oxide sg13g2_buf_16 moves the same load in about 0.2 ns at
+tt in 45 um2, because its gates are short and its oxide thin. It shows what
+the thick-oxide row gives up for its 3.3 V rating, and is no pass mark. The
+letter's Fig. 3(e) was measured at 0.4 V into 2.5 pF and cannot be set beside
+these figures beyond its device counts and the order of the three drivers.
 
 The pocket junctions take a quarter of each boost. At ss the P side's k falls
 from 0.747 without them to 0.559 with them, and the N side's from 0.644 to
 0.583. The extracted netlist and the schematic agree within 0.03 in k. The
 extracted P side gains a little from the wiring between INB and P, which acts
 as boost capacitance, and the extracted N side loses a little to N's wiring.
+
+Timing views
+------------
+
+bsdrv_4 is in ``lib/boot15_tt.lib``, ``lib/boot15_ss.lib`` and
+``lib/boot15_ff.lib`` beside inv_1, buf_4, tap and the fill cells, and its
+Verilog model is ``cells/bsdrv_4/bsdrv_4.v``. The characteriser measures each
+edge after an opposite edge, with the boosted nodes started at their precharge
+levels. The page on the cells gives the method and the grids.
+
+signoff's arcs deck simulates every delay and slew point twice, once from the
+DC operating point at the opposite input level and once with an opposite edge
+a few nanoseconds before, and passes a table value that lies within 5% of the
+range between the two. In ``signoff run signoff/boot15.toml`` every bsdrv_4
+delay and slew item passed. At tt and 1.2 pF the rise table gives 1845 ps
+against 1846 ps after an opposite edge and 2051 ps from the DC state, so
+Liberty sits at the fast end of that range.
+
+signoff's energy item starts each edge from the DC operating point alone.
+There P, PP, N and NN have not been boosted, so the edge moves less charge
+than any edge in a running circuit. At tt, 20 ps and 5 fF, Liberty gives
+547.8 fJ for a rise and a fall and signoff's deck 328.3 fJ. The items stand in
+``signoff/pending`` with a reason that starts with ``tool:``. ``make
+cycle-energy`` stands in. ``python3 -m pokick.cycle_energy`` takes bsdrv_4's
+energy above buf_4's from Liberty at the bench's edge and 1 pF, and from the
+driver bench's energy per cycle of the bare driver, and holds their ratio
+within signoff's own factor of 1.35. On the run above it reads 1.220 at tt,
+1.145 at ss and 1.304 at ff. The bench's share is the larger because rcload's
+series resistance keeps part of the load off Y, which lengthens the short
+circuit through the output stage. An energy taken from the DC state would put
+the ratio near 2.
+
+Liberty is characterised on the netlist that signoff simulates again, which
+carries no pocket junction. Into rcload the bench's bsdrv_4 is 0.891 ns on
+the rise at tt without the junctions and 1.311 ns with them, so a timing run
+on the boot15 Liberty finds bsdrv_4 faster than the drawn cell will be. The
+same gap stands in ``signoff/pending`` under ``tool:pocket_junctions``.
 
 Limits and their rows
 ---------------------

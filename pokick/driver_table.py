@@ -17,9 +17,11 @@ SUPPLY = {"tt": 1.5, "ss": 1.35}
 CORNERS = ("tt", "ss")
 DRIVERS = ("bsdrv_4", "buf_4")
 
-# The bench's load, its input edge and its frequency
+# The bench's load, its input edge and its frequency. The kit's cell is read at the
+# edge's 0.1 ns, and the project's Liberty at its 20% to 80% time
 LOAD_PF = 1.0
 SLEW_NS = 0.1
+BENCH_SLEW_NS = 0.06
 FREQUENCY_MHZ = 10.0
 
 # Netlists of the boost comparison: the run's own folder, and its schematic twin
@@ -80,7 +82,28 @@ def kit_figures(corner):
     energy = value(power, "rise_power") + value(power, "fall_power") + LOAD_PF * SUPPLY[corner] ** 2
     watts = energy * FREQUENCY_MHZ
     return {"rise_ns": rise, "fall_ns": fall, "power_uw": watts, "energy_pj": energy,
-            "pdp_fj": watts * max(rise, fall), "area": float(cell.attribute("area"))}
+            "pdp_fj": watts * max(rise, fall), "area": float(cell.attribute("area")),
+            "input_ff": input_capacitance(cell)}
+
+
+def input_capacitance(cell):
+    """The larger of a one-input cell's rise and fall capacitance, in fF."""
+    inputs = [pin for pin in cell.find("pin") if pin.attribute("direction") == "input"]
+    if len(inputs) != 1:
+        raise TableError(f"{cell.names[0]}: {len(inputs)} inputs, not one")
+    pin = inputs[0]
+    values = [pin.attribute(key) for key in ("capacitance", "rise_capacitance", "fall_capacitance")]
+    try:
+        return max(float(value) for value in values if value is not None) * 1e3
+    except ValueError:
+        raise TableError(f"{cell.names[0]}: a capacitance is not a number") from None
+
+
+def library_cell(path, name):
+    cells = [cell for cell in liberty.read(path).find("cell") if cell.names[0] == name]
+    if len(cells) != 1:
+        raise TableError(f"{path}: {len(cells)} cells named {name}")
+    return cells[0]
 
 
 def lef_area(path):
@@ -99,7 +122,7 @@ def lef_area(path):
     return width * height
 
 
-def rows(folder, lef_folder):
+def rows(folder, lef_folder, lib_folder):
     table = []
     for corner in CORNERS:
         log = Path(folder) / corner / "post.log"
@@ -107,11 +130,41 @@ def rows(folder, lef_folder):
         for cell in DRIVERS:
             row = {key: need(figures, f"{cell}_{key}", log)
                    for key in ("rise_ns", "fall_ns", "power_uw", "energy_pj", "pdp_fj")}
+            row["input_ff"] = input_capacitance(library_cell(Path(lib_folder) / f"boot15_{corner}.lib", cell))
             if cell != "buf_4":
                 row["boost"] = f"-{need(figures, f'{cell}_boost_neg_mv', log):.0f} / +{need(figures, f'{cell}_boost_pos_mv', log):.0f}"
             table.append((cell, corner, row, f"{lef_area(Path(lef_folder) / f'{cell}.lef'):.1f}"))
         kit = kit_figures(corner)
         table.append((f"{KIT_CELL} (kit, context)", corner, kit, f"{kit['area']:.1f}"))
+    return table
+
+
+def liberty_rows(folder, lib_folder):
+    """Each cell's settled bench delay beside its boot15 Liberty at the bench's edge and rcload's capacitance."""
+    table = []
+    for corner in CORNERS:
+        log = Path(folder) / corner / "post.log"
+        figures = read_post_log(log)
+        for cell, label in (("bsdrv_4", "bsdrv_4_bare"), ("buf_4", "buf_4")):
+            timing = library_cell(Path(lib_folder) / f"boot15_{corner}.lib", cell)
+            outputs = [pin for pin in timing.find("pin") if pin.attribute("direction") == "output"]
+            arc = outputs[0].one("timing")
+            values = [need(figures, f"{label}_{key}", log) for key in ("rise_ns", "fall_ns")]
+            values += [compare.interpolate(liberty.read_table(arc.one(kind)), BENCH_SLEW_NS, LOAD_PF)
+                       for kind in ("cell_rise", "cell_fall")]
+            table.append([label, corner] + [f"{value:.3f}" for value in values])
+    return table
+
+
+def hold_rows(folder):
+    """bsdrv_4's hold, peaks and forward bias at each corner of the run."""
+    table = []
+    for corner in ("tt", "ss", "ff"):
+        log = Path(folder) / corner / "post.log"
+        figures = read_post_log(log)
+        keys = ("droop_mv_per_us", "nn_peak_v", "pp_peak_v", "forward_bias_v")
+        droop, high, low, forward = (need(figures, f"bsdrv_4_{key}", log) for key in keys)
+        table.append([corner, f"{droop:.2f}", f"{high:.3f}", f"{low:.3f}", f"{forward:.3f}"])
     return table
 
 
@@ -151,20 +204,30 @@ def grid(header, lines):
     return out + [rule]
 
 
-def render(folder, run, schematic_folder, schematic_run, lef_folder="lef"):
+def render(folder, run, schematic_folder, schematic_run, lef_folder="lef", lib_folder="lib"):
     header = ["Cell", "Corner", "Rise (ns)", "Fall (ns)", "Power (uW)", "Energy (pJ)", "PDP (fJ)",
-              "Boost (mV)", "Area (um2)"]
+              "Boost (mV)", "Input (fF)", "Area (um2)"]
     lines = [[cell, corner, f"{row['rise_ns']:.3f}", f"{row['fall_ns']:.3f}", f"{row['power_uw']:.2f}",
-              f"{row['energy_pj']:.3f}", f"{row['pdp_fj']:.2f}", row.get("boost", ""), area]
-             for cell, corner, row, area in rows(folder, lef_folder)]
+              f"{row['energy_pj']:.3f}", f"{row['pdp_fj']:.2f}", row.get("boost", ""), f"{row['input_ff']:.1f}",
+              area]
+             for cell, corner, row, area in rows(folder, lef_folder, lib_folder)]
     text = [
         ".. Generated by python3 -m pokick.driver_table; do not edit.",
         "",
         f"Made by ``{run}``, from the post script's figures at tt and ss, with the areas of the drawn cells'"
-        " LEF views.",
+        " LEF views and the input capacitance of the boot15 Liberty (the kit's cell, of its own Liberty).",
         "",
     ]
     text += grid(header, lines)
+    text += ["", f"bsdrv_4's hold, peaks and pocket forward bias in the same run, at each corner. buf_4 has no"
+             " boosted node.", ""]
+    text += grid(["Corner", "Droop (mV/us)", "High-side peak (V)", "Low-side peak (V)", "Forward bias (V)"],
+                 hold_rows(folder))
+    text += ["", "The bench's settled delays into rcload beside the boot15 Liberty at the bench's edge and rcload's"
+             " 1 pF, with bsdrv_4 as bsdrv_4_bare, the netlist that Liberty was characterised on. rcload's series"
+             " resistance keeps part of the load off Y, so the bench's delays are the shorter.", ""]
+    text += grid(["Cell", "Corner", "Bench rise (ns)", "Bench fall (ns)", "Liberty rise (ns)", "Liberty fall (ns)"],
+                 liberty_rows(folder, lib_folder))
     text += ["", f"bsdrv_4's boost on the extracted netlist of the same run and on the schematic, made by"
              f" ``{schematic_run}``. Both benches add the pocket junctions at their drawn sizes, and print the"
              " driver without them beside it.", ""]
@@ -185,11 +248,13 @@ def main(argv=None):
     parser.add_argument("--schematic", required=True, help="the drivers bench's folder of a run on the schematic")
     parser.add_argument("--schematic-run", required=True, help="the command that made the schematic run")
     parser.add_argument("--lef", default="lef", help="the folder of the cells' LEF views")
+    parser.add_argument("--lib", default="lib", help="the folder of the boot15 Liberty files")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
     print(f"driver_table: reading {arguments.folder} and {arguments.schematic}")
     try:
-        text = render(arguments.folder, arguments.run, arguments.schematic, arguments.schematic_run, arguments.lef)
+        text = render(arguments.folder, arguments.run, arguments.schematic, arguments.schematic_run, arguments.lef,
+                      arguments.lib)
     except (TableError, liberty.LibertyError) as error:
         print(f"driver_table: error: {error}", file=sys.stderr)
         return 1

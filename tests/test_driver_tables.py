@@ -2,13 +2,13 @@
 
 import pytest
 
-from pokick import datasheet, driver_table
+from pokick import datasheet, driver_table, liberty
 from pokick.driver_table import TableError
 
 FIGURES = {
     "rise_ns": 1.2, "fall_ns": 1.1, "power_uw": 26.8, "energy_pj": 2.68, "pdp_fj": 32.2,
     "boost_neg_mv": 678.0, "boost_pos_mv": 838.0, "droop_mv_per_us": 0.1,
-    "nn_peak_v": 2.5, "pp_peak_v": 2.35,
+    "nn_peak_v": 2.5, "pp_peak_v": 2.35, "forward_bias_v": 0.29,
     "p_cb_ff": 90.0, "p_cpar_ff": 59.0, "p_cpre_ff": 24.0, "p_k": 0.57, "p_step_ratio": 0.97, "p_level_ratio": 1.02,
     "n_cb_ff": 73.0, "n_cpar_ff": 32.0, "n_cpre_ff": 15.0, "n_k": 0.61, "n_step_ratio": 0.92, "n_level_ratio": 1.01,
 }
@@ -30,6 +30,28 @@ def write_lef(folder, cell, width, height=7.56):
     return path
 
 
+def buffer(name, input_pf):
+    flat = [[1.0, 1.0], [1.0, 1.0]]
+    return {
+        "name": name, "area": 36.3, "footprint": "buf",
+        "input": {"name": "A", "rise_pf": input_pf, "fall_pf": input_pf * 0.9,
+                  "rise_range": (input_pf, input_pf), "fall_range": (input_pf, input_pf)},
+        "output": {"name": "Y", "function": "A", "sense": "positive_unate"},
+        "slews": [0.02, 0.1], "loads": [0.5, 1.2],
+        "tables": {key: flat for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                         "rise_power", "fall_power")},
+        "leakage": [("!A", 1.0), ("A", 1.0)],
+    }
+
+
+def write_libraries(folder, cells=None):
+    folder.mkdir(exist_ok=True)
+    cells = cells or [buffer("bsdrv_4", 0.0383), buffer("buf_4", 0.0191)]
+    for corner in ("tt", "ss", "ff"):
+        corner_values = {"name": corner, "process": corner, "vdd": 1.5, "temp": 25}
+        (folder / f"boot15_{corner}.lib").write_text(liberty.write(f"boot15_{corner}", corner_values, cells, "test"))
+
+
 def write_runs(folder):
     labels = ("bsdrv_4", "bsdrv_4_bare", "buf_4")
     for run in ("extracted", "schematic"):
@@ -37,6 +59,7 @@ def write_runs(folder):
             write_log(folder / run, corner, FIGURES, labels=labels)
     write_lef(folder / "lef", "bsdrv_4", 40.32)
     write_lef(folder / "lef", "buf_4", 4.8)
+    write_libraries(folder / "lib")
 
 
 def test_post_log_figures(tmp_path):
@@ -66,13 +89,41 @@ def test_missing_figure(tmp_path):
 def test_table_holds_both_corners_and_the_kit_cell(tmp_path):
     write_runs(tmp_path)
     text = driver_table.render(tmp_path / "extracted", "a test run", tmp_path / "schematic", "a schematic run",
-                               tmp_path / "lef")
+                               tmp_path / "lef", tmp_path / "lib")
     print(text)
     assert text.count("sg13g2_buf_16 (kit, context)") == 2
     assert "-678 / +838" in text
     assert "Made by ``a test run``" in text
     assert "``a schematic run``" in text
     assert text.count("304.8") == 2 and text.count("36.3") == 2
+    assert text.count("38.3") == 2 and text.count("19.1") == 2
+    assert "tt      0.10           2.500               2.350              0.290" in text
+
+
+# Input capacitance and the hold table
+
+def test_input_capacitance_takes_the_larger_edge(tmp_path):
+    write_libraries(tmp_path)
+    cell = driver_table.library_cell(tmp_path / "boot15_tt.lib", "bsdrv_4")
+    assert driver_table.input_capacitance(cell) == pytest.approx(38.3)
+
+
+def test_library_without_the_cell(tmp_path):
+    write_libraries(tmp_path, [buffer("buf_4", 0.0191)])
+    with pytest.raises(TableError, match="0 cells named bsdrv_4"):
+        driver_table.library_cell(tmp_path / "boot15_tt.lib", "bsdrv_4")
+
+
+def test_missing_library(tmp_path):
+    with pytest.raises(liberty.LibertyError):
+        driver_table.library_cell(tmp_path / "boot15_tt.lib", "bsdrv_4")
+
+
+def test_hold_rows_need_the_forward_bias(tmp_path):
+    for corner in ("tt", "ss", "ff"):
+        write_log(tmp_path, corner, {key: value for key, value in FIGURES.items() if key != "forward_bias_v"})
+    with pytest.raises(TableError, match="no figure bsdrv_4_forward_bias_v"):
+        driver_table.hold_rows(tmp_path)
 
 
 # Areas from the LEF views
