@@ -23,9 +23,13 @@ L2      a 20 ns droop window cannot tell MN4's   serious   a 2 us hold measured 
                                                            10 mV/us for bsconv_4                            ``unbuilt:row:bsconv_4_droop``,
                                                                                                             ``unbuilt:fault:mn4_gate_on_inb``
 L3      the first edge from the DC point is      moderate  characterise each arc after an opposite edge,    ``pokick/characterise.py`` lets the input fall once before
-        8.3% faster than a settled one                     state signoff's start state, compare the         the measured edges; ``pokick/drivers.py`` measures each
-                                                           bench's settled delay with Liberty               delay after an opposite edge with Y settled
-                                                                                                            (``tests/test_drivers.py``); ``unbuilt:view:liberty``
+        8.3% faster than a settled one                     state signoff's start state, compare the         the measured edges; ``signoff run signoff/boot15.toml``,
+                                                           bench's settled delay with Liberty               arcs: every bsdrv_4 delay and slew item passes against runs
+                                                                                                            from the DC state and after an opposite edge, as the
+                                                                                                            drivers' page says; ``make driver-tables`` sets the bench's
+                                                                                                            settled delays beside Liberty; ``pokick/drivers.py``
+                                                                                                            measures each delay after an opposite edge with Y settled
+                                                                                                            (``tests/test_drivers.py``)
 L4      the opposite edge lifts P to +0.77 V     moderate  delay the inverter so the clamp is on first,     row ``bsdrv_4_forward_bias``, met on the extracted netlist at
         and forward biases the P pocket                    hold each pocket's forward bias to 0.4 V         0.293 V at ff; ``make driver-sizing`` shows MP4 at 1 um
                                                                                                             reaching 0.48 V
@@ -75,8 +79,9 @@ O1      the flow deletes every cell whose        serious   every instance and si
 O2      the platform's 0.44 um follow-pins       serious   the block's own ``pdn.tcl`` with 0.28 um         ``signoff run signoff/hv33.toml``, routed: the kit's DRC
         break M1.b in every cell                           follow-pins, and its own track and tap scripts   finds nothing; ``tests/test_block.py`` holds the follow-pins
                                                                                                             to the rail width
-O3      no ring oscillator can be built from     serious   inv_1 in boot15 closes each driver's ring,       ``unbuilt:case:boot15_rings``
-        the boot15 cells                                   written as keep and dont_touch instances
+O3      no ring oscillator can be built from     serious   inv_1 in boot15 closes each driver's ring,       ``signoff run signoff/boot15.toml``: logic, liberty and arcs
+        the boot15 cells                                   written as keep and dont_touch instances         pass for inv_1 at tt, ss and ff; the rings themselves,
+                                                                                                            ``unbuilt:case:boot15_rings``
 O4      the pads' core side is 1.2 V (1.5 V)     moderate  a level-down inverter and a level-up stage, or   ``unbuilt:case:pad_core_levels``
         logic, not 3.3 V                                   an analog pad, settled in the top's review
 O5      the flow stops in floorplan without      moderate  skip the tie repair with its reason, name        ``make block`` runs through floorplan without tie cells;
