@@ -230,10 +230,15 @@ them as ``bsdrv_4_bare``, each with its own supply and load. Only the first
 is judged. The second gives each figure under ``bsdrv_4_bare_``, so that you
 can see what the junctions cost.
 
-The boost must have settled by the time it is read. If it moved by more than
-1% of VDD over the 50 ns before, the post script fails. A droop is signed, so
-a node that deepens during the hold prints a negative droop, and signoff fails
-a row whose maximum is met only by a negative figure.
+The boost is read once the edge is over. If Y lies more than 1% of VDD off
+its rail at any time in the 50 ns before the read, or the boosted node moves
+away from its rail by more than that, the post script fails. A node that moves
+towards its rail is read all the same, because that move is droop and the
+droop row judges it from the same moment. A leaking clamp, as in Fig. 1(a),
+can move PP by more than 1% of VDD in those 50 ns, and it must reach the droop
+row as a figure rather than as a failed run. A droop is signed, so a node that
+deepens during the hold prints a negative droop, and signoff fails a row whose
+maximum is met only by a negative figure.
 
 Charge sharing
 --------------

@@ -18,7 +18,7 @@ VSS = 0.0
 # Share of the supply that counts as settled, or as having left a rail
 SETTLED = 0.01
 
-# The boost is read once Y has settled, and must not have moved over the window before
+# The boost is read once Y has settled, and must not deepen over the window before
 BOOST_READ = 200e-9
 BOOST_WINDOW = 50e-9
 
@@ -168,19 +168,34 @@ def extremes(time, values, start, end):
     return min(inside), max(inside)
 
 
-def settled_boost(run, node, moment):
-    lowest, highest = extremes(run.time, run.signals[node], moment - BOOST_WINDOW, moment)
-    if highest - lowest > SETTLED * run.supply:
-        raise MeasureError(f"a boost that never settles: {node.upper()} moves {(highest - lowest) * 1e3:.3g} mV "
-                           f"in the {BOOST_WINDOW * 1e9:.0f} ns before {moment:.4g} s, over "
-                           f"{SETTLED:.0%} of {run.supply:.4g} V")
-    return measure.value_at(run.time, run.signals[node], moment)
+# Refuse a boost read before Y settles or while the node still deepens. Read a node that
+# moves towards its rail, because that is droop for the droop row, and a leaking clamp
+# as in Fig. 1(a) moves it by over 1% of VDD in 50 ns.
+def settled_boost(run, node, moment, y_rail, towards_rail):
+    start = moment - BOOST_WINDOW
+    window = f"in the {BOOST_WINDOW * 1e9:.0f} ns before {moment:.4g} s, over {SETTLED:.0%} of {run.supply:.4g} V"
+
+    # Check Y on its rail
+    lowest, highest = extremes(run.time, run.signals["y"], start, moment)
+    off_rail = max(abs(lowest - y_rail), abs(highest - y_rail))
+    if off_rail > SETTLED * run.supply:
+        raise MeasureError(f"a boost read before Y settles: Y is {off_rail * 1e3:.3g} mV off its rail {window}")
+
+    # Check the node's move away from its rail
+    values = run.signals[node]
+    lowest, highest = extremes(run.time, values, start, moment)
+    begin = measure.value_at(run.time, values, start)
+    deepened = begin - lowest if towards_rail > 0 else highest - begin
+    if deepened > SETTLED * run.supply:
+        raise MeasureError(f"a boost that still deepens: {node.upper()} moves {deepened * 1e3:.3g} mV away from "
+                           f"its rail {window}")
+    return measure.value_at(run.time, values, moment)
 
 
 def boost(run):
     edges = run.edges
-    below = settled_boost(run, "pp", edges.hold_rise + BOOST_READ)
-    above = settled_boost(run, "nn", edges.hold_fall + BOOST_READ)
+    below = settled_boost(run, "pp", edges.hold_rise + BOOST_READ, run.supply, 1)
+    above = settled_boost(run, "nn", edges.hold_fall + BOOST_READ, VSS, -1)
     return {"boost_neg_mv": (VSS - below) * 1e3, "boost_pos_mv": (above - run.supply) * 1e3}
 
 

@@ -213,17 +213,45 @@ def test_droop_of_a_deepening_boost_is_negative(tmp_path):
 
 # Boost settling
 
+def moving(node, moved_mv, towards_rail):
+    """Slopes that move one boosted node by moved_mv in 50 ns, towards its rail or away."""
+    sign = 1 if node == "pp" else -1
+    slope = moved_mv * 1e-3 / 50e-9 * sign * (1 if towards_rail else -1)
+    return {"p": 0.0, "pp": 0.0, "n": 0.0, "nn": 0.0, node: slope}
+
+
+@pytest.mark.parametrize("node", ["pp", "nn"])
+def test_drooping_boost_is_read_and_left_to_the_droop_row(tmp_path, node):
+    figures = measured(tmp_path, Driver(slopes=moving(node, 16.0, towards_rail=True)))
+    print(f"{node} droops 16 mV in 50 ns: {figures[f'droop_{node}_mv_per_us']:.4g} mV/us")
+    assert figures[f"droop_{node}_mv_per_us"] == pytest.approx(320.0, rel=1e-6)
+    assert figures["droop_mv_per_us"] == pytest.approx(320.0, rel=1e-6)
+
+
 @pytest.mark.parametrize("node", ["pp", "nn"])
 @pytest.mark.parametrize("moved_mv, settles", [(14.0, True), (16.0, False)])
-def test_boost_that_never_settles(tmp_path, node, moved_mv, settles):
-    slope = moved_mv * 1e-3 / 50e-9 * (1 if node == "pp" else -1)
-    slopes = {"p": 0.0, "pp": 0.0, "n": 0.0, "nn": 0.0, node: slope}
-    print(f"{node} moves {moved_mv} mV in 50 ns, against 15 mV")
+def test_boost_that_still_deepens(tmp_path, node, moved_mv, settles):
+    slopes = moving(node, moved_mv, towards_rail=False)
+    print(f"{node} deepens {moved_mv} mV in 50 ns, against 15 mV")
     if settles:
         measured(tmp_path, Driver(slopes=slopes))
     else:
-        with pytest.raises(MeasureError, match="never settles"):
+        with pytest.raises(MeasureError, match="still deepens"):
             measured(tmp_path, Driver(slopes=slopes))
+
+
+# Put Y off its rail 20 ns before the read of each hold's boost
+@pytest.mark.parametrize("moment, rail", [(600 * NS, SUPPLY), (2600 * NS, 0.0)])
+@pytest.mark.parametrize("share, settles", [(0.009, True), (0.011, False)])
+def test_boost_read_before_y_settles(tmp_path, moment, rail, share, settles):
+    off = share * SUPPLY if rail == 0.0 else rail - share * SUPPLY
+    driver = Driver(spikes=[("y", moment, off)])
+    print(f"Y at {off:.4g} V at {moment * 1e9:.0f} ns, {share:.1%} of the supply off {rail} V")
+    if settles:
+        measured(tmp_path, driver)
+    else:
+        with pytest.raises(MeasureError, match="before Y settles"):
+            measured(tmp_path, driver)
 
 
 # Output settling before the measured edges
