@@ -20,8 +20,8 @@ L1      VDD k predicts twice the boost that the  serious   compare the step of P
                                                            0.8 to 1.25                                      the extracted netlist at 0.89 to 1.01
 L2      a 20 ns droop window cannot tell MN4's   serious   a 2 us hold measured from 200 ns after the       row ``bsdrv_4_droop``, met on the extracted netlist at 1.9 mV/us at
         gate on INB from Fig. 2                            edge, at most 5 mV/us for bsdrv_4 and at least   most; droop cases in ``tests/test_drivers.py``;
-                                                           10 mV/us for bsconv_4                            ``unbuilt:row:bsconv_4_droop``,
-                                                                                                            ``unbuilt:fault:mn4_gate_on_inb``
+                                                           10 mV/us for bsconv_4                            ``unbuilt:row:bsconv_4_droop``; the fault
+                                                                                                            ``mn4_gate_on_inb``, caught by the row
 L3      the first edge from the DC point is      moderate  characterise each arc after an opposite edge,    ``pokick/characterise.py`` lets the input fall once before
         8.3% faster than a settled one                     state signoff's start state, compare the         the measured edges; ``pokick/drivers.py`` measures each
                                                            bench's settled delay with Liberty               delay after an opposite edge with Y settled

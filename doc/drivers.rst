@@ -320,7 +320,7 @@ with its 27 C condition and the margin at each corner.
 Faults
 ------
 
-Two planted faults test the drawn cell. ``tests/faults/thickgateox_removed.patch``
+Three planted faults test the drawn cell. ``tests/faults/thickgateox_removed.patch``
 cuts ThickGateOx from a gate of inv_1, which fails lvs and the row deck's
 ``hvrow_thickgateox`` row in ``signoff run signoff/hv33.toml``.
 ``tests/faults/cn_contact_cut.patch`` leaves out the contact cut on C_N's gate
@@ -335,3 +335,29 @@ ss and holds k to the row's limit. In the run of ``make`` it reads k of
 caught. C_N's floating gate gives ngspice no DC path, so ngspice's transient
 operating point sets the gate's start voltage, and the stand-in adds nothing
 to the netlist to give it one.
+
+``tests/faults/mn4_gate_on_inb.patch`` puts MN4's gate on INB, as in
+Fig. 1(a), in the schematic and the layout alike. In the layout, MN4's gate
+strip runs on over the gate to a via on INB's Metal2 wire, which is drawn on
+to MN4, and PP's wire in the pocket ends at MN3's drain. In a copy of the
+project with the patch applied, ``signoff run signoff/boot15.toml --only
+drc,lvs`` passes. bsdrv_4 is clean in the kit's DRC and matches the faulty
+schematic in LVS with 12 devices and 4 ports, while the faulty layout against
+the good schematic fails LVS. ``signoff sim signoff/boot15.toml drivers`` in
+that copy simulates the faulty extracted netlist. The table sets its droop of P
+beside the good driver's from ``signoff run signoff/boot15.toml``. P is the
+faulty driver's worst node at both corners, and the good driver's worst node
+is NN, in the table of rows above.
+
+======  ===============  =========================
+Corner  P, good (mV/us)  P, with the fault (mV/us)
+======  ===============  =========================
+tt      -0.88            44.8
+ss      -0.51            60.5
+======  ===============  =========================
+
+The same run also misses the P side's k, 0.452 at ff, and its step and level
+ratios, because MN4 now conducts while INB swings. In ``signoff run
+signoff/boot15.toml`` the faults check plants the patch, runs ``make cells``
+and judges ``bsdrv_4_droop`` alone. The row fails at tt and ss, so the fault is
+caught, about 28 s after the patch is applied.
