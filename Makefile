@@ -104,8 +104,11 @@ block_work = build/block/$(1)
 block_results = build/block/$(1)/results/ihp-sg13g2/$(1)/base
 block_logs = build/block/$(1)/logs/ihp-sg13g2/$(1)/base
 block_platform = build/block/platform/$(1)/ihp-sg13g2
+# Share the cores between the blocks, which make -j routes side by side, because OpenROAD's
+# placer runs several times slower when its threads outnumber the cores
+BLOCK_CORES := $(shell echo $$(( $(JOBS) / $(words $(BLOCKS)) > 1 ? $(JOBS) / $(words $(BLOCKS)) : 1 )))
 block_flow = $(MAKE) -j1 --no-print-directory -C $(call block_work,$(1)) -f $(FLOW_HOME)/Makefile \
-	DESIGN_CONFIG=$(CURDIR)/block/$(1)/config.mk PLATFORM_DIR=$(CURDIR)/$(call block_platform,$(1)) NUM_CORES=$(JOBS)
+	DESIGN_CONFIG=$(CURDIR)/block/$(1)/config.mk PLATFORM_DIR=$(CURDIR)/$(call block_platform,$(1)) NUM_CORES=$(BLOCK_CORES)
 block_check = --source block/$(1)/$(1)_block.v --routed $(call block_results,$(1))/6_final.def \
 	--route-metrics $(call block_logs,$(1))/5_2_route.json --ties block/common/ties.toml
 

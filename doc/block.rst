@@ -96,7 +96,9 @@ block-boot15`` routes one. Each block runs as follows.
 2. It runs OpenROAD-flow-scripts with ``block/BLOCK/config.mk`` from synthesis
    to the final GDS in ``build/block/BLOCK/``, one step at a time, and prints
    the time of each step. The flow's own make runs with one job, because its
-   targets race under a job server.
+   targets race under a job server. OpenROAD takes an equal share of
+   ``JOBS`` for each block, because its placer runs several times slower
+   when the threads of two blocks outnumber the cores.
 3. ``pokick/block.py check`` compares the routed DEF with the source netlist.
    It prints each cell's count in both and fails when a source instance is
    missing, has changed its cell, or when a count differs. It counts the ties

@@ -313,7 +313,10 @@ def check(args):
 
     # Print the gaps beside each logic cell that holds ties of its own
     held = {name for name, cell in instances.items() if cell in tie_cells}
-    for name, entry in sorted(instance_gaps(layout, tie_cells, held).items()):
+    placed = {component.name: component for component in layout.components}
+    gaps_beside = instance_gaps(layout, tie_cells, held)
+    for name in sorted(gaps_beside, key=lambda name: (placed[name].y, placed[name].x)):
+        entry = gaps_beside[name]
         print(f"block: {name} ({instances[name]}) in {entry['row']}, largest gap "
               + ", ".join(f"{entry[well]:.2f} um of {well_name} ties" for well, well_name in WELLS.items()))
 
