@@ -26,7 +26,7 @@ BUILT_VERILOG := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).v)
 # Print how long each target took
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef lib verilog block block-tables signoff signoff-hv33 signoff-boot15 fault-bench test sizing driver-sizing driver-tables fanout compare clean
+.PHONY: all cells lef lib verilog block block-tables signoff signoff-hv33 signoff-boot15 fault-bench test sizing driver-sizing driver-tables peak-supply fanout compare clean
 .DELETE_ON_ERROR:
 
 all: signoff fault-bench
@@ -160,6 +160,12 @@ driver-tables:
 	$(PYTHON) -m pokick.datasheet bsdrv_4 $(DRIVER_RUN) --run "signoff run signoff/boot15.toml" \
 		--state "The cell is drawn, and every figure here comes from its extracted netlist with the pocket junctions that the driver bench adds at their drawn sizes." \
 		--out cells/bsdrv_4/datasheet.md
+
+# Supply at which each of bsdrv_4's peaks reaches 3.3 V, on the extracted netlist, with
+# the figures of doc/drivers.rst and the two peak fault patches that follow from it
+peak-supply: cells
+	$(call TIMED,$(PYTHON) -m pokick.peak_supply run --jobs $(JOBS) --out build/peak_supply \
+		--doc doc/peak_supply_figures.rst --faults tests/faults)
 
 # inv_1 fanout-of-4 delay, extracted beside schematic
 fanout: build/extracted/stamp

@@ -50,8 +50,10 @@ B3      CI cannot close on 2 cores               serious   budgets in core-minut
 B4      the droop window rests on the wrong      moderate  as L2                                            as L2
         physics
 B5      a 1.80 V supply passes every peak check  moderate  keep 1.65 V as the stated limit, report the      the locked peak rows, met on the extracted netlist at 2.71 V at
-                                                           supply where the worst corner reaches 3.3 V,     most; ``unbuilt:fault:nn_peak_supply``,
-                                                           plant the peak faults just beyond it             ``unbuilt:fault:pp_peak_supply``
+                                                           supply where the worst corner reaches 3.3 V,     most; ``make peak-supply`` finds where each peak reaches 3.3 V
+                                                           plant the peak faults just beyond it             (Bootstrapped drivers, "Peak supply"); the faults
+                                                                                                            ``nn_peak_supply`` and ``pp_peak_supply`` of ``signoff run
+                                                                                                            signoff/boot15.toml``, both caught
 C1      full-height N pockets in flipped rows    serious   pocket NWell at least 0.9 um from the VSS edge,  ``signoff run signoff/boot15.toml`` on the drawn cell:
         touch the next row's NWells (NW.b1)                N pocket at least 1.8 um from the VDD edge, row  abutment in both flips and the kit's DRC pass;
                                                            NWell ending on the cell edge                    ``tests/test_pocket_rows.py`` places the built bsdrv_4 in

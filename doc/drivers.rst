@@ -312,6 +312,40 @@ charge-sharing ratios      0.893 to 1.010            0.8 to 1.25
 The draft datasheet, ``cells/bsdrv_4/datasheet.md``, gives the oxide rating
 with its 27 C condition and the margin at each corner.
 
+Peak supply
+-----------
+
+A boosted node moves at most one supply beyond its rail, so the drivers are
+specified only up to 1.65 V, half the 3.3 V oxide rating, whatever their boost.
+The real boost is smaller, and the peaks at 1.65 V stay well under 3.3 V. This
+section gives the supply at which each peak would reach 3.3 V, so that you can
+see how far the stated limit lies from the rating.
+
+``make peak-supply`` runs ``python3 -m pokick.peak_supply run``. For each
+corner's process and passives, at -40 C and 125 C, the temperatures at which
+the peak rows are judged, it runs ``signoff sim signoff/boot15.toml drivers``
+on the extracted netlist. A coarse sweep covers 1.65 V to 2.45 V in 100 mV
+steps. A fine sweep then runs in 10 mV steps within 20 mV of the crossing
+that the coarse sweep suggests. The crossing is interpolated between the two
+fine points on either side of 3.3 V. The script fails if a sweep never passes
+3.3 V, starts above it, or leaves more than 10 mV between those two points.
+``make peak-supply`` took 216 s on two cores.
+
+.. include:: peak_supply_figures.rst
+
+At equal supply the process and the temperature move each peak by 35 mV at
+most. The high side reaches 3.3 V first at every corner. The lowest crossing lies 360 mV above
+the stated 1.65 V, so a supply of 1.80 V would still pass every peak row, as
+the design review's finding B5 expects. The stated limit stays at 1.65 V,
+because it holds for any boost ratio.
+
+Each peak fault raises the ff corner's supply 10 mV past the lower of that
+side's two ff crossings, rounded up to a whole mV. The ff corner is defined
+in the locked limits, so each fault patches ``signoff/boot15.limits.toml``.
+signoff applies the patch to the copy of the project that it makes for the
+fault, and the locked file itself stays as it is. ``make peak-supply`` writes
+both patches from the crossings that it finds.
+
 Faults
 ------
 
@@ -330,3 +364,11 @@ ss and holds k to the row's limit. In the run of ``make`` it reads k of
 caught. C_N's floating gate gives ngspice no DC path, so ngspice's transient
 operating point sets the gate's start voltage, and the stand-in adds nothing
 to the netlist to give it one.
+
+Two more faults test the peak rows, at the ff supplies of the table in "Peak
+supply". ``tests/faults/nn_peak_supply.patch`` raises the ff corner's supply
+past the high side's crossing and fails ``bsdrv_4_nn_peak`` in ``signoff run
+signoff/boot15.toml``, with 3.316 V at ff and 125 C.
+``tests/faults/pp_peak_supply.patch`` does the same for the low side and
+fails ``bsdrv_4_pp_peak``, with 3.316 V at ff and -40 C. signoff's faults
+check ran each in about 30 s on one core.

@@ -1,0 +1,1 @@
+include = "tests/cases/peak_supply/limits.toml"
