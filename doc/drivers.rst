@@ -327,17 +327,17 @@ the peak rows are judged, it runs ``signoff sim signoff/boot15.toml drivers``
 on the extracted netlist. A coarse sweep covers 1.65 V to 2.45 V in 100 mV
 steps. A fine sweep then runs in 10 mV steps within 20 mV of the crossing
 that the coarse sweep suggests. The crossing is interpolated between the two
-fine points on either side of 3.3 V. The script fails if a sweep never passes
-3.3 V, starts above it, or leaves more than 10 mV between those two points.
-``make peak-supply`` took 216 s on two cores.
+sweep points, 10 mV apart, on either side of 3.3 V. The script fails if a
+sweep never passes 3.3 V, starts above it, or leaves more than 10 mV between
+those two points. ``make peak-supply`` took 219 s on two cores.
 
 .. include:: peak_supply_figures.rst
 
 At equal supply the process and the temperature move each peak by 35 mV at
-most. The high side reaches 3.3 V first at every corner. The lowest crossing lies 360 mV above
-the stated 1.65 V, so a supply of 1.80 V would still pass every peak row, as
-the design review's finding B5 expects. The stated limit stays at 1.65 V,
-because it holds for any boost ratio.
+most. The high side reaches 3.3 V first at every corner. The lowest crossing
+lies 360 mV above the stated 1.65 V, so a supply of 1.80 V would still pass
+every peak row, as the design review's finding B5 expects. The stated limit
+stays at 1.65 V, because it holds for any boost ratio.
 
 Each peak fault raises the ff corner's supply 10 mV past the lower of that
 side's two ff crossings, rounded up to a whole mV. The ff corner is defined
@@ -371,4 +371,4 @@ past the high side's crossing and fails ``bsdrv_4_nn_peak`` in ``signoff run
 signoff/boot15.toml``, with 3.316 V at ff and 125 C.
 ``tests/faults/pp_peak_supply.patch`` does the same for the low side and
 fails ``bsdrv_4_pp_peak``, with 3.316 V at ff and -40 C. signoff's faults
-check ran each in about 30 s on one core.
+check ran each in 29 s on one core.

@@ -28,7 +28,7 @@ Two commands do the work.
 | `make` | draws every cell into `build/gds/`, writes the LEF views into `build/lef/`, characterises the extracted cells into `build/lib/`, writes their Verilog models into `build/cells/`, routes the hv33 block into `build/block/hv33/`, runs `signoff run signoff/hv33.toml` and `signoff run signoff/boot15.toml`, and then `make fault-bench` |
 | `make test` | runs the tests in `tests/` |
 
-`make lef`, `make lib` and `make verilog` copy the rebuilt LEF views, Liberty files and Verilog models into `lef/`, `lib/` and `cells/` for committing. Signoff compares the committed views with the ones it has just seen built. `make block` routes the hv33 block alone and `make block-tables` writes the tables of `doc/block.rst` from its last run. `make sizing` runs the schematic sizing bench of the unit inverter, `make driver-sizing` the sizing sweep of bsdrv_4, `make driver-tables` writes the driver tables of `doc/drivers.rst` and the draft datasheet of bsdrv_4 from the last boot15 run and a run on the schematic, `make fault-bench` runs the driver bench on the faulty extraction of the C_N contact fault, whose inner nets signoff can't probe, `make peak-supply` sweeps the supply of bsdrv_4's extracted netlist to find where each peak reaches 3.3 V and writes the peak figures of `doc/drivers.rst` and the two peak fault patches (about 4 minutes on 2 cores, so it is not part of `make`), `make fanout` the fanout-of-4 delay of inv_1 on its extracted and schematic netlists, and `make compare` sets inv_1 and buf_4 beside the kit's cells. CI runs `.ci/run`, which installs the packages, prints `signoff/pending`, runs `make block` and `make` with the time of each, and then `make test`.
+`make lef`, `make lib` and `make verilog` copy the rebuilt LEF views, Liberty files and Verilog models into `lef/`, `lib/` and `cells/` for committing. Signoff compares the committed views with the ones it has just seen built. `make block` routes the hv33 block alone and `make block-tables` writes the tables of `doc/block.rst` from its last run. `make sizing` runs the schematic sizing bench of the unit inverter, `make driver-sizing` the sizing sweep of bsdrv_4, `make driver-tables` writes the driver tables of `doc/drivers.rst` and the draft datasheet of bsdrv_4 from the last boot15 run and a run on the schematic, `make fault-bench` runs the driver bench on the faulty extraction of the C_N contact fault, whose inner nets signoff can't probe, `make peak-supply` sweeps the supply of bsdrv_4's extracted netlist to find where each peak reaches 3.3 V and writes the peak figures of `doc/drivers.rst` and the two peak fault patches (219 s on 2 cores, so it is not part of `make`), `make fanout` the fanout-of-4 delay of inv_1 on its extracted and schematic netlists, and `make compare` sets inv_1 and buf_4 beside the kit's cells. CI runs `.ci/run`, which installs the packages, prints `signoff/pending`, runs `make block` and `make` with the time of each, and then `make test`.
 
 ## Sign-off
 
