@@ -6,6 +6,7 @@ import difflib
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import textwrap
@@ -257,6 +258,11 @@ def study(config, bench, cell, out, jobs, signoff="signoff"):
     except CharacteriseError as error:
         raise PeakSupplyError(str(error)) from None
     temperatures = rows[0].temperatures
+
+    # Clear the last study, so that a report never mixes two of them
+    for stale in [*Path(out).glob("coarse_*"), *Path(out).glob("fine_*")]:
+        shutil.rmtree(stale) if stale.is_dir() else stale.unlink()
+
     values = {}
     for corner in corners:
         coarse = list(COARSE_MV)
@@ -275,7 +281,7 @@ def study(config, bench, cell, out, jobs, signoff="signoff"):
 
 
 def read_study(out, rows):
-    paths = sorted(Path(out).glob("*/spec/values.csv"))
+    paths = sorted([*Path(out).glob("coarse_*/spec/values.csv"), *Path(out).glob("fine_*/spec/values.csv")])
     if not paths:
         raise PeakSupplyError(f"{out} holds no run of signoff sim")
     values = {}

@@ -335,6 +335,30 @@ def test_report_of_the_case(tmp_path, capsys):
     assert "+vdd = 2.025" in (faults / "pp_peak_supply.patch").read_text()
 
 
+def test_report_of_two_studies_that_disagree_fails(tmp_path, capsys):
+    for folder in ("coarse_ff", "fine_ff"):
+        (tmp_path / folder / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "values.csv", tmp_path / "coarse_ff/spec")
+    write_values(tmp_path / "fine_ff/spec", ["drv_nn_peak,ff temp=-40.0 vdd=2.01,3.2,V,layout"])
+    status = peak_supply.main(["report", "--config", str(CONFIG), "--cell", "drv", "--out", str(tmp_path)])
+    assert status == 1
+    assert "differs from another run" in capsys.readouterr().err
+
+
+def test_study_clears_the_last_one(tmp_path, monkeypatch):
+    monkeypatch.setenv("PEAK_SUPPLY_STUB", "ok")
+    (tmp_path / "fine_ff/spec").mkdir(parents=True)
+    write_values(tmp_path / "fine_ff/spec", ["drv_nn_peak,ff temp=-40.0 vdd=2.005,3.2,V,layout"])
+
+    # Sweep ff alone on the case's 10 mV grid, so that no fine sweep follows
+    monkeypatch.setattr(peak_supply, "read_corners", lambda config: {"ff": {}})
+    monkeypatch.setattr(peak_supply, "COARSE_MV", range(2000, 2031, 10))
+    _, corners, values = peak_supply.study(CONFIG, "drivers", "drv", tmp_path, 1, signoff=str(STUB))
+    assert corners == ["ff"]
+    assert values[("drv_nn_peak", "ff", -40.0, 2010)] == 3.29
+    assert not (tmp_path / "fine_ff").exists()
+
+
 def test_report_without_runs_fails(tmp_path, capsys):
     status = peak_supply.main(["report", "--config", str(CONFIG), "--cell", "drv", "--out", str(tmp_path)])
     assert status == 1
