@@ -261,7 +261,10 @@ def study(config, bench, cell, out, jobs, signoff="signoff"):
 
     # Clear the last study, so that a report never mixes two of them
     for stale in [*Path(out).glob("coarse_*"), *Path(out).glob("fine_*")]:
-        shutil.rmtree(stale) if stale.is_dir() else stale.unlink()
+        if stale.is_dir():
+            shutil.rmtree(stale)
+        else:
+            stale.unlink()
 
     values = {}
     for corner in corners:
