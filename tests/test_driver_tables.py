@@ -37,7 +37,7 @@ def buffer(name, input_pf):
         "input": {"name": "A", "rise_pf": input_pf, "fall_pf": input_pf * 0.9,
                   "rise_range": (input_pf, input_pf), "fall_range": (input_pf, input_pf)},
         "output": {"name": "Y", "function": "A", "sense": "positive_unate"},
-        "slews": [0.02, 0.1], "loads": [0.5, 1.2],
+        "slews": [0.02, 0.5], "loads": [0.05, 1.2],
         "tables": {key: flat for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                          "rise_power", "fall_power")},
         "leakage": [("!A", 1.0), ("A", 1.0)],
@@ -198,7 +198,44 @@ def test_no_run_folder(tmp_path):
         datasheet.runs(tmp_path)
 
 
+def write_study(path, line="The lowest crossing is 2.010 V, on the high side at ff and 125 C."):
+    path.write_text(f".. Written by a test.\n\n{line}\n")
+    return path
+
+
 def test_datasheet_needs_both_nominal_corners(tmp_path):
     write_log(tmp_path, "tt", FIGURES)
     with pytest.raises(TableError, match="no run at ss"):
-        datasheet.render("bsdrv_4", tmp_path, "a test run", "")
+        datasheet.render("bsdrv_4", tmp_path, "a test run", "", write_study(tmp_path / "study.rst"), "a study")
+
+
+def test_datasheet_gives_the_lowest_crossing(tmp_path):
+    for corner in ("tt", "ss"):
+        write_log(tmp_path / "runs", corner, FIGURES)
+    write_libraries(tmp_path / "lib")
+    text = datasheet.render("bsdrv_4", tmp_path / "runs", "a test run", "", write_study(tmp_path / "study.rst"),
+                            "a study", tmp_path / "lib")
+    print(text)
+    assert "a supply of 2.010 V, on the high side at ff and 125 C, from `a study`" in text
+    assert "| ff | 38.3 | 1.000 | 1.000 | 1 |" in text
+
+
+def test_datasheet_needs_every_corner_in_liberty(tmp_path):
+    for corner in ("tt", "ss"):
+        write_log(tmp_path / "runs", corner, FIGURES)
+    write_libraries(tmp_path / "lib")
+    (tmp_path / "lib/boot15_ff.lib").unlink()
+    with pytest.raises(liberty.LibertyError):
+        datasheet.render("bsdrv_4", tmp_path / "runs", "a test run", "", write_study(tmp_path / "study.rst"),
+                         "a study", tmp_path / "lib")
+
+
+@pytest.mark.parametrize("line", ["The lowest crossing is near 2 V.", ""])
+def test_study_without_its_crossing(tmp_path, line):
+    with pytest.raises(TableError, match="no line giving the lowest crossing"):
+        datasheet.lowest_crossing(write_study(tmp_path / "study.rst", line))
+
+
+def test_missing_study(tmp_path):
+    with pytest.raises(TableError, match="No such file"):
+        datasheet.lowest_crossing(tmp_path / "study.rst")

@@ -24,6 +24,8 @@ The thick-oxide devices are rated at a gate-source voltage of at most 3.3 V at 2
 | ff | 1.65 | -40 | 2.699 | 0.601 | 2.685 | 0.615 |
 | ff | 1.65 | 125 | 2.712 | 0.588 | 2.678 | 0.622 |
 
+The stated supply ends at 1.65 V, half the rating, which holds for any boost. On the extracted netlist a peak first reaches 3.3 V at a supply of 2.010 V, on the high side at ff and 125 C, from `make peak-supply`.
+
 ## Switching into rcload
 
 | corner | rise (ns) | fall (ns) | power at 10 MHz (uW) | energy per cycle (pJ) | boost below VSS (mV) | boost above VDD (mV) | droop (mV/us) |
@@ -31,4 +33,14 @@ The thick-oxide devices are rated at a gate-source voltage of at most 3.3 V at 2
 | tt | 1.31 | 1.28 | 28.2 | 2.82 | 723 | 793 | 0.112 |
 | ss | 2.95 | 2.82 | 24.4 | 2.44 | 616 | 697 | 1.85 |
 
-Figures from `signoff run signoff/boot15.toml`.
+Figures from `signoff run signoff/boot15.toml`, with the pocket junctions that Liberty lacks.
+
+## Liberty
+
+From `lib/boot15_CORNER.lib`, at 0.3 ns of input slew and 0.1 pF. Each edge was characterised after an opposite edge, on the extracted netlist without the pocket junctions, so these delays are shorter than the drawn cell's.
+
+| corner | input capacitance (fF) | rise (ns) | fall (ns) | leakage (pW) |
+|---|---|---|---|---|
+| tt | 38.3 | 0.739 | 0.908 | 0.444 |
+| ss | 37.0 | 1.220 | 1.396 | 137 |
+| ff | 40.1 | 0.496 | 0.624 | 0.0263 |
