@@ -76,8 +76,9 @@ T4      the drawn isolbox is 30% larger than     serious   C_P from 21.6 um2 to 
         the sizing's estimate, so k at ss falls            7.8 um                                           the layout by ``tests/test_pocket_junctions.py``; row
         to 0.511 on the schematic                                                                           ``bsdrv_4_p_boost_ratio``
 O1      the flow deletes every cell whose        serious   every instance and signal net dont_touch before  ``make block``: ``pokick/block.py check`` finds every source
-        function is Y = A                                  floorplan, no port buffers, and each cell's      instance in the routed block with its cell;
-                                                           count in the source and the routed block         ``tests/test_block.py``
+        function is Y = A                                  floorplan, no port buffers, and each cell's      instance in both routed blocks with its cell, bsdrv_4 among
+                                                           count in the source and the routed block         them, which the boot15 block keeps as dont_use;
+                                                                                                            ``tests/test_block.py``
 O2      the platform's 0.44 um follow-pins       serious   the block's own ``pdn.tcl`` with 0.28 um         ``signoff run signoff/hv33.toml`` and
         break M1.b in every cell                           follow-pins, and its own track and tap scripts   ``signoff run signoff/boot15.toml``, routed: the kit's DRC
                                                                                                             finds nothing; ``tests/test_block.py`` holds the follow-pins

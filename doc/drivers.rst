@@ -416,7 +416,7 @@ both patches from the crossings that it finds.
 Faults
 ------
 
-Three planted faults test the drawn cell. ``tests/faults/thickgateox_removed.patch``
+Five planted faults test the drawn cells and the peak rows. ``tests/faults/thickgateox_removed.patch``
 cuts ThickGateOx from a gate of inv_1, which fails lvs and the row deck's
 ``hvrow_thickgateox`` row in ``signoff run signoff/hv33.toml``.
 ``tests/faults/cn_contact_cut.patch`` leaves out the contact cut on C_N's gate

@@ -10,9 +10,9 @@ The row and its numbers are described in `doc/row.rst`, the cells, their sizes a
 |---|---|---|
 | tap | NWell and substrate ties | drawn and characterised |
 | fill_1, fill_2, fill_4, fill_8 | rails, wells and ThickGateOx | drawn and characterised |
-| inv_1 | Y = !A | drawn and characterised |
-| buf_4 | Y = A | drawn and characterised |
-| bsdrv_4 | Y = A, the letter's Fig. 2 | drawn and signed off as drawn, not characterised yet |
+| inv_1 | Y = !A | drawn and characterised in both configurations |
+| buf_4 | Y = A | drawn and characterised in both configurations |
+| bsdrv_4 | Y = A, the letter's Fig. 2 | drawn and characterised at the boot15 corners |
 | rcload | the drivers' shared 1 kOhm, 1 pF load, not a row cell | drawn and checked by its bench |
 
 `signoff run signoff/hv33.toml` passes for the hv33 cells, with the routed hv33 block of 320 inv_1 and buf_4 instances. `signoff run signoff/boot15.toml` judges inv_1, buf_4, tap, the fill cells, bsdrv_4 and rcload at the 1.5 V corners, bsdrv_4's rows on its extracted netlist, and the routed boot15 block of 200 inv_1, buf_4 and bsdrv_4 instances. Both configurations run the project's row deck, `decks/hvrow.drc`. What is not built yet, and what signoff can't judge, stands in `signoff/pending`.
@@ -25,10 +25,10 @@ Two commands do the work.
 
 | command | what it does |
 |---|---|
-| `make` | draws every cell into `build/gds/`, writes the LEF views into `build/lef/`, characterises the extracted cells into `build/lib/`, writes their Verilog models into `build/cells/`, routes the hv33 and boot15 blocks into `build/block/hv33/` and `build/block/boot15/`, runs `signoff run signoff/hv33.toml` and `signoff run signoff/boot15.toml`, and then `make fault-bench` |
+| `make` | draws every cell into `build/gds/`, writes the LEF views into `build/lef/`, characterises the extracted cells into `build/lib/`, writes their Verilog models into `build/cells/`, routes the hv33 and boot15 blocks into `build/block/hv33/` and `build/block/boot15/`, runs `signoff run signoff/hv33.toml` and `signoff run signoff/boot15.toml`, and then `make fault-bench` and `make cycle-energy` |
 | `make test` | runs the tests in `tests/` |
 
-`make lef`, `make lib` and `make verilog` copy the rebuilt LEF views, Liberty files and Verilog models into `lef/`, `lib/` and `cells/` for committing. Signoff compares the committed views with the ones it has just seen built. `make block` routes both blocks without signing them off, `make block-hv33` and `make block-boot15` route one, and `make block-tables` writes the tables of `doc/block.rst` from their last runs. `make sizing` runs the schematic sizing bench of the unit inverter, `make driver-sizing` the sizing sweep of bsdrv_4, `make driver-tables` writes the driver tables of `doc/drivers.rst` and the draft datasheet of bsdrv_4 from the last boot15 run and a run on the schematic, `make fault-bench` runs the driver bench on the faulty extraction of the C_N contact fault, whose inner nets signoff can't probe, `make peak-supply` sweeps the supply of bsdrv_4's extracted netlist to find where each peak reaches 3.3 V and writes the peak figures of `doc/drivers.rst` and the two peak fault patches (219 s on 2 cores, so it is not part of `make`), `make fanout` the fanout-of-4 delay of inv_1 on its extracted and schematic netlists, and `make compare` sets inv_1 and buf_4 beside the kit's cells. CI runs `.ci/run`, which installs the packages, prints `signoff/pending`, runs `make block` and `make` with the time of each, and then `make test`.
+`make lef`, `make lib` and `make verilog` copy the rebuilt LEF views, Liberty files and Verilog models into `lef/`, `lib/` and `cells/` for committing. Signoff compares the committed views with the ones it has just seen built. `make block` routes both blocks without signing them off, `make block-hv33` and `make block-boot15` route one, and `make block-tables` writes the tables of `doc/block.rst` from their last runs. `make sizing` runs the schematic sizing bench of the unit inverter, `make driver-sizing` the sizing sweep of bsdrv_4, `make driver-tables` writes the driver tables of `doc/drivers.rst` and the draft datasheet of bsdrv_4 from the last boot15 run and a run on the schematic, `make fault-bench` runs the driver bench on the faulty extraction of the C_N contact fault, whose inner nets signoff can't probe, `make cycle-energy` holds bsdrv_4's Liberty energy to the driver bench's, where signoff's own energy item starts from the DC state, `make peak-supply` sweeps the supply of bsdrv_4's extracted netlist to find where each peak reaches 3.3 V and writes the peak figures of `doc/drivers.rst` and the two peak fault patches (219 s on 2 cores, so it is not part of `make`), `make fanout` the fanout-of-4 delay of inv_1 on its extracted and schematic netlists, and `make compare` sets inv_1 and buf_4 beside the kit's cells. CI runs `.ci/run`, which installs the packages, prints `signoff/pending`, runs `make block` and `make` with the time of each, and then `make test`.
 
 ## Sign-off
 
@@ -40,13 +40,13 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 |---|---|
 | `layout/row.rb` | the row template and the PCell wrappers that every cell macro loads |
 | `cells/CELL/` | a cell's CDL schematic, its KLayout Ruby layout macro and its generated Verilog model |
-| `cells/hv33.toml` | the cell functions and index grids of the characterisation |
+| `cells/hv33.toml`, `cells/boot15.toml` | the cell functions and index grids of each configuration's characterisation |
 | `cells/bsdrv_4/datasheet.md` | the draft datasheet of bsdrv_4, generated |
 | `block/hv33/`, `block/boot15/` | each routed block's generated netlist, constraints and flow configuration, and boot15's tap script, which places the drivers |
 | `block/common/` | the flow settings and scripts that both blocks share, and the tie offsets that the block check reads |
 | `lef/` | generated LEF views, committed |
-| `lib/` | generated Liberty files, `hv33_tt.lib` and `hv33_ss.lib`, committed |
-| `pokick/` | Python drivers: the LEF writer, the row checks, the characteriser with its Liberty and Verilog writers, the fanout and kit comparisons, the block's netlist writer and checks, the row deck's driver, the post scripts of the driver, device-count and rcload benches, the driver bench's run on a faulty extraction, and the peak supply study |
+| `lib/` | generated Liberty files, `hv33_tt.lib`, `hv33_ss.lib`, `boot15_tt.lib`, `boot15_ss.lib` and `boot15_ff.lib`, committed |
+| `pokick/` | Python drivers: the LEF writer, the row checks, the characteriser with its Liberty and Verilog writers, the fanout and kit comparisons, the block's netlist writer and checks, the row deck's driver, the post scripts of the driver, device-count and rcload benches, the driver bench's run on a faulty extraction, the energy comparison that stands in for signoff's, and the peak supply study |
 | `benches/` | SPICE benches, among them `drivers.sp` and `rcload.sp` |
 | `decks/` | the project's own KLayout Ruby deck, `hvrow.drc`, for the rules that the kit's decks leave to the row |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
