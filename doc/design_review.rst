@@ -48,9 +48,10 @@ B2      the boost rule leaves out the precharge  serious   the precharge formula
         of PP and NN                                       from gate charge over the swing                  ``bsdrv_4_n_level_sharing``, with C_pre from the second
                                                                                                             simulation; ``tests/test_charge_sharing.py``
 B3      CI cannot close on 2 cores               serious   budgets in core-minutes, characterisation 12,    ``.ci/run`` prints each make target's time; ``bash .ci/run``
-                                                           signoff 60, CI 100                               in a clean clone, with the routed block and the drawn
-                                                                                                            bsdrv_4, took 144 s on 8 cores, and 265 s on 2 cores, at
-                                                                                                            most 8.8 core-minutes
+                                                           signoff 60, CI 100                               in a clean clone, with both routed blocks, the boot15
+                                                                                                            Liberty and five planted faults, took 291 s on 8 cores
+                                                                                                            (19.1 core-minutes of user and system time) and 495 s on
+                                                                                                            2 cores
 B4      the droop window rests on the wrong      moderate  as L2                                            as L2
         physics
 B5      a 1.80 V supply passes every peak check  moderate  keep 1.65 V as the stated limit, report the      the locked peak rows, met on the extracted netlist at 2.71 V at
