@@ -33,3 +33,19 @@ def documents(path, root=ROOT):
 def tables(path, kind, root=ROOT):
     """The [[KIND]] entries of a configuration and of the files that it includes."""
     return [entry for _, data in documents(path, root) for entry in data.get(kind, [])]
+
+
+def named(path, kind, name, root=ROOT):
+    """The one [[KIND]] entry of a configuration called name."""
+    found = [entry for entry in tables(path, kind, root) if entry.get("name") == name]
+    if len(found) != 1:
+        raise ConfigError(f"{path}: {len(found)} [[{kind}]] rows named {name}, not one")
+    return found[0]
+
+
+def spec_row(path, name, figure, root=ROOT):
+    """The [[spec]] row called name, which must judge figure."""
+    row = named(path, "spec", name, root)
+    if row.get("figure") != figure:
+        raise ConfigError(f"{path}: [[spec]] {name} judges {row.get('figure')}, not {figure}")
+    return row

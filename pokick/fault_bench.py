@@ -281,24 +281,15 @@ def simulate(folder, deck, cell, corner):
 
 def read_limit(config, spec, fault, cell, figure):
     try:
-        specs, faults = (configuration.tables(config, kind) for kind in ("spec", "fault"))
+        row = configuration.spec_row(config, spec, f"drivers.{cell}_{figure}")
+        planted = configuration.named(config, "fault", fault)
     except configuration.ConfigError as error:
         raise FaultBenchError(str(error)) from None
-    rows = [row for row in specs if row.get("name") == spec]
-    if len(rows) != 1:
-        raise FaultBenchError(f"{config}: {len(rows)} [[spec]] rows named {spec}, not one")
-    row = rows[0]
-    expected = f"drivers.{cell}_{figure}"
-    if row.get("figure") != expected:
-        raise FaultBenchError(f"{config}: [[spec]] {spec} judges {row.get('figure')}, not {expected}")
     limit = {key: row[key] for key in ("min", "max") if key in row}
     if not limit or not all(isinstance(value, (int, float)) for value in limit.values()):
         raise FaultBenchError(f"{config}: [[spec]] {spec} has no numeric min or max")
-    faults = [row for row in faults if row.get("name") == fault]
-    if len(faults) != 1:
-        raise FaultBenchError(f"{config}: {len(faults)} [[fault]] rows named {fault}, not one")
-    if faults[0].get("fails") != f"spec:{spec}":
-        raise FaultBenchError(f"{config}: [[fault]] {fault} fails {faults[0].get('fails')!r}, not 'spec:{spec}'")
+    if planted.get("fails") != f"spec:{spec}":
+        raise FaultBenchError(f"{config}: [[fault]] {fault} fails {planted.get('fails')!r}, not 'spec:{spec}'")
     return limit, row.get("corners")
 
 

@@ -56,20 +56,14 @@ class Crossing:
 # Rows of the configuration
 
 def read_rows(config, cell):
-    try:
-        specs = configuration.tables(config, "spec")
-    except configuration.ConfigError as error:
-        raise PeakSupplyError(str(error)) from None
     rows = []
     for side in SIDES:
         name = f"{cell}_{side}_peak"
-        found = [spec for spec in specs if spec.get("name") == name]
-        if len(found) != 1:
-            raise PeakSupplyError(f"{config}: {len(found)} [[spec]] rows named {name}, not one")
-        spec = found[0]
         figure = f"drivers.{cell}_{side}_peak_v"
-        if spec.get("figure") != figure:
-            raise PeakSupplyError(f"{config}: [[spec]] {name} judges {spec.get('figure')}, not {figure}")
+        try:
+            spec = configuration.spec_row(config, name, figure)
+        except configuration.ConfigError as error:
+            raise PeakSupplyError(str(error)) from None
         if not isinstance(spec.get("max"), (int, float)):
             raise PeakSupplyError(f"{config}: [[spec]] {name} has no numeric max")
         temperatures = spec.get("at", {}).get("temp")

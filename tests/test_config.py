@@ -46,3 +46,30 @@ def test_garbled_file_fails(tmp_path):
     top = write(tmp_path, "signoff/top.toml", '[[spec]\nname = "top"\n')
     with pytest.raises(ConfigError, match="top.toml"):
         config.documents(top, tmp_path)
+
+
+# Named rows
+
+def test_spec_row_found_in_an_include(tmp_path):
+    top = write(tmp_path, "signoff/top.toml", 'include = "signoff/one.toml"\n[[spec]]\nname = "a"\nfigure = "b.a"\n')
+    write(tmp_path, "signoff/one.toml", '[[spec]]\nname = "peak"\nfigure = "drivers.peak_v"\nmax = 3.3\n')
+    assert config.spec_row(top, "peak", "drivers.peak_v", tmp_path)["max"] == 3.3
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[spec]]\nname = "other"\nfigure = "drivers.peak_v"\n', "0 \\[\\[spec\\]\\] rows named peak"),
+    ('[[spec]]\nname = "peak"\nfigure = "drivers.peak_v"\n[[spec]]\nname = "peak"\nfigure = "drivers.peak_v"\n',
+     "2 \\[\\[spec\\]\\] rows named peak"),
+    ('[[spec]]\nname = "peak"\nfigure = "drivers.low_v"\n', "judges drivers.low_v, not drivers.peak_v"),
+])
+def test_spec_row_missing_twice_or_judging_another_figure(tmp_path, text, message):
+    top = write(tmp_path, "signoff/top.toml", text)
+    with pytest.raises(ConfigError, match=message):
+        config.spec_row(top, "peak", "drivers.peak_v", tmp_path)
+
+
+def test_named_fault(tmp_path):
+    top = write(tmp_path, "signoff/top.toml", '[[fault]]\nname = "cut"\nfails = "lvs"\n')
+    assert config.named(top, "fault", "cut", tmp_path)["fails"] == "lvs"
+    with pytest.raises(ConfigError, match="0 \\[\\[fault\\]\\] rows named open"):
+        config.named(top, "fault", "open", tmp_path)
