@@ -5,12 +5,7 @@ import sys
 from pathlib import Path
 
 from pokick import compare, liberty
-from pokick.driver_table import TableError, need, read_post_log
-
-# The bench's input edge of 0.1 ns from rail to rail is 0.06 ns from 20% to 80%,
-# and rcload holds 1 pF
-SLEW_NS = 0.06
-LOAD_PF = 1.0
+from pokick.driver_table import BENCH_SLEW_NS, LOAD_PF, TableError, library_cell, need, output_pin, read_post_log
 
 # Bound of signoff's own energy comparison
 FACTOR = 1.35
@@ -26,30 +21,24 @@ class EnergyError(Exception):
     pass
 
 
-def liberty_energy(library, cell_name):
+def liberty_energy(path, cell_name):
     """Rise plus fall internal energy of a cell's output, in pJ, at the bench's edge and load."""
-    cells = [cell for cell in library.find("cell") if cell.names[0] == cell_name]
-    if len(cells) != 1:
-        raise EnergyError(f"{library.names[0]}: {len(cells)} cells named {cell_name}")
-    outputs = [pin for pin in cells[0].find("pin") if pin.attribute("direction") == "output"]
-    if len(outputs) != 1:
-        raise EnergyError(f"{cell_name}: {len(outputs)} outputs, not one")
-    groups = outputs[0].find("internal_power")
+    groups = output_pin(library_cell(path, cell_name), path).find("internal_power")
     if not groups:
-        raise EnergyError(f"{cell_name}: no internal_power")
+        raise EnergyError(f"{path}: {cell_name} has no internal_power")
     total = 0.0
     for group in groups:
         for kind in ("rise_power", "fall_power"):
-            total += compare.interpolate(liberty.read_table(group.one(kind)), SLEW_NS, LOAD_PF)
+            total += compare.interpolate(liberty.read_table(group.one(kind)), BENCH_SLEW_NS, LOAD_PF)
     return total
 
 
-def compare_corner(log, library):
+def compare_corner(log, library_path):
     """The bench's and Liberty's energy of bsdrv_4 above buf_4's, in pJ, and their ratio."""
     figures = read_post_log(log)
     bench = (need(figures, f"{BENCH_LABELS[DRIVER]}_energy_pj", log)
              - need(figures, f"{BENCH_LABELS[BASELINE]}_energy_pj", log))
-    table = liberty_energy(library, DRIVER) - liberty_energy(library, BASELINE)
+    table = liberty_energy(library_path, DRIVER) - liberty_energy(library_path, BASELINE)
     if bench <= 0 or table <= 0:
         raise EnergyError(f"{log}: {DRIVER} takes no more energy than {BASELINE} "
                           f"(bench {bench:.4g} pJ, Liberty {table:.4g} pJ)")
@@ -72,7 +61,7 @@ def main(argv=None):
     try:
         for corner in arguments.corners:
             path = arguments.libraries / f"boot15_{corner}.lib"
-            bench, table, ratio = compare_corner(arguments.runs / corner / "post.log", liberty.read(path))
+            bench, table, ratio = compare_corner(arguments.runs / corner / "post.log", path)
             ratios[corner] = ratio
             print(f"cycle_energy: {corner}: {DRIVER} above {BASELINE}, bench {bench:.3f} pJ, "
                   f"Liberty {table:.3f} pJ, ratio {ratio:.3f}", flush=True)

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from pokick import compare, liberty
-from pokick.driver_table import TableError, input_capacitance, library_cell, need, read_post_log
+from pokick.driver_table import TableError, input_capacitance, library_cell, need, output_pin, read_post_log
 
 RATING_V = 3.3
 
@@ -76,10 +76,7 @@ def liberty_rows(cell, lib_folder):
     for corner in CORNER_ORDER:
         path = Path(lib_folder) / f"boot15_{corner}.lib"
         found = library_cell(path, cell)
-        outputs = [pin for pin in found.find("pin") if pin.attribute("direction") == "output"]
-        if len(outputs) != 1:
-            raise TableError(f"{path}: {cell} has {len(outputs)} outputs, not one")
-        arc = outputs[0].one("timing")
+        arc = output_pin(found, path).one("timing")
         rise, fall = (compare.interpolate(liberty.read_table(arc.one(kind)), LIBERTY_SLEW_NS, LIBERTY_LOAD_PF)
                       for kind in ("cell_rise", "cell_fall"))
         try:

@@ -72,7 +72,7 @@ def need(figures, name, where):
 def kit_figures(corner):
     path = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / KIT_LIBRARIES[corner]
     cell = liberty.read(path).one("cell", KIT_CELL)
-    output = [pin for pin in cell.find("pin") if pin.attribute("direction") == "output"][0]
+    output = output_pin(cell, path)
     timing, power = output.one("timing"), output.one("internal_power")
 
     def value(group, kind):
@@ -97,6 +97,14 @@ def input_capacitance(cell):
         return max(float(value) for value in values if value is not None) * 1e3
     except ValueError:
         raise TableError(f"{cell.names[0]}: a capacitance is not a number") from None
+
+
+def output_pin(cell, where):
+    """The one output pin of a cell."""
+    outputs = [pin for pin in cell.find("pin") if pin.attribute("direction") == "output"]
+    if len(outputs) != 1:
+        raise TableError(f"{where}: {cell.names[0]} has {len(outputs)} outputs, not one")
+    return outputs[0]
 
 
 def library_cell(path, name):
@@ -146,9 +154,8 @@ def liberty_rows(folder, lib_folder):
         log = Path(folder) / corner / "post.log"
         figures = read_post_log(log)
         for cell, label in (("bsdrv_4", "bsdrv_4_bare"), ("buf_4", "buf_4")):
-            timing = library_cell(Path(lib_folder) / f"boot15_{corner}.lib", cell)
-            outputs = [pin for pin in timing.find("pin") if pin.attribute("direction") == "output"]
-            arc = outputs[0].one("timing")
+            path = Path(lib_folder) / f"boot15_{corner}.lib"
+            arc = output_pin(library_cell(path, cell), path).one("timing")
             values = [need(figures, f"{label}_{key}", log) for key in ("rise_ns", "fall_ns")]
             values += [compare.interpolate(liberty.read_table(arc.one(kind)), BENCH_SLEW_NS, LOAD_PF)
                        for kind in ("cell_rise", "cell_fall")]

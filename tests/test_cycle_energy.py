@@ -3,7 +3,7 @@
 import pytest
 
 from pokick import cycle_energy, liberty
-from pokick.cycle_energy import EnergyError
+from pokick.driver_table import TableError
 
 CORNER = {"name": "tt", "process": "tt", "vdd": 1.5, "temp": 25}
 SLEWS = [0.02, 0.1]
@@ -53,22 +53,22 @@ def run(tmp_path, ratios):
 
 # Energy from Liberty
 
-def test_liberty_energy_adds_rise_and_fall():
-    library = liberty.parse(liberty.write("boot15_tt", CORNER, [driver("bsdrv_4", 0.42)], "test"))
-    assert cycle_energy.liberty_energy(library, "bsdrv_4") == pytest.approx(0.42)
+def test_liberty_energy_adds_rise_and_fall(tmp_path):
+    path = write_library(tmp_path, "tt", driver_pj=0.42)
+    assert cycle_energy.liberty_energy(path, "bsdrv_4") == pytest.approx(0.42)
 
 
-def test_liberty_energy_of_a_missing_cell():
-    library = liberty.parse(liberty.write("boot15_tt", CORNER, [driver("buf_4", 0.1)], "test"))
-    with pytest.raises(EnergyError, match="0 cells named bsdrv_4"):
-        cycle_energy.liberty_energy(library, "bsdrv_4")
+def test_liberty_energy_of_a_missing_cell(tmp_path):
+    path = write_library(tmp_path, "tt", cells=[driver("buf_4", 0.1)])
+    with pytest.raises(TableError, match="0 cells named bsdrv_4"):
+        cycle_energy.liberty_energy(path, "bsdrv_4")
 
 
-def test_load_outside_the_table_fails(monkeypatch):
+def test_load_outside_the_table_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(cycle_energy, "LOAD_PF", 1.3)
-    library = liberty.parse(liberty.write("boot15_tt", CORNER, [driver("bsdrv_4", 0.42)], "test"))
+    path = write_library(tmp_path, "tt", driver_pj=0.42)
     with pytest.raises(liberty.LibertyError, match="outside the table"):
-        cycle_energy.liberty_energy(library, "bsdrv_4")
+        cycle_energy.liberty_energy(path, "bsdrv_4")
 
 
 # Bounds

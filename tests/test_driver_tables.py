@@ -239,3 +239,15 @@ def test_study_without_its_crossing(tmp_path, line):
 def test_missing_study(tmp_path):
     with pytest.raises(TableError, match="No such file"):
         datasheet.lowest_crossing(tmp_path / "study.rst")
+
+
+@pytest.mark.parametrize("direction", ["input", "output"])
+def test_output_pin_needs_exactly_one(direction):
+    text = liberty.write("boot15_tt", {"name": "tt", "process": "tt", "vdd": 1.5, "temp": 25},
+                         [buffer("bsdrv_4", 0.0383)], "test")
+    text = text.replace("direction : output;", f"direction : {direction};")
+    if direction == "output":
+        text = text.replace("direction : input;", "direction : output;")
+    cell = liberty.parse(text).one("cell", "bsdrv_4")
+    with pytest.raises(TableError, match=f"has {0 if direction == 'input' else 2} outputs, not one"):
+        driver_table.output_pin(cell, "a test library")
