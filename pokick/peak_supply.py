@@ -26,6 +26,11 @@ COARSE_MV = range(1650, 2451, 100)
 FINE_STEP_MV = 10
 FINE_WINDOW_MV = 20
 
+# Line of the figures that gives the lowest crossing, which the datasheet reads back
+LOWEST = "The lowest crossing is {supply:.3f} V, on the {side} at {corner} and {temperature:g} C."
+LOWEST_PATTERN = (r"^The lowest crossing is (?P<supply>\d+\.\d+) V, on the (?P<side>high side|low side) at "
+                  r"(?P<corner>tt|ss|ff) and (?P<temperature>-?\d+) C\.$")
+
 # A fault sits this far past the crossing, rounded up to a whole mV
 FAULT_STEP_MV = 10
 
@@ -319,10 +324,22 @@ def render(crossings, faults, command):
                    f"and {lowest_side.temperature:g} C"] for name, side, lowest_side, supply in faults]
     lines = [f".. Written by {command}, from its runs of signoff sim on the extracted netlist.", ""]
     lines += rst_table(header, rows)
-    lines += ["", f"The lowest crossing is {lowest.supply:.3f} V, on the {SIDES[lowest.side]} at {lowest.corner} "
-              f"and {lowest.temperature:g} C.", ""]
+    lines += ["", LOWEST.format(supply=lowest.supply, side=SIDES[lowest.side], corner=lowest.corner,
+                                temperature=lowest.temperature), ""]
     lines += rst_table(["Fault", "Side", "ff supply", "Crossing it passes"], fault_rows)
     return "\n".join(lines) + "\n"
+
+
+def read_lowest(path):
+    """The lowest crossing supply and where it lies, from the figures that render wrote."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise PeakSupplyError(f"{path}: {error.strerror}") from None
+    match = re.search(LOWEST_PATTERN, text, re.M)
+    if not match:
+        raise PeakSupplyError(f"{path}: no line giving the lowest crossing")
+    return float(match["supply"]), f"the {match['side']} at {match['corner']} and {match['temperature']} C"
 
 
 def corner_document(config, corner):

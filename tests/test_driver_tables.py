@@ -2,7 +2,8 @@
 
 import pytest
 
-from pokick import datasheet, driver_table, liberty
+from pokick import datasheet, driver_table, liberty, peak_supply
+from pokick.peak_supply import PeakSupplyError
 from pokick.driver_table import TableError
 
 FIGURES = {
@@ -232,13 +233,18 @@ def test_datasheet_needs_every_corner_in_liberty(tmp_path):
 
 @pytest.mark.parametrize("line", ["The lowest crossing is near 2 V.", ""])
 def test_study_without_its_crossing(tmp_path, line):
-    with pytest.raises(TableError, match="no line giving the lowest crossing"):
-        datasheet.lowest_crossing(write_study(tmp_path / "study.rst", line))
+    with pytest.raises(PeakSupplyError, match="no line giving the lowest crossing"):
+        peak_supply.read_lowest(write_study(tmp_path / "study.rst", line))
 
 
 def test_missing_study(tmp_path):
-    with pytest.raises(TableError, match="No such file"):
-        datasheet.lowest_crossing(tmp_path / "study.rst")
+    with pytest.raises(PeakSupplyError, match="No such file"):
+        peak_supply.read_lowest(tmp_path / "study.rst")
+
+
+def test_lowest_crossing_reads_back_as_written(tmp_path):
+    line = peak_supply.LOWEST.format(supply=2.0104, side="low side", corner="ss", temperature=-40.0)
+    assert peak_supply.read_lowest(write_study(tmp_path / "study.rst", line)) == (2.010, "the low side at ss and -40 C")
 
 
 @pytest.mark.parametrize("direction", ["input", "output"])
