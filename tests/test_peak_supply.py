@@ -363,3 +363,12 @@ def test_report_without_runs_fails(tmp_path, capsys):
     status = peak_supply.main(["report", "--config", str(CONFIG), "--cell", "drv", "--out", str(tmp_path)])
     assert status == 1
     assert "holds no run" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rendered_figures_give_back_the_lowest_crossing(tmp_path, order):
+    crossings = [found("nn", "ff", 125.0, 2.010), found("pp", "ss", -40.0, 2.041)][::order]
+    faults = [("nn_peak_supply", "nn", crossings[0], 2.020)]
+    path = tmp_path / "figures.rst"
+    path.write_text(peak_supply.render(crossings, faults, "a test"))
+    assert peak_supply.read_lowest(path) == (2.010, "the high side at ff and 125 C")
