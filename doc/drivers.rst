@@ -100,8 +100,8 @@ logic on a track of its own, 1.26 um above A, because A rises as PP falls and
 their coupling takes from the P side's boost. An earlier draft of the cell,
 which is not kept, had PP beside A across the whole cell. On it
 ``signoff run signoff/boot15.toml`` extracted 7.9 fF between A and PP and
-gave the P side a k of 0.434 at ss. The same extracted netlist with that
-capacitor set to 1 fF by hand, run on the bench at ss, gave 0.529.
+gave the P side a k of 0.434 at ss. A copy of that extracted netlist with the
+capacitor edited to 1 fF gave 0.529 on the driver bench at ss.
 
 The areas of the project's cells are the ``CELL.area_um2`` figures of
 ``signoff run signoff/boot15.toml``, and the kit's cell's is the area of its

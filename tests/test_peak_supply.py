@@ -47,7 +47,7 @@ def apply(patch, tmp_path):
 # Crossing of the limit
 
 def test_crossing_between_two_points():
-    # 2.00 V + 10 mV x (3.30 - 3.25) / (3.31 - 3.25), worked by hand
+    # Expect 2.00 V + 10 mV x (3.30 - 3.25) / (3.31 - 3.25)
     supply, below, above = peak_supply.crossing([(2.02, 3.37), (2.00, 3.25), (2.01, 3.31)], LIMIT, STEP)
     print(f"crossing at {supply} V between {below} and {above}")
     assert supply == pytest.approx(2.0083333, abs=1e-6)
