@@ -330,9 +330,11 @@ signoff's arcs deck simulates every delay and slew point twice, once from the
 DC operating point at the opposite input level and once with an opposite edge
 a few nanoseconds before, and passes a table value that lies within 5% of the
 range between the two. In ``signoff run signoff/boot15.toml`` every bsdrv_4
-delay and slew item passed. At tt and 1.2 pF the rise table gives 1845 ps
-against 1846 ps after an opposite edge and 2051 ps from the DC state, so
-Liberty sits at the fast end of that range.
+delay and slew item passed. At tt and 1.2 pF that run reports the rise table's
+1845 ps against ngspice's 1846 to 2051 ps. Its own decks in
+``build/signoff/boot15/models/bsdrv_4/tt``, run again with ngspice, give
+1846 ps for the edge after an opposite edge and 2051 ps for the edge from the
+DC state, so Liberty sits at the fast end of that range.
 
 signoff's energy item starts each edge from the DC operating point alone.
 There P, PP, N and NN have not been boosted, so the edge moves less charge
