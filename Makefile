@@ -9,6 +9,12 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+# Pinned Python packages that the interpreter lacks go into a folder of the build, one for
+# each Python version, which PYTHONPATH names for every recipe and for signoff's post scripts
+PYTHON_VERSION := $(shell $(PYTHON) -c 'import sys; print("%d.%d" % sys.version_info[:2])' 2>/dev/null)
+PACKAGES := build/python/$(PYTHON_VERSION)
+export PYTHONPATH := $(CURDIR)/$(PACKAGES)$(if $(PYTHONPATH),:$(PYTHONPATH))
 export FLOW_HOME ?= /opt/orfs/flow
 
 CORNERS := tt ss
@@ -29,10 +35,15 @@ BOOT15_BUILT_VERILOG := $(foreach cell,$(BOOT15_CELLS),build/cells/$(cell)/$(cel
 # Print how long each target took
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef lib verilog block block-hv33 block-boot15 block-tables signoff signoff-hv33 signoff-boot15 fault-bench cycle-energy peak-supply test sizing driver-sizing driver-tables fanout compare clean
+.PHONY: all packages cells lef lib verilog block block-hv33 block-boot15 block-tables signoff signoff-hv33 signoff-boot15 fault-bench cycle-energy peak-supply test sizing driver-sizing driver-tables fanout compare clean
 .DELETE_ON_ERROR:
 
 all: signoff fault-bench cycle-energy
+
+# Check the pins on every run, which takes a fraction of a second; rules that run Python
+# take this as an order-only prerequisite, so that it never rebuilds them
+packages:
+	@$(PYTHON) -m pokick.packages requirements.txt --target $(PACKAGES)
 
 cells: $(GDS)
 
@@ -46,11 +57,11 @@ build/gds/%.gds: cells/$$*/$$*.rb layout/row.rb
 # LEF views, written to build/lef and copied to lef/ for committing
 lef: $(LEF)
 
-build/lef/hv_site.lef: pokick/lef.py
+build/lef/hv_site.lef: pokick/lef.py | packages
 	@mkdir -p $(@D)
 	$(call TIMED,$(PYTHON) -m pokick.lef site --out $@)
 
-build/lef/%.lef: build/gds/%.gds pokick/lef.py
+build/lef/%.lef: build/gds/%.gds pokick/lef.py | packages
 	@mkdir -p $(@D)
 	$(call TIMED,$(PYTHON) -m pokick.lef cell $< --out $@)
 
@@ -69,10 +80,10 @@ lib: $(LIB)
 
 CHARACTERISER := pokick/characterise.py pokick/measure.py pokick/liberty.py
 
-$(BUILT_LIB) &: build/extracted/stamp cells/hv33.toml signoff/hv33.limits.toml $(CHARACTERISER)
+$(BUILT_LIB) &: build/extracted/stamp cells/hv33.toml signoff/hv33.limits.toml $(CHARACTERISER) | packages
 	$(call TIMED,$(PYTHON) -m pokick.characterise signoff/hv33.toml --cells cells/hv33.toml --jobs $(JOBS))
 
-$(BOOT15_BUILT_LIB) &: build/extracted/stamp cells/boot15.toml signoff/boot15.limits.toml $(CHARACTERISER)
+$(BOOT15_BUILT_LIB) &: build/extracted/stamp cells/boot15.toml signoff/boot15.limits.toml $(CHARACTERISER) | packages
 	$(call TIMED,$(PYTHON) -m pokick.characterise signoff/boot15.toml --cells cells/boot15.toml --jobs $(JOBS))
 
 lib/%.lib: build/lib/%.lib
@@ -81,11 +92,11 @@ lib/%.lib: build/lib/%.lib
 # Verilog models from the typical Liberty, copied to cells/ for committing
 verilog: $(VERILOG)
 
-$(BUILT_VERILOG) &: build/lib/hv33_tt.lib pokick/verilog.py pokick/liberty.py
+$(BUILT_VERILOG) &: build/lib/hv33_tt.lib pokick/verilog.py pokick/liberty.py | packages
 	$(call TIMED,$(PYTHON) -m pokick.verilog build/lib/hv33_tt.lib --cells $(CELLS) --out build/cells)
 
 # The drivers' models come from the boot15 Liberty, the row cells' from hv33's
-$(BOOT15_BUILT_VERILOG) &: build/lib/boot15_tt.lib pokick/verilog.py pokick/liberty.py
+$(BOOT15_BUILT_VERILOG) &: build/lib/boot15_tt.lib pokick/verilog.py pokick/liberty.py | packages
 	$(call TIMED,$(PYTHON) -m pokick.verilog build/lib/boot15_tt.lib --cells $(BOOT15_CELLS) --out build/cells)
 
 cells/%.v: build/cells/%.v
@@ -119,7 +130,7 @@ block-hv33: build/block/hv33.stamp
 block-boot15: build/block/boot15.stamp
 
 # Run the flow step by step, so that each step's time is printed
-build/block/%.stamp: $$(BLOCK_GDS_$$*) $$(wildcard block/$$*/*) $$(wildcard block/common/*) pokick/block.py
+build/block/%.stamp: $$(BLOCK_GDS_$$*) $$(wildcard block/$$*/*) $$(wildcard block/common/*) pokick/block.py | packages
 	@rm -rf $(call block_work,$*) $(dir $(call block_platform,$*)) $@
 	@mkdir -p $(call block_work,$*) $(dir $(call block_platform,$*))
 	cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 $(call block_platform,$*)
@@ -142,22 +153,22 @@ block_tables = $(PYTHON) -m pokick.block tables $(call block_check,$(1)) --final
 	--timing $(foreach corner,$(BLOCK_CORNERS_$(1)),$(corner)=$(call block_work,$(1))/timing_$(corner).txt) \
 	--run "make block" --out doc/block_$(1)_figures.rst
 
-block-tables:
+block-tables: | packages
 	$(call block_tables,hv33)
 	$(call block_tables,boot15)
 
 signoff: signoff-hv33 signoff-boot15
 
-signoff-hv33: cells block-hv33 $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG)
+signoff-hv33: cells block-hv33 $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG) | packages
 	$(call TIMED,signoff run signoff/hv33.toml)
 
 # Run after hv33, so that the two runs never share the cores
-signoff-boot15: cells block-boot15 $(BUILT_LEF) $(BOOT15_BUILT_LIB) $(BOOT15_BUILT_VERILOG) | signoff-hv33
+signoff-boot15: cells block-boot15 $(BUILT_LEF) $(BOOT15_BUILT_LIB) $(BOOT15_BUILT_VERILOG) | signoff-hv33 packages
 	$(call TIMED,signoff run signoff/boot15.toml)
 
 # Driver bench on the faulty extraction of cn_contact_cut_boost, whose inner nets signoff
 # can't probe, from the artefacts of the boot15 run
-fault-bench: signoff-boot15
+fault-bench: signoff-boot15 | packages
 	$(call TIMED,$(PYTHON) -m pokick.fault_bench build/signoff/boot15/netlists/bsdrv_4.spice \
 		build/signoff/boot15/faults/cn_contact_cut_boost/run/netlists/bsdrv_4.spice --cell bsdrv_4 \
 		--runs $(DRIVER_RUN) --corners $(CORNERS) --config signoff/boot15.toml --spec bsdrv_4_n_boost_ratio \
@@ -165,7 +176,7 @@ fault-bench: signoff-boot15
 
 # bsdrv_4's switching energy in Liberty against the driver bench of the boot15 run,
 # standing in for signoff's energy item, whose deck starts each edge from the DC state
-cycle-energy: signoff-boot15
+cycle-energy: signoff-boot15 | packages
 	$(call TIMED,$(PYTHON) -m pokick.cycle_energy $(DRIVER_RUN) --libraries build/lib --corners $(BOOT15_CORNERS))
 
 # Schematic sizing run, one ngspice thread in a folder of its own
@@ -175,14 +186,14 @@ sizing:
 	$(call TIMED,cd build/sizing && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../benches/inverter_ratio.sp 2>&1 | grep -E '^(ratio|[0-9])')
 
 # bsdrv_4 sizing sweep on the schematic
-driver-sizing:
+driver-sizing: | packages
 	$(call TIMED,$(PYTHON) -m pokick.driver_sizing --jobs $(JOBS))
 
 # Driver tables and the bsdrv_4 datasheet draft from the last boot15 run, with the
 # schematic's boost beside the extracted netlist's
 SCHEMATIC_SIM := build/signoff/boot15.sim.drivers
 SCHEMATIC_RUN := $(SCHEMATIC_SIM)/spec/drivers
-driver-tables:
+driver-tables: | packages
 	@# signoff sim ends non-zero while the bsconv_4 and bsee_4 rows print nothing; the table
 	@# script fails on any figure of bsdrv_4 or buf_4 that the run did not print. Clear the
 	@# last run first, so that a sim that dies early leaves no old figures to read.
@@ -197,19 +208,19 @@ driver-tables:
 
 # Supply at which each of bsdrv_4's peaks reaches 3.3 V, on the extracted netlist, with
 # the figures of doc/drivers.rst and the two peak fault patches that follow from it
-peak-supply: cells
+peak-supply: cells | packages
 	$(call TIMED,$(PYTHON) -m pokick.peak_supply run --jobs $(JOBS) --out build/peak_supply \
 		--doc doc/peak_supply_figures.rst --faults tests/faults)
 
 # inv_1 fanout-of-4 delay, extracted beside schematic
-fanout: build/extracted/stamp
+fanout: build/extracted/stamp | packages
 	$(call TIMED,$(PYTHON) -m pokick.fanout signoff/hv33.toml)
 
 # inv_1 and buf_4 beside the kit's cells of the same function
-compare:
+compare: | packages
 	$(PYTHON) -m pokick.compare lib/hv33_tt.lib
 
-test: cells
+test: cells | packages
 	$(call TIMED,$(PYTHON) -m pytest -v tests)
 
 clean:

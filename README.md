@@ -19,7 +19,9 @@ The row and its numbers are described in `doc/row.rst`, the cells, their sizes a
 
 ## Setting up
 
-You need these tools on the PATH: `klayout` (0.30), `magic`, `netgen`, `ngspice`, `openroad`, `yosys`, `sta`, `make`, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. `$FLOW_HOME` must name the `flow` folder of OpenROAD-flow-scripts. The IHP SG13G2 kit must be installed under `$PDK_ROOT/ihp-sg13g2`.
+The EDA tools and the kit are prerequisites of the machine, which you install yourself: `klayout` (0.30), `magic`, `netgen`, `ngspice`, `openroad`, `yosys`, `sta`, `make`, Python 3.11 with pip and `signoff`, the project's sign-off command, on the PATH, OpenROAD-flow-scripts with its `flow` folder in `$FLOW_HOME` (the Makefile defaults it to `/opt/orfs/flow`), and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+
+The Python packages need no step of yours. Before it runs any Python, `make` checks the versions pinned in `requirements.txt` and installs those that the interpreter lacks into `build/python/`, a folder of the clone that needs neither root nor a HOME. Every recipe, and every post script that signoff starts from one, finds them there through `PYTHONPATH`. Set `PYTHON` to use another interpreter than `python3`.
 
 Two commands do the work.
 
@@ -28,7 +30,7 @@ Two commands do the work.
 | `make` | draws every cell into `build/gds/`, writes the LEF views into `build/lef/`, characterises the extracted cells into `build/lib/`, writes their Verilog models into `build/cells/`, routes the hv33 and boot15 blocks into `build/block/hv33/` and `build/block/boot15/`, runs `signoff run signoff/hv33.toml` and `signoff run signoff/boot15.toml`, and then `make fault-bench` and `make cycle-energy` |
 | `make test` | runs the tests in `tests/` |
 
-`make lef`, `make lib` and `make verilog` copy the rebuilt LEF views, Liberty files and Verilog models into `lef/`, `lib/` and `cells/` for committing. Signoff compares the committed views with the ones it has just seen built. `make block` routes both blocks without signing them off, `make block-hv33` and `make block-boot15` route one, and `make block-tables` writes the tables of `doc/block.rst` from their last runs. `make sizing` runs the schematic sizing bench of the unit inverter, `make driver-sizing` the sizing sweep of bsdrv_4, `make driver-tables` writes the driver tables of `doc/drivers.rst` and the draft datasheet of bsdrv_4 from the last boot15 run and a run on the schematic, `make fault-bench` runs the driver bench on the faulty extraction of the C_N contact fault, whose inner nets signoff can't probe, `make cycle-energy` holds bsdrv_4's Liberty energy to the driver bench's, where signoff's own energy item starts from the DC state, `make peak-supply` sweeps the supply of bsdrv_4's extracted netlist to find where each peak reaches 3.3 V and writes the peak figures of `doc/drivers.rst` and the two peak fault patches (219 s on 2 cores, so it is not part of `make`), `make fanout` the fanout-of-4 delay of inv_1 on its extracted and schematic netlists, and `make compare` sets inv_1 and buf_4 beside the kit's cells. CI runs `.ci/run`, which installs the packages, prints `signoff/pending`, runs `make block` and `make` with the time of each, and then `make test`.
+`make lef`, `make lib` and `make verilog` copy the rebuilt LEF views, Liberty files and Verilog models into `lef/`, `lib/` and `cells/` for committing. Signoff compares the committed views with the ones it has just seen built. `make block` routes both blocks without signing them off, `make block-hv33` and `make block-boot15` route one, and `make block-tables` writes the tables of `doc/block.rst` from their last runs. `make sizing` runs the schematic sizing bench of the unit inverter, `make driver-sizing` the sizing sweep of bsdrv_4, `make driver-tables` writes the driver tables of `doc/drivers.rst` and the draft datasheet of bsdrv_4 from the last boot15 run and a run on the schematic, `make fault-bench` runs the driver bench on the faulty extraction of the C_N contact fault, whose inner nets signoff can't probe, `make cycle-energy` holds bsdrv_4's Liberty energy to the driver bench's, where signoff's own energy item starts from the DC state, `make peak-supply` sweeps the supply of bsdrv_4's extracted netlist to find where each peak reaches 3.3 V and writes the peak figures of `doc/drivers.rst` and the two peak fault patches (219 s on 2 cores, so it is not part of `make`), `make fanout` the fanout-of-4 delay of inv_1 on its extracted and schematic netlists, and `make compare` sets inv_1 and buf_4 beside the kit's cells. CI runs `.ci/run`, which installs `make` and `patch` from Debian, prints `signoff/pending`, runs `make block` and `make` with the time of each, and then `make test`.
 
 ## Sign-off
 
