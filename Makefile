@@ -220,7 +220,14 @@ fanout: build/extracted/stamp | packages
 compare: | packages
 	$(PYTHON) -m pokick.compare lib/hv33_tt.lib
 
-test: cells | packages
+# The tests read the routed blocks and the last boot15 sign-off run's folders. Sign off only
+# when no run has left its report, because CI runs make test right after make
+TEST_RUNS := build/block/hv33.stamp build/block/boot15.stamp build/signoff/boot15/report.json
+
+build/signoff/boot15/report.json:
+	$(MAKE) --no-print-directory signoff-boot15
+
+test: cells $(TEST_RUNS) | packages
 	$(call TIMED,$(PYTHON) -m pytest -v tests)
 
 clean:

@@ -129,7 +129,9 @@ def error_of(path, **options):
 
 
 def run_cli(*words, cwd):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    # Keep the PYTHONPATH that make sets, which may name the pinned packages
+    search = [str(ROOT)] + [entry for entry in os.environ.get("PYTHONPATH", "").split(os.pathsep) if entry]
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(search))
     return subprocess.run([sys.executable, "-m", "pokick.lef", *words], cwd=cwd, env=environment,
                           capture_output=True, text=True)
 
