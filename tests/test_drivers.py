@@ -1,5 +1,6 @@
 # Driver bench post script tests
 
+import math
 from bisect import bisect_right
 from dataclasses import dataclass, field
 
@@ -240,6 +241,22 @@ def test_boost_that_still_deepens(tmp_path, node, moved_mv, settles):
             measured(tmp_path, Driver(slopes=slopes))
 
 
+# Deepen PP from -0.1 V by exactly 1% of the 1.5 V supply. Levels under 0.125 V keep the
+# subtraction exact: -0.1 less the double nearest 0.015 is the double nearest -0.115,
+# and both survive the 13 digits of the waveform file.
+@pytest.mark.parametrize("lowest, settles", [(-0.115, True), (-0.115001, False)])
+def test_boost_that_deepens_by_exactly_the_settling_share(tmp_path, lowest, settles):
+    threshold = drivers.SETTLED * SUPPLY
+    driver = Driver(below=0.1, spikes=[("pp", 600 * NS, lowest)])
+    print(f"PP deepens from -0.1 V to {lowest} V in the window, against {threshold * 1e3:.6g} mV")
+    if settles:
+        assert -0.1 - lowest == threshold
+        assert measured(tmp_path, driver)["boost_neg_mv"] == pytest.approx(100.0)
+    else:
+        with pytest.raises(MeasureError, match="still deepens"):
+            measured(tmp_path, driver)
+
+
 # Put Y off its rail 20 ns before the read of each hold's boost
 @pytest.mark.parametrize("moment, rail", [(600 * NS, SUPPLY), (2600 * NS, 0.0)])
 @pytest.mark.parametrize("share, settles", [(0.009, True), (0.011, False)])
@@ -315,6 +332,62 @@ def test_hold_out_of_step_with_the_period(tmp_path):
     driver = Driver(rises=RISES[:-1] + [RISES[-1] + 30 * NS])
     with pytest.raises(MeasureError, match="not one period"):
         measured(tmp_path, driver)
+
+
+def test_two_periodic_cycles_and_a_hold_are_enough(tmp_path):
+    driver = Driver(rises=RISES[:3], falls=FALLS[:2] + [2220 * NS])
+    figures = measured(tmp_path, driver)
+    print(f"three rises: rise {figures['rise_ns']:.4g} ns, fall {figures['fall_ns']:.4g} ns")
+    assert figures["fall_ns"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_one_periodic_cycle_is_too_few(tmp_path):
+    driver = Driver(rises=RISES[:2], falls=FALLS[:1] + [2120 * NS])
+    with pytest.raises(MeasureError, match="rises 2 times"):
+        measured(tmp_path, driver)
+
+
+HOLD_START = 30 * NS
+
+
+def hold_pattern(hold_end):
+    """A with rises 10 ns apart, the last one held high from HOLD_START, as sample lists.
+
+    The last rise's 50% point and the hold's 99% point lie on samples, so that
+    find_edges returns those sample times unrounded.
+    """
+    high, low = SUPPLY, 0.0
+    points = [(0.0, low)]
+    for start in (10 * NS, 20 * NS):
+        points += [(start - 0.5 * NS, low), (start + 0.5 * NS, high), (start + 4.5 * NS, high), (start + 5.5 * NS, low)]
+    points += [(HOLD_START - 0.5 * NS, low), (HOLD_START, SUPPLY / 2), (HOLD_START + 0.5 * NS, high),
+               (hold_end - 1 * NS, high), (hold_end, (1 - drivers.SETTLED) * SUPPLY), (hold_end + 1 * NS, low),
+               (hold_end + 500 * NS, low)]
+    return [time for time, _ in points], [value for _, value in points]
+
+
+def exact_hold_end():
+    """The hold's end for which end less start is BOOST_READ in doubles, from the nearest few."""
+    end = HOLD_START + drivers.BOOST_READ
+    for _ in range(8):
+        if end - HOLD_START == drivers.BOOST_READ:
+            return end
+        end = math.nextafter(end, 1.0 if end - HOLD_START < drivers.BOOST_READ else 0.0)
+    raise AssertionError("no double end lies exactly BOOST_READ after the hold's start")
+
+
+@pytest.mark.parametrize("extra, holds", [(0.0, False), (1e-12, True)])
+def test_hold_as_long_as_the_boost_read(extra, holds):
+    hold_end = exact_hold_end() + extra
+    time, a = hold_pattern(hold_end)
+    print(f"hold high from {HOLD_START * 1e9:.4g} ns for {(hold_end - HOLD_START) * 1e9:.6f} ns")
+    if holds:
+        edges = drivers.find_edges(time, a, SUPPLY)
+        assert edges.hold_rise == HOLD_START
+        assert edges.high_end - edges.hold_rise > drivers.BOOST_READ
+    else:
+        with pytest.raises(MeasureError, match="hold high lasts"):
+            drivers.find_edges(time, a, SUPPLY)
 
 
 def test_input_that_ends_high(tmp_path):
