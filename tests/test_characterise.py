@@ -63,6 +63,18 @@ def test_garbled_cells(tmp_path, text, message):
         characterise.read_cells(path)
 
 
+@pytest.mark.parametrize("first, accepted", [(0, False), (0.001, True)])
+def test_first_slew_of_the_grid(tmp_path, first, accepted):
+    path = tmp_path / "cells.toml"
+    path.write_text(f"[grid]\nslews_ns = [{first}, 0.1]\nsettle_ns = 30\n")
+    if accepted:
+        grid, _ = characterise.read_cells(path)
+        assert grid["slews_ns"] == [first, 0.1]
+    else:
+        with pytest.raises(CharacteriseError, match="positive and rising"):
+            characterise.read_cells(path)
+
+
 def test_boot15_carries_three_corners_and_the_driver():
     corners = characterise.read_corners(ROOT / "signoff/boot15.toml")
     assert set(corners) == {"tt", "ss", "ff"}
@@ -121,6 +133,29 @@ def test_leakage_deck_takes_each_level_its_nodeset():
     assert "vin1 a1 0 1.5" in lines and ".nodeset v(x1.p)=0 v(x1.pp)=0" in lines
 
 
+def applied_input(deck, index=0):
+    """Times in s and levels of an input source's PWL in a timing deck."""
+    line = next(line for line in deck.splitlines() if line.startswith(f"vin{index} "))
+    fields = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    times = [float(field.removesuffix("n")) * 1e-9 for field in fields[0::2]]
+    return times, [float(field) for field in fields[1::2]]
+
+
+# The Liberty index is the input's 20% to 80% time, on every edge of the deck
+def test_applied_input_slew_is_the_table_index():
+    grid, _ = characterise.read_cells(ROOT / "cells/hv33.toml")
+    for slew in grid["slews_ns"]:
+        deck = characterise.timing_deck("inv_1", TYPICAL, "/x/inv_1.spice", ["A", "Y", "VDD", "VSS"], "A", "Y",
+                                        slew, [0.01], grid["settle_ns"])
+        times, levels = applied_input(deck)
+        first = measure.transition(times, levels, TYPICAL["vdd"], "fall", 0.0)
+        rise = measure.transition(times, levels, TYPICAL["vdd"], "rise", 0.0)
+        fall = measure.transition(times, levels, TYPICAL["vdd"], "fall", times[levels.index(TYPICAL["vdd"], 3)])
+        print(f"slew {slew} ns: applied {first * 1e9:.4g}, {rise * 1e9:.4g} and {fall * 1e9:.4g} ns")
+        for applied in (first, rise, fall):
+            assert applied * 1e9 == pytest.approx(slew, rel=0.01)
+
+
 def test_decks_without_a_nodeset_have_none():
     deck = characterise.timing_deck("inv_1", TYPICAL, "/x/inv_1.spice", ["A", "Y", "VDD", "VSS"], "A", "Y",
                                     0.1, [0.01], 30)
@@ -153,24 +188,51 @@ def test_ports_and_devices(tmp_path):
         characterise.subckt_ports(path, "buf_4")
 
 
+# Input pin of a cell
+
+ONE_CELL = {"inv_1": {"function": {"Y": "!A"}, "loads_pf": [0.01, 0.02], "footprint": "inv"}}
+GRID = {"slews_ns": [0.1, 0.2], "settle_ns": 30}
+
+
+def test_plan_takes_the_one_port_that_is_no_supply_or_output(tmp_path):
+    (tmp_path / "inv_1.spice").write_text(".subckt inv_1 VDD Y A VSS\nX0 Y A VDD VDD sg13_hv_pmos\n.ends\n")
+    jobs = characterise.plan(ONE_CELL, GRID, {"tt": TYPICAL}, tmp_path, tmp_path / "work")
+    print(f"{len(jobs)} jobs, pins {sorted({job['pin'] for job in jobs})}")
+    assert len(jobs) == 3
+    assert {(job["pin"], job["output"]) for job in jobs} == {("A", "Y")}
+
+
+def test_plan_refuses_a_cell_with_two_inputs(tmp_path):
+    (tmp_path / "inv_1.spice").write_text(".subckt inv_1 A B Y VDD VSS\nX0 Y A VDD VDD sg13_hv_pmos\n.ends\n")
+    with pytest.raises(CharacteriseError, match="one input and one output"):
+        characterise.plan(ONE_CELL, GRID, {"tt": TYPICAL}, tmp_path, tmp_path / "work")
+
+
 # Measurement of one load
 
-def inverter_waves(slew_ns, settle_ns, output_delay_ns, final_fraction=1.0):
-    """An ideal inverter's waveforms: the output switches in 0.1 ns, a fixed delay after the input's midpoint."""
+def inverter_waves(slew_ns, settle_ns, output_delay_ns, final_fraction=1.0, input_peaks_ua=(0.0, 0.0)):
+    """An ideal inverter's waveforms: the output switches in 0.1 ns, a fixed delay after the input's midpoint.
+
+    The input source's current peaks at the end of the measured rise and fall ramps,
+    at the given values in ngspice's sign, and is zero at every other sample.
+    """
     vdd = TYPICAL["vdd"]
     ramp, first, rise, fall, stop = characterise.edges(slew_ns, settle_ns)
     falling_output = vdd * (1 - final_fraction)
-    points, source, target = [0.0], [vdd], [0.0]
+    points, source, target, current = [0.0], [vdd], [0.0], [0.0]
+    peaks = {first: 0.0, rise: input_peaks_ua[0] * 1e-6, fall: input_peaks_ua[1] * 1e-6}
     for start, level, output in ((first, 0.0, vdd), (rise, vdd, falling_output), (fall, 0.0, vdd)):
         switch = start + ramp / 2 + output_delay_ns
         points += [start, start + ramp, switch - 0.05, switch + 0.05]
         source += [source[-1], level, level, level]
         target += [target[-1], target[-1], target[-1], output]
+        current += [0.0, peaks[start], 0.0, 0.0]
     points.append(stop + 0.5)
     source.append(source[-1])
     target.append(target[-1])
+    current.append(0.0)
     return {"time": [t * 1e-9 for t in points], "v(a0)": source, "v(y0)": target,
-            "i(vin0)": [0.0] * len(points), "i(vdd0)": [0.0] * len(points)}
+            "i(vin0)": current, "i(vdd0)": [0.0] * len(points)}
 
 
 def test_measure_timing_of_an_ideal_inverter():
@@ -183,6 +245,18 @@ def test_measure_timing_of_an_ideal_inverter():
     # Charge the load's C V^2 to the rising output only, so that no supply current gives minus C V^2
     assert point["rise"]["energy_pj"] == pytest.approx(-0.01 * 3.3 ** 2, rel=1e-9)
     assert point["fall"]["energy_pj"] == 0.0
+
+
+# Draw a triangle of charge into the input on its rise and out of it on its fall, each
+# over the 1/3 ns from the ramp's start to the sample before the output switches
+# (1/12 ns of half ramp and 0.3 ns of delay, less 0.05 ns). ngspice gives the current
+# through the source, so the rise's charge reads negative and the fall's positive.
+def test_input_charge_takes_the_sign_of_each_edge():
+    waves = inverter_waves(0.1, 5, 0.3, input_peaks_ua=(-66.0, 33.0))
+    point = characterise.measure_timing(waves, TYPICAL, 0.1, [0.01], 5, "negative_unate")[0]
+    print(f"input rise {point['input_rise_pf'] * 1e3:.4g} fF, fall {point['input_fall_pf'] * 1e3:.4g} fF")
+    assert point["input_rise_pf"] == pytest.approx(0.5 * 66e-6 * (1e-9 / 3) / 3.3 * 1e12, rel=1e-6)
+    assert point["input_fall_pf"] == pytest.approx(0.5 * 33e-6 * (1e-9 / 3) / 3.3 * 1e12, rel=1e-6)
 
 
 def test_unsettled_output_fails():
