@@ -55,6 +55,14 @@ def test_pin_capacitance_is_the_larger_edge(rise, fall):
     assert float(pin.attribute("fall_capacitance")) == fall
 
 
+def test_only_fill_cells_are_fillers():
+    cells = [{"name": name, "area": 3.6288, "physical": "fill"} for name in ("fill_1", "fill_2")]
+    top = library(inverter(), {"name": "tap", "area": 14.5152, "physical": "tap"}, *cells)
+    flags = {cell.names[0]: cell.attributes.get("is_filler_cell") for cell in top.find("cell")}
+    print(flags)
+    assert flags == {"inv_1": None, "tap": None, "fill_1": "true", "fill_2": "true"}
+
+
 # Reading
 
 @pytest.mark.parametrize("text, message", [
@@ -156,6 +164,25 @@ def test_interpolate_outside_fails(slew, load):
         compare.interpolate(table, slew, load)
 
 
+# Read at 0.1 ns, the third slew, and at four times 7.5 fF, halfway from 0.02 pF to
+# 0.04 pF, where grid() climbs by 1 a row and by 0.1 a column
+def test_kit_figures_are_read_from_the_one_output():
+    figures = compare.figures(library(inverter()).one("cell", "inv_1"))
+    print(figures)
+    assert figures["load_ff"] == pytest.approx(30.0)
+    assert figures["rise_ps"] == pytest.approx((1 + 2 + 0.35) * 1e3)
+    assert figures["fall_ps"] == pytest.approx((2 + 2 + 0.35) * 1e3)
+    assert figures["energy_fj"] == pytest.approx((5 + 2 + 0.35 + 6 + 2 + 0.35) * 1e3)
+
+
+def test_kit_cell_with_two_outputs_fails():
+    text = liberty.write("hv33_tt", CORNER, [inverter()], "make lib")
+    second = "    pin (Z) {\n      direction : output;\n    }\n    pin (Y) {"
+    top = liberty.parse(text.replace("    pin (Y) {", second))
+    with pytest.raises(LibertyError, match="expected one input and one output"):
+        compare.figures(top.one("cell", "inv_1"))
+
+
 def test_compare_without_the_kit_library(tmp_path, capsys):
     path = tmp_path / "hv33_tt.lib"
     path.write_text(liberty.write("hv33_tt", CORNER, [inverter()], "make lib"))
@@ -166,6 +193,15 @@ def test_compare_without_the_kit_library(tmp_path, capsys):
 def test_table_with_an_empty_index():
     top = liberty.parse('library (x) {\n  cell_rise (t) {\n    index_1 ("");\n    index_2 ("");\n'
                         '    values ();\n  }\n}\n')
+    with pytest.raises(LibertyError, match="index is empty"):
+        liberty.read_table(top.one("cell_rise"))
+
+
+@pytest.mark.parametrize("index_1, index_2, values", [('"1"', '""', '""'), ('""', '"1"', "")],
+                         ids=["loads empty", "slews empty"])
+def test_table_with_one_index_empty(index_1, index_2, values):
+    top = liberty.parse(f"library (x) {{\n  cell_rise (t) {{\n    index_1 ({index_1});\n    index_2 ({index_2});\n"
+                        f"    values ({values});\n  }}\n}}\n")
     with pytest.raises(LibertyError, match="index is empty"):
         liberty.read_table(top.one("cell_rise"))
 
