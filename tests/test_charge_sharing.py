@@ -113,6 +113,58 @@ def test_capacitance_needs_a_swing():
         charge_sharing.capacitance(([0.0, 1.0], [0.0, 1e-15]), 0.5, 0.5005)
 
 
+# Step across INB's swing
+
+def made_up_edge(side):
+    """INB swings over 10 ns from 10 ns and the side's node moves 0.6 V over the first 5 ns of it."""
+    times = [0.0, 10e-9, 15e-9, 20e-9, 30e-9]
+    if side == "p":
+        inb, node = [VDD, VDD, VDD / 2, 0.0, 0.0], [0.0, 0.0, -0.6, -0.6, -0.6]
+    else:
+        inb, node = [0.0, 0.0, VDD / 2, VDD, VDD], [VDD, VDD, VDD + 0.6, VDD + 0.6, VDD + 0.6]
+    return {"time": times, "v(xdrv.inb)": inb, f"v(xdrv.{side})": node}
+
+
+# On either side INB has gone 5% of its swing at 10.5 ns and 95% at 19.5 ns, a step
+# of 1.35 V. The node has moved 0.06 V by 10.5 ns and all of its 0.6 V by 19.5 ns.
+@pytest.mark.parametrize("side, sign", [("p", -1), ("n", 1)])
+def test_step_between_the_95_and_5_percent_points(side, sign):
+    first, second, inb_step, node_step = charge_sharing.steps(side, made_up_edge(side), VDD, 5e-9, "drv")
+    print(f"{side} side: {first * 1e9:.4g} ns to {second * 1e9:.4g} ns, INB {inb_step:.4g} V, node {node_step:.4g} V")
+    assert (first, second) == pytest.approx((10.5e-9, 19.5e-9), rel=1e-9)
+    assert inb_step == pytest.approx(sign * 1.35)
+    assert node_step == pytest.approx(sign * 0.54)
+    assert charge_sharing.boost_ratio(side, made_up_edge(side), VDD, 5e-9, "drv") == pytest.approx(0.4)
+
+
+# Forced pair
+
+def pwl_points(deck, source):
+    """(time in ns, value) points of a PWL source in a deck."""
+    line = next(line for line in deck.splitlines() if line.startswith(f"{source} "))
+    fields = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(time.removesuffix("n")), float(value)) for time, value in zip(fields[0::2], fields[1::2])]
+
+
+# Each forcing source holds a phase's start value when delivered() opens its window
+# and reaches the phase's end value when the window closes
+@pytest.mark.parametrize("source, start, end", [("vnode", 0, 1), ("vpartner", 0, 1), ("vy", 2, 3)])
+def test_forced_pair_follows_each_phase_in_its_window(source, start, end):
+    phases = [(-0.1, -0.4, 1.5, 0.1), (-0.3, -0.45, 0.0, 0.0), (-0.45, -0.38, 0.0, 1.5)]
+    deck = charge_sharing.node_deck([".lib models.lib mos_tt"], "bsdrv_4", ["A", "Y", "VDD", "VSS"],
+                                    ["XMN3 PP A P P sg13_hv_nmos w=2u l=0.6u"], [], "xbsdrv_4", "p", VDD, phases)
+    points = pwl_points(deck, source)
+    print(f"{source}: {points}")
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    stop = float(re.search(r"^\.tran \S+ (\S+)n$", deck, re.M)[1])
+    assert times[-1] <= stop
+    for phase, values in enumerate(phases):
+        opens = phase * (1 + charge_sharing.RAMP_NS) + 1
+        closes = opens + charge_sharing.RAMP_NS
+        assert (opens, values[start]) in points and (closes, values[end]) in points
+
+
 # Whole check on the schematic at tt
 
 @pytest.fixture(scope="module")
