@@ -117,6 +117,18 @@ def test_largest_tap_gap_is_the_worst_row(case, capsys, first, second):
     assert status == 1
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ("PHY_EDGE_ROW_1_Left_3 fill_2", "PHY_EDGE_ROW_1_Left_3 tap", "starts with tap at x = 0.00"),
+    ("PHY_EDGE_ROW_1_Left_3 fill_2 + SOURCE DIST + FIXED ( 0 7560 )",
+     "PHY_EDGE_ROW_1_Left_3 fill_2 + SOURCE DIST + FIXED ( 480 7560 )", "starts with fill_2 at x = 0.48"),
+], ids=["other cell at the origin", "end cell off the origin"])
+def test_row_that_does_not_start_with_an_end_cell_at_its_origin_fails(case, capsys, old, new, message):
+    edit(case / "routed.def", old, new)
+    status, output = run_check(case, capsys)
+    assert status == 1
+    assert f"ROW_1: {message}, not an end cell" in output
+
+
 def test_row_without_end_cell_fails(case, capsys):
     edit(case / "routed.def", "PHY_EDGE_ROW_1_Right_1 fill_2", "PHY_EDGE_ROW_1_Right_1 fill_1")
     status, output = run_check(case, capsys)
@@ -203,6 +215,19 @@ def test_driver_in_no_orientation_of_its_row_fails(case, capsys, orient, message
     status, output = run_check(case, capsys, prefix="driver_")
     assert status == 1
     assert f"ROW_1: {message}" in output
+
+
+# Take the row's last site, 0.48 um before its end, and the first place past it
+@pytest.mark.parametrize("x, placed", [(95520, True), (96000, False)])
+def test_instance_at_the_end_of_its_row(x, placed):
+    layout = block.Layout(1000, (0, 0, 96000, 7560), [block.Row("ROW_0", 0, 0, "N", 200, 480)],
+                          [block.Component("last", "fill_1", x, 0, "N")])
+    if placed:
+        block.place_in_rows(layout, "synthetic")
+        assert [component.name for component in layout.rows[0].cells] == ["last"]
+    else:
+        with pytest.raises(BlockError, match="last lies in no row"):
+            block.place_in_rows(layout, "synthetic")
 
 
 def synthetic_layout(rows):
@@ -472,6 +497,36 @@ def test_tables_hold_every_figure(case, capsys):
     assert re.search(r"^NWell ties +3, tap 3$", text, flags=re.M)
     assert re.search(r"^Largest substrate tie gap in a row +38.00 um$", text, flags=re.M)
     assert re.search(r"^tt +4.209 ns +3.791 ns +4.917 ns +1.379 ns +0.1247 pF +a to y$", text, flags=re.M)
+
+
+def write_tables(case, capsys):
+    out = case / "figures.rst"
+    status = block.main(["tables", "--source", str(case / "source.v"), "--routed", str(case / "routed.def"),
+                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES),
+                         "--final-metrics", str(case / "final.json"), "--timing", f"tt={case / 'timing_tt.txt'}",
+                         "--run", "a test", "--out", str(out)])
+    print(capsys.readouterr().out)
+    assert status == 0
+    text = out.read_text()
+    print(text)
+    return text
+
+
+@pytest.mark.parametrize("first, second", [(30000, 40000), (40000, 30000)])
+def test_tables_give_the_largest_tap_gap_of_all_rows(case, capsys, first, second):
+    edit(case / "routed.def", "( 38960 0 )", f"( {960 + first} 0 )")
+    edit(case / "routed.def", "COMPONENTS 10 ;", "COMPONENTS 11 ;")
+    edit(case / "routed.def", "END COMPONENTS",
+         f"    - TAP_TAPCELL_ROW_1_7 tap + SOURCE DIST + FIXED ( {10080 + second} 7560 ) FS ;\nEND COMPONENTS")
+    text = write_tables(case, capsys)
+    for name in ("NWell", "substrate"):
+        assert re.search(rf"^Largest {name} tie gap in a row +40.00 um$", text, flags=re.M)
+
+
+def test_tables_give_the_size_of_a_die_off_the_origin(case, capsys):
+    edit(case / "routed.def", "DIEAREA ( 0 0 ) ( 100000 20000 )", "DIEAREA ( -2000 -1000 ) ( 98000 19000 )")
+    text = write_tables(case, capsys)
+    assert re.search(r"^Die +100.00 um x 20.00 um$", text, flags=re.M)
 
 
 def test_tables_without_a_metric_fail(case, capsys):
