@@ -82,6 +82,18 @@ def test_garbled_schematic(tmp_path, text, message):
         devices.count(path, "bsdrv_4")
 
 
+def test_subcircuit_without_ports_is_read(tmp_path):
+    path = write(tmp_path, ".SUBCKT spare\n.ENDS\n" + DRIVER)
+    assert set(devices.subcircuits(path)) == {"spare", "bsdrv_4"}
+    assert devices.count(path, "bsdrv_4") == 5
+
+
+def test_subckt_without_a_name_fails(tmp_path):
+    path = write(tmp_path, ".SUBCKT\n.ENDS\n" + DRIVER)
+    with pytest.raises(DevicesError, match="unexpected .SUBCKT"):
+        devices.count(path, "bsdrv_4")
+
+
 def test_missing_schematic(tmp_path):
     with pytest.raises(DevicesError, match="No such file"):
         devices.count(tmp_path / "absent.cdl", "bsdrv_4")

@@ -1,10 +1,13 @@
 # Fanout-of-4 bench tests
 
+from pathlib import Path
+
 import pytest
 
 from pokick import fanout, measure
 from pokick.characterise import CharacteriseError
 
+ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 25}
 CDL = """* inv_1 schematic
 
@@ -83,3 +86,20 @@ def test_delays_on_the_second_pair_of_edges():
 def test_too_few_edges_fail():
     with pytest.raises(measure.MeasureError, match="never"):
         fanout.measure_fanout(square_waves([1, 5, 9], 0.15, 12), 3.3)
+
+
+# Print each netlist's mean of unequal fall and rise delays, and the sums' ratios
+def test_printed_table_of_unequal_delays(tmp_path, monkeypatch, capsys):
+    delays = {"extracted": (100.0, 140.0), "schematic": (110.0, 90.0), "bare": (80.0, 100.0)}
+    monkeypatch.setattr(fanout, "fanout4", lambda corner, netlist, folder: delays[Path(folder).name])
+    status = fanout.main([str(ROOT / "signoff/hv33.toml"), "--schematic", str(ROOT / "cells/inv_1/inv_1.cdl"),
+                          "--work", str(tmp_path)])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 0
+    lines = output.splitlines()
+    assert "extracted     100.0    140.0    120.0" in lines
+    assert "schematic     110.0     90.0    100.0" in lines
+    assert "bare           80.0    100.0     90.0" in lines
+    assert "extracted over schematic: 1.200" in lines
+    assert "extracted over bare: 1.333" in lines

@@ -65,6 +65,20 @@ def test_omega_rc_just_over_the_limit():
         rcload.resistance_capacitance(frequency, series(1000, 1e-12, frequency))
 
 
+# Hold the bound itself at 0.05, where the tests above follow the constant
+@pytest.mark.parametrize("omega_rc, read", [(0.0495, True), (0.0505, False)])
+def test_omega_rc_bound_is_five_hundredths(omega_rc, read):
+    frequency = omega_rc / (2 * math.pi * 1000 * 1e-12)
+    print(f"omega R C {omega_rc} at {frequency:.4g} Hz")
+    if read:
+        resistance, capacitance = rcload.resistance_capacitance(frequency, series(1000, 1e-12, frequency))
+        assert resistance == pytest.approx(1000)
+        assert capacitance == pytest.approx(1e-12)
+    else:
+        with pytest.raises(RcloadError, match="lower frequency"):
+            rcload.resistance_capacitance(frequency, series(1000, 1e-12, frequency))
+
+
 @pytest.mark.parametrize("frequency, impedance, message", [
     (0.0, complex(1000, -1e5), "not positive"),
     (-1e6, complex(1000, -1e5), "not positive"),
