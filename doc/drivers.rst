@@ -363,7 +363,8 @@ The rows of ``signoff/boot15.toml`` hold bsdrv_4's droop to 5 mV/us at tt and
 ss, each pocket's forward bias to 0.4 V, k to at least 0.5 on each side, and
 each charge-sharing ratio to 0.8 to 1.25. The locked rows hold the peaks to
 3.3 V at every corner and at -40 C and 125 C, and the device count to 12. In
-``signoff run signoff/boot15.toml`` every row holds on the extracted netlist.
+``signoff run signoff/boot15.toml`` every one of these rows holds on the
+extracted netlist. The start-up rows follow in their own section.
 
 =========================  ========================  =============
 Row                        Worst value               Limit
@@ -380,6 +381,151 @@ charge-sharing ratios      0.893 to 1.010            0.8 to 1.25
 
 The draft datasheet, ``cells/bsdrv_4/datasheet.md``, gives the oxide rating
 with its 27 C condition and the margin at each corner.
+
+Start-up
+--------
+
+ngspice's first DC iteration puts bsdrv_4 at a false operating point, with P
+near -7.6 V, held there by junction breakdown (design review, finding S1). No
+power-up reaches that state, so a deck that starts from the DC operating point
+may start where the die never goes. The start-up bench shows what a real
+power-up leaves instead.
+
+``benches/start_up.sp`` ramps each bootstrapped driver's supply from 0 V to
+VDD in 1 us and then holds it for 2 us. The driver drives its own rcload and
+carries the driver bench's pocket junction elements at their drawn sizes. The
+bench runs twice, once with A held low and once with A following the supply.
+Every node starts at 0 V (``uic``), so ngspice solves no operating point. In
+the run below, Y, P with A low and N with A high settle within 1 mV of their
+final level at most 0.21 us after the ramp, so the hold covers them nearly ten
+times over. The other boosted node floats until the first edge, because its
+clamp is then diode-connected (MN4 with A high, MP4 with A low). It still
+moves 4 to 23 mV towards its rail over the last microsecond, so a longer hold
+would read it closer to its rail, never farther from it.
+
+``python3 -m pokick.start_up`` is the bench's post script. It prints these
+figures for each driver, where LEVEL is ``low`` or ``high`` and POCKET is ``p``
+or ``n``.
+
+========================================  =============================================================
+Figure                                    Definition
+========================================  =============================================================
+``CELL_LEVEL_y_error_pct``                Y's distance from A at the end of the run, in % of VDD
+``CELL_low_p_from_vss_v``                 P's distance from VSS at the end of the run, with A low
+``CELL_high_n_from_vdd_v``                N's distance from VDD at the end of the run, with A high
+``CELL_high_p_level_v``                   P above VSS at the end of the run, with A high
+``CELL_LEVEL_POCKET_forward_ramp_v``      the largest forward bias of the pocket's junctions until VDD
+                                          first reaches 99% of its final value
+``CELL_LEVEL_POCKET_forward_after_v``     the same from then to the end of the run
+``CELL_LEVEL_POCKET_forward_PHASE_pa``    that junction's forward current at that point, from the kit's
+                                          diode model
+========================================  =============================================================
+
+The P pocket's junctions are P above VSS and P above PP, the two of the driver
+bench's forward-bias figure, and P above VDD, the isolbox's p-well over its
+ring. The N pocket's are VDD above N and NN above N, as in the driver bench,
+and VSS above N, the pocket's NWell over the substrate. For each worst point
+the post script also prints a line that names the junction, the moment and
+the diode's size.
+
+For each worst point the post script runs a second ngspice simulation of the
+kit's diode at that voltage and the corner's temperature. The P pocket's
+device junctions use ``dantenna`` (n+ in a p-well) and the N pocket's
+``dpantenna`` (p+ in an n-well), from the kit's ``diodes.lib``, sized from
+the area and perimeter of the diffusions on that junction in the run's
+netlist, with four corners to each diffusion. A schematic netlist gives no
+diffusion sizes, so there the post script takes the estimate that the kit's
+device model makes from w and ng. The well junctions use the kit's ``dpwdnw``
+and ``ddnwpsub`` at the sizes of the bench's elements. ngspice puts a gmin of
+1 pA/V across every diode, more than a junction's own current at -40 C, so the
+second simulation sets it far lower. The kit states that these diode models
+are fitted for the reverse direction, so a forward current here gives only
+its order of size. ``tests/test_start_up.py`` holds one such current, P above
+VSS by 0.5 V across MN4's drain at -40 C, within 0.8 to 1.25 of the diode
+equation with the model's diffusion and recombination terms.
+
+The post script fails if the supply never reaches 99% of VDD, if a node does
+not start at 0 V, if A is not at the level that the file names, if the hold
+after that point lasts 1 us or less, or if Y or the clamped node moves by more
+than 1% of VDD over the last microsecond. A missing or garbled waveform file
+or column, and a failed second simulation, fail it too.
+
+These rows of ``signoff/boot15.toml`` judge the figures at every corner, and
+the forward-bias rows and P's level with A high at -40 C, 25 C and 125 C as
+well.
+
+==============================================  ==========================================  ======
+Row                                             Figure                                      Limit
+==============================================  ==========================================  ======
+``bsdrv_4_start_low_y``, ``_high_y``            ``bsdrv_4_LEVEL_y_error_pct``               5%
+``bsdrv_4_start_low_p``                         ``bsdrv_4_low_p_from_vss_v``                0.1 V
+``bsdrv_4_start_high_n``                        ``bsdrv_4_high_n_from_vdd_v``               0.1 V
+``bsdrv_4_start_high_p_level``                  ``bsdrv_4_high_p_level_v``                  0.4 V
+``bsdrv_4_start_LEVEL_POCKET_forward_PHASE``    ``bsdrv_4_LEVEL_POCKET_forward_PHASE_v``    0.4 V
+==============================================  ==========================================  ======
+
+The tables come from one whole ``signoff run signoff/boot15.toml``, the one
+that added these rows, on the extracted netlist. The first holds the runs
+with A low and the second those with A high. Y is Y's distance from A in % of
+VDD, and P (A low) and N (A high) are the clamped node's distance from its
+rail. Each pocket column gives the largest forward bias in V and its current
+in pA, during the ramp and after it. At every point the worst junction is P
+above VSS in the P pocket and VDD above N in the N pocket. The currents come
+from models fitted for the reverse direction.
+
+======  =========  =====  ======  ==============  ================  ==============  ===============
+Corner  Temp. (C)  Y (%)  P (uV)  P pocket, ramp  P pocket, after   N pocket, ramp  N pocket, after
+======  =========  =====  ======  ==============  ================  ==============  ===============
+tt      25         7e-06  0.019   0.444 / 4.25    0.0005 / 4.2e-7   0.355 / 0.122   0.355 / 0.122
+tt      -40        4e-06  0.013   0.514 / 0.0577  0.0004 / 6.4e-10  0.411 / 1.2e-3  0.412 / 1.2e-3
+tt      125        4e-05  0.077   0.317 / 243     0.0008 / 7.5e-4   0.245 / 20.5    0.244 / 20.5
+ss      -40        3e-06  0.016   0.557 / 0.353   0.0004 / 7.4e-10  0.352 / 2.5e-4  0.356 / 2.7e-4
+ss      25         1e-05  0.022   0.486 / 20.6    0.0006 / 4.9e-7   0.365 / 0.173   0.368 / 0.197
+ss      125        4e-05  0.059   0.355 / 707     0.0009 / 8.7e-4   0.274 / 47.9    0.274 / 47.9
+ff      -40        3e-06  0.012   0.469 / 0.0114  0.0003 / 5.7e-10  0.381 / 5.3e-4  0.381 / 5.3e-4
+ff      25         5e-06  0.017   0.400 / 0.838   0.0005 / 3.8e-7   0.322 / 0.0402  0.322 / 0.04
+ff      125        6e-05  0.14    0.278 / 79.8    0.0007 / 6.8e-4   0.213 / 8.42    0.213 / 8.32
+======  =========  =====  ======  ==============  ================  ==============  ===============
+
+In the second table, P (V) is P's level above VSS at the end of the run.
+
+======  =========  =====  ======  =====  ==============  ===============  ==============  ================
+Corner  Temp. (C)  Y (%)  N (uV)  P (V)  P pocket, ramp  P pocket, after  N pocket, ramp  N pocket, after
+======  =========  =====  ======  =====  ==============  ===============  ==============  ================
+tt      25         1e-05  0.045   0.307  0.422 / 1.89    0.418 / 1.64     0.288 / 0.0144  0.0009 / 5.0e-7
+tt      -40        1e-05  0.038   0.375  0.471 / 0.0124  0.468 / 0.011    0.343 / 2.0e-4  0.0008 / 8.3e-10
+tt      125        2e-05  1.5     0.185  0.326 / 312     0.323 / 290      0.187 / 3.94    0.001 / 6.9e-4
+ss      -40        3e-05  0.049   0.413  0.502 / 0.0367  0.500 / 0.0332   0.376 / 4.7e-4  0.001 / 1.0e-9
+ss      25         3e-05  0.056   0.344  0.452 / 5.81    0.453 / 5.91     0.319 / 0.0374  0.001 / 6.0e-7
+ss      125        3e-05  1.6     0.220  0.358 / 752     0.355 / 710      0.215 / 8.8     0.001 / 7.9e-4
+ff      -40        7e-06  0.031   0.335  0.434 / 4.0e-3  0.430 / 3.5e-3   0.310 / 8.7e-5  0.0007 / 7.0e-10
+ff      25         9e-06  0.039   0.268  0.386 / 0.513   0.382 / 0.442    0.256 / 6.0e-3  0.0008 / 4.4e-7
+ff      125        2e-05  1.7     0.148  0.293 / 121     0.290 / 111      0.158 / 1.75    0.0009 / 6.1e-4
+======  =========  =====  ======  =====  ==============  ===============  ==============  ================
+
+Y follows A, P sits at VSS with A low and N at VDD with A high, so those four
+rows hold at every corner with a wide margin. The P pocket is forward biased
+past 0.4 V during the ramp at -40 C and 25 C, except at ff and 25 C with A
+high, and holds at 125 C. With A low, P follows the
+supply up until PP is high enough to turn MN4 on, and reaches 0.444 V at tt,
+0.557 V at ss and -40 C and 0.4001 V at ff and 25 C. With A high, MN3 joins P
+to PP, MN4 is diode-connected and nothing pulls P down until the first edge
+(design review, finding D2). P then reaches 0.422 V at tt and 0.502 V at ss
+and -40 C, still stands 0.500 V above VSS there just after the ramp, and
+2 us later still 0.413 V. On the N side, with A low, MP4 is diode-connected
+and N floats below VDD, by 0.412 V at tt and -40 C. Every 125 C point holds.
+Where a row misses, the junction carries at most 20.6 pA (P above VSS by
+0.486 V at ss and 25 C). The largest current of all, 752 pA, flows at ss and
+125 C, where the bias stays within the limit.
+
+Six rows therefore stand in ``signoff/pending`` with their values, and their
+limits stay at 0.4 V: ``bsdrv_4_start_low_p_forward_ramp``,
+``bsdrv_4_start_low_n_forward_ramp``, ``bsdrv_4_start_low_n_forward_after``,
+``bsdrv_4_start_high_p_forward_ramp``, ``bsdrv_4_start_high_p_forward_after``
+and ``bsdrv_4_start_high_p_level``. The other seven pass.
+``signoff sim signoff/boot15.toml start_up --corner tt --schematic`` gives P
+0.420 V (A low) and 0.424 V (A high) above VSS during the ramp at tt on the
+schematic, against the design review's 0.405 V and 0.419 V into an ideal load.
 
 Peak supply
 -----------
