@@ -593,7 +593,7 @@ beside the good driver's from ``signoff run signoff/boot15.toml``. P is the
 faulty driver's worst node at both corners, and the good driver's worst node
 is NN, in the table of rows above.
 
-======  ===============  ==================
+======  ===============  =========================
 Corner  P, good (mV/us)  P, with the fault (mV/us)
 ======  ===============  =========================
 tt      -0.88            44.8
@@ -605,7 +605,7 @@ ratios, because MN4 now conducts while INB swings. In ``signoff run
 signoff/boot15.toml`` the faults check plants the patch, runs ``make cells``
 and judges ``bsdrv_4_droop`` alone. The row fails at tt and ss, so the fault is
 caught, about 28 s after the patch is applied.
-=======
+
 Two more faults test the peak rows, at the ff supplies of the table in "Peak
 supply". ``tests/faults/nn_peak_supply.patch`` raises the ff corner's supply
 past the high side's crossing and fails ``bsdrv_4_nn_peak`` in ``signoff run
