@@ -385,11 +385,12 @@ with its 27 C condition and the margin at each corner.
 Start-up
 --------
 
-ngspice's first DC iteration puts bsdrv_4 at a false operating point, with P
-near -7.6 V, held there by junction breakdown (design review, finding S1). No
-power-up reaches that state, so a deck that starts from the DC operating point
-may start where the die never goes. The start-up bench shows what a real
-power-up leaves instead.
+On the schematic with the N pocket's junction element, ngspice's first DC
+iteration can put bsdrv_4 at a false operating point, with P near -7.6 V, held
+there by junction breakdown (design review, finding S1). No power-up reaches
+that state, so a deck that starts from a DC operating point may start where
+the die never goes. The start-up bench shows what a real power-up leaves
+instead.
 
 ``benches/start_up.sp`` ramps each bootstrapped driver's supply from 0 V to
 VDD in 1 us and then holds it for 2 us. The driver drives its own rcload and
