@@ -4,8 +4,11 @@ import re
 from pathlib import Path
 
 from pokick import measure
-from pokick.characterise import CharacteriseError, control_lines, run_ngspice
+from pokick.characterise import CharacteriseError, control_lines, nodeset_line, read_cells, run_ngspice
 from pokick.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells/boot15.toml"
 
 # Each side's boosted node, its precharged partner, the input level that holds
 # the boost in the second simulation, and the sign of the boost
@@ -89,6 +92,20 @@ def rename_nets(line, names):
     return " ".join(out)
 
 
+# Precharge levels of the drivers' inner nets, from the characteriser's cell table
+
+def precharge_levels(cell, path=CELLS):
+    """The cell's nodeset tables, as shares of VDD for each level of A."""
+    try:
+        _, cells = read_cells(path)
+    except CharacteriseError as error:
+        raise MeasureError(str(error)) from None
+    if "nodeset" not in cells.get(cell, {}):
+        raise MeasureError(f"{path}: {cell} has no nodeset table, so its second simulation can't start "
+                           f"at the true operating point")
+    return cells[cell]["nodeset"]
+
+
 # Header and bench elements from the deck that signoff ran
 
 def deck_parts(run_deck, instance):
@@ -140,7 +157,7 @@ def replica_deck(header, boost, side, low, high):
     return "\n".join(lines + control_lines(["i(vgate)", "v(gate)"])) + "\n"
 
 
-def node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases):
+def node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases, levels):
     """The cell without its boost capacitance, the boosted pair forced along the phases.
 
     Each phase gives the pair's start and end voltage and Y's. Node and partner
@@ -155,6 +172,10 @@ def node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases):
     nets.update({"a": "a", "y": "y", "vdd": "vdd", "vss": "0"})
     lines.append(f"{instance} " + " ".join(nets[port.lower()] for port in ports) + f" {cell}_shared")
     lines += extras
+
+    # Start the other side's nets at their precharge levels for the held A
+    free = {net: share for net, share in levels["high" if hold else "low"].items() if net not in (node, partner)}
+    lines += nodeset_line(instance.removeprefix("x"), free, vdd)
 
     # Build the forcing waveforms
     pair, output, time = [(0, phases[0][0])], [(0, phases[0][2])], 0
@@ -223,7 +244,7 @@ def boost_ratio(side, waves, vdd, edge, label):
     return node_step / inb_step
 
 
-def side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, folder, label=None):
+def side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, levels, folder, label=None):
     config = SIDES[side]
     label = label or cell
     instance = f"x{label}"
@@ -258,7 +279,7 @@ def side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, fold
         (at(node, before), at(node, after), at(output, before), at(output, after)),
     ]
     forced = simulate(Path(folder) / f"{label}_{side}_forced",
-                         node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases))
+                         node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases, levels))
     parasitic_step = (delivered(forced, "vnode", 0) + delivered(forced, "vpartner", 0)) / (phases[0][1] - phases[0][0])
     precharge = (delivered(forced, "vpartner", 1) + delivered(forced, "vpartner", 2)) / (phases[2][1] - phases[1][0])
     parasitic_node = delivered(forced, "vnode", 2) / (phases[2][1] - phases[2][0])
@@ -301,7 +322,8 @@ def figures(cell, waves, vdd, rise_edge, fall_edge, netlist, run_deck, folder, l
     ports, body = read_subckt(text, cell)
     header, extras = deck_parts(run_deck, f"x{label}")
     extras = [rename_nets(line, {f"vdd_{label}": "vdd"}) for line in extras]
+    levels = precharge_levels(cell)
     result = {}
     for side, edge in (("p", rise_edge), ("n", fall_edge)):
-        result.update(side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, folder, label))
+        result.update(side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, levels, folder, label))
     return result

@@ -84,17 +84,22 @@ def deck(corner, pockets):
     """The driver bench with its pocket junctions resized, behind a header for one corner."""
     settings = CORNERS[corner]
     text = BENCH.read_text()
-    replacements = [
-        (r"(xppocket_bsdrv_4 \S+ \S+ 0 isolbox l=)\S+( w=)\S+", rf"\g<1>{pockets['p']:.4g}u\g<2>{P_POCKET_WIDTH}u", "P"),
-        (r"(xnpocket_bsdrv_4 \S+ 0 ddnwpsub w=)\S+( l=)\S+", rf"\g<1>{N_POCKET_WIDTH}u\g<2>{pockets['n']:.4g}u", "N"),
-    ]
-    for pattern, replacement, side in replacements:
-        text, count = re.subn(pattern, replacement, text)
-        if count != 1:
-            raise SizingError(f"the driver bench has no single {side} pocket junction")
 
-    # Leave out the driver without junctions, which the sweep does not read
-    lines = [line for line in text.splitlines() if "bsdrv_4_bare" not in line]
+    # Resize the junctions of the driver and of its copy on the second input alike
+    for label in (CELL, f"{CELL}{drivers.HIGH}"):
+        replacements = [
+            (rf"(xppocket_{label} \S+ \S+ 0 isolbox l=)\S+( w=)\S+",
+             rf"\g<1>{pockets['p']:.4g}u\g<2>{P_POCKET_WIDTH}u", "P"),
+            (rf"(xnpocket_{label} \S+ 0 ddnwpsub w=)\S+( l=)\S+",
+             rf"\g<1>{N_POCKET_WIDTH}u\g<2>{pockets['n']:.4g}u", "N"),
+        ]
+        for pattern, replacement, side in replacements:
+            text, count = re.subn(pattern, replacement, text)
+            if count != 1:
+                raise SizingError(f"the driver bench has no single {side} pocket junction on x{label}")
+
+    # Leave out the drivers without junctions, which the sweep does not read
+    lines = [line for line in text.splitlines() if f"{CELL}{drivers.BARE}" not in line]
     header = [
         f".lib cornerMOShv.lib mos_{settings['process']}",
         f".lib cornerDIO.lib dio_{settings['process']}",

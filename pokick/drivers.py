@@ -15,6 +15,10 @@ BARE = "_bare"
 BOOSTED_NODES = ("inb", "p", "pp", "n", "nn")
 VSS = 0.0
 
+# A run's copy on the second input, which starts high, is labelled CELL_high
+HIGH = "_high"
+STARTED_NODES = ("p", "pp", "n", "nn")
+
 # Share of the supply that counts as settled, or as having left a rail
 SETTLED = 0.01
 
@@ -65,6 +69,8 @@ def columns_of(label):
     names = {"a": "v(a)", "y": f"v(y_{label})", "current": f"i(vdd_{label})"}
     if label.removesuffix(BARE) not in BASELINE:
         names.update({node: f"v(x{label}.{node})" for node in BOOSTED_NODES})
+        names.update({"a_high": "v(a_high)", "y_high": f"v(y_{label}{HIGH})"})
+        names.update({f"{node}_high": f"v(x{label}{HIGH}.{node})" for node in STARTED_NODES})
     return names
 
 
@@ -145,6 +151,30 @@ def delays(run):
                               direction, direction, start)
         figures[f"{direction}_ns"] = found * 1e9
     return figures
+
+
+def first_edge(run, input_name, output_name, direction):
+    """Delay of the first edge of one input, from the DC state at the opposite level."""
+    time, source, target = run.time, run.signals[input_name], run.signals[output_name]
+    rail = VSS if direction == "rise" else run.supply
+    try:
+        measure.settled(time, source, rail, run.supply, time[0], SETTLED)
+    except MeasureError as error:
+        raise MeasureError(f"{input_name.upper()} does not start on its rail for the first {direction}: "
+                           f"{error}") from None
+    level = SETTLED * run.supply if direction == "rise" else (1 - SETTLED) * run.supply
+    start = measure.crossing(time, source, level, direction, time[0])
+    try:
+        measure.settled(time, target, rail, run.supply, start, SETTLED)
+    except MeasureError as error:
+        raise MeasureError(f"{output_name.upper()} has not settled before the first {direction}: {error}") from None
+    return measure.delay(time, source, target, run.supply, direction, direction, start) * 1e9
+
+
+def first_edges(run):
+    """The first rise of A and the first fall of the second input, each from the DC state."""
+    return {"first_rise_ns": first_edge(run, "a", "y", "rise"),
+            "first_fall_ns": first_edge(run, "a_high", "y_high", "fall")}
 
 
 def power(run, slowest_ns):
@@ -231,6 +261,20 @@ def peaks(run):
     return {"nn_peak_v": highest - VSS, "pp_peak_v": run.supply - lowest}
 
 
+# The DC state holds no boost, so a boosted node beyond a rail at the start is the false
+# operating point of design review finding S1, and every first edge after it is wrong
+def start_point(run):
+    figures = {}
+    for level, suffix in (("low", ""), ("high", "_high")):
+        for node in STARTED_NODES:
+            value = run.signals[f"{node}{suffix}"][0]
+            if not -SETTLED * run.supply <= value <= (1 + SETTLED) * run.supply:
+                raise MeasureError(f"{node.upper()} starts at {value:.4g} V with A {level}, beyond the rails by over "
+                                   f"{SETTLED:.0%} of {run.supply:.4g} V: a false operating point")
+        figures.update({f"start_{level}_{node}_v": run.signals[f"{node}{suffix}"][0] for node in ("p", "pp")})
+    return figures
+
+
 def boost_ratios(run):
     return {"p_k": charge_sharing.boost_ratio("p", run.waves, run.supply, run.edges.hold_rise, run.label),
             "n_k": charge_sharing.boost_ratio("n", run.waves, run.supply, run.edges.hold_fall, run.label)}
@@ -239,7 +283,7 @@ def boost_ratios(run):
 # Measurements of the bootstrapped drivers
 
 # Each takes one driver's run and returns its figures without the cell prefix
-BOOTSTRAPPED_MEASUREMENTS = [boost, droop, forward_bias, peaks, boost_ratios]
+BOOTSTRAPPED_MEASUREMENTS = [start_point, first_edges, boost, droop, forward_bias, peaks, boost_ratios]
 
 
 # Second simulation of the bootstrapped drivers

@@ -12,10 +12,12 @@ from pokick import driver_sizing
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER_BENCH_VDD = 1.5
 
-# ngspice's own measurements of the last periodic edges, beside the post script's
+# ngspice's own measurements of the last periodic edges and the first ones, beside the post script's
 CHECK_LINES = [
     "meas tran check_rise trig v(a) val={half} rise=4 targ v(y_bsdrv_4) val={half} rise=4",
     "meas tran check_fall trig v(a) val={half} fall=4 targ v(y_bsdrv_4) val={half} fall=4",
+    "meas tran check_first_rise trig v(a) val={half} rise=1 targ v(y_bsdrv_4) val={half} rise=1",
+    "meas tran check_first_fall trig v(a_high) val={half} fall=1 targ v(y_bsdrv_4_high) val={half} fall=1",
 ]
 
 

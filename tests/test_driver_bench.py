@@ -31,6 +31,18 @@ def test_delay_against_ngspice(driver_bench, figures, edge):
     assert ours == pytest.approx(theirs, rel=0.01)
 
 
+# Hold the first edges from the DC state to ngspice's measure of the same edges, and keep
+# them apart from the settled ones, so that a swapped edge fails
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_first_edge_against_ngspice(driver_bench, figures, edge):
+    ours = figures["bsdrv_4"][f"first_{edge}_ns"]
+    theirs = measured(driver_bench, f"check_first_{edge}") * 1e9
+    settled = figures["bsdrv_4"][f"{edge}_ns"]
+    print(f"bsdrv_4 first {edge}: post script {ours:.4f} ns, ngspice {theirs:.4f} ns, settled {settled:.4f} ns")
+    assert ours == pytest.approx(theirs, rel=0.01)
+    assert abs(ours - settled) > 0.03 * settled
+
+
 # Hold the energy per cycle to the load's C V squared: the cells add their own
 # charge and crowbar current, but neither comes near the load's share
 @pytest.mark.parametrize("cell", ["bsdrv_4", "buf_4"])

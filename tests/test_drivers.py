@@ -18,6 +18,7 @@ END = 4420 * NS
 RISES = [(20 + 100 * cycle) * NS for cycle in range(5)]
 FALLS = [(70 + 100 * cycle) * NS for cycle in range(4)] + [2420 * NS]
 OXIDE_LIMIT = 3.3
+SETTLED_SHARE = 0.01
 
 
 @dataclass
@@ -33,6 +34,12 @@ class Driver:
     above: float = 0.45
     slopes: dict = field(default_factory=lambda: {"p": 0.0, "pp": 0.0, "n": 0.0, "nn": 0.0})
     spikes: list = field(default_factory=list)
+    first_rise_delay: float = 0.8 * NS
+    first_fall_delay: float = 1.1 * NS
+    start_low: dict = field(default_factory=lambda: {"p": 0.0, "pp": SUPPLY, "n": SUPPLY, "nn": SUPPLY})
+    start_high: dict = field(default_factory=lambda: {"p": 0.05, "pp": 0.05, "n": SUPPLY, "nn": 0.0})
+    high_fall: float = RISES[0]
+    high_start: float = SUPPLY
 
 
 def interpolate(points, moment):
@@ -67,11 +74,25 @@ def boosted(driver, node):
         boosting = high == low_side
         begin = start + RESPONSE + SWING if start > 0 else 0.0
         finish = end + RESPONSE if end < END else END
-        if boosting:
+        if start == 0:
+            points += [(begin, driver.start_low[node]), (finish, driver.start_low[node])]
+        elif boosting:
             points += [(begin, level), (finish, level + driver.slopes[node] * (finish - begin))]
         else:
             points += [(begin, rest), (finish, rest)]
     return points
+
+
+def second_input(driver):
+    """The copy on the second input: high from the start, one fall, its nodes held at their start."""
+    fall = driver.high_fall
+    nodes = {f"{node}_high": [(0.0, value), (END, value)] for node, value in driver.start_high.items()}
+    if fall is None:
+        return dict(nodes, a_high=[(0.0, driver.high_start), (END, SUPPLY)], y_high=[(0.0, SUPPLY), (END, SUPPLY)])
+    centre = fall + EDGE / 2 + driver.first_fall_delay
+    nodes["a_high"] = [(0.0, driver.high_start), (fall, SUPPLY), (fall + EDGE, 0.0), (END, 0.0)]
+    nodes["y_high"] = [(0.0, SUPPLY), (centre - EDGE, SUPPLY), (centre + EDGE, 0.0), (END, 0.0)]
+    return nodes
 
 
 def signals(driver):
@@ -82,6 +103,8 @@ def signals(driver):
     for start, _, high in stretches[1:]:
         a += [(start, 0.0 if high else SUPPLY), (start + EDGE, SUPPLY if high else 0.0)]
         shift = driver.rise_delay if high else driver.fall_delay
+        if start == driver.rises[0]:
+            shift = driver.first_rise_delay
         centre = start + EDGE / 2 + shift
         y += [(centre - EDGE, driver.y_low if high else SUPPLY), (centre + EDGE, SUPPLY if high else driver.y_low)]
         if high:
@@ -93,6 +116,7 @@ def signals(driver):
     inb = [(moment, SUPPLY - value) for moment, value in a]
     nodes = {"a": a, "y": y, "current": current, "inb": inb}
     nodes.update({node: boosted(driver, node) for node in ("p", "pp", "n", "nn")})
+    nodes.update(second_input(driver))
     for node, moment, value in driver.spikes:
         points = nodes[node]
         around = [(moment - 1e-12, interpolate(points, moment - 1e-12)), (moment, value),
@@ -115,7 +139,7 @@ def write_run(folder, driver=None, cell=CELL, drop=None, garble=None):
     nodes = signals(driver or Driver())
     names = drivers.columns_of(cell)
     keys = [key for key in names if key != drop]
-    times = sorted({moment for key in keys for moment, _ in nodes[key]})
+    times = sorted({float(f"{moment:.12e}") for key in keys for moment, _ in nodes[key]})
     lines = [" ".join(["time"] + [names[key] for key in keys])]
     for moment in times:
         values = [moment] + [interpolate(nodes[key], moment) for key in keys]
@@ -412,3 +436,102 @@ def test_first_run_failure_is_no_partial_measure(tmp_path, monkeypatch):
     with pytest.raises(MeasureError, match="no edge") as caught:
         drivers.measure_run(drivers.read_run(path, SUPPLY))
     assert not isinstance(caught.value, drivers.PartialMeasure)
+
+
+# First edges from the DC state
+
+def test_first_edges_beside_the_settled_ones(tmp_path):
+    figures = measured(tmp_path)
+    print(f"first rise {figures['first_rise_ns']:.4g} ns, settled {figures['rise_ns']:.4g} ns; "
+          f"first fall {figures['first_fall_ns']:.4g} ns, settled {figures['fall_ns']:.4g} ns")
+    assert figures["first_rise_ns"] == pytest.approx(0.8, abs=1e-6)
+    assert figures["first_fall_ns"] == pytest.approx(1.1, abs=1e-6)
+    assert figures["rise_ns"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["fall_ns"] == pytest.approx(0.9, abs=1e-6)
+
+
+# Keep each first edge apart from its settled edge whichever is the slower
+@pytest.mark.parametrize("first_rise, first_fall", [(0.6, 0.85), (0.8, 1.05)])
+def test_first_and_settled_edges_in_both_orders(tmp_path, first_rise, first_fall):
+    driver = Driver(first_rise_delay=first_rise * NS, first_fall_delay=first_fall * NS)
+    figures = measured(tmp_path, driver)
+    assert figures["first_rise_ns"] == pytest.approx(first_rise, abs=1e-6)
+    assert figures["first_fall_ns"] == pytest.approx(first_fall, abs=1e-6)
+    assert figures["rise_ns"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["fall_ns"] == pytest.approx(0.9, abs=1e-6)
+
+
+# Put Y off its rail where A leaves its own for the first edge
+@pytest.mark.parametrize("node, rail", [("y", 0.0), ("y_high", SUPPLY)])
+@pytest.mark.parametrize("share, settles", [(0.009, True), (0.011, False)])
+def test_output_settles_before_the_first_edge(tmp_path, node, rail, share, settles):
+    off = share * SUPPLY if rail == 0.0 else rail - share * SUPPLY
+    departs = RISES[0] + SETTLED_SHARE * EDGE
+    driver = Driver(spikes=[(node, departs, off)])
+    print(f"{node} at {off:.4g} V as its input departs, {share:.1%} of the supply off {rail} V")
+    if settles:
+        measured(tmp_path, driver)
+    else:
+        with pytest.raises(MeasureError, match="not settled before the first"):
+            measured(tmp_path, driver)
+
+
+@pytest.mark.parametrize("share, starts", [(0.991, True), (0.989, False)])
+def test_second_input_starts_high(tmp_path, share, starts):
+    driver = Driver(high_start=share * SUPPLY)
+    if starts:
+        measured(tmp_path, driver)
+    else:
+        with pytest.raises(MeasureError, match="does not start on its rail"):
+            measured(tmp_path, driver)
+
+
+def test_second_input_that_never_falls(tmp_path):
+    with pytest.raises(MeasureError, match="never falls"):
+        measured(tmp_path, Driver(high_fall=None))
+
+
+@pytest.mark.parametrize("column", ["a_high", "y_high", "nn_high"])
+def test_missing_second_input_column(tmp_path, capsys, column):
+    write_run(tmp_path, drop=column)
+    status, printed, error = run_main(tmp_path, capsys)
+    assert status == 1 and not printed
+    assert "no column" in error
+
+
+def test_post_script_prints_the_first_edges_of_both_copies(tmp_path, capsys):
+    write_run(tmp_path)
+    write_run(tmp_path, Driver(first_rise_delay=0.75 * NS, first_fall_delay=1.05 * NS), cell="bsdrv_4_bare")
+    write_run(tmp_path, cell="buf_4")
+    status, printed, _ = run_main(tmp_path, capsys)
+    assert status == 0
+    assert printed["bsdrv_4_first_rise_ns"] == pytest.approx(0.8, abs=1e-5)
+    assert printed["bsdrv_4_bare_first_rise_ns"] == pytest.approx(0.75, abs=1e-5)
+    assert printed["bsdrv_4_bare_first_fall_ns"] == pytest.approx(1.05, abs=1e-5)
+    assert printed["bsdrv_4_bare_start_high_p_v"] == pytest.approx(0.05, abs=1e-9)
+    assert not any(name.startswith("buf_4_first") or name.startswith("buf_4_start") for name in printed)
+
+
+# Start point
+
+def test_start_point_figures(tmp_path):
+    figures = measured(tmp_path)
+    assert figures["start_low_p_v"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["start_low_pp_v"] == pytest.approx(SUPPLY)
+    assert figures["start_high_p_v"] == pytest.approx(0.05)
+    assert figures["start_high_pp_v"] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("level", ["low", "high"])
+@pytest.mark.parametrize("node", ["p", "pp", "n", "nn"])
+@pytest.mark.parametrize("value, true_point", [(-0.009 * SUPPLY, True), (-0.011 * SUPPLY, False),
+                                               (1.009 * SUPPLY, True), (1.011 * SUPPLY, False)])
+def test_start_beyond_a_rail_is_a_false_point(tmp_path, level, node, value, true_point):
+    driver = Driver()
+    getattr(driver, f"start_{level}")[node] = value
+    print(f"{node} starts at {value:.4g} V with A {level}")
+    if true_point:
+        measured(tmp_path, driver)
+    else:
+        with pytest.raises(MeasureError, match="false operating point"):
+            measured(tmp_path, driver)
