@@ -72,7 +72,7 @@ ngspice run has one thread and a folder of its own under
 the machine has cores. The cell functions and the index grids are in
 ``cells/hv33.toml`` and ``cells/boot15.toml``. On 8 cores the 32 runs of hv33
 take 4 s. On 2 cores ``python3 -m pokick.characterise signoff/boot15.toml``
-took 79 s for its 72 runs. The make target prints each time.
+took 187 s for its 72 runs. The make target prints each time.
 
 The input is a straight ramp, whose 20% to 80% time is the table's slew. The
 input starts high and falls once before the measured rise and fall, so that
@@ -87,6 +87,18 @@ for the input's starting level, as ``cells/boot15.toml`` lists them. Without
 it ngspice's first iteration can settle on a false point with P near -7.6 V,
 held by junction breakdown, that no power-up reaches (design review, finding
 S1).
+
+A cell with a nodeset table, bsdrv_4, is also measured from the DC state,
+because after a long hold its boosted node has decayed and its first edge is
+slower than one after an opposite edge (design review, finding D4). Its deck
+carries two copies of every load instead. One starts high, falls from the DC
+state and rises 60 ns later. The other starts low, rises from the DC state and
+falls 60 ns later. Each first edge is measured from the DC state and each
+second edge after an opposite one. The rise and fall tables and the output
+slew tables take the slower of the two states at each point. The energy tables
+and the pin capacitance keep the edges after an opposite edge, which is what a
+switching circuit draws. The second copy adds no ngspice run, but each of
+bsdrv_4's runs takes about 1.8 times as long.
 
 ==========================  ==========================================================
 Figure                      How it is taken

@@ -16,6 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
 SUPPLY_PORTS = ("VDD", "VSS")
 
+# Suffix of the loads' copies that start with the input low, and of the edges from the DC state
+FROM_LOW = "_low"
+FROM_DC = "_from_dc"
+
 
 class CharacteriseError(Exception):
     pass
@@ -173,33 +177,61 @@ def edges(slew_ns, settle_ns):
     return ramp, first, rise, fall, fall + ramp + settle_ns
 
 
+def windows(slew_ns, settle_ns, first_edges=False):
+    """Each measured input edge as the suffix of its copy, its direction, its window in ns and its start state.
+
+    Without first_edges, one copy starts high and falls once, so that its rise and
+    fall each follow an opposite edge. With them, the copy that starts high gives
+    its first fall, from the DC state, and the rise after it, and a second copy
+    that starts low gives its first rise and the fall after it.
+    """
+    _, first, rise, fall, stop = edges(slew_ns, settle_ns)
+    if not first_edges:
+        return [("", "rise", rise, fall, False), ("", "fall", fall, stop, False)]
+    return [("", "fall", first, rise, True), ("", "rise", rise, fall, False),
+            (FROM_LOW, "rise", first, rise, True), (FROM_LOW, "fall", rise, fall, False)]
+
+
 def timing_deck(cell, corner, netlist, ports, pin, output, slew_ns, loads_pf, settle_ns, nodeset=None):
     vdd = corner["vdd"]
     ramp, first, rise, fall, stop = edges(slew_ns, settle_ns)
     lines = [f"* {cell} at {corner['name']}, input slew {slew_ns} ns", ""]
     lines += model_lines(corner)
     lines += [f".include {netlist}", ""]
+
     # Start the input high and let it fall once first, so that each measured
-    # edge follows an opposite edge, as a boosted driver's delay needs
+    # edge follows an opposite edge, as a boosted driver's delay needs. A cell
+    # with a nodeset table has a second copy of each load that starts low, and
+    # each copy stops after its second edge.
+    waveforms = {"": f"pwl(0 {vdd} {first}n {vdd} {first + ramp:.6g}n 0 {rise:.6g}n 0 {rise + ramp:.6g}n {vdd}"}
+    if nodeset:
+        waveforms[FROM_LOW] = f"pwl(0 0 {first}n 0 {first + ramp:.6g}n {vdd} {rise:.6g}n {vdd} {rise + ramp:.6g}n 0)"
+        waveforms[""] += ")"
+    else:
+        waveforms[""] += f" {fall:.6g}n {vdd} {fall + ramp:.6g}n 0)"
     vectors = []
-    for index, load in enumerate(loads_pf):
-        nets = {port: "0" for port in ports}
-        nets.update({pin: f"a{index}", output: f"y{index}", "VDD": f"vdd{index}", "VSS": "0"})
-        lines += [
-            f"vin{index} a{index} 0 pwl(0 {vdd} {first}n {vdd} {first + ramp:.6g}n 0 {rise:.6g}n 0 "
-            f"{rise + ramp:.6g}n {vdd} {fall:.6g}n {vdd} {fall + ramp:.6g}n 0)",
-            f"vdd{index} vdd{index} 0 {vdd}",
-            instance(index, cell, ports, nets),
-            f"cload{index} y{index} 0 {load}p",
-        ]
-        lines += nodeset_line(index, (nodeset or {}).get("high"), vdd)
-        vectors += [f"v(a{index})", f"v(y{index})", f"i(vin{index})", f"i(vdd{index})"]
+    for copy, waveform in waveforms.items():
+        level = "low" if copy == FROM_LOW else "high"
+        for index, load in enumerate(loads_pf):
+            name = f"{index}{copy}"
+            nets = {port: "0" for port in ports}
+            nets.update({pin: f"a{name}", output: f"y{name}", "VDD": f"vdd{name}", "VSS": "0"})
+            lines += [
+                f"vin{name} a{name} 0 {waveform}",
+                f"vdd{name} vdd{name} 0 {vdd}",
+                instance(name, cell, ports, nets),
+                f"cload{name} y{name} 0 {load}p",
+            ]
+            lines += nodeset_line(name, (nodeset or {}).get(level), vdd)
+            vectors += [f"v(a{name})", f"v(y{name})", f"i(vin{name})", f"i(vdd{name})"]
+
     # Tighten the error control rather than the step, so that the flat settling
     # stretches cost few points. Slews then agree with a 1 ps fixed step within 0.5 ps.
+    end = max(window[3] for window in windows(slew_ns, settle_ns, bool(nodeset)))
     lines += [
         "",
         ".option reltol=1e-4 trtol=1",
-        f".tran 1p {stop + 0.5:.6g}n 0 50p",
+        f".tran 1p {end + 0.5:.6g}n 0 50p",
     ]
     lines += control_lines(vectors)
     return "\n".join(lines) + "\n"
@@ -253,20 +285,25 @@ def run_ngspice(folder, deck, output="waves.txt"):
     return measure.read_wrdata(waves)
 
 
-def measure_timing(waves, corner, slew_ns, loads_pf, settle_ns, arc_sense):
-    """Delay, slew, energy and input charge for each load, keyed by the output's edge."""
+def measure_timing(waves, corner, slew_ns, loads_pf, settle_ns, arc_sense, first_edges=False):
+    """Delay, slew, energy and input charge for each load, keyed by the output's edge.
+
+    With first_edges, each load also gives the delay and slew of both input edges
+    from the DC state, keyed by the output's edge and FROM_DC.
+    """
     vdd = corner["vdd"]
-    _, _, rise, fall, stop = edges(slew_ns, settle_ns)
     time_s = waves["time"]
     scale = 1e-9
     results = []
     for index, load in enumerate(loads_pf):
-        source = waves[f"v(a{index})"]
-        target = waves[f"v(y{index})"]
-        input_current = waves[f"i(vin{index})"]
-        supply_current = waves[f"i(vdd{index})"]
         entry = {}
-        for input_edge, start, end in (("rise", rise, fall), ("fall", fall, stop)):
+        for copy, input_edge, start, end, from_dc in windows(slew_ns, settle_ns, first_edges):
+            name = f"{index}{copy}"
+            names = [f"v(a{name})", f"v(y{name})", f"i(vin{name})", f"i(vdd{name})"]
+            if missing := [vector for vector in names if vector not in waves]:
+                raise measure.MeasureError(f"no {' or '.join(missing)} for the {input_edge} from {start:.6g} ns")
+            source, target, input_current, supply_current = (waves[vector] for vector in names)
+
             output_edge = input_edge if arc_sense == "positive_unate" else ("fall" if input_edge == "rise" else "rise")
             before = 0.0 if input_edge == "rise" else vdd
             start_s, end_s = start * scale, end * scale
@@ -276,6 +313,9 @@ def measure_timing(waves, corner, slew_ns, loads_pf, settle_ns, arc_sense):
 
             delay = measure.delay(time_s, source, target, vdd, input_edge, output_edge, start_s)
             slew = measure.transition(time_s, target, vdd, output_edge, start_s)
+            if from_dc:
+                entry[f"{output_edge}{FROM_DC}"] = {"delay_ns": delay / scale, "slew_ns": slew / scale}
+                continue
 
             # Subtract the load's C V^2 on a rising output, and leave leakage to the caller
             drawn = -measure.integral(time_s, supply_current, start_s, end_s)
@@ -309,7 +349,8 @@ def timing_job(job):
                                                    job["pin"], job["output"], job["slew_ns"], job["loads_pf"],
                                                    job["settle_ns"], job.get("nodeset")))
     try:
-        return measure_timing(waves, job["corner"], job["slew_ns"], job["loads_pf"], job["settle_ns"], job["sense"])
+        return measure_timing(waves, job["corner"], job["slew_ns"], job["loads_pf"], job["settle_ns"], job["sense"],
+                              first_edges=bool(job.get("nodeset")))
     except measure.MeasureError as error:
         raise CharacteriseError(f"{job['folder']}: {error}") from None
 
@@ -353,6 +394,11 @@ def plan(cells, grid, corners, netlists, work):
     return jobs
 
 
+def slower(after_opposite, from_dc):
+    """The larger of a table point's two start states."""
+    return max(after_opposite, from_dc)
+
+
 def assemble(cells, grid, corner, gds, netlists, results):
     library_cells = []
     for name, cell in cells.items():
@@ -376,9 +422,21 @@ def assemble(cells, grid, corner, gds, netlists, results):
                        if job["kind"] == "leakage" and job["cell"] == name and job["corner"]["name"] == corner["name"])
         pin = next(job["pin"] for job, _ in results if job["cell"] == name)
 
+        # Take a bootstrapped cell's slower state at each point, after an opposite edge or from
+        # the DC state, where a long hold has let the boosted node decay (design review, finding D4)
         def table(edge, key):
-            return [[point[edge][key] for point in row] for row in rows]
+            if "nodeset" not in cell:
+                return [[point[edge][key] for point in row] for row in rows]
+            values = []
+            for row in rows:
+                if any(f"{edge}{FROM_DC}" not in point for point in row):
+                    raise CharacteriseError(f"{name} at {corner['name']}: no {edge} from the DC state")
+                values.append([slower(point[edge][key], point[f"{edge}{FROM_DC}"][key]) for point in row])
+            return values
 
+        # Keep the energy of the edge after an opposite edge, which is what a switching circuit
+        # draws; signoff's energy item starts from the DC state and stands in signoff/pending as
+        # boot15:arcs:bsdrv_4/*/energy/Y, and make cycle-energy holds this value to the driver bench.
         # Subtract the leakage of the state that each edge leaves, over its window.
         # The settled supply current of a transient run rings around zero with the
         # trapezoidal rule, so it is taken from the DC runs instead.
