@@ -285,7 +285,11 @@ The first answer
 
 Into the same rcload at 1.5 V, bsdrv_4 switches about twice as fast as buf_4,
 whose output stage it shares. At tt it rises 2.3 times and falls 1.7 times
-faster, and at ss both edges are about 2.0 times faster. It spends 13 to 15%
+faster, and at ss both edges are about 2.0 times faster. After a long hold the
+held boosted node has decayed, and bsdrv_4's first edge from the DC state is
+13 to 15% slower than these settled ones at tt and ss. It then rises 2.0 times
+and falls 1.5 times faster than buf_4 at tt, and 1.8 and 1.7 times at ss, in
+the table of first and settled edges under Results. It spends 13 to 15%
 more energy a cycle, so its power-delay product is about half of buf_4's at
 both corners. The gain is the boosted gate drive of MP1 and MN1, and it holds.
 The boosted node droops at most 1.85 mV/us (ss), the peaks stay at least
@@ -323,28 +327,59 @@ Timing views
 bsdrv_4 is in ``lib/boot15_tt.lib``, ``lib/boot15_ss.lib`` and
 ``lib/boot15_ff.lib`` beside inv_1, buf_4, tap and the fill cells, and its
 Verilog model is ``cells/bsdrv_4/bsdrv_4.v``. The characteriser measures each
-edge after an opposite edge, with the boosted nodes started at their precharge
-levels. The page on the cells gives the method and the grids.
+edge in two states, after an opposite edge and from the DC state, with the
+boosted nodes started at their precharge levels for the input's starting
+level. After a long hold the held boosted node has decayed, so the first edge
+is slower than one after an opposite edge (design review, finding D4). Each
+point of the delay and output slew tables takes the slower of the two states.
+The energy tables keep the edge after an opposite edge, which is what a
+switching circuit draws. The page on the cells gives the method and the grids.
 
-signoff's arcs deck simulates every delay and slew point twice, once from the
-DC operating point at the opposite input level and once with an opposite edge
-a few nanoseconds before, and passes a table value that lies within 5% of the
-range between the two. In ``signoff run signoff/boot15.toml`` every bsdrv_4
-delay and slew item passed. At tt and 1.2 pF that run reports the rise table's
-1845 ps against ngspice's 1846 to 2051 ps. Its own decks in
-``build/signoff/boot15/models/bsdrv_4/tt``, run again with ngspice, give
-1846 ps for the edge after an opposite edge and 2051 ps for the edge from the
-DC state, so Liberty sits at the fast end of that range.
+The driver bench measures the same two states into rcload. The last periodic
+rise and fall, each 50 ns after an opposite edge, print as ``CELL_rise_ns`` and
+``CELL_fall_ns``. A's first rise, at 20 ns from the DC state with A low, prints
+as ``CELL_first_rise_ns``. A second input starts high and falls once at 20 ns
+into a copy of bsdrv_4 and of bsdrv_4_bare, and that fall prints as
+``CELL_first_fall_ns``. Every copy starts from ``.nodeset`` values at the
+precharge levels of its input's level. The post script prints P and PP at the
+start as ``CELL_start_low_p_v``, ``CELL_start_low_pp_v``,
+``CELL_start_high_p_v`` and ``CELL_start_high_pp_v``, and fails if P, PP, N or
+NN starts more than 1% of VDD beyond a rail, because a DC state holds no boost
+and such a start is the false operating point of finding S1. In ``signoff run
+signoff/boot15.toml`` and on the schematic, P starts within 0.24 V of VSS at
+every corner, and PP at VDD with A low and at P with A high. The table of first
+and settled edges under Results sets both beside Liberty. bsdrv_4_bare is the
+copy whose netlist Liberty was characterised on.
+
+signoff's arcs item passes a delay or slew table value that lies within 5%
+of the range between ngspice's figures from the DC operating point at the
+opposite input level and with an opposite edge a few nanoseconds before. The
+table gives the rise at 0.05 ns and 1.2 pF, which the item judged at tt and ss
+in two runs of ``signoff run signoff/boot15.toml``. The run on the earlier
+Liberty, characterised after an opposite edge alone, printed ngspice's figures
+for both states. The run on the present Liberty printed the figure from the DC
+state alone, and it was the same as before.
+
+======  =============  ===========================  ====================  =====================
+Corner  From DC (ps)   After an opposite edge (ps)  Earlier Liberty (ps)  Present Liberty (ps)
+======  =============  ===========================  ====================  =====================
+tt      2051           1846                         1845                  2049
+ss      3559           3115                         3113                  3555
+======  =============  ===========================  ====================  =====================
+
+The earlier Liberty sat at the fast end of that range and the present one sits
+at its slow end. In the run on the present Liberty every bsdrv_4 delay and slew
+item passed at every corner.
 
 signoff's energy item starts each edge from the DC operating point alone.
 There P, PP, N and NN have not been boosted, so the edge moves less charge
 than any edge in a running circuit. At tt, 20 ps and 5 fF, Liberty gives
-547.8 fJ for a rise and a fall and signoff's deck 328.3 fJ. The items stand in
+547.8 fJ for a rise and a fall and signoff's deck 327.6 fJ. The items stand in
 ``signoff/pending`` with a reason that starts with ``tool:``. ``make
 cycle-energy`` stands in. ``python3 -m pokick.cycle_energy`` takes bsdrv_4's
 energy above buf_4's from Liberty at the bench's edge and 1 pF, and from the
 driver bench's energy per cycle of the bare driver, and holds their ratio
-within signoff's own factor of 1.35. On the run above it reads 1.220 at tt,
+within signoff's own factor of 1.35. On the run above it reads 1.224 at tt,
 1.145 at ss and 1.304 at ff. The bench's share is the larger because rcload's
 series resistance keeps part of the load off Y, which lengthens the short
 circuit through the output stage. An energy taken from the DC state would put
@@ -352,7 +387,7 @@ the ratio near 2.
 
 Liberty is characterised on the netlist that signoff simulates again, which
 carries no pocket junction. Into rcload the bench's bsdrv_4 is 0.891 ns on
-the rise at tt without the junctions and 1.311 ns with them, so a timing run
+the rise at tt without the junctions and 1.312 ns with them, so a timing run
 on the boot15 Liberty finds bsdrv_4 faster than the drawn cell will be. The
 same gap stands in ``signoff/pending`` under ``tool:pocket_junctions``.
 
@@ -373,7 +408,7 @@ Row                        Worst value               Limit
 ``bsdrv_4_forward_bias``   0.293 V at ff             0.4 V
 ``bsdrv_4_p_boost_ratio``  0.559 at ss               0.5
 ``bsdrv_4_n_boost_ratio``  0.583 at ss               0.5
-charge-sharing ratios      0.893 to 1.010            0.8 to 1.25
+charge-sharing ratios      0.905 to 1.010            0.8 to 1.25
 ``bsdrv_4_nn_peak``        2.712 V at ff and 125 C   3.3 V
 ``bsdrv_4_pp_peak``        2.685 V at ff and -40 C   3.3 V
 =========================  ========================  =============

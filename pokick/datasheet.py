@@ -54,7 +54,8 @@ def figure_rows(cell, found):
             raise TableError(f"no run at {corner}, {key[1]} C")
         figures = found[key]
         values = [need(figures, f"{cell}_{name}", corner) for name in
-                  ("rise_ns", "fall_ns", "power_uw", "energy_pj", "boost_neg_mv", "boost_pos_mv", "droop_mv_per_us")]
+                  ("rise_ns", "first_rise_ns", "fall_ns", "first_fall_ns", "power_uw", "energy_pj", "boost_neg_mv",
+                   "boost_pos_mv", "droop_mv_per_us")]
         rows.append(f"| {corner} | " + " | ".join(f"{value:.3g}" for value in values) + " |")
     return rows
 
@@ -114,18 +115,21 @@ def render(cell, folder, run, state, peak_supply, peak_supply_run, lib_folder="l
         "",
         "## Switching into rcload",
         "",
-        "| corner | rise (ns) | fall (ns) | power at 10 MHz (uW) | energy per cycle (pJ) | "
-        "boost below VSS (mV) | boost above VDD (mV) | droop (mV/us) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| corner | rise (ns) | first rise (ns) | fall (ns) | first fall (ns) | power at 10 MHz (uW) | "
+        "energy per cycle (pJ) | boost below VSS (mV) | boost above VDD (mV) | droop (mV/us) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     lines += figure_rows(cell, found)
-    lines += ["", f"Figures from `{run}`, with the pocket junctions that Liberty lacks.",
+    lines += ["", f"Figures from `{run}`, with the pocket junctions that Liberty lacks. A rise or fall follows an "
+              "opposite edge 50 ns before, and a first rise or fall leaves the DC state, as after a long hold.",
               "",
               "## Liberty",
               "",
               f"From `lib/boot15_CORNER.lib`, at {LIBERTY_SLEW_NS} ns of input slew and {LIBERTY_LOAD_PF} pF. "
-              "Each edge was characterised after an opposite edge, on the extracted netlist without the pocket "
-              "junctions, so these delays are shorter than the drawn cell's.",
+              "Each edge was characterised after an opposite edge and from the DC state, and each delay and output "
+              "slew is the slower of the two. The switching energy is that of an edge after an opposite edge. "
+              "The netlist is the extracted one without the pocket junctions, so these delays are shorter than the "
+              "drawn cell's.",
               "",
               "| corner | input capacitance (fF) | rise (ns) | fall (ns) | leakage (pW) |",
               "|---|---|---|---|---|"]

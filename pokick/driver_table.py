@@ -15,6 +15,7 @@ KIT_LIBRARIES = {
 }
 SUPPLY = {"tt": 1.5, "ss": 1.35}
 CORNERS = ("tt", "ss")
+EDGE_CORNERS = ("tt", "ss", "ff")
 DRIVERS = ("bsdrv_4", "buf_4")
 
 # The bench's load, its input edge and its frequency. The kit's cell is read at the
@@ -148,18 +149,21 @@ def rows(folder, lef_folder, lib_folder):
 
 
 def liberty_rows(folder, lib_folder):
-    """Each cell's settled bench delay beside its boot15 Liberty at the bench's edge and rcload's capacitance."""
+    """Each cell's first and settled bench edges beside its boot15 Liberty at the bench's edge and rcload's 1 pF."""
     table = []
-    for corner in CORNERS:
+    for corner in EDGE_CORNERS:
         log = Path(folder) / corner / "post.log"
         figures = read_post_log(log)
-        for cell, label in (("bsdrv_4", "bsdrv_4_bare"), ("buf_4", "buf_4")):
-            path = Path(lib_folder) / f"boot15_{corner}.lib"
+        path = Path(lib_folder) / f"boot15_{corner}.lib"
+        for cell, label in (("bsdrv_4", "bsdrv_4_bare"), ("bsdrv_4", "bsdrv_4"), ("buf_4", "buf_4")):
             arc = output_pin(library_cell(path, cell), path).one("timing")
-            values = [need(figures, f"{label}_{key}", log) for key in ("rise_ns", "fall_ns")]
-            values += [compare.interpolate(liberty.read_table(arc.one(kind)), BENCH_SLEW_NS, LOAD_PF)
-                       for kind in ("cell_rise", "cell_fall")]
-            table.append([label, corner] + [f"{value:.3f}" for value in values])
+            row = [label, corner]
+            for edge in ("rise", "fall"):
+                first = f"{need(figures, f'{label}_first_{edge}_ns', log):.3f}" if cell != "buf_4" else ""
+                delays = liberty.read_table(arc.one(f"cell_{edge}"))
+                settled = need(figures, f"{label}_{edge}_ns", log)
+                row += [first, f"{settled:.3f}", f"{compare.interpolate(delays, BENCH_SLEW_NS, LOAD_PF):.3f}"]
+            table.append(row)
     return table
 
 
@@ -230,11 +234,13 @@ def render(folder, run, schematic_folder, schematic_run, lef_folder="lef", lib_f
              " boosted node.", ""]
     text += grid(["Corner", "Droop (mV/us)", "High-side peak (V)", "Low-side peak (V)", "Forward bias (V)"],
                  hold_rows(folder))
-    text += ["", "The bench's settled delays into rcload beside the boot15 Liberty at the bench's edge and rcload's"
-             " 1 pF, with bsdrv_4 as bsdrv_4_bare, the netlist that Liberty was characterised on. rcload's series"
+    text += ["", "The bench's first edges from the DC state and its settled edges, each after an opposite edge, into"
+             " rcload at each corner of the same run, beside the boot15 Liberty that ``make lib`` wrote, at the"
+             " bench's edge and rcload's 1 pF. Liberty takes the slower of the two states at each point of its"
+             " tables, on the netlist that bsdrv_4_bare runs, without the pocket junctions. rcload's series"
              " resistance keeps part of the load off Y, so the bench's delays are the shorter.", ""]
-    text += grid(["Cell", "Corner", "Bench rise (ns)", "Bench fall (ns)", "Liberty rise (ns)", "Liberty fall (ns)"],
-                 liberty_rows(folder, lib_folder))
+    text += grid(["Cell", "Corner", "First rise (ns)", "Settled rise (ns)", "Liberty rise (ns)", "First fall (ns)",
+                  "Settled fall (ns)", "Liberty fall (ns)"], liberty_rows(folder, lib_folder))
     text += ["", f"bsdrv_4's boost on the extracted netlist of the same run and on the schematic, made by"
              f" ``{schematic_run}``. Both benches add the pocket junctions at their drawn sizes, and print the"
              " driver without them beside it.", ""]

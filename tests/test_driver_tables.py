@@ -7,7 +7,7 @@ from pokick.peak_supply import PeakSupplyError
 from pokick.driver_table import TableError
 
 FIGURES = {
-    "rise_ns": 1.2, "fall_ns": 1.1, "power_uw": 26.8, "energy_pj": 2.68, "pdp_fj": 32.2,
+    "rise_ns": 1.2, "fall_ns": 1.1, "first_rise_ns": 1.4, "first_fall_ns": 1.3, "power_uw": 26.8, "energy_pj": 2.68, "pdp_fj": 32.2,
     "boost_neg_mv": 678.0, "boost_pos_mv": 838.0, "droop_mv_per_us": 0.1,
     "nn_peak_v": 2.5, "pp_peak_v": 2.35, "forward_bias_v": 0.29,
     "p_cb_ff": 90.0, "p_cpar_ff": 59.0, "p_cpre_ff": 24.0, "p_k": 0.57, "p_step_ratio": 0.97, "p_level_ratio": 1.02,
@@ -257,3 +257,38 @@ def test_output_pin_needs_exactly_one(direction):
     cell = liberty.parse(text).one("cell", "bsdrv_4")
     with pytest.raises(TableError, match=f"has {0 if direction == 'input' else 2} outputs, not one"):
         driver_table.output_pin(cell, "a test library")
+
+
+# First and settled edges beside Liberty
+
+def test_edge_rows_set_first_settled_and_liberty_side_by_side(tmp_path):
+    write_runs(tmp_path)
+    (tmp_path / "extracted/ss/post.log").write_text("\n".join(
+        [f"bsdrv_4_{key} = {value}" for key, value in FIGURES.items()]
+        + [f"bsdrv_4_bare_{key} = {value}" for key, value in dict(FIGURES, first_rise_ns=1.45, rise_ns=1.25).items()]
+        + [f"buf_4_{key} = {value}" for key, value in FIGURES.items() if not key.startswith("first")]) + "\n")
+    rows = driver_table.liberty_rows(tmp_path / "extracted", tmp_path / "lib")
+    print(rows)
+    assert [row[:2] for row in rows[3:6]] == [["bsdrv_4_bare", "ss"], ["bsdrv_4", "ss"], ["buf_4", "ss"]]
+    assert rows[3][2:] == ["1.450", "1.250", "1.000", "1.300", "1.100", "1.000"]
+    assert rows[4][2:] == ["1.400", "1.200", "1.000", "1.300", "1.100", "1.000"]
+    assert rows[5][2] == "" and rows[5][5] == "" and rows[5][3] == "1.200"
+    assert [row[1] for row in rows] == ["tt"] * 3 + ["ss"] * 3 + ["ff"] * 3
+
+
+def test_edge_rows_need_the_first_edges(tmp_path):
+    write_runs(tmp_path)
+    figures = {key: value for key, value in FIGURES.items() if key != "first_fall_ns"}
+    (tmp_path / "extracted/ff/post.log").write_text("\n".join(
+        f"{label}_{key} = {value}" for label in ("bsdrv_4", "bsdrv_4_bare", "buf_4") for key, value in figures.items()))
+    with pytest.raises(TableError, match="no figure bsdrv_4_bare_first_fall_ns"):
+        driver_table.liberty_rows(tmp_path / "extracted", tmp_path / "lib")
+
+
+def test_datasheet_sets_each_first_edge_beside_its_settled_one(tmp_path):
+    write_log(tmp_path, "tt", FIGURES)
+    write_log(tmp_path, "ss", dict(FIGURES, first_rise_ns=2.9, first_fall_ns=2.7))
+    rows = datasheet.figure_rows("bsdrv_4", datasheet.runs(tmp_path))
+    print(rows)
+    assert rows[0].startswith("| tt | 1.2 | 1.4 | 1.1 | 1.3 | 26.8 |")
+    assert rows[1].startswith("| ss | 1.2 | 2.9 | 1.1 | 2.7 | 26.8 |")

@@ -17,7 +17,7 @@ The thick-oxide devices are rated at a gate-source voltage of at most 3.3 V at 2
 | corner | VDD (V) | temperature (C) | N, NN peak (V) | margin (V) | VDD - P, PP (V) | margin (V) |
 |---|---|---|---|---|---|---|
 | tt | 1.5 | -40 | 2.463 | 0.837 | 2.452 | 0.848 |
-| tt | 1.5 | 25 | 2.463 | 0.837 | 2.445 | 0.855 |
+| tt | 1.5 | 25 | 2.462 | 0.838 | 2.446 | 0.854 |
 | tt | 1.5 | 125 | 2.473 | 0.827 | 2.439 | 0.861 |
 | ss | 1.35 | -40 | 2.199 | 1.101 | 2.201 | 1.099 |
 | ss | 1.35 | 125 | 2.236 | 1.064 | 2.191 | 1.109 |
@@ -28,19 +28,19 @@ The stated supply ends at 1.65 V, half the rating, which holds for any boost. On
 
 ## Switching into rcload
 
-| corner | rise (ns) | fall (ns) | power at 10 MHz (uW) | energy per cycle (pJ) | boost below VSS (mV) | boost above VDD (mV) | droop (mV/us) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.31 | 1.28 | 28.2 | 2.82 | 723 | 793 | 0.112 |
-| ss | 2.95 | 2.82 | 24.4 | 2.44 | 616 | 697 | 1.85 |
+| corner | rise (ns) | first rise (ns) | fall (ns) | first fall (ns) | power at 10 MHz (uW) | energy per cycle (pJ) | boost below VSS (mV) | boost above VDD (mV) | droop (mV/us) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.31 | 1.5 | 1.28 | 1.47 | 28.2 | 2.82 | 723 | 793 | 0.112 |
+| ss | 2.95 | 3.33 | 2.82 | 3.2 | 24.4 | 2.44 | 616 | 697 | 1.85 |
 
-Figures from `signoff run signoff/boot15.toml`, with the pocket junctions that Liberty lacks.
+Figures from `signoff run signoff/boot15.toml`, with the pocket junctions that Liberty lacks. A rise or fall follows an opposite edge 50 ns before, and a first rise or fall leaves the DC state, as after a long hold.
 
 ## Liberty
 
-From `lib/boot15_CORNER.lib`, at 0.3 ns of input slew and 0.1 pF. Each edge was characterised after an opposite edge, on the extracted netlist without the pocket junctions, so these delays are shorter than the drawn cell's.
+From `lib/boot15_CORNER.lib`, at 0.3 ns of input slew and 0.1 pF. Each edge was characterised after an opposite edge and from the DC state, and each delay and output slew is the slower of the two. The switching energy is that of an edge after an opposite edge. The netlist is the extracted one without the pocket junctions, so these delays are shorter than the drawn cell's.
 
 | corner | input capacitance (fF) | rise (ns) | fall (ns) | leakage (pW) |
 |---|---|---|---|---|
-| tt | 38.3 | 0.739 | 0.908 | 0.444 |
-| ss | 37.0 | 1.220 | 1.396 | 137 |
-| ff | 40.1 | 0.496 | 0.624 | 0.0263 |
+| tt | 38.4 | 0.768 | 0.908 | 0.444 |
+| ss | 36.9 | 1.279 | 1.395 | 137 |
+| ff | 40.0 | 0.507 | 0.624 | 0.0263 |
