@@ -7,9 +7,11 @@ review looked at ordinary operation (the cases marked O) after the row and its
 first cells had landed, and a route probe found the cases marked R. A second
 reading of the architecture added the case marked C1, and boot15's first
 abutment run found the case marked T1. Drawing bsdrv_4 found the cases marked
-T2 to T4. Each finding below names the test or
-run that covers it, or the row of ``signoff/pending`` that stands for it until
-the part it concerns is built.
+T2 to T4. A third review, of start-up and the comparison drivers, found the
+cases marked S, Q and D. Those that concern bsdrv_4 alone, S1, D2 and D4, are
+below, and the others wait for the comparison drivers. Each finding below names
+the test or run that covers it, or the row of ``signoff/pending`` that stands
+for it until the part it concerns is built.
 
 ======  =======================================  ========  ===============================================  ============================================================
 Id      Failing case                             Severity  Fix                                              Covered by
@@ -22,14 +24,15 @@ L2      a 20 ns droop window cannot tell MN4's   serious   a 2 us hold measured 
         gate on INB from Fig. 2                            edge, at most 5 mV/us for bsdrv_4 and at least   most; droop cases in ``tests/test_drivers.py``;
                                                            10 mV/us for bsconv_4                            ``unbuilt:row:bsconv_4_droop``; the fault
                                                                                                             ``mn4_gate_on_inb``, caught by the row
-L3      the first edge from the DC point is      moderate  characterise each arc after an opposite edge,    ``pokick/characterise.py`` lets the input fall once before
-        8.3% faster than a settled one                     state signoff's start state, compare the         the measured edges; ``signoff run signoff/boot15.toml``,
-                                                           bench's settled delay with Liberty               arcs: every bsdrv_4 delay and slew item passes against runs
-                                                                                                            from the DC state and after an opposite edge, as the
-                                                                                                            drivers' page says; ``make driver-tables`` sets the bench's
+L3      the first edge from the DC point is      moderate  characterise each arc after an opposite edge,    ``pokick/characterise.py`` measures each bsdrv_4 edge after
+        8.3% faster than a settled one                     state signoff's start state, compare the         an opposite edge and, since D4, from the DC state too, and
+                                                           bench's settled delay with Liberty               keeps the slower; ``signoff run signoff/boot15.toml``, arcs:
+                                                                                                            every bsdrv_4 delay and slew item passes against runs from
+                                                                                                            the DC state and after an opposite edge, as the drivers'
+                                                                                                            page says; ``make driver-tables`` sets the bench's first and
                                                                                                             settled delays beside Liberty; ``pokick/drivers.py``
-                                                                                                            measures each delay after an opposite edge with Y settled
-                                                                                                            (``tests/test_drivers.py``)
+                                                                                                            measures each settled delay after an opposite edge with Y
+                                                                                                            settled (``tests/test_drivers.py``)
 L4      the opposite edge lifts P to +0.77 V     moderate  delay the inverter so the clamp is on first,     row ``bsdrv_4_forward_bias``, met on the extracted netlist at
         and forward biases the P pocket                    hold each pocket's forward bias to 0.4 V         0.293 V at ff; ``make driver-sizing`` shows MP4 at 1 um
                                                                                                             reaching 0.48 V
@@ -97,4 +100,22 @@ R1      a row that ends on inv_1 or buf_4        serious   fill_2 at each row en
                                                                                                             at both ends of every row
 R2      the platform's tracks swap the Metal1    moderate  the block's own ``make_tracks.tcl`` at the       ``tests/test_block.py`` holds each layer's tracks to the
         and Metal2 pitches                                 technology LEF's pitches                         technology LEF's pitch
+S1      ngspice can start bsdrv_4 from a false   serious   ``.nodeset`` of P, PP, N and NN at their         the driver bench's post script fails a boosted node that
+        operating point, P near -7.6 V, held by            precharge levels in every boot15 deck of the     starts more than 1% of VDD beyond a rail
+        junction breakdown                                 project's own, and a start-up bench from a       (``tests/test_bench_start.py``); in ``signoff run
+                                                           supply ramp with ``uic``                         signoff/boot15.toml`` P starts within 0.24 V of VSS at every
+                                                                                                            corner; signoff's own arcs decks start at the true point, P
+                                                                                                            at 0.05 to 0.07 V with A high and 0 V with A low in their
+                                                                                                            saved node files, so no 'tool:' row is needed;
+                                                                                                            ``benches/start_up.sp``
+D2      bsdrv_4's P pocket passes 0.4 V of       serious   a start-up bench with A low and high at each     ``signoff run signoff/boot15.toml``, rows
+        forward bias during power-up                       corner, rows on the forward bias during and      ``bsdrv_4_start_*``: seven pass, six stand in
+                                                           after the ramp and on P with A high, each miss   ``signoff/pending`` with P above VSS up to 0.557 V (A low)
+                                                           pending with its values                          and 0.502 V (A high) at ss and -40 C, and VDD above N up to
+                                                                                                            0.412 V at tt and -40 C; ``tests/test_start_up.py``
+D4      Liberty measured after an opposite edge  moderate  characterise each bootstrapped arc from the DC   ``pokick/characterise.py`` (``tests/test_start_states.py``);
+        is fast for the first edge after a long            state and after an opposite edge, take the       the rise at tt, 1.2 pF is now 2049 ps against signoff's 2051
+        hold                                               slower in Liberty, and set the bench's first     ps from the DC state, and every bsdrv_4 delay and slew item
+                                                           edge beside Liberty                              of arcs passes; ``make driver-tables`` sets first, settled
+                                                                                                            and Liberty edges side by side
 ======  =======================================  ========  ===============================================  ============================================================
