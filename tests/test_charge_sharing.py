@@ -152,7 +152,8 @@ def pwl_points(deck, source):
 def test_forced_pair_follows_each_phase_in_its_window(source, start, end):
     phases = [(-0.1, -0.4, 1.5, 0.1), (-0.3, -0.45, 0.0, 0.0), (-0.45, -0.38, 0.0, 1.5)]
     deck = charge_sharing.node_deck([".lib models.lib mos_tt"], "bsdrv_4", ["A", "Y", "VDD", "VSS"],
-                                    ["XMN3 PP A P P sg13_hv_nmos w=2u l=0.6u"], [], "xbsdrv_4", "p", VDD, phases)
+                                    ["XMN3 PP A P P sg13_hv_nmos w=2u l=0.6u"], [], "xbsdrv_4", "p", VDD, phases,
+                                    charge_sharing.precharge_levels("bsdrv_4"))
     points = pwl_points(deck, source)
     print(f"{source}: {points}")
     times = [time for time, _ in points]
