@@ -371,6 +371,12 @@ The earlier Liberty sat at the fast end of that range and the present one sits
 at its slow end. In the run on the present Liberty every bsdrv_4 delay and slew
 item passed at every corner.
 
+signoff's own decks start bsdrv_4 at the true operating point, not at the
+false one of finding S1. The node files that its arcs deck saves after each
+held input in ``build/signoff/boot15/models/bsdrv_4/`` put P at 0.051 V (tt)
+to 0.071 V (ss and ff) with A high, and within 0.1 uV of VSS with A low, at
+every corner. Its logic and arcs items therefore need no 'tool:' row for S1.
+
 signoff's energy item starts each edge from the DC operating point alone.
 There P, PP, N and NN have not been boosted, so the edge moves less charge
 than any edge in a running circuit. At tt, 20 ps and 5 fF, Liberty gives
