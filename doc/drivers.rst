@@ -219,7 +219,8 @@ Figure                              Definition
 ``CELL_boost_pos_mv``               NN minus VDD, 200 ns after the hold's falling edge
 ``CELL_droop_mv_per_us``            the worst fall of P, PP, N or NN towards its rail, from 200 ns
                                     after the hold's edge to the end of the hold
-``CELL_forward_bias_v``             the worst forward bias of either pocket's junctions over the run
+``CELL_forward_bias_v``             the worst forward bias of either pocket's junctions over the run,
+                                    in the copy on A and in the copy on the second input
 ``CELL_nn_peak_v``                  the highest voltage of N or NN above VSS
 ``CELL_pp_peak_v``                  VDD minus the lowest voltage of P or PP
 ``CELL_p_k``, ``CELL_n_k``          the share of INB's swing, from 95% to 5% of it, that reaches P or

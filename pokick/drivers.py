@@ -247,11 +247,14 @@ def droop(run):
 
 
 def forward_bias(run):
-    p, pp, n, nn = (run.signals[node] for node in ("p", "pp", "n", "nn"))
+    p_pocket = n_pocket = -float("inf")
 
-    # Take the worst junction of each pocket at every time point
-    p_pocket = max(max(p_value - VSS, p_value - pp_value) for p_value, pp_value in zip(p, pp))
-    n_pocket = max(max(run.supply - n_value, nn_value - n_value) for n_value, nn_value in zip(n, nn))
+    # Take the worst junction of each pocket at every time point of both copies, because
+    # the copy on the second input falls from the DC state, where P starts above VSS
+    for suffix in ("", HIGH):
+        p, pp, n, nn = (run.signals[f"{node}{suffix}"] for node in ("p", "pp", "n", "nn"))
+        p_pocket = max(p_pocket, max(max(p_value - VSS, p_value - pp_value) for p_value, pp_value in zip(p, pp)))
+        n_pocket = max(n_pocket, max(max(run.supply - n_value, nn_value - n_value) for n_value, nn_value in zip(n, nn)))
     return {"forward_p_v": p_pocket, "forward_n_v": n_pocket, "forward_bias_v": max(p_pocket, n_pocket)}
 
 

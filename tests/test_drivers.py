@@ -202,7 +202,9 @@ def test_hand_check_of_delay_power_and_droop(tmp_path):
 
 def test_quiet_pockets_and_peaks(tmp_path):
     figures = measured(tmp_path)
-    assert figures["forward_p_v"] == pytest.approx(0.0, abs=1e-9)
+
+    # Read the second copy's P, which rests above VSS from the DC state with A high
+    assert figures["forward_p_v"] == pytest.approx(Driver().start_high["p"], abs=1e-9)
     assert figures["forward_n_v"] == pytest.approx(0.0, abs=1e-9)
     assert figures["nn_peak_v"] == pytest.approx(SUPPLY + 0.45)
     assert figures["pp_peak_v"] == pytest.approx(SUPPLY + 0.4)
@@ -321,6 +323,24 @@ def test_forward_bias_picks_the_worst_junction(tmp_path, spikes, p_pocket, n_poc
     assert figures["forward_p_v"] == pytest.approx(p_pocket)
     assert figures["forward_n_v"] == pytest.approx(n_pocket)
     assert figures["forward_bias_v"] == pytest.approx(max(p_pocket, n_pocket))
+
+
+# The copy on the second input falls from the DC state with P above VSS, so its
+# junctions count as well, whichever copy is the worse
+@pytest.mark.parametrize("main, high", [(0.25, 0.35), (0.35, 0.25)])
+def test_forward_bias_takes_the_worse_copy(tmp_path, main, high):
+    spikes = [("p", 3000 * NS, main), ("p_high", 1000 * NS, high)]
+    figures = measured(tmp_path, Driver(spikes=spikes))
+    print(f"main copy {main} V, second copy {high} V, P pocket {figures['forward_p_v']:.4g} V")
+    assert figures["forward_p_v"] == pytest.approx(max(main, high))
+    assert figures["forward_bias_v"] == pytest.approx(max(main, high))
+
+
+@pytest.mark.parametrize("main, high", [(0.15, 0.3), (0.3, 0.15)])
+def test_forward_bias_takes_the_worse_copy_of_the_n_pocket(tmp_path, main, high):
+    spikes = [("n", 1000 * NS, SUPPLY - main), ("n_high", 3000 * NS, SUPPLY - high)]
+    figures = measured(tmp_path, Driver(spikes=spikes))
+    assert figures["forward_n_v"] == pytest.approx(max(main, high))
 
 
 # Oxide peaks

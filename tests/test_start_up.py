@@ -246,6 +246,9 @@ def test_ramp_and_hold_apart(tmp_path, during, after):
 def test_junctions_match_the_driver_bench(p, pp, n, nn):
     signals = {"p": [p, 0.0], "pp": [pp, 0.0], "n": [n, SUPPLY], "nn": [nn, SUPPLY], "vdd": [SUPPLY] * 2,
                "vss": [0.0] * 2}
+
+    # Give the driver bench's second copy the same waveforms, so that its worst is the same
+    signals.update({f"{node}{drivers.HIGH}": signals[node] for node in ("p", "pp", "n", "nn")})
     bench = drivers.forward_bias(SimpleNamespace(signals=signals, supply=SUPPLY))
     run = SimpleNamespace(signals=signals)
     for pocket in ("p", "n"):
