@@ -15,7 +15,7 @@ KIT_LIBRARIES = {
 }
 SUPPLY = {"tt": 1.5, "ss": 1.35}
 CORNERS = ("tt", "ss")
-EDGE_CORNERS = ("tt", "ss", "ff")
+BOOT15_CORNERS = ("tt", "ss", "ff")
 DRIVERS = ("bsdrv_4", "buf_4")
 
 # The bench's load, its input edge and its frequency. The kit's cell is read at the
@@ -151,7 +151,7 @@ def rows(folder, lef_folder, lib_folder):
 def liberty_rows(folder, lib_folder):
     """Each cell's first and settled bench edges beside its boot15 Liberty at the bench's edge and rcload's 1 pF."""
     table = []
-    for corner in EDGE_CORNERS:
+    for corner in BOOT15_CORNERS:
         log = Path(folder) / corner / "post.log"
         figures = read_post_log(log)
         path = Path(lib_folder) / f"boot15_{corner}.lib"
@@ -170,7 +170,7 @@ def liberty_rows(folder, lib_folder):
 def hold_rows(folder):
     """bsdrv_4's hold, peaks and forward bias at each corner of the run."""
     table = []
-    for corner in ("tt", "ss", "ff"):
+    for corner in BOOT15_CORNERS:
         log = Path(folder) / corner / "post.log"
         figures = read_post_log(log)
         keys = ("droop_mv_per_us", "nn_peak_v", "pp_peak_v", "forward_bias_v")
@@ -196,7 +196,7 @@ def boost_rows(folder, schematic_folder):
 
 def sharing_rows(folder):
     table = []
-    for corner in ("tt", "ss", "ff"):
+    for corner in BOOT15_CORNERS:
         log = Path(folder) / corner / "post.log"
         figures = read_post_log(log)
         for side in ("p", "n"):

@@ -127,10 +127,10 @@ def find_edges(time, a, supply):
     return Edges(rises, falls, period, high_end, low_end)
 
 
-def departure(run, direction, after):
-    """Moment at which A leaves its rail for the next edge in direction after a time."""
+def departure(run, direction, after, input_name="a"):
+    """Moment at which an input leaves its rail for the next edge in direction after a time."""
     level = SETTLED * run.supply if direction == "rise" else (1 - SETTLED) * run.supply
-    return measure.crossing(run.time, run.signals["a"], level, direction, after)
+    return measure.crossing(run.time, run.signals[input_name], level, direction, after)
 
 
 # Delay and power
@@ -162,8 +162,7 @@ def first_edge(run, input_name, output_name, direction):
     except MeasureError as error:
         raise MeasureError(f"{input_name.upper()} does not start on its rail for the first {direction}: "
                            f"{error}") from None
-    level = SETTLED * run.supply if direction == "rise" else (1 - SETTLED) * run.supply
-    start = measure.crossing(time, source, level, direction, time[0])
+    start = departure(run, direction, time[0], input_name)
     try:
         measure.settled(time, target, rail, run.supply, start, SETTLED)
     except MeasureError as error:
@@ -331,14 +330,19 @@ def measure_run(run):
 
 # Bench post script
 
-def supply_from(environment):
-    text = environment.get("SIGNOFF_VDD")
+def setting(environment, name):
+    """A number that signoff passes to a post script in the environment."""
+    text = environment.get(name)
     if text is None:
-        raise MeasureError("SIGNOFF_VDD is not set")
+        raise MeasureError(f"{name} is not set")
     try:
-        supply = float(text)
+        return float(text)
     except ValueError:
-        raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+        raise MeasureError(f"{name} is not a number: {text!r}") from None
+
+
+def supply_from(environment):
+    supply = setting(environment, "SIGNOFF_VDD")
     if not supply > 0 or supply == float("inf"):
         raise MeasureError(f"SIGNOFF_VDD of {supply} V is not a supply")
     return supply

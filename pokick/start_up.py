@@ -359,15 +359,9 @@ def expected_files(run_deck):
 
 
 def temperature_from(environment):
-    text = environment.get("SIGNOFF_TEMP")
-    if text is None:
-        raise MeasureError("SIGNOFF_TEMP is not set")
-    try:
-        temperature = float(text)
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_TEMP is not a number: {text!r}") from None
+    temperature = drivers.setting(environment, "SIGNOFF_TEMP")
     if not math.isfinite(temperature):
-        raise MeasureError(f"SIGNOFF_TEMP of {text!r} is not a temperature")
+        raise MeasureError(f"SIGNOFF_TEMP of {environment['SIGNOFF_TEMP']!r} is not a temperature")
     return temperature
 
 
