@@ -68,9 +68,17 @@ build/lef/%.lef: build/gds/%.gds pokick/lef.py | packages
 lef/%.lef: build/lef/%.lef
 	cp $< $@
 
+# bsdrv_4's own netlist, Magic's extraction with its pocket junctions as two capacitors, which
+# boot15 names as the cell's extracted netlist
+OWN := build/own/bsdrv_4.spice
+
+build/own/%.spice: build/gds/%.gds cells/$$*/$$*.cdl build/gds/rcload.gds signoff/boot15.toml pokick/own_netlist.py pokick/pockets.py pokick/spice.py | packages
+	@mkdir -p $(@D)
+	$(call TIMED,$(PYTHON) -m pokick.own_netlist signoff/boot15.toml $* --gds $< --work build/own/$* --out $@)
+
 # Extracted netlists, the ones that signoff simulates; both configurations write the
-# same netlist of a cell that they share
-build/extracted/stamp: $(GDS) signoff/hv33.toml signoff/boot15.toml
+# same netlist of a cell that they share, and boot15 copies bsdrv_4's own
+build/extracted/stamp: $(GDS) $(OWN) signoff/hv33.toml signoff/boot15.toml
 	@mkdir -p $(@D)
 	$(call TIMED,signoff extract signoff/hv33.toml && signoff extract signoff/boot15.toml)
 	@touch $@
