@@ -14,6 +14,7 @@ ROW_HEIGHT = 7560
 BOUNDARY = (189, 4)
 METAL1 = (8, 0)
 METAL1_LABEL = (8, 25)
+METAL1_PIN = (8, 2)
 UPPER_LAYERS = [
     ("Via1", (19, 0)),
     ("Metal2", (10, 0)),
@@ -180,9 +181,12 @@ def bounds(box):
 
 def find_pins(name, layout, top):
     pieces = list(region(layout, top, METAL1).merged().each())
+    pin_shapes = region(layout, top, METAL1_PIN).merged()
     owners = [set() for _ in pieces]
+    pinned = set()
 
-    # Attach labels to the Metal1 they sit on
+    # Attach labels to the Metal1 they sit on. A label on a Metal1 pin shape names a pin, and
+    # one on plain Metal1 names an inner net, whose metal stays an obstruction.
     index = layout.find_layer(*METAL1_LABEL)
     labels = db.Texts(top.begin_shapes_rec(index)) if index is not None else db.Texts()
     for label in sorted(labels.each(), key=lambda text: (text.string, text.x, text.y)):
@@ -194,6 +198,8 @@ def find_pins(name, layout, top):
             raise LefError(f"{name}: label {label.string} at {um(label.x)} {um(label.y)} is on no Metal1")
         for number in hits:
             owners[number].add(label.string)
+        if any(shape.inside(point) for shape in pin_shapes.each()):
+            pinned.add(label.string)
 
     # Reject shorts and gather each pin's pieces
     pins = {}
@@ -201,7 +207,7 @@ def find_pins(name, layout, top):
     for piece, names in zip(pieces, owners):
         if len(names) > 1:
             raise LefError(f"{name}: labels {' and '.join(sorted(names))} share one Metal1 shape at {bounds(piece.bbox())}")
-        if names:
+        if names and names <= pinned:
             pins.setdefault(names.pop(), db.Region()).insert(piece)
         else:
             spare.insert(piece)

@@ -85,7 +85,7 @@ END inv_1
 
 
 def make_gds(folder, name="inv_1", outline=(0, 0, WIDTH, HEIGHT), metal1=INVERTER_METAL1,
-             labels=INVERTER_LABELS, upper=None, polygons=None, top=None, extra_tops=()):
+             labels=INVERTER_LABELS, upper=None, polygons=None, top=None, extra_tops=(), net_labels=()):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(top or name)
@@ -98,6 +98,11 @@ def make_gds(folder, name="inv_1", outline=(0, 0, WIDTH, HEIGHT), metal1=INVERTE
     for points in polygons or []:
         cell.shapes(layout.layer(8, 0)).insert(db.Polygon([db.Point(x, y) for x, y in points]))
     for text, x, y in labels:
+        cell.shapes(layout.layer(8, 25)).insert(db.Text(text, db.Trans(db.Vector(x, y))))
+        cell.shapes(layout.layer(8, 2)).insert(db.Box(x - 10, y - 10, x + 10, y + 10))
+
+    # Name inner nets with labels off any pin shape
+    for text, x, y in net_labels:
         cell.shapes(layout.layer(8, 25)).insert(db.Text(text, db.Trans(db.Vector(x, y))))
     for (layer, datatype), boxes in (upper or {}).items():
         for box in boxes:
@@ -261,6 +266,27 @@ def test_missing_outline(tmp_path):
 def test_label_off_metal(tmp_path):
     labels = INVERTER_LABELS + [("A", 1000, 5000)]
     assert "label A at 1.000 5.000 is on no Metal1" in error_of(make_gds(tmp_path, labels=labels))
+
+
+# Inner net labels
+
+def test_inner_net_label_stays_an_obstruction(tmp_path):
+    text = lef.cell_lef(str(make_gds(tmp_path, net_labels=[("P", 880, 1200)])))
+    print("a label on plain Metal1 names a net and adds no pin")
+    assert body(text) == INVERTER_MACRO
+
+
+def test_inner_net_label_on_a_pin_shorts(tmp_path):
+    message = error_of(make_gds(tmp_path, net_labels=[("INB", 1410, 6000)]))
+    assert "labels INB and Y share one Metal1 shape at 1.300 0.500 1.520 7.000" in message
+
+
+def test_pin_label_off_its_pin_shape_is_no_pin(tmp_path):
+    labels = [label for label in INVERTER_LABELS if label[0] != "A"]
+    text = lef.cell_lef(str(make_gds(tmp_path, labels=labels, net_labels=[("A", 430, 3220)])))
+    print("A labelled on plain Metal1 only")
+    assert "PIN A" not in text
+    assert "RECT 0.300 3.000 0.560 3.440 ;" in text.split("OBS")[1]
 
 
 def test_two_labels_short(tmp_path):

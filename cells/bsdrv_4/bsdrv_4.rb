@@ -218,6 +218,14 @@ cell.box(:metal2, pp_jog_x - 0.10, PP_Y, pp_jog_x + 0.10, PP_POCKET_Y)
 cell.wire(pp_jog_x, mn4_gate_x, PP_POCKET_Y)
 cell.wire(inb_x, cp_gate_x, INB_Y)
 
+# Inner net labels on their Metal1, off any pin shape, so that an extraction that fails
+# LVS still names the boosted nodes
+cell.label("INB", inb_x, (pair_n.top + pair_p.bottom) / 2)
+cell.label("PP", pp_x, (PP_Y + pair_p.top) / 2)
+cell.label("NN", nn_x, (pair_n.bottom + NN_Y) / 2)
+cell.label("P", (mcp.column(0)[0] + mcp.column(0)[1]) / 2, (p_wire[0] + p_wire[1]) / 2)
+cell.label("N", (mp34.column(1)[0] + mp34.column(1)[1]) / 2, (n_wire[0] + n_wire[1]) / 2)
+
 needed = [stub_tie[1] + 0.62, stub_left + 2.0].max
 raise "bsdrv_4: the cell is #{cell.width} um wide, the band tie needs #{needed.round(3)} um" if needed > cell.width + 1e-6
 puts "bsdrv_4: #{cell.width} um wide, #{(cell.width - needed).round(3)} um to spare"
