@@ -35,7 +35,7 @@ BOOT15_BUILT_VERILOG := $(foreach cell,$(BOOT15_CELLS),build/cells/$(cell)/$(cel
 # Print how long each target took
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all packages cells lef lib verilog block block-hv33 block-boot15 block-tables signoff signoff-hv33 signoff-boot15 fault-bench cycle-energy peak-supply test sizing driver-sizing driver-tables fanout compare clean
+.PHONY: all packages cells own lef lib verilog block block-hv33 block-boot15 block-tables signoff signoff-hv33 signoff-boot15 fault-bench cycle-energy peak-supply test sizing driver-sizing driver-tables fanout compare clean
 .DELETE_ON_ERROR:
 
 all: signoff fault-bench cycle-energy
@@ -72,9 +72,11 @@ lef/%.lef: build/lef/%.lef
 # boot15 names as the cell's extracted netlist
 OWN := build/own/bsdrv_4.spice
 
+own: $(OWN)
+
 build/own/%.spice: build/gds/%.gds cells/$$*/$$*.cdl build/gds/rcload.gds signoff/boot15.toml pokick/own_netlist.py pokick/pockets.py pokick/spice.py | packages
 	@mkdir -p $(@D)
-	$(call TIMED,$(PYTHON) -m pokick.own_netlist signoff/boot15.toml $* --gds $< --work build/own/$* --out $@)
+	$(call TIMED,$(PYTHON) -m pokick.own_netlist build signoff/boot15.toml $* --gds $< --work build/own/$* --out $@)
 
 # Extracted netlists, the ones that signoff simulates; both configurations write the
 # same netlist of a cell that they share, and boot15 copies bsdrv_4's own

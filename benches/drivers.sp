@@ -17,38 +17,23 @@ vdd_buf_4 vdd_buf_4 0 {vdd}
 xbuf_4 a y_buf_4 vdd_buf_4 0 buf_4
 xload_buf_4 y_buf_4 0 rcload
 
-* Fig. 2 driver with its pocket junctions, which neither the schematic nor Magic's
-* extraction carries. The sizes are the drawn ones: the isolbox's outer ring, and
-* the N pocket's NWell.
+* Fig. 2 driver. Its netlist carries the pocket junctions as CJP and CJN, so the
+* bench adds no junction element, which would count each one twice.
 vdd_bsdrv_4 vdd_bsdrv_4 0 {vdd}
 xbsdrv_4 a y_bsdrv_4 vdd_bsdrv_4 0 bsdrv_4
 xload_bsdrv_4 y_bsdrv_4 0 rcload
-xppocket_bsdrv_4 xbsdrv_4.p vdd_bsdrv_4 0 isolbox l=14.29u w=6.66u
-xnpocket_bsdrv_4 xbsdrv_4.n 0 ddnwpsub w=3.46u l=12.51u
 
-* The same driver without them
-vdd_bsdrv_4_bare vdd_bsdrv_4_bare 0 {vdd}
-xbsdrv_4_bare a y_bsdrv_4_bare vdd_bsdrv_4_bare 0 bsdrv_4
-xload_bsdrv_4_bare y_bsdrv_4_bare 0 rcload
-
-* Both again on the second input, for the first fall from the DC state with A high
+* The same driver on the second input, for the first fall from the DC state with A high
 vdd_bsdrv_4_high vdd_bsdrv_4_high 0 {vdd}
 xbsdrv_4_high a_high y_bsdrv_4_high vdd_bsdrv_4_high 0 bsdrv_4
 xload_bsdrv_4_high y_bsdrv_4_high 0 rcload
-xppocket_bsdrv_4_high xbsdrv_4_high.p vdd_bsdrv_4_high 0 isolbox l=14.29u w=6.66u
-xnpocket_bsdrv_4_high xbsdrv_4_high.n 0 ddnwpsub w=3.46u l=12.51u
-vdd_bsdrv_4_bare_high vdd_bsdrv_4_bare_high 0 {vdd}
-xbsdrv_4_bare_high a_high y_bsdrv_4_bare_high vdd_bsdrv_4_bare_high 0 bsdrv_4
-xload_bsdrv_4_bare_high y_bsdrv_4_bare_high 0 rcload
 
 * Start P, PP, N and NN at their precharge levels for A's starting level, because
 * ngspice's first iteration can otherwise settle on a false point with P near -7.6 V
 * (design review, finding S1). A {vdd} value on a net that the netlist lacks stops
 * ngspice with a syntax error, where a plain number only warns.
 .nodeset v(xbsdrv_4.p)=0 v(xbsdrv_4.pp)={vdd} v(xbsdrv_4.n)={vdd} v(xbsdrv_4.nn)={vdd}
-.nodeset v(xbsdrv_4_bare.p)=0 v(xbsdrv_4_bare.pp)={vdd} v(xbsdrv_4_bare.n)={vdd} v(xbsdrv_4_bare.nn)={vdd}
 .nodeset v(xbsdrv_4_high.p)=0 v(xbsdrv_4_high.pp)=0 v(xbsdrv_4_high.n)={vdd} v(xbsdrv_4_high.nn)=0
-.nodeset v(xbsdrv_4_bare_high.p)=0 v(xbsdrv_4_bare_high.pp)=0 v(xbsdrv_4_bare_high.n)={vdd} v(xbsdrv_4_bare_high.nn)=0
 
 .option reltol=1e-4
 .control
@@ -59,6 +44,5 @@ option numdgt=10
 tran 0.1n 4420n 0 2n
 wrdata drivers_buf_4.txt v(a) v(y_buf_4) i(vdd_buf_4)
 wrdata drivers_bsdrv_4.txt v(a) v(y_bsdrv_4) i(vdd_bsdrv_4) v(xbsdrv_4.inb) v(xbsdrv_4.p) v(xbsdrv_4.pp) v(xbsdrv_4.n) v(xbsdrv_4.nn) v(a_high) v(y_bsdrv_4_high) v(xbsdrv_4_high.p) v(xbsdrv_4_high.pp) v(xbsdrv_4_high.n) v(xbsdrv_4_high.nn)
-wrdata drivers_bsdrv_4_bare.txt v(a) v(y_bsdrv_4_bare) i(vdd_bsdrv_4_bare) v(xbsdrv_4_bare.inb) v(xbsdrv_4_bare.p) v(xbsdrv_4_bare.pp) v(xbsdrv_4_bare.n) v(xbsdrv_4_bare.nn) v(a_high) v(y_bsdrv_4_bare_high) v(xbsdrv_4_bare_high.p) v(xbsdrv_4_bare_high.pp) v(xbsdrv_4_bare_high.n) v(xbsdrv_4_bare_high.nn)
 .endc
 .end

@@ -13,9 +13,6 @@ FACTOR = 1.35
 DRIVER = "bsdrv_4"
 BASELINE = "buf_4"
 
-# The bench's bare driver has no pocket junctions, as the extracted netlist behind Liberty
-BENCH_LABELS = {DRIVER: "bsdrv_4_bare", BASELINE: "buf_4"}
-
 
 class EnergyError(Exception):
     pass
@@ -36,8 +33,7 @@ def liberty_energy(path, cell_name):
 def compare_corner(log, library_path):
     """The bench's and Liberty's energy of bsdrv_4 above buf_4's, in pJ, and their ratio."""
     figures = read_post_log(log)
-    bench = (need(figures, f"{BENCH_LABELS[DRIVER]}_energy_pj", log)
-             - need(figures, f"{BENCH_LABELS[BASELINE]}_energy_pj", log))
+    bench = need(figures, f"{DRIVER}_energy_pj", log) - need(figures, f"{BASELINE}_energy_pj", log)
     table = liberty_energy(library_path, DRIVER) - liberty_energy(library_path, BASELINE)
     if bench <= 0 or table <= 0:
         raise EnergyError(f"{log}: {DRIVER} takes no more energy than {BASELINE} "

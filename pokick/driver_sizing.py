@@ -81,25 +81,25 @@ def sized(text, changes):
 
 
 def deck(corner, pockets):
-    """The driver bench with its pocket junctions resized, behind a header for one corner."""
+    """The driver bench with the kit's pocket junction elements added, behind a header for one corner."""
     settings = CORNERS[corner]
-    text = BENCH.read_text()
+    lines = BENCH.read_text().splitlines()
+    if any(re.search(r"\b(isolbox|ddnwpsub|dpwdnw)\b", line) for line in lines if not line.startswith("*")):
+        raise SizingError(f"{BENCH.name} has a junction element of its own, which the sweep would count twice")
 
-    # Resize the junctions of the driver and of its copy on the second input alike
+    # Add the junctions of the driver and of its copy on the second input, which the schematic lacks
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(ends) != 1:
+        raise SizingError(f"{BENCH.name} has {len(ends)} .control lines, not one")
+    junctions = []
     for label in (CELL, f"{CELL}{drivers.HIGH}"):
-        replacements = [
-            (rf"(xppocket_{label} \S+ \S+ 0 isolbox l=)\S+( w=)\S+",
-             rf"\g<1>{pockets['p']:.4g}u\g<2>{P_POCKET_WIDTH}u", "P"),
-            (rf"(xnpocket_{label} \S+ 0 ddnwpsub w=)\S+( l=)\S+",
-             rf"\g<1>{N_POCKET_WIDTH}u\g<2>{pockets['n']:.4g}u", "N"),
+        if not any(line.startswith(f"x{label} ") for line in lines):
+            raise SizingError(f"the driver bench has no instance x{label}")
+        junctions += [
+            f"xppocket_{label} x{label}.p vdd_{label} 0 isolbox l={pockets['p']:.4g}u w={P_POCKET_WIDTH}u",
+            f"xnpocket_{label} x{label}.n 0 ddnwpsub w={N_POCKET_WIDTH}u l={pockets['n']:.4g}u",
         ]
-        for pattern, replacement, side in replacements:
-            text, count = re.subn(pattern, replacement, text)
-            if count != 1:
-                raise SizingError(f"the driver bench has no single {side} pocket junction on x{label}")
-
-    # Leave out the drivers without junctions, which the sweep does not read
-    lines = [line for line in text.splitlines() if f"{CELL}{drivers.BARE}" not in line]
+    lines = lines[:ends[0]] + junctions + lines[ends[0]:]
     header = [
         f".lib cornerMOShv.lib mos_{settings['process']}",
         f".lib cornerDIO.lib dio_{settings['process']}",

@@ -26,8 +26,7 @@ BENCH_SLEW_NS = 0.06
 FREQUENCY_MHZ = 10.0
 
 # Netlists of the boost comparison: the run's own folder, and its schematic twin
-NETLISTS = (("extracted", "bsdrv_4"), ("extracted, no pocket junctions", "bsdrv_4_bare"),
-            ("schematic", "bsdrv_4"), ("schematic, no pocket junctions", "bsdrv_4_bare"))
+NETLISTS = (("extracted, with CJP and CJN", "extracted"), ("schematic, no pocket junctions", "schematic"))
 
 # The letter's Fig. 3(e), at 0.4 V into 2.5 pF
 LETTER = [
@@ -155,13 +154,13 @@ def liberty_rows(folder, lib_folder):
         log = Path(folder) / corner / "post.log"
         figures = read_post_log(log)
         path = Path(lib_folder) / f"boot15_{corner}.lib"
-        for cell, label in (("bsdrv_4", "bsdrv_4_bare"), ("bsdrv_4", "bsdrv_4"), ("buf_4", "buf_4")):
+        for cell in DRIVERS:
             arc = output_pin(library_cell(path, cell), path).one("timing")
-            row = [label, corner]
+            row = [cell, corner]
             for edge in ("rise", "fall"):
-                first = f"{need(figures, f'{label}_first_{edge}_ns', log):.3f}" if cell != "buf_4" else ""
+                first = f"{need(figures, f'{cell}_first_{edge}_ns', log):.3f}" if cell != "buf_4" else ""
                 delays = liberty.read_table(arc.one(f"cell_{edge}"))
-                settled = need(figures, f"{label}_{edge}_ns", log)
+                settled = need(figures, f"{cell}_{edge}_ns", log)
                 row += [first, f"{settled:.3f}", f"{compare.interpolate(delays, BENCH_SLEW_NS, LOAD_PF):.3f}"]
             table.append(row)
     return table
@@ -180,16 +179,14 @@ def hold_rows(folder):
 
 
 def boost_rows(folder, schematic_folder):
-    """bsdrv_4's boost and k on each netlist, with and without the pocket junctions."""
+    """bsdrv_4's boost and k on the extracted netlist and on the schematic."""
     table = []
     for corner in CORNERS:
         logs = {"extracted": Path(folder) / corner / "post.log",
                 "schematic": Path(schematic_folder) / corner / "post.log"}
-        found = {kind: read_post_log(log) for kind, log in logs.items()}
-        for name, label in NETLISTS:
-            kind = name.split(",")[0]
-            figures, log = found[kind], logs[kind]
-            values = [need(figures, f"{label}_{key}", log) for key in ("boost_neg_mv", "boost_pos_mv", "p_k", "n_k")]
+        for name, kind in NETLISTS:
+            figures, log = read_post_log(logs[kind]), logs[kind]
+            values = [need(figures, f"bsdrv_4_{key}", log) for key in ("boost_neg_mv", "boost_pos_mv", "p_k", "n_k")]
             table.append([corner, name, f"-{values[0]:.0f}", f"+{values[1]:.0f}", f"{values[2]:.3f}", f"{values[3]:.3f}"])
     return table
 
@@ -237,13 +234,13 @@ def render(folder, run, schematic_folder, schematic_run, lef_folder="lef", lib_f
     text += ["", "The bench's first edges from the DC state and its settled edges, each after an opposite edge, into"
              " rcload at each corner of the same run, beside the boot15 Liberty that ``make lib`` wrote, at the"
              " bench's edge and rcload's 1 pF. Liberty takes the slower of the two states at each point of its"
-             " tables, on the netlist that bsdrv_4_bare runs, without the pocket junctions. rcload's series"
+             " tables, on the same netlist as the bench, with the pocket junctions as CJP and CJN. rcload's series"
              " resistance keeps part of the load off Y, so the bench's delays are the shorter.", ""]
     text += grid(["Cell", "Corner", "First rise (ns)", "Settled rise (ns)", "Liberty rise (ns)", "First fall (ns)",
                   "Settled fall (ns)", "Liberty fall (ns)"], liberty_rows(folder, lib_folder))
     text += ["", f"bsdrv_4's boost on the extracted netlist of the same run and on the schematic, made by"
-             f" ``{schematic_run}``. Both benches add the pocket junctions at their drawn sizes, and print the"
-             " driver without them beside it.", ""]
+             f" ``{schematic_run}``. The extracted netlist carries the pocket junctions as CJP and CJN, and the"
+             " schematic carries none, so the schematic's k is the higher.", ""]
     text += grid(["Corner", "Netlist", "Negative boost (mV)", "Positive boost (mV)", "k, P side", "k, N side"],
                  boost_rows(folder, schematic_folder))
     text += ["", "Charge sharing of bsdrv_4 on the extracted netlist of the first run, at each corner.", ""]

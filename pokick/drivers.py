@@ -10,8 +10,6 @@ from pokick.measure import MeasureError
 
 BASELINE = ("buf_4",)
 
-# A run labelled CELL_bare is CELL without the bench's pocket junction elements
-BARE = "_bare"
 BOOSTED_NODES = ("inb", "p", "pp", "n", "nn")
 VSS = 0.0
 
@@ -56,7 +54,7 @@ class Run:
 
     @property
     def cell(self):
-        return self.label.removesuffix(BARE)
+        return self.label
 
     @property
     def bootstrapped(self):
@@ -67,7 +65,7 @@ class Run:
 
 def columns_of(label):
     names = {"a": "v(a)", "y": f"v(y_{label})", "current": f"i(vdd_{label})"}
-    if label.removesuffix(BARE) not in BASELINE:
+    if label not in BASELINE:
         names.update({node: f"v(x{label}.{node})" for node in BOOSTED_NODES})
         names.update({"a_high": "v(a_high)", "y_high": f"v(y_{label}{HIGH})"})
         names.update({f"{node}_high": f"v(x{label}{HIGH}.{node})" for node in STARTED_NODES})
@@ -77,7 +75,7 @@ def columns_of(label):
 def read_run(path, supply):
     path = Path(path)
     label = path.stem.removeprefix("drivers_")
-    if not label.removesuffix(BARE) or label == path.stem:
+    if not label or label == path.stem:
         raise MeasureError(f"{path}: not a drivers_CELL.txt file")
     columns = measure.read_wrdata(path)
     signals = {}

@@ -6,12 +6,19 @@ import subprocess
 import sys
 from pathlib import Path
 
-from pokick import measure, pockets, spice
+from pokick import drivers, measure, pockets, spice
 from pokick.characterise import CharacteriseError, control_lines, read_corners, run_ngspice
 from pokick.measure import MeasureError
 
 CORNER = "tt"
 LOAD = "rcload"
+BASELINE = "buf_4"
+BENCH = Path(__file__).resolve().parent.parent / "benches/drivers.sp"
+
+# Agreement of the driver bench on the own netlist with the same bench on Magic's
+# netlist and the kit's junction elements
+DELAY_AGREEMENT = 0.03
+K_AGREEMENT = 0.02
 
 # Each junction's capacitor: the boosted net, the rail on its other side, and the kit's element
 JUNCTIONS = {
@@ -196,19 +203,124 @@ def build(config, cell, gds, work, out):
     print(f"own_netlist: wrote {out}")
 
 
+# Second simulation: the driver bench on both netlists
+
+def bench_deck(header, cells, instances, sizes):
+    """The driver bench behind a header, with the kit's junction elements on each instance when sizes are given."""
+    try:
+        body = spice.bench_body(BENCH)
+    except spice.SpiceError as error:
+        raise OwnNetlistError(str(error)) from None
+    controls = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
+    if len(controls) != 1:
+        raise OwnNetlistError(f"{BENCH}: {len(controls)} .control lines, not one")
+    elements = []
+    for instance in instances if sizes else ():
+        label = instance.removeprefix("x")
+        elements += [element_line(f"xppocket_{label}", "p", f"{instance}.p", sizes["p"], f"vdd_{label}"),
+                     element_line(f"xnpocket_{label}", "n", f"{instance}.n", sizes["n"], f"vdd_{label}")]
+    includes = [f".include {Path(path).resolve()}" for path in cells]
+    return "\n".join(["* driver bench"] + header + includes + body[:controls[0]] + elements
+                     + body[controls[0]:]) + "\n"
+
+
+def bench_figures(folder, deck, cell, supply):
+    try:
+        run_ngspice(folder, deck, output=f"drivers_{cell}.txt")
+        run = drivers.read_run(Path(folder) / f"drivers_{cell}.txt", supply)
+        figures = drivers.delays(run)
+        figures.update(drivers.boost_ratios(run))
+    except (CharacteriseError, MeasureError) as error:
+        raise OwnNetlistError(f"{folder}: {error}") from None
+    return figures
+
+
+def agreement(with_elements, own):
+    """Each figure's departure of the own netlist from the elements' run, and whether it lies within its bound."""
+    found = {}
+    for name in ("rise_ns", "fall_ns"):
+        departure = own[name] / with_elements[name] - 1
+        found[name] = (departure, abs(departure) <= DELAY_AGREEMENT)
+    for name in ("p_k", "n_k"):
+        departure = own[name] - with_elements[name]
+        found[name] = (departure, abs(departure) <= K_AGREEMENT)
+    return found
+
+
+def compare(config, cell, gds, work, own, corner_names, extracted="build/extracted"):
+    """The driver bench on Magic's netlist with the kit's elements, and on the own netlist without them."""
+    work = Path(work)
+    try:
+        sizes = pockets.drawn(gds, cell)
+        corners = read_corners(config)
+    except (pockets.PocketError, CharacteriseError) as error:
+        raise OwnNetlistError(str(error)) from None
+    magic = {name: work / "magic" / f"{name}.spice" for name in (cell, LOAD)}
+    baseline = Path(extracted) / f"{BASELINE}.spice"
+    for path in [*magic.values(), Path(own), baseline]:
+        if not path.is_file():
+            raise OwnNetlistError(f"{path}: no such file")
+    instances = [f"x{cell}", f"x{cell}{drivers.HIGH}"]
+    results = {}
+    for name in corner_names:
+        if name not in corners:
+            raise OwnNetlistError(f"{config}: no corner {name}")
+        try:
+            header = spice.kit_header(name, corners[name])
+        except spice.SpiceError as error:
+            raise OwnNetlistError(str(error)) from None
+        supply = corners[name]["vdd"]
+        print(f"own_netlist: {name}: the driver bench on Magic's netlist with the kit's junction elements")
+        with_elements = bench_figures(work / "compare" / name / "elements",
+                                      bench_deck(header, [magic[cell], magic[LOAD], baseline], instances, sizes),
+                                      cell, supply)
+        print(f"own_netlist: {name}: the driver bench on the own netlist")
+        own_figures = bench_figures(work / "compare" / name / "own",
+                                    bench_deck(header, [own, magic[LOAD], baseline], instances, None), cell, supply)
+        results[name] = (with_elements, own_figures, agreement(with_elements, own_figures))
+    return results
+
+
+def compare_lines(results):
+    lines = ["corner figure    elements  own       departure"]
+    for name, (with_elements, own, found) in results.items():
+        for figure, (departure, within) in found.items():
+            shown = f"{departure:+.2%}" if figure.endswith("_ns") else f"{departure:+.4f}"
+            lines.append(f"{name:6} {figure:9} {with_elements[figure]:<9.4g} {own[figure]:<9.4g} {shown}"
+                         + ("" if within else "  outside"))
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="a driver's own netlist with its pocket junctions as capacitors")
-    parser.add_argument("config")
-    parser.add_argument("cell")
-    parser.add_argument("--gds", required=True)
-    parser.add_argument("--work", required=True)
-    parser.add_argument("--out", required=True)
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name in ("build", "compare"):
+        command = commands.add_parser(name)
+        command.add_argument("config")
+        command.add_argument("cell")
+        command.add_argument("--gds", required=True)
+        command.add_argument("--work", required=True)
+        command.add_argument("--out" if name == "build" else "--own", required=True)
+        if name == "compare":
+            command.add_argument("--corners", nargs="+", required=True)
     arguments = parser.parse_args(argv)
     try:
-        build(arguments.config, arguments.cell, arguments.gds, arguments.work, arguments.out)
+        if arguments.command == "build":
+            build(arguments.config, arguments.cell, arguments.gds, arguments.work, arguments.out)
+            return 0
+        results = compare(arguments.config, arguments.cell, arguments.gds, arguments.work, arguments.own,
+                          arguments.corners)
     except OwnNetlistError as error:
         print(f"own_netlist: error: {error}", file=sys.stderr)
         return 1
+    for line in compare_lines(results):
+        print(line)
+    failed = [f"{name} {figure}" for name, (*_, found) in results.items()
+              for figure, (_, within) in found.items() if not within]
+    if failed:
+        print(f"own_netlist: FAIL outside {DELAY_AGREEMENT:.0%} on delay or {K_AGREEMENT} on k: {', '.join(failed)}")
+        return 1
+    print(f"own_netlist: PASS within {DELAY_AGREEMENT:.0%} on delay and {K_AGREEMENT} on k")
     return 0
 
 

@@ -35,7 +35,7 @@ def test_every_bootstrapped_instance_starts_at_its_precharge_levels():
     nodesets = bench_nodesets()
     instances = re.findall(r"^(x\w+) (a|a_high) \S+ \S+ 0 bsdrv_4$", BENCH.read_text(), re.M)
     print(instances)
-    assert len(instances) == 4
+    assert len(instances) == 2
     for instance, source in instances:
         level = "high" if source == "a_high" else "low"
         expected = {net: "{vdd}" if share == 1 else "0" for net, share in levels[level].items()}
@@ -52,28 +52,39 @@ def pocket_lines(text, label):
                   for line in text.splitlines() if re.match(rf"x[pn]pocket_{label} ", line))
 
 
-def test_copy_on_the_second_input_has_the_same_junctions():
-    text = BENCH.read_text()
-    assert len(pocket_lines(text, "bsdrv_4")) == 2
-    assert pocket_lines(text, "bsdrv_4_high") == pocket_lines(text, "bsdrv_4")
+def test_driver_bench_adds_no_junction_element():
+    elements = [line for line in BENCH.read_text().splitlines()
+                if not line.startswith("*") and re.search(r"\b(isolbox|ddnwpsub|dpwdnw)\b", line)]
+    print(f"junction elements in the driver bench: {elements}")
+    assert elements == []
 
 
-def test_sizing_resizes_both_copies_and_keeps_their_nodesets():
+def test_sizing_adds_the_same_junctions_to_both_copies_and_keeps_their_nodesets():
     deck = driver_sizing.deck("tt", {"p": 10.0, "n": 9.0})
     for label in ("bsdrv_4", "bsdrv_4_high"):
         assert f"xppocket_{label} x{label}.p vdd_{label} 0 isolbox l=10u w=6.66u" in deck
         assert f"xnpocket_{label} x{label}.n 0 ddnwpsub w=3.46u l=9u" in deck
-    assert "bsdrv_4_bare" not in deck
+    assert pocket_lines(deck, "bsdrv_4_high") == pocket_lines(deck, "bsdrv_4")
+    assert deck.index("xnpocket_bsdrv_4_high") < deck.index(".control")
     assert ".nodeset v(xbsdrv_4.p)=0 v(xbsdrv_4.pp)={vdd}" in deck
     assert ".nodeset v(xbsdrv_4_high.p)=0 v(xbsdrv_4_high.pp)=0" in deck
     assert ".param vdd=1.5" in deck
 
 
-def test_sizing_fails_without_the_copy_junctions(monkeypatch, tmp_path):
+def test_sizing_fails_without_the_copy(monkeypatch, tmp_path):
     bench = tmp_path / "drivers.sp"
-    bench.write_text("\n".join(line for line in BENCH.read_text().splitlines() if "pocket_bsdrv_4_high" not in line))
+    bench.write_text("\n".join(line for line in BENCH.read_text().splitlines() if not line.startswith("xbsdrv_4_high ")))
     monkeypatch.setattr(driver_sizing, "BENCH", bench)
     with pytest.raises(driver_sizing.SizingError, match="xbsdrv_4_high"):
+        driver_sizing.deck("tt", {"p": 10.0, "n": 9.0})
+
+
+def test_sizing_refuses_a_bench_with_its_own_junctions(monkeypatch, tmp_path):
+    bench = tmp_path / "drivers.sp"
+    text = BENCH.read_text().replace(".option", "xppocket xbsdrv_4.p vdd_bsdrv_4 0 isolbox l=9u w=6u\n.option", 1)
+    bench.write_text(text)
+    monkeypatch.setattr(driver_sizing, "BENCH", bench)
+    with pytest.raises(driver_sizing.SizingError, match="counted twice|count twice"):
         driver_sizing.deck("tt", {"p": 10.0, "n": 9.0})
 
 

@@ -29,7 +29,7 @@ def driver(name, energy_pj):
 def write_run(folder, corner, driver_pj, buffer_pj, extra=""):
     log = folder / corner / "post.log"
     log.parent.mkdir(parents=True, exist_ok=True)
-    log.write_text(f"drivers: bsdrv_4_bare at 1.5 V\nbsdrv_4_bare_energy_pj = {driver_pj}\n"
+    log.write_text(f"drivers: bsdrv_4 at 1.5 V\nbsdrv_4_energy_pj = {driver_pj}\n"
                    f"buf_4_energy_pj = {buffer_pj}\n{extra}")
     return log
 
@@ -117,11 +117,11 @@ def test_missing_figure(tmp_path, capsys):
     log.parent.mkdir(parents=True)
     log.write_text("buf_4_energy_pj = 2.0\n")
     assert cycle_energy.main([str(tmp_path / "runs"), "--libraries", str(tmp_path / "lib"), "--corners", "tt"]) == 1
-    assert "no figure bsdrv_4_bare_energy_pj" in capsys.readouterr().out
+    assert "no figure bsdrv_4_energy_pj" in capsys.readouterr().out
 
 
 def test_garbled_figure(tmp_path, capsys):
     write_library(tmp_path / "lib", "tt")
-    write_run(tmp_path / "runs", "tt", 2.4, 2.0, extra="bsdrv_4_bare_rise_ns = 1.2.3\n")
+    write_run(tmp_path / "runs", "tt", 2.4, 2.0, extra="bsdrv_4_rise_ns = 1.2.3\n")
     assert cycle_energy.main([str(tmp_path / "runs"), "--libraries", str(tmp_path / "lib"), "--corners", "tt"]) == 1
     assert "not a number" in capsys.readouterr().out

@@ -54,7 +54,7 @@ def write_libraries(folder, cells=None):
 
 
 def write_runs(folder):
-    labels = ("bsdrv_4", "bsdrv_4_bare", "buf_4")
+    labels = ("bsdrv_4", "buf_4")
     for run in ("extracted", "schematic"):
         for corner in ("tt", "ss", "ff"):
             write_log(folder / run, corner, FIGURES, labels=labels)
@@ -156,18 +156,17 @@ def test_missing_lef(tmp_path):
 def test_boost_rows_keep_each_netlist_apart(tmp_path):
     write_runs(tmp_path)
     (tmp_path / "schematic/tt/post.log").write_text("\n".join(
-        [f"bsdrv_4_{key} = {value}" for key, value in FIGURES.items()]
-        + [f"bsdrv_4_bare_{key} = {value}" for key, value in dict(FIGURES, p_k=0.75).items()]) + "\n")
+        f"bsdrv_4_{key} = {value}" for key, value in dict(FIGURES, p_k=0.75).items()) + "\n")
     rows = driver_table.boost_rows(tmp_path / "extracted", tmp_path / "schematic")
     print(rows)
-    assert [row[1] for row in rows[:4]] == [name for name, label in driver_table.NETLISTS]
-    assert rows[3][4] == "0.750" and rows[2][4] == "0.570"
+    assert [row[:2] for row in rows] == [[corner, name] for corner in ("tt", "ss") for name, _ in driver_table.NETLISTS]
+    assert rows[1][4] == "0.750" and rows[0][4] == "0.570"
 
 
-def test_boost_rows_need_the_bare_driver(tmp_path):
+def test_boost_rows_need_the_schematic_run(tmp_path):
     write_runs(tmp_path)
-    (tmp_path / "schematic/ss/post.log").write_text("\n".join(f"bsdrv_4_{key} = {value}" for key, value in FIGURES.items()) + "\n")
-    with pytest.raises(TableError, match="no figure bsdrv_4_bare_boost_neg_mv"):
+    (tmp_path / "schematic/ss/post.log").write_text("bsdrv_4_p_k = 0.6\n")
+    with pytest.raises(TableError, match="no figure bsdrv_4_boost_neg_mv"):
         driver_table.boost_rows(tmp_path / "extracted", tmp_path / "schematic")
 
 
@@ -264,24 +263,23 @@ def test_output_pin_needs_exactly_one(direction):
 def test_edge_rows_set_first_settled_and_liberty_side_by_side(tmp_path):
     write_runs(tmp_path)
     (tmp_path / "extracted/ss/post.log").write_text("\n".join(
-        [f"bsdrv_4_{key} = {value}" for key, value in FIGURES.items()]
-        + [f"bsdrv_4_bare_{key} = {value}" for key, value in dict(FIGURES, first_rise_ns=1.45, rise_ns=1.25).items()]
+        [f"bsdrv_4_{key} = {value}" for key, value in dict(FIGURES, first_rise_ns=1.45, rise_ns=1.25).items()]
         + [f"buf_4_{key} = {value}" for key, value in FIGURES.items() if not key.startswith("first")]) + "\n")
     rows = driver_table.liberty_rows(tmp_path / "extracted", tmp_path / "lib")
     print(rows)
-    assert [row[:2] for row in rows[3:6]] == [["bsdrv_4_bare", "ss"], ["bsdrv_4", "ss"], ["buf_4", "ss"]]
-    assert rows[3][2:] == ["1.450", "1.250", "1.000", "1.300", "1.100", "1.000"]
-    assert rows[4][2:] == ["1.400", "1.200", "1.000", "1.300", "1.100", "1.000"]
-    assert rows[5][2] == "" and rows[5][5] == "" and rows[5][3] == "1.200"
-    assert [row[1] for row in rows] == ["tt"] * 3 + ["ss"] * 3 + ["ff"] * 3
+    assert [row[:2] for row in rows[2:4]] == [["bsdrv_4", "ss"], ["buf_4", "ss"]]
+    assert rows[2][2:] == ["1.450", "1.250", "1.000", "1.300", "1.100", "1.000"]
+    assert rows[0][2:] == ["1.400", "1.200", "1.000", "1.300", "1.100", "1.000"]
+    assert rows[3][2] == "" and rows[3][5] == "" and rows[3][3] == "1.200"
+    assert [row[1] for row in rows] == ["tt"] * 2 + ["ss"] * 2 + ["ff"] * 2
 
 
 def test_edge_rows_need_the_first_edges(tmp_path):
     write_runs(tmp_path)
     figures = {key: value for key, value in FIGURES.items() if key != "first_fall_ns"}
     (tmp_path / "extracted/ff/post.log").write_text("\n".join(
-        f"{label}_{key} = {value}" for label in ("bsdrv_4", "bsdrv_4_bare", "buf_4") for key, value in figures.items()))
-    with pytest.raises(TableError, match="no figure bsdrv_4_bare_first_fall_ns"):
+        f"{label}_{key} = {value}" for label in ("bsdrv_4", "buf_4") for key, value in figures.items()))
+    with pytest.raises(TableError, match="no figure bsdrv_4_first_fall_ns"):
         driver_table.liberty_rows(tmp_path / "extracted", tmp_path / "lib")
 
 

@@ -594,14 +594,14 @@ def test_missing_second_input_column(tmp_path, capsys, column):
 
 def test_post_script_prints_the_first_edges_of_both_copies(tmp_path, capsys):
     write_run(tmp_path)
-    write_run(tmp_path, Driver(first_rise_delay=0.75 * NS, first_fall_delay=1.05 * NS), cell="bsdrv_4_bare")
+    write_run(tmp_path, Driver(first_rise_delay=0.75 * NS, first_fall_delay=1.05 * NS), cell="bsee_4")
     write_run(tmp_path, cell="buf_4")
     status, printed, _ = run_main(tmp_path, capsys)
     assert status == 0
     assert printed["bsdrv_4_first_rise_ns"] == pytest.approx(0.8, abs=1e-5)
-    assert printed["bsdrv_4_bare_first_rise_ns"] == pytest.approx(0.75, abs=1e-5)
-    assert printed["bsdrv_4_bare_first_fall_ns"] == pytest.approx(1.05, abs=1e-5)
-    assert printed["bsdrv_4_bare_start_high_p_v"] == pytest.approx(0.05, abs=1e-9)
+    assert printed["bsee_4_first_rise_ns"] == pytest.approx(0.75, abs=1e-5)
+    assert printed["bsee_4_first_fall_ns"] == pytest.approx(1.05, abs=1e-5)
+    assert printed["bsee_4_start_high_p_v"] == pytest.approx(0.05, abs=1e-9)
     assert not any(name.startswith("buf_4_first") or name.startswith("buf_4_start") for name in printed)
 
 
