@@ -218,7 +218,7 @@ driver-tables: | packages
 
 # Supply at which each of bsdrv_4's peaks reaches 3.3 V, on the extracted netlist, with
 # the figures of doc/drivers.rst and the two peak fault patches that follow from it
-peak-supply: cells | packages
+peak-supply: cells own | packages
 	$(call TIMED,$(PYTHON) -m pokick.peak_supply run --jobs $(JOBS) --out build/peak_supply \
 		--doc doc/peak_supply_figures.rst --faults tests/faults)
 

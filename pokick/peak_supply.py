@@ -343,14 +343,18 @@ def read_lowest(path):
 
 
 def corner_document(config, corner):
-    """The configuration file that holds a corner, and that file's text."""
+    """The configuration file that sets a corner's supply, and that file's text.
+
+    Other files may add to the same corner, as the configuration adds its Liberty files.
+    """
     try:
         documents = configuration.documents(config)
     except configuration.ConfigError as error:
         raise PeakSupplyError(str(error)) from None
-    found = [path for path, data in documents if any(entry.get("name") == corner for entry in data.get("corner", []))]
+    found = [path for path, data in documents
+             if any(entry.get("name") == corner and "vdd" in entry for entry in data.get("corner", []))]
     if len(found) != 1:
-        raise PeakSupplyError(f"{config}: {len(found)} files define corner {corner}, not one")
+        raise PeakSupplyError(f"{config}: {len(found)} files set the supply of corner {corner}, not one")
     return found[0], found[0].read_text()
 
 

@@ -266,6 +266,36 @@ def test_corner_with_two_supplies_fails():
         peak_supply.raise_supply(text, "ff", 2.02)
 
 
+def write_config(folder, limits_corner, own_corner):
+    (folder / "limits.toml").write_text(f'[[corner]]\n{limits_corner}\n')
+    (folder / "config.toml").write_text(f'include = "{folder / "limits.toml"}"\n\n[[corner]]\n{own_corner}\n')
+    return folder / "config.toml"
+
+
+def test_corner_document_is_the_file_that_sets_the_supply(tmp_path):
+    config = write_config(tmp_path, 'name = "ff"\nvdd = 1.65', 'name = "ff"\nlib = ["ff.lib"]')
+    path, text = peak_supply.corner_document(config, "ff")
+    print(f"ff's supply is set in {path.name}")
+    assert path.name == "limits.toml" and "vdd = 1.65" in text
+
+
+def test_corner_document_either_way_round(tmp_path):
+    config = write_config(tmp_path, 'name = "ff"\nlib = ["ff.lib"]', 'name = "ff"\nvdd = 1.65')
+    path, _ = peak_supply.corner_document(config, "ff")
+    assert path.name == "config.toml"
+
+
+@pytest.mark.parametrize("limits_corner, own_corner, count", [
+    ('name = "ff"\nvdd = 1.65', 'name = "ff"\nvdd = 1.7', 2),
+    ('name = "ff"\nlib = ["a.lib"]', 'name = "ff"\nlib = ["b.lib"]', 0),
+    ('name = "tt"\nvdd = 1.5', 'name = "ss"\nvdd = 1.35', 0),
+])
+def test_corner_document_refuses_no_supply_or_two(tmp_path, limits_corner, own_corner, count):
+    config = write_config(tmp_path, limits_corner, own_corner)
+    with pytest.raises(PeakSupplyError, match=f"{count} files set the supply of corner ff"):
+        peak_supply.corner_document(config, "ff")
+
+
 def test_written_patch_applies(tmp_path):
     crossing_found = found("nn", "ff", 125.0, 2.0098)
     row = peak_supply.read_rows(ROOT / "signoff/boot15.toml", "bsdrv_4")[0]
