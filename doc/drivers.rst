@@ -55,14 +55,50 @@ does.
 
 The pockets' junctions are not devices of the schematic. signoff's netlist
 reader knows no ``isolbox`` or ``ddnwpsub`` device, and Magic extracts no well
-junction, so neither the schematic nor the extracted netlist can carry them
-and still match in LVS. ``benches/drivers.sp`` therefore adds both at their
-drawn sizes, the kit's ``isolbox`` element of 14.29 um by 6.66 um on P and its
-``ddnwpsub`` element of 12.51 um by 3.46 um on N, and runs a second copy of
-the driver without them, which it prints as ``bsdrv_4_bare``.
-``tests/test_pocket_junctions.py`` holds both elements to the drawn pockets.
-The gap stands in ``signoff/pending`` with a reason that starts with
-``tool:``.
+junction, so the schematic lists the transistors and boost capacitors only,
+and LVS runs on them. The netlist that boot15 signs off and characterises is
+the cell's own, ``build/own/bsdrv_4.spice``, which ``python3 -m
+pokick.own_netlist build`` writes in ``make``. It takes signoff's extraction
+of the layout and adds two capacitors for the junctions. ``CJP`` runs from P
+to VDD, for the isolbox's p-well to its ring, and ``CJN`` from N to VSS, for
+the N pocket's NWell to the substrate. P never rises above VDD and N never
+falls below VSS, so both junctions stay reverse biased, and for timing each is
+a capacitance.
+
+Each value is the charge that the kit's diode model moves over the node's
+swing at tt, divided by the swing. The step reads the pockets' outer sizes from
+the GDS (the isolbox 14.29 um by 6.66 um, the N pocket 12.51 um by 3.46 um),
+runs the driver at tt with the kit's ``isolbox`` and ``ddnwpsub`` elements to
+find each node's settled precharged and boosted levels, and sweeps each
+junction element alone across them. boot15 names the file as the cell's
+``extracted`` netlist, and signoff accepts it because it matches the schematic
+and holds more than half of Magic's capacitance. The step blanks that setting
+with ``-D own=`` when it calls ``signoff extract``, so that it never reads its
+own output.
+
+=========  ===========  ==============================  ==========
+Capacitor  Nodes        Swing at tt                     Value (fF)
+=========  ===========  ==============================  ==========
+CJP        P to VDD     P from -0.724 V to 0 V          43.6
+CJN        N to VSS     N from 1.500 V to 2.293 V       15.2
+=========  ===========  ==============================  ==========
+
+``tests/test_own_netlist.py`` holds each value to a hand calculation within
+10%, from every capacitive element of its model with that element's own
+grading and geometry. The isolbox's model takes its p-well's area as
+(w - 2.1 um)(l - 2.1 um), and ddnwpsub adds a corner element of a fixed
+14.4 um perimeter, so a hand calculation from the drawn area alone is wrong
+by a third (design review, finding K4). The same file runs the driver bench
+twice at tt and ss, once on Magic's netlist with the kit's elements and once
+on the own netlist with none, and holds the delays within 3% and k within 0.02
+on each side. On the present layout the two agree within 1.2% on delay (the
+rise at ss) and within 0.01 on k (the P side at ss).
+
+The junctions that can be forward biased are the sources and drains of each
+pocket's own transistors to the pocket's body, and the transistor models carry
+them. The vertical NPN that a forward-biased n+ junction forms with the
+isolbox's nBuLay is in no model. The 0.4 V limit on every pocket's forward
+bias keeps it off.
 
 Layout
 ------
@@ -227,10 +263,9 @@ Figure                              Definition
                                     N
 ==================================  ==================================================================
 
-bsdrv_4 runs twice, with the pocket junctions as ``bsdrv_4`` and without
-them as ``bsdrv_4_bare``, each with its own supply and load. Only the first
-is judged. The second gives each figure under ``bsdrv_4_bare_``, so that you
-can see what the junctions cost.
+The bench adds no junction element, because the own netlist's CJP and CJN
+already stand for the pocket junctions, and a second element on the same node
+would count each junction twice (design review, finding K2).
 
 The boost is read once the edge is over. If Y lies more than 1% of VDD off
 its rail at any time in the 50 ns before the read, or the boosted node moves
@@ -249,8 +284,8 @@ The post script checks the boost against charge sharing in a second
 simulation. It takes the cell's netlist from the run, splits off the boost
 capacitance (the MOS capacitor and any wiring between INB and the boosted
 pair), and measures each capacitance as charge over the swing that the first
-run actually made. The bench's elements on the driver's inner nets, the
-pocket junctions among them, go into the second simulation too.
+run actually made. CJP and CJN are part of the cell's netlist, so they count
+in C_par.
 
 * C_b comes from the boost capacitance alone, its gate swept across the
   voltages that it saw.
@@ -340,7 +375,7 @@ The driver bench measures the same two states into rcload. The last periodic
 rise and fall, each 50 ns after an opposite edge, print as ``CELL_rise_ns`` and
 ``CELL_fall_ns``. A's first rise, at 20 ns from the DC state with A low, prints
 as ``CELL_first_rise_ns``. A second input starts high and falls once at 20 ns
-into a copy of bsdrv_4 and of bsdrv_4_bare, and that fall prints as
+into a second copy of bsdrv_4, and that fall prints as
 ``CELL_first_fall_ns``. Every copy starts from ``.nodeset`` values at the
 precharge levels of its input's level. The post script prints P and PP at the
 start as ``CELL_start_low_p_v``, ``CELL_start_low_pp_v``,
@@ -349,8 +384,8 @@ NN starts more than 1% of VDD beyond a rail, because a DC state holds no boost
 and such a start is the false operating point of finding S1. In ``signoff run
 signoff/boot15.toml`` and on the schematic, P starts within 0.24 V of VSS at
 every corner, and PP at VDD with A low and at P with A high. The table of first
-and settled edges under Results sets both beside Liberty. bsdrv_4_bare is the
-copy whose netlist Liberty was characterised on.
+and settled edges under Results sets both beside Liberty, which is
+characterised on the same netlist as the bench.
 
 signoff's arcs item passes a delay or slew table value that lies within 5%
 of the range between ngspice's figures from the DC operating point at the
@@ -385,18 +420,27 @@ than any edge in a running circuit. At tt, 20 ps and 5 fF, Liberty gives
 ``signoff/pending`` with a reason that starts with ``tool:``. ``make
 cycle-energy`` stands in. ``python3 -m pokick.cycle_energy`` takes bsdrv_4's
 energy above buf_4's from Liberty at the bench's edge and 1 pF, and from the
-driver bench's energy per cycle of the bare driver, and holds their ratio
+driver bench's energy per cycle, and holds their ratio
 within signoff's own factor of 1.35. On the run above it reads 1.224 at tt,
 1.145 at ss and 1.304 at ff. The bench's share is the larger because rcload's
 series resistance keeps part of the load off Y, which lengthens the short
 circuit through the output stage. An energy taken from the DC state would put
 the ratio near 2.
 
-Liberty is characterised on the netlist that signoff simulates again, which
-carries no pocket junction. Into rcload the bench's bsdrv_4 is 0.891 ns on
-the rise at tt without the junctions and 1.312 ns with them, so a timing run
-on the boot15 Liberty finds bsdrv_4 faster than the drawn cell will be. The
-same gap stands in ``signoff/pending`` under ``tool:pocket_junctions``.
+Liberty is characterised on the own netlist, so its delays include the pocket
+junctions, which the netlist carries as CJP and CJN. Before that netlist
+existed, Liberty was characterised on signoff's extraction without them, and
+into rcload the bench's driver without the junctions rose in 0.891 ns at tt
+against 1.312 ns with them (design review, finding J1).
+
+One slew item of signoff's arcs check can't judge the settled cell. Its deck
+for bsdrv_4's fall at ff, 120 ps and 5 fF starts the fall 2.4 ns after a rise,
+where N has recharged only to 1.57 V of 1.65 V and PP has not reached its
+settled boost. There the fall slew is 109.8 ps, and from the DC state 58.7 ps.
+From 10 ns after the rise onwards it is 118.2 ps, and Liberty's 118.8 ps
+matches that. The item stands in ``signoff/pending`` with a reason that starts
+with ``tool:``, and ``tests/test_settled_slew.py`` holds Liberty to the
+settled fall within the arcs item's 5%.
 
 Limits and their rows
 ---------------------
