@@ -7,12 +7,12 @@ start_up
 * Input, low or following the supply
 va a 0 pwl(0 0 1u {a_high * vdd})
 
-* Fig. 2 driver with its pocket junctions at the drawn sizes of the driver bench
+* Fig. 2 driver. pokick.start_up runs this deck on a copy of the netlist whose
+* CJP and CJN are the kit's isolbox and ddnwpsub at the drawn sizes, so the deck
+* adds no well element of its own.
 vdd_bsdrv_4 vdd_bsdrv_4 0 pwl(0 0 1u {vdd})
 xbsdrv_4 a y_bsdrv_4 vdd_bsdrv_4 0 bsdrv_4
 xload_bsdrv_4 y_bsdrv_4 0 rcload
-xppocket_bsdrv_4 xbsdrv_4.p vdd_bsdrv_4 0 isolbox l=14.29u w=6.66u
-xnpocket_bsdrv_4 xbsdrv_4.n 0 ddnwpsub w=3.46u l=12.51u
 
 .option reltol=1e-4
 .control

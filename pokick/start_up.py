@@ -1,17 +1,21 @@
-# Start-up bench measurements
+# Start-up bench
 
+import argparse
 import math
 import os
 import re
+import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from pokick import drivers, measure
+from pokick import drivers, measure, pockets, spice
 from pokick.characterise import CharacteriseError, control_lines, run_ngspice
 from pokick.charge_sharing import element_nets, read_subckt
 from pokick.fault_bench import FaultBenchError, spice_number
 from pokick.measure import MeasureError
+from pokick.own_netlist import JUNCTIONS as CAPACITORS
 
 LEVELS = ("low", "high")
 PHASES = ("ramp", "after")
@@ -24,6 +28,11 @@ SETTLED = drivers.SETTLED
 SETTLE_WINDOW = 1e-6
 
 DIODES = Path("ihp-sg13g2/libs.tech/ngspice/models/diodes.lib")
+
+# Files that the command writes in the run's folder
+RUN_DECK = "run.sp"
+NETLIST = "junctions.spice"
+RUN_LOG = "run.log"
 
 # The kit's pre-layout diffusion of an hv device, which its model takes when as is 0
 Z1 = 0.34e-6
@@ -57,8 +66,9 @@ JUNCTIONS = (
     Junction("n", "vss", "n", "ddnwpsub"),
 )
 
-# The bench's element that carries each pocket's well junction
+# The run's element that carries each pocket's well junction
 WELLS = {"dpwdnw": ("isolbox", "p"), "ddnwpsub": ("ddnwpsub", "n")}
+WELL_MODELS = ("isolbox", "dpwdnw", "ddnwpsub")
 
 
 @dataclass
@@ -252,18 +262,21 @@ def junction_diffusion(body, junction):
     return area, perimeter, count
 
 
-def well_element(run_deck_lines, cell, junction):
-    """Parameters of the bench's element that carries a pocket's well junction."""
+def well_element(body, junction):
+    """Parameters of the run's one element that carries a pocket's well junction."""
     model, pocket = WELLS[junction.diode]
-    node = f"x{cell}.{pocket}"
-    for line in run_deck_lines:
+    found = []
+    for line in body:
         words = line.split()
         if not words or words[0][0].lower() != "x":
             continue
         positional = [word for word in words[1:] if "=" not in word]
-        if len(positional) >= 2 and positional[-1].lower() == model and positional[0].lower() == node:
-            return " ".join(word for word in words[1:] if "=" in word)
-    raise MeasureError(f"no {model} element on {node} in the run's deck, so {junction.name} has no size")
+        if len(positional) >= 2 and positional[-1].lower() == model and positional[0].lower() == pocket:
+            found.append(" ".join(word for word in words[1:] if "=" in word))
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} {model} elements on {pocket.upper()} in the run's netlist, not one, "
+                           f"so {junction.name} has no size")
+    return found[0]
 
 
 def diode_line(index, junction, size):
@@ -281,7 +294,7 @@ def size_text(junction, size):
     if junction.diode in ("dantenna", "dpantenna"):
         area, perimeter, count = size
         return f"{area:.4g} um2 and {perimeter:.4g} um in {count} diffusion{'s' if count > 1 else ''}"
-    return f"the bench's {WELLS[junction.diode][0]} element, {size}"
+    return f"the run's {WELLS[junction.diode][0]} element, {size}"
 
 
 # Second simulation
@@ -316,26 +329,189 @@ def forward_currents(points, temperature, folder):
     return [-waves[f"i(vj{index})"][-1] for index in range(len(points))]
 
 
-def junction_sizes(cell, junctions, netlist, run_deck):
+def run_netlist(folder):
+    """The netlist that the run's deck includes, with the kit's well elements in place of the capacitors."""
+    deck = folder / RUN_DECK
     try:
-        text = Path(netlist).read_text()
+        lines = deck.read_text().splitlines()
     except OSError as error:
-        raise MeasureError(f"{netlist}: {error.strerror}") from None
+        raise MeasureError(f"{deck}: {error.strerror}") from None
+    if f".include {NETLIST}" not in (line.strip() for line in lines):
+        raise MeasureError(f"{deck}: no .include {NETLIST}, so the run's junction sizes are unknown")
     try:
-        deck_lines = Path(run_deck).read_text().splitlines()
+        return (folder / NETLIST).read_text()
     except OSError as error:
-        raise MeasureError(f"{run_deck}: {error.strerror}") from None
-    _, body = read_subckt(text, cell)
+        raise MeasureError(f"{folder / NETLIST}: {error.strerror}") from None
+
+
+def junction_sizes(cell, junctions, folder):
+    _, body = read_subckt(run_netlist(folder), cell)
     sizes = {}
     for junction in junctions:
         if junction.diode in WELLS:
-            sizes[junction] = well_element(deck_lines, cell, junction)
+            sizes[junction] = well_element(body, junction)
         else:
             sizes[junction] = junction_diffusion(body, junction)
     return sizes
 
 
-# Bench post script
+# Pocket junctions
+
+def statements(lines):
+    """Each statement of a netlist as its first and last line index and its text, continuations joined."""
+    found = []
+    for index, line in enumerate(lines):
+        if line.startswith("+") and found:
+            first, _, text = found[-1]
+            found[-1] = (first, index, f"{text} {line[1:].strip()}")
+        else:
+            found.append((index, index, line.strip()))
+    return found
+
+
+def subcircuit(found, cell):
+    """Positions of a subcircuit's .subckt and .ends statements, and its ports by their lower-case names."""
+    start = None
+    for position, (_, _, text) in enumerate(found):
+        words = text.lower().split()
+        if start is None and words[:1] == [".subckt"] and words[1:2] == [cell.lower()]:
+            start = position
+        elif start is not None and words[:1] == [".ends"]:
+            ports = [word for word in found[start][2].split()[2:] if "=" not in word]
+            return start, position, {port.lower(): port for port in ports}
+    if start is None:
+        raise MeasureError(f"no subcircuit {cell} in the netlist")
+    raise MeasureError(f"subcircuit {cell} has no .ends")
+
+
+def element_for(side, words, ports, sizes):
+    """The kit's element that stands for one of the own netlist's junction capacitors."""
+    capacitor = CAPACITORS[side]
+    name, rail = capacitor["name"], capacitor["rail"].lower()
+    if len(words) < 4:
+        raise MeasureError(f"{name} is not a capacitor line: {' '.join(words)!r}")
+    nets = [net.lower() for net in words[1:3]]
+    if sorted(nets) != sorted([side, rail]):
+        raise MeasureError(f"{name} lies on {words[1]} and {words[2]}, not on {side.upper()} and {rail.upper()}")
+    value = number(words[3], name)
+    if not value > 0:
+        raise MeasureError(f"{name} of {words[3]} is not a capacitance")
+    node = words[1] if nets[0] == side else words[2]
+    terminals = [node, ports["vdd"], ports["vss"]] if side == "p" else [node, ports["vss"]]
+    return value, f"X{name} {' '.join(terminals)} {capacitor['pocket']} {sizes[side].element()}"
+
+
+def swap_junctions(text, cell, sizes):
+    """The netlist with the cell's CJP and CJN replaced by the kit's isolbox and ddnwpsub elements."""
+    lines = text.splitlines()
+    found = statements(lines)
+    start, end, ports = subcircuit(found, cell)
+    missing = [rail.upper() for rail in ("vdd", "vss") if rail not in ports]
+    if missing:
+        raise MeasureError(f"subcircuit {cell} has no port {' or '.join(missing)} for the well elements")
+
+    # Find each capacitor once in the cell
+    replaced, notes = {}, []
+    names = {capacitor["name"].lower(): side for side, capacitor in CAPACITORS.items()}
+    for first, last, statement in found[start + 1:end]:
+        words = statement.split()
+        side = names.get(words[0].lower()) if words else None
+        if side is None:
+            continue
+        if side in replaced:
+            raise MeasureError(f"two {CAPACITORS[side]['name']} in {cell}")
+        value, element = element_for(side, words, ports, sizes)
+        replaced[side] = (first, last, value, element)
+        notes.append(f"start_up: {cell}'s {CAPACITORS[side]['name']} of {value * 1e15:.4g} fF becomes {element}")
+    absent = [CAPACITORS[side]["name"] for side in CAPACITORS if side not in replaced]
+    if absent:
+        raise MeasureError(f"no {' or '.join(absent)} in {cell}, so its pocket junctions are unknown")
+
+    # Write each element where its capacitor stood, dropping the capacitor's continuation lines
+    out = list(lines)
+    for side, (first, last, value, element) in sorted(replaced.items(), key=lambda item: -item[1][0]):
+        out[first:last + 1] = [f"* {CAPACITORS[side]['name']} of {value * 1e15:.4g} fF as the kit's element "
+                               f"at the drawn size", element]
+    return "\n".join(out) + "\n", notes
+
+
+# Deck
+
+def bench_lines(bench):
+    """Title and body of the bench, which must add no well element of its own."""
+    try:
+        body = spice.bench_body(bench)
+        title = Path(bench).read_text().splitlines()[0]
+    except spice.SpiceError as error:
+        raise MeasureError(str(error)) from None
+    for line in body:
+        words = line.split()
+        positional = [word for word in words[1:] if "=" not in word]
+        if words and words[0][0].lower() == "x" and positional and positional[-1].lower() in WELL_MODELS:
+            raise MeasureError(f"{bench}: {words[0]} adds a {positional[-1]} of its own, which would count a "
+                               f"pocket junction twice beside the netlist's")
+    return title, body
+
+
+def setting_file(environment, name):
+    if not environment.get(name):
+        raise MeasureError(f"{name} is not set")
+    path = Path(environment[name])
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{name}: {path}: {error.strerror}") from None
+
+
+def prepare(bench, layouts, environment, folder):
+    """Write the run's netlist and deck, and return the waveform files of each cell."""
+    # Write the deck from the bench and signoff's header
+    title, body = bench_lines(bench)
+    header = setting_file(environment, "SIGNOFF_HEADER").splitlines()
+    text = setting_file(environment, "SIGNOFF_NETLIST")
+    (folder / RUN_DECK).write_text("\n".join([title] + header + [f".include {NETLIST}"] + body) + "\n")
+    cells = expected_files(folder / RUN_DECK)
+
+    # Swap each cell's capacitors for elements at its drawn pocket sizes
+    for cell in cells:
+        try:
+            sizes = pockets.drawn(Path(layouts) / f"{cell}.gds", cell)
+        except pockets.PocketError as error:
+            raise MeasureError(str(error)) from None
+        text, notes = swap_junctions(text, cell, sizes)
+        for note in notes:
+            print(note)
+    (folder / NETLIST).write_text(text)
+    return cells
+
+
+def simulate(folder, cells, environment):
+    """Run the deck with one ngspice thread in the run's folder."""
+
+    # Remove waveforms that an earlier run left, so that a run which writes none can't pass on them
+    for files in cells.values():
+        for name in files.values():
+            (folder / name).unlink(missing_ok=True)
+    print(f"start_up: running ngspice on {folder / RUN_DECK}")
+    started = time.monotonic()
+    with open(folder / RUN_LOG, "w") as log:
+        try:
+            result = subprocess.run(["ngspice", "-b", RUN_DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                    env=dict(environment, OMP_NUM_THREADS="1"))
+        except OSError as error:
+            raise MeasureError(f"cannot start ngspice: {error.strerror}") from None
+
+    # Check the exit status and the log, since ngspice may report an error and still exit 0
+    text = (folder / RUN_LOG).read_text()
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice ended with status {result.returncode}, see {folder / RUN_LOG}")
+    failed = re.search(r"^\s*(error|.*fatal).*$", text, re.I | re.M)
+    if failed:
+        raise MeasureError(f"ngspice reported {failed[0].strip()!r}, see {folder / RUN_LOG}")
+    print(f"start_up: ngspice took {time.monotonic() - started:.1f} s")
+
+
+# Figures
 
 def expected_files(run_deck):
     """The waveform files that the deck's wrdata lines name."""
@@ -379,8 +555,7 @@ def measure_cell(cell, files, folder, supply, temperature):
 
     # Run the kit's diodes at each worst point, keeping the voltages if that fails
     try:
-        sizes = junction_sizes(cell, {worst.junction for *_, worst in points}, folder / "cells.spice",
-                               folder / "run.sp")
+        sizes = junction_sizes(cell, {worst.junction for *_, worst in points}, folder)
         currents = forward_currents([(worst.junction, sizes[worst.junction], worst.volts) for *_, worst in points],
                                     temperature, folder / "start_up_currents" / cell)
     except MeasureError as error:
@@ -394,15 +569,10 @@ def measure_cell(cell, files, folder, supply, temperature):
     return figures, notes
 
 
-def main(environment=None):
-    environment = os.environ if environment is None else environment
+def report(folder, supply, temperature):
+    """Print every driver's figures from a finished run, and return the command's status."""
     try:
-        supply = drivers.supply_from(environment)
-        temperature = temperature_from(environment)
-        if not environment.get("SIGNOFF_DIR"):
-            raise MeasureError("SIGNOFF_DIR is not set")
-        folder = Path(environment["SIGNOFF_DIR"])
-        cells = expected_files(folder / "run.sp")
+        cells = expected_files(folder / RUN_DECK)
     except MeasureError as error:
         print(f"start_up: error: {error}", file=sys.stderr)
         return 1
@@ -425,6 +595,27 @@ def main(environment=None):
         for name, value in figures.items():
             print(f"{cell}_{name} = {value:.6g}")
     return 1 if failures else 0
+
+
+def main(argv=None, environment=None):
+    environment = os.environ if environment is None else environment
+    parser = argparse.ArgumentParser(description="the start-up bench on the cell's netlist with the kit's pocket "
+                                                 "junction elements in place of CJP and CJN")
+    parser.add_argument("bench", help="the bench deck, which adds no well element")
+    parser.add_argument("--layouts", required=True, help="folder of CELL.gds, whose pockets give the elements' sizes")
+    arguments = parser.parse_args(argv)
+    try:
+        supply = drivers.supply_from(environment)
+        temperature = temperature_from(environment)
+        if not environment.get("SIGNOFF_DIR"):
+            raise MeasureError("SIGNOFF_DIR is not set")
+        folder = Path(environment["SIGNOFF_DIR"])
+        cells = prepare(arguments.bench, arguments.layouts, environment, folder)
+        simulate(folder, cells, environment)
+    except MeasureError as error:
+        print(f"start_up: error: {error}", file=sys.stderr)
+        return 1
+    return report(folder, supply, temperature)
 
 
 if __name__ == "__main__":

@@ -1,20 +1,24 @@
-# Start-up bench post script tests
+# Start-up bench tests
 
 import math
-import re
+import os
 import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from pokick import config, drivers, start_up
+from pokick import config, drivers, pockets, spice, start_up
 from pokick.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff/boot15.toml"
 DECK = ROOT / "benches/start_up.sp"
 SCHEMATIC = ROOT / "cells/bsdrv_4/bsdrv_4.cdl"
+OWN = ROOT / "tests/cases/start_up/own.spice"
+LAYOUTS = ROOT / "build/gds"
+SIZES = {"p": pockets.Pocket(14.29, 6.66), "n": pockets.Pocket(12.51, 3.46)}
+CORNER = {"process": "tt", "vdd": 1.5, "temp": 25}
 SUPPLY = 1.5
 TEMPERATURE = 25.0
 CELL = "bsdrv_4"
@@ -122,27 +126,30 @@ def limit(name, figure):
     return row["max"]
 
 
-# Run folder as signoff leaves it, with the schematic as the netlist
+# Run folder as the command leaves it, with waveforms of a clean start
 def run_folder(folder):
-    lines = [re.sub(r"^M", "XM", line) for line in SCHEMATIC.read_text().splitlines()]
-    (folder / "cells.spice").write_text("\n".join(lines) + "\n")
-    shutil.copy(DECK, folder / "run.sp")
+    title, body = start_up.bench_lines(DECK)
+    (folder / start_up.RUN_DECK).write_text("\n".join([title, f".include {start_up.NETLIST}"] + body) + "\n")
+    text, _ = start_up.swap_junctions(OWN.read_text(), CELL, SIZES)
+    (folder / start_up.NETLIST).write_text(text)
     for level in start_up.LEVELS:
         write_run(folder, level)
 
 
-def run_main(folder, capsys, environment=None):
-    settings = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(SUPPLY), "SIGNOFF_TEMP": str(TEMPERATURE)}
-    settings.update(environment or {})
-    status = start_up.main({key: value for key, value in settings.items() if value is not None})
-    output = capsys.readouterr()
+def printed_figures(output):
     printed = {}
     for line in output.out.splitlines():
         if " = " in line:
             name, value = line.split(" = ")
             printed[name] = float(value)
     print(output.out, output.err)
-    return status, printed, output.out, output.err
+    return printed
+
+
+def run_report(folder, capsys):
+    status = start_up.report(folder, SUPPLY, TEMPERATURE)
+    output = capsys.readouterr()
+    return status, printed_figures(output), output.out, output.err
 
 
 # Figures of a clean start
@@ -360,13 +367,26 @@ def test_junction_without_a_device():
         start_up.junction_diffusion(body, start_up.JUNCTIONS[1])
 
 
-def test_well_elements_of_the_bench():
-    lines = DECK.read_text().splitlines()
-    wells = {junction.diode: start_up.well_element(lines, CELL, junction)
+def swapped_body():
+    text, _ = start_up.swap_junctions(OWN.read_text(), CELL, SIZES)
+    return start_up.read_subckt(text, CELL)[1]
+
+
+def test_well_elements_of_the_run():
+    body = swapped_body()
+    wells = {junction.diode: start_up.well_element(body, junction)
              for junction in start_up.JUNCTIONS if junction.diode in start_up.WELLS}
-    assert wells == {"dpwdnw": "l=14.29u w=6.66u", "ddnwpsub": "w=3.46u l=12.51u"}
-    with pytest.raises(MeasureError, match="no isolbox"):
-        start_up.well_element([line for line in lines if "isolbox" not in line], CELL, start_up.JUNCTIONS[4])
+    print(wells)
+    assert wells == {"dpwdnw": "l=14.290u w=6.660u", "ddnwpsub": "l=12.510u w=3.460u"}
+
+
+@pytest.mark.parametrize("change, count", [("drop", 0), ("repeat", 2)])
+def test_well_element_not_found_once(change, count):
+    body = swapped_body()
+    element = [line for line in body if "isolbox" in line]
+    body = [line for line in body if "isolbox" not in line] + (element * 2 if change == "repeat" else [])
+    with pytest.raises(MeasureError, match=f"{count} isolbox elements on P"):
+        start_up.well_element(body, start_up.JUNCTIONS[4])
 
 
 # Kit diode against the diode equation
@@ -407,11 +427,97 @@ def test_forward_current_against_the_diode_equation(tmp_path):
     assert 0.8 < simulated / hand < 1.25
 
 
-# Post script
+# Capacitors swapped for the kit's elements
 
-def test_post_script_prints_both_levels(tmp_path, capsys):
+def own_lines(replace=None, add=()):
+    """The small own netlist, with lines replaced by their first word and lines added before the cell's .ends."""
+    lines = OWN.read_text().splitlines()
+    replace = replace or {}
+    out = []
+    for line in lines:
+        name = line.split()[0] if line.split() else ""
+        if line.startswith(".ends bsdrv_4"):
+            out += list(add)
+        if name in replace:
+            out += [replace[name]] if replace[name] is not None else []
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def test_swap_replaces_both_capacitors():
+    text, notes = start_up.swap_junctions(OWN.read_text(), CELL, SIZES)
+    print(text)
+    print("\n".join(notes))
+    lines = text.splitlines()
+    assert "XCJP p VDD VSS isolbox l=14.290u w=6.660u" in lines
+    assert "XCJN n VSS ddnwpsub l=12.510u w=3.460u" in lines
+    assert not [line for line in lines if line.split()[:1] in (["CJP"], ["CJN"])]
+    kept = [line for line in lines if not line.startswith(("XCJ", "* CJ"))]
+    assert kept == [line for line in OWN.read_text().splitlines() if not line.startswith("CJ")]
+    assert lines.index("XCJN n VSS ddnwpsub l=12.510u w=3.460u") < lines.index(".ends bsdrv_4")
+    assert "44 fF" in notes[0] and "15 fF" in notes[1]
+
+
+def test_swap_reads_the_nets_in_either_order_and_any_case():
+    text = own_lines({"CJP": "cjp VDD p 44f", "CJN": "CJN VSS n\n+ 15f"})
+    swapped, _ = start_up.swap_junctions(text, CELL, SIZES)
+    lines = swapped.splitlines()
+    assert "XCJP p VDD VSS isolbox l=14.290u w=6.660u" in lines
+    assert "XCJN n VSS ddnwpsub l=12.510u w=3.460u" in lines
+    assert "+ 15f" not in lines
+
+
+def test_swap_leaves_other_cells_alone():
+    text = OWN.read_text().replace("C0 c VSS 1p", "C0 c VSS 1p\nCJP c VSS 1p")
+    swapped, _ = start_up.swap_junctions(text, CELL, SIZES)
+    assert "CJP c VSS 1p" in swapped.splitlines()
+
+
+@pytest.mark.parametrize("text, message", [
+    (own_lines({"CJP": None}), "no CJP in bsdrv_4"),
+    (own_lines({"CJN": None}), "no CJN in bsdrv_4"),
+    (own_lines({"CJP": None, "CJN": None}), "no CJP or CJN"),
+    (own_lines(add=["CJP p VDD 1f"]), "two CJP"),
+    (own_lines(add=["cjn n VSS 1f"]), "two CJN"),
+    (own_lines({"CJP": "CJP p VSS 4.4e-14"}), "CJP lies on p and VSS, not on P and VDD"),
+    (own_lines({"CJN": "CJN n VDD 1.5e-14"}), "CJN lies on n and VDD, not on N and VSS"),
+    (own_lines({"CJN": "CJN nn VSS 1.5e-14"}), "CJN lies on nn and VSS"),
+    (own_lines({"CJP": "CJP p VDD 4.4.e-14"}), "not a number"),
+    (own_lines({"CJP": "CJP p VDD -4.4e-14"}), "not a capacitance"),
+    (own_lines({"CJN": "CJN n VSS"}), "not a capacitor line"),
+    (OWN.read_text().replace("bsdrv_4", "nokit_4"), "no subcircuit bsdrv_4"),
+    (OWN.read_text().replace(".ends bsdrv_4", "").replace(".ends rcload", ""), "has no .ends"),
+    (OWN.read_text().replace("A Y VDD VSS", "A Y VDD GND"), "no port VSS"),
+    ("", "no subcircuit bsdrv_4"),
+])
+def test_swap_that_fails(text, message):
+    with pytest.raises(MeasureError, match=message):
+        start_up.swap_junctions(text, CELL, SIZES)
+
+
+def test_bench_adds_no_well_element():
+    title, body = start_up.bench_lines(DECK)
+    assert title == "start_up"
+    elements = [line for line in body if not line.startswith("*")]
+    assert not [line for line in elements if any(model in line.lower() for model in start_up.WELL_MODELS)]
+
+
+@pytest.mark.parametrize("element", ["xppocket_bsdrv_4 xbsdrv_4.p vdd_bsdrv_4 0 isolbox l=14.29u w=6.66u",
+                                     "xnpocket_bsdrv_4 xbsdrv_4.n 0 DDNWPSUB w=3.46u l=12.51u"])
+def test_bench_with_its_own_well_element(tmp_path, element):
+    bench = tmp_path / "start_up.sp"
+    lines = DECK.read_text().splitlines()
+    bench.write_text("\n".join(lines[:-1] + [element, lines[-1]]) + "\n")
+    with pytest.raises(MeasureError, match="of its own"):
+        start_up.bench_lines(bench)
+
+
+# Figures of a finished run
+
+def test_report_prints_both_levels(tmp_path, capsys):
     run_folder(tmp_path)
-    status, printed, out, _ = run_main(tmp_path, capsys)
+    status, printed, out, _ = run_report(tmp_path, capsys)
     assert status == 0
     for level in start_up.LEVELS:
         for pocket in ("p", "n"):
@@ -424,20 +530,32 @@ def test_post_script_prints_both_levels(tmp_path, capsys):
     assert "P above VSS by 0.3 V" in out and "fitted for reverse bias" in out
 
 
+def test_well_current_takes_the_run_element(tmp_path, capsys):
+    run_folder(tmp_path)
+    resized = {"p": pockets.Pocket(20.0, 7.0), "n": SIZES["n"]}
+    (tmp_path / start_up.NETLIST).write_text(start_up.swap_junctions(OWN.read_text(), CELL, resized)[0])
+    write_run(tmp_path, "low", [hold("p", 0.1 * US, 0.0), peak("p", 0.4 * US, 0.05), peak("vdd", 0.4 * US, -0.1)])
+    status, printed, out, _ = run_report(tmp_path, capsys)
+    assert status == 0
+    assert printed[f"{CELL}_low_p_forward_ramp_v"] == pytest.approx(0.15)
+    assert "P above VDD by 0.15 V" in out
+    assert "dpwdnw (the run's isolbox element, l=20.000u w=7.000u)" in out
+
+
 def test_missing_waveform_file(tmp_path, capsys):
     run_folder(tmp_path)
     (tmp_path / f"start_up_high_{CELL}.txt").unlink()
-    status, printed, _, error = run_main(tmp_path, capsys)
+    status, printed, _, error = run_report(tmp_path, capsys)
     assert status == 1 and not printed
     assert "No such file" in error
 
 
 def test_deck_without_a_level(tmp_path, capsys):
     run_folder(tmp_path)
-    deck = tmp_path / "run.sp"
+    deck = tmp_path / start_up.RUN_DECK
     deck.write_text("\n".join(line for line in deck.read_text().splitlines()
                               if not line.startswith("wrdata start_up_high")) + "\n")
-    status, _, _, error = run_main(tmp_path, capsys)
+    status, _, _, error = run_report(tmp_path, capsys)
     assert status == 1
     assert "no run of bsdrv_4 with A high" in error
 
@@ -445,7 +563,7 @@ def test_deck_without_a_level(tmp_path, capsys):
 def test_garbled_line(tmp_path, capsys):
     run_folder(tmp_path)
     write_run(tmp_path, "low", garble=40)
-    status, printed, _, error = run_main(tmp_path, capsys)
+    status, printed, _, error = run_report(tmp_path, capsys)
     assert status == 1 and not printed
     assert "not a number" in error
 
@@ -454,32 +572,151 @@ def test_garbled_line(tmp_path, capsys):
 def test_missing_column(tmp_path, capsys, column):
     run_folder(tmp_path)
     write_run(tmp_path, "high", drop=column)
-    status, printed, _, error = run_main(tmp_path, capsys)
+    status, printed, _, error = run_report(tmp_path, capsys)
     assert status == 1 and not printed
     assert "no column" in error
 
 
-@pytest.mark.parametrize("name", ["SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_DIR"])
-def test_missing_setting(tmp_path, capsys, name):
-    run_folder(tmp_path)
-    status, _, _, error = run_main(tmp_path, capsys, {name: None})
-    assert status == 1
-    assert name in error
-
-
 def test_missing_netlist(tmp_path, capsys):
     run_folder(tmp_path)
-    (tmp_path / "cells.spice").unlink()
-    status, printed, _, error = run_main(tmp_path, capsys)
+    (tmp_path / start_up.NETLIST).unlink()
+    status, printed, _, error = run_report(tmp_path, capsys)
     assert status == 1
-    assert "cells.spice" in error and "the voltages follow" in error
+    assert start_up.NETLIST in error and "the voltages follow" in error
     assert f"{CELL}_low_p_forward_ramp_v" in printed
+
+
+def test_deck_that_includes_another_netlist(tmp_path, capsys):
+    run_folder(tmp_path)
+    deck = tmp_path / start_up.RUN_DECK
+    deck.write_text(deck.read_text().replace(f".include {start_up.NETLIST}", ".include cells.spice"))
+    status, printed, _, error = run_report(tmp_path, capsys)
+    assert status == 1
+    assert f"no .include {start_up.NETLIST}" in error
+    assert not any(name.endswith("_pa") for name in printed)
 
 
 def test_failed_second_simulation(tmp_path, capsys, monkeypatch):
     run_folder(tmp_path)
     monkeypatch.setattr(start_up, "diode_line", lambda index, junction, size: f"xj{index} j{index} 0 nokit_diode")
-    status, printed, _, error = run_main(tmp_path, capsys)
+    status, printed, _, error = run_report(tmp_path, capsys)
     assert status == 1
     assert "simulation failed" in error
     assert not any(name.endswith("_pa") for name in printed)
+
+
+# Command, as signoff starts it for one corner
+
+def command_folder(folder, netlist=None, header=None):
+    """Files and settings of one command run at tt, with ngspice reading the kit's start-up file."""
+    run = folder / "run"
+    run.mkdir()
+    (run / "cells.spice").write_text(OWN.read_text() if netlist is None else netlist)
+    lines = spice.kit_header("tt", CORNER) if header is None else header
+    (run / "header.spice").write_text("\n".join(lines) + "\n")
+    init = folder / "spice"
+    init.mkdir()
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", init / ".spiceinit")
+    settings = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_VDD=str(SUPPLY), SIGNOFF_TEMP=str(TEMPERATURE),
+                    SIGNOFF_HEADER=str(run / "header.spice"), SIGNOFF_NETLIST=str(run / "cells.spice"),
+                    SIGNOFF_CORNER="tt", SPICE_USERINIT_DIR=str(init), PDK="ihp-sg13g2")
+    return run, settings
+
+
+def run_command(settings, capsys, bench=DECK, layouts=LAYOUTS):
+    status = start_up.main([str(bench), "--layouts", str(layouts)], settings)
+    output = capsys.readouterr()
+    return status, printed_figures(output), output.out, output.err
+
+
+def test_command_runs_the_bench_on_the_swapped_netlist(tmp_path, capsys):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
+    run, settings = command_folder(tmp_path)
+    status, printed, out, _ = run_command(settings, capsys)
+    assert status == 0
+    names = {f"{CELL}_{level}_y_error_pct" for level in start_up.LEVELS}
+    names |= {f"{CELL}_low_p_from_vss_v", f"{CELL}_high_n_from_vdd_v", f"{CELL}_high_p_level_v"}
+    names |= {f"{CELL}_{level}_{pocket}_forward_{phase}_{unit}" for level in start_up.LEVELS
+              for pocket in ("p", "n") for phase in start_up.PHASES for unit in ("v", "pa")}
+    assert set(printed) == names
+    assert printed[f"{CELL}_low_y_error_pct"] < 5 and printed[f"{CELL}_high_y_error_pct"] < 5
+
+    # Check the elements against the drawn pockets and the deck against the header
+    drawn = pockets.drawn(LAYOUTS / f"{CELL}.gds", CELL)
+    netlist = (run / start_up.NETLIST).read_text().splitlines()
+    assert f"XCJP p VDD VSS isolbox {drawn['p'].element()}" in netlist
+    assert f"XCJN n VSS ddnwpsub {drawn['n'].element()}" in netlist
+    deck = (run / start_up.RUN_DECK).read_text().splitlines()
+    assert deck[0] == "start_up"
+    assert deck[1:deck.index(f".include {start_up.NETLIST}")] == (run / "header.spice").read_text().splitlines()
+
+
+def test_command_without_a_capacitor(tmp_path, capsys):
+    run, settings = command_folder(tmp_path, netlist=own_lines({"CJN": None}))
+    status, printed, _, error = run_command(settings, capsys)
+    assert status == 1 and not printed
+    assert "no CJN in bsdrv_4" in error
+    assert not (run / start_up.RUN_LOG).exists()
+
+
+def test_command_whose_simulation_fails(tmp_path, capsys):
+    header = [".lib /nonexistent/nokit.lib mos_tt", ".temp 25", ".param vdd=1.5"]
+    run, settings = command_folder(tmp_path, header=header)
+    status, printed, _, error = run_command(settings, capsys)
+    assert status == 1 and not printed
+    assert "ngspice" in error and start_up.RUN_LOG in error
+
+
+def test_command_whose_simulation_reports_an_error(tmp_path, capsys):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text("#!/bin/sh\necho 'Error: no such vector v(xbsdrv_4.pp)'\nexit 0\n")
+    (tools / "ngspice").chmod(0o755)
+    run, settings = command_folder(tmp_path)
+    settings["PATH"] = f"{tools}:{settings['PATH']}"
+    status, printed, _, error = run_command(settings, capsys)
+    assert status == 1 and not printed
+    assert "ngspice reported 'Error: no such vector v(xbsdrv_4.pp)'" in error
+
+
+def test_command_whose_measurement_fails(tmp_path, capsys):
+    bench = tmp_path / "start_up.sp"
+    bench.write_text(DECK.read_text().replace("tran 1n 3u 0 2n uic", "tran 1n 1.5u 0 2n uic"))
+    run, settings = command_folder(tmp_path)
+    status, printed, _, error = run_command(settings, capsys, bench=bench)
+    assert status == 1 and not printed
+    assert "not over 1 us" in error
+
+
+def test_command_without_the_layout(tmp_path, capsys):
+    run, settings = command_folder(tmp_path)
+    status, _, _, error = run_command(settings, capsys, layouts=tmp_path / "nokit")
+    assert status == 1
+    assert "bsdrv_4.gds: no such file" in error
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_missing_setting(tmp_path, capsys, name):
+    run, settings = command_folder(tmp_path)
+    del settings[name]
+    status, _, _, error = run_command(settings, capsys)
+    assert status == 1
+    assert name in error
+
+
+@pytest.mark.parametrize("name", ["header.spice", "cells.spice"])
+def test_missing_file_of_a_setting(tmp_path, capsys, name):
+    run, settings = command_folder(tmp_path)
+    (run / name).unlink()
+    status, _, _, error = run_command(settings, capsys)
+    assert status == 1
+    assert name in error and "No such file" in error
+
+
+def test_garbled_temperature(tmp_path, capsys):
+    run, settings = command_folder(tmp_path)
+    settings["SIGNOFF_TEMP"] = "25C"
+    status, _, _, error = run_command(settings, capsys)
+    assert status == 1
+    assert "SIGNOFF_TEMP is not a number" in error
