@@ -435,8 +435,7 @@ the die never goes. The start-up bench shows what a real power-up leaves
 instead.
 
 ``benches/start_up.sp`` ramps each bootstrapped driver's supply from 0 V to
-VDD in 1 us and then holds it for 2 us. The driver drives its own rcload and
-carries the driver bench's pocket junction elements at their drawn sizes. The
+VDD in 1 us and then holds it for 2 us. The driver drives its own rcload. The
 bench runs twice, once with A held low and once with A following the supply.
 Every node starts at 0 V (``uic``), so ngspice solves no operating point. In
 the run below, Y, P with A low and N with A high settle within 1 mV of their
@@ -446,9 +445,24 @@ clamp is then diode-connected (MN4 with A high, MP4 with A low). It still
 moves 4 to 23 mV towards its rail over the last microsecond, so a longer hold
 would read it closer to its rail, never farther from it.
 
-``python3 -m pokick.start_up`` is the bench's post script. It prints these
-figures for each driver, where LEVEL is ``low`` or ``high`` and POCKET is ``p``
-or ``n``.
+The bench is a signoff command bench, ``python3 -m pokick.start_up
+benches/start_up.sp --layouts build/gds``, which signoff starts once for each
+corner and each temperature that a row's ``at`` names, with bsdrv_4 and rcload
+in ``$SIGNOFF_NETLIST``. The driver's own netlist stands for its pocket
+junctions with two capacitors, ``CJP`` and ``CJN``, sized for the swing of a
+boosted node. At 0 V a junction holds about 1.5 times that capacitance, and
+the ramp couples into the pocket through it. The command therefore copies
+the netlist to ``junctions.spice`` in the run's folder and replaces, inside the
+driver's subcircuit, ``CJP`` with the kit's ``isolbox`` on P, VDD and VSS, and
+``CJN`` with a ``ddnwpsub`` on N and VSS. Both take the outer sizes of the
+pockets in ``build/gds/CELL.gds``. The command then writes ``run.sp`` from the
+bench's title, ``$SIGNOFF_HEADER``, an include of the copy and the rest of the
+bench, runs ngspice with one thread in ``$SIGNOFF_DIR`` and measures the two
+waveform files. The bench itself adds no well element, and the command
+refuses one that does.
+
+The command prints these figures for each driver, where LEVEL is ``low`` or
+``high`` and POCKET is ``p`` or ``n``.
 
 ========================================  =============================================================
 Figure                                    Definition
@@ -468,30 +482,36 @@ The P pocket's junctions are P above VSS and P above PP, the two of the driver
 bench's forward-bias figure, and P above VDD, the isolbox's p-well over its
 ring. The N pocket's are VDD above N and NN above N, as in the driver bench,
 and VSS above N, the pocket's NWell over the substrate. For each worst point
-the post script also prints a line that names the junction, the moment and
-the diode's size.
+the command also prints a line that names the junction, the moment and the
+diode's size.
 
-For each worst point the post script runs a second ngspice simulation of the
-kit's diode at that voltage and the corner's temperature. The P pocket's
-device junctions use ``dantenna`` (n+ in a p-well) and the N pocket's
-``dpantenna`` (p+ in an n-well), from the kit's ``diodes.lib``, sized from
-the area and perimeter of the diffusions on that junction in the run's
-netlist, with four corners to each diffusion. A schematic netlist gives no
-diffusion sizes, so there the post script takes the estimate that the kit's
-device model makes from w and ng. The well junctions use the kit's ``dpwdnw``
-and ``ddnwpsub`` at the sizes of the bench's elements. ngspice puts a gmin of
-1 pA/V across every diode, more than a junction's own current at -40 C, so the
-second simulation sets it far lower. The kit states that these diode models
-are fitted for the reverse direction, so a forward current here gives only
-its order of size. ``tests/test_start_up.py`` holds one such current, P above
-VSS by 0.5 V across MN4's drain at -40 C, within 0.8 to 1.25 of the diode
-equation with the model's diffusion and recombination terms.
+For each worst point the command runs a second ngspice simulation of the kit's
+diode at that voltage and the corner's temperature. The P pocket's device
+junctions use ``dantenna`` (n+ in a p-well) and the N pocket's ``dpantenna``
+(p+ in an n-well), from the kit's ``diodes.lib``, sized from the area and
+perimeter of the diffusions on that junction in the run's netlist, with four
+corners to each diffusion. A device line without diffusion sizes gets the
+estimate that the kit's device model makes from w and ng. The well junctions
+use the kit's ``dpwdnw`` and ``ddnwpsub`` at the sizes of the elements in the
+copy that ran. ngspice puts a gmin of 1 pA/V across every diode, more than a
+junction's own current at -40 C, so the second simulation sets it far lower.
+The kit states that these diode models are fitted for the reverse direction,
+so a forward current here gives only its order of size.
+``tests/test_start_up.py`` holds one such current, P above VSS by 0.5 V across
+MN4's drain at -40 C, within 0.8 to 1.25 of the diode equation with the
+model's diffusion and recombination terms.
 
-The post script fails if the supply never reaches 99% of VDD, if a node does
-not start at 0 V, if A is not at the level that the file names, if the hold
-after that point lasts 1 us or less, or if Y or the clamped node moves by more
-than 1% of VDD over the last microsecond. A missing or garbled waveform file
-or column, and a failed second simulation, fail it too.
+The command exits non-zero if the swap does not find exactly one ``CJP``
+between P and VDD and one ``CJN`` between N and VSS in the driver's
+subcircuit, if the netlist lacks that subcircuit or its VDD or VSS port, if a
+setting, the header, the netlist or the layout is missing, or if ngspice ends
+with an error. It does the same if the supply never reaches 99% of VDD, if a
+node does not start at 0 V, if A is not at the level that the file names, if
+the hold after that point lasts 1 us or less, or if Y or the clamped node
+moves by more than 1% of VDD over the last microsecond. A missing or garbled
+waveform file or column, and a failed second simulation, fail it too. A
+schematic netlist carries no ``CJP`` or ``CJN``, so the bench does not run
+with ``--schematic``.
 
 These rows of ``signoff/boot15.toml`` judge the figures at every corner, and
 the forward-bias rows and P's level with A high at -40 C, 25 C and 125 C as
@@ -507,8 +527,8 @@ Row                                             Figure                          
 ``bsdrv_4_start_LEVEL_POCKET_forward_PHASE``    ``bsdrv_4_LEVEL_POCKET_forward_PHASE_v``    0.4 V
 ==============================================  ==========================================  ======
 
-The tables come from one whole ``signoff run signoff/boot15.toml``, the one
-that added these rows, on the extracted netlist. The first holds the runs
+The tables come from ``signoff run signoff/boot15.toml --only spec`` with the
+command bench on bsdrv_4's own netlist. The first holds the runs
 with A low and the second those with A high. Y is Y's distance from A in % of
 VDD, and P (A low) and N (A high) are the clamped node's distance from its
 rail. Each pocket column gives the largest forward bias in V and its current
@@ -566,9 +586,6 @@ limits stay at 0.4 V: ``bsdrv_4_start_low_p_forward_ramp``,
 ``bsdrv_4_start_low_n_forward_ramp``, ``bsdrv_4_start_low_n_forward_after``,
 ``bsdrv_4_start_high_p_forward_ramp``, ``bsdrv_4_start_high_p_forward_after``
 and ``bsdrv_4_start_high_p_level``. The other seven pass.
-``signoff sim signoff/boot15.toml start_up --corner tt --schematic`` gives P
-0.420 V (A low) and 0.424 V (A high) above VSS during the ramp at tt on the
-schematic, against the design review's 0.405 V and 0.419 V into an ideal load.
 
 Peak supply
 -----------

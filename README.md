@@ -21,7 +21,7 @@ The row and its numbers are described in `doc/row.rst`, the cells, their sizes a
 
 The EDA tools and the kit are prerequisites of the machine, which you install yourself: `klayout` (0.30), `magic`, `netgen`, `ngspice`, `openroad`, `yosys`, `sta`, `make`, Python 3.11 with pip and `signoff`, the project's sign-off command, on the PATH, OpenROAD-flow-scripts with its `flow` folder in `$FLOW_HOME` (the Makefile defaults it to `/opt/orfs/flow`), and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
-The Python packages need no step of yours. Before it runs any Python, `make` checks the versions pinned in `requirements.txt` and installs those that the interpreter lacks into `build/python/`, a folder of the clone that needs neither root nor a HOME. Every recipe, and every post script that signoff starts from one, finds them there through `PYTHONPATH`. Set `PYTHON` to use another interpreter than `python3`.
+The Python packages need no step of yours. Before it runs any Python, `make` checks the versions pinned in `requirements.txt` and installs those that the interpreter lacks into `build/python/`, a folder of the clone that needs neither root nor a HOME. Every recipe, and every post script and bench command that signoff starts from one, finds them there through `PYTHONPATH`. Set `PYTHON` to use another interpreter than `python3`.
 
 Two commands do the work.
 
@@ -48,7 +48,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `block/common/` | the flow settings and scripts that both blocks share, and the tie offsets that the block check reads |
 | `lef/` | generated LEF views, committed |
 | `lib/` | generated Liberty files, `hv33_tt.lib`, `hv33_ss.lib`, `boot15_tt.lib`, `boot15_ss.lib` and `boot15_ff.lib`, committed |
-| `pokick/` | Python drivers: the LEF writer, the row checks, the characteriser with its Liberty and Verilog writers, the fanout and kit comparisons, the block's netlist writer and checks, the row deck's driver, the post scripts of the driver, start-up, device-count and rcload benches, the pinned package installer, the driver bench's run on a faulty extraction, the energy comparison that stands in for signoff's, and the peak supply study |
+| `pokick/` | Python drivers: the LEF writer, the row checks, the characteriser with its Liberty and Verilog writers, the fanout and kit comparisons, the block's netlist writer and checks, the row deck's driver, the post scripts of the driver and rcload benches, the commands of the start-up and device-count benches, the pinned package installer, the driver bench's run on a faulty extraction, the energy comparison that stands in for signoff's, and the peak supply study |
 | `benches/` | SPICE benches, among them `drivers.sp`, `start_up.sp` and `rcload.sp` |
 | `decks/` | the project's own KLayout Ruby deck, `hvrow.drc`, for the rules that the kit's decks leave to the row |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
