@@ -213,7 +213,7 @@ driver-tables: | packages
 		--schematic $(SCHEMATIC_RUN) --schematic-run "signoff sim signoff/boot15.toml drivers --schematic" \
 		--out doc/driver_figures.rst
 	$(PYTHON) -m pokick.datasheet bsdrv_4 $(DRIVER_RUN) --run "signoff run signoff/boot15.toml" \
-		--state "The cell is drawn, and every figure here comes from its extracted netlist with the pocket junctions that the driver bench adds at their drawn sizes." \
+		--state "The cell is drawn, and every figure here comes from its own netlist, the extracted layout with the pocket junctions as the capacitors CJP and CJN." \
 		--out cells/bsdrv_4/datasheet.md
 
 # Supply at which each of bsdrv_4's peaks reaches 3.3 V, on the extracted netlist, with

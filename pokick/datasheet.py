@@ -120,7 +120,7 @@ def render(cell, folder, run, state, peak_supply, peak_supply_run, lib_folder="l
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     lines += figure_rows(cell, found)
-    lines += ["", f"Figures from `{run}`, with the pocket junctions that Liberty lacks. A rise or fall follows an "
+    lines += ["", f"Figures from `{run}`, on the same netlist as Liberty. A rise or fall follows an "
               "opposite edge 50 ns before, and a first rise or fall leaves the DC state, as after a long hold.",
               "",
               "## Liberty",
@@ -128,8 +128,8 @@ def render(cell, folder, run, state, peak_supply, peak_supply_run, lib_folder="l
               f"From `lib/boot15_CORNER.lib`, at {LIBERTY_SLEW_NS} ns of input slew and {LIBERTY_LOAD_PF} pF. "
               "Each edge was characterised after an opposite edge and from the DC state, and each delay and output "
               "slew is the slower of the two. The switching energy is that of an edge after an opposite edge. "
-              "The netlist is the extracted one without the pocket junctions, so these delays are shorter than the "
-              "drawn cell's.",
+              "The netlist is the cell's own, the extracted layout with the pocket junctions as the capacitors "
+              "CJP and CJN.",
               "",
               "| corner | input capacitance (fF) | rise (ns) | fall (ns) | leakage (pW) |",
               "|---|---|---|---|---|"]
