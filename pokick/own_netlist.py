@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from pokick import config as configuration
 from pokick import drivers, measure, pockets, spice
 from pokick.characterise import CharacteriseError, control_lines, read_corners, run_ngspice
 from pokick.measure import MeasureError
@@ -19,6 +20,10 @@ BENCH = Path(__file__).resolve().parent.parent / "benches/drivers.sp"
 # netlist and the kit's junction elements
 DELAY_AGREEMENT = 0.03
 K_AGREEMENT = 0.02
+
+# The droop row, judged on the own netlist by signoff and with the kit's elements here
+DROOP_ROW = "bsdrv_4_droop"
+DROOP_FIGURE = "bsdrv_4_droop_mv_per_us"
 
 # Each junction's capacitor: the boosted net, the rail on its other side, and the kit's element
 JUNCTIONS = {
@@ -230,6 +235,7 @@ def bench_figures(folder, deck, cell, supply):
         run = drivers.read_run(Path(folder) / f"drivers_{cell}.txt", supply)
         figures = drivers.delays(run)
         figures.update(drivers.boost_ratios(run))
+        figures["droop_mv_per_us"] = drivers.droop(run)["droop_mv_per_us"]
     except (CharacteriseError, MeasureError) as error:
         raise OwnNetlistError(f"{folder}: {error}") from None
     return figures
@@ -281,13 +287,26 @@ def compare(config, cell, gds, work, own, corner_names, extracted="build/extract
     return results
 
 
+def droop_limit(config):
+    """The droop row's bound, which the kit's elements must meet too, since CJP and CJN carry no leakage."""
+    try:
+        row = configuration.spec_row(config, DROOP_ROW, f"drivers.{DROOP_FIGURE}")
+    except configuration.ConfigError as error:
+        raise OwnNetlistError(str(error)) from None
+    if not isinstance(row.get("max"), (int, float)) or isinstance(row.get("max"), bool):
+        raise OwnNetlistError(f"{config}: [[spec]] {DROOP_ROW} has no numeric max")
+    return row["max"]
+
+
 def compare_lines(results):
-    lines = ["corner figure    elements  own       departure"]
+    lines = ["corner figure            elements  own       departure"]
     for name, (with_elements, own, found) in results.items():
         for figure, (departure, within) in found.items():
             shown = f"{departure:+.2%}" if figure.endswith("_ns") else f"{departure:+.4f}"
-            lines.append(f"{name:6} {figure:9} {with_elements[figure]:<9.4g} {own[figure]:<9.4g} {shown}"
+            lines.append(f"{name:6} {figure:17} {with_elements[figure]:<9.4g} {own[figure]:<9.4g} {shown}"
                          + ("" if within else "  outside"))
+        lines.append(f"{name:6} {'droop_mv_per_us':17} {with_elements['droop_mv_per_us']:<9.4g} "
+                     f"{own['droop_mv_per_us']:<9.4g} not compared")
     return lines
 
 
@@ -317,10 +336,18 @@ def main(argv=None):
         print(line)
     failed = [f"{name} {figure}" for name, (*_, found) in results.items()
               for figure, (_, within) in found.items() if not within]
+    try:
+        limit = droop_limit(arguments.config)
+    except OwnNetlistError as error:
+        print(f"own_netlist: error: {error}", file=sys.stderr)
+        return 1
+    failed += [f"{name} droop with the kit's elements" for name, (with_elements, *_) in results.items()
+               if with_elements["droop_mv_per_us"] > limit]
     if failed:
         print(f"own_netlist: FAIL outside {DELAY_AGREEMENT:.0%} on delay or {K_AGREEMENT} on k: {', '.join(failed)}")
         return 1
-    print(f"own_netlist: PASS within {DELAY_AGREEMENT:.0%} on delay and {K_AGREEMENT} on k")
+    print(f"own_netlist: PASS within {DELAY_AGREEMENT:.0%} on delay and {K_AGREEMENT} on k, and the droop "
+          f"with the kit's elements within {DROOP_ROW}'s {limit:g} mV/us")
     return 0
 
 

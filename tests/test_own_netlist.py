@@ -152,6 +152,29 @@ def test_own_netlist_matches_the_kit_elements(corner):
         assert own[figure] == pytest.approx(with_elements[figure], abs=own_netlist.K_AGREEMENT)
     assert all(within for _, within in found.values())
 
+    # Hold the droop with the kit's elements to the row, since CJP and CJN carry no reverse leakage
+    limit = own_netlist.droop_limit(CONFIG)
+    print(f"droop with the kit's elements {with_elements['droop_mv_per_us']:.3g} mV/us, on the own netlist "
+          f"{own['droop_mv_per_us']:.3g} mV/us, row at most {limit:g}")
+    assert with_elements["droop_mv_per_us"] <= limit
+
+
+def test_droop_limit_is_the_rows(tmp_path):
+    assert own_netlist.droop_limit(CONFIG) == 5
+
+
+@pytest.mark.parametrize("row, message", [
+    ("", "0 \\[\\[spec\\]\\] rows named bsdrv_4_droop"),
+    ('[[spec]]\nname = "bsdrv_4_droop"\nfigure = "drivers.bsdrv_4_droop_mv_per_us"\nmax = "5"\n', "no numeric max"),
+    ('[[spec]]\nname = "bsdrv_4_droop"\nfigure = "drivers.bsdrv_4_droop_mv_per_us"\nmin = 1\n', "no numeric max"),
+    ('[[spec]]\nname = "bsdrv_4_droop"\nfigure = "drivers.other"\nmax = 5\n', "judges drivers.other"),
+])
+def test_droop_limit_refuses_a_garbled_row(tmp_path, row, message):
+    config = tmp_path / "config.toml"
+    config.write_text(row)
+    with pytest.raises(OwnNetlistError, match=message):
+        own_netlist.droop_limit(config)
+
 
 def test_bench_deck_adds_elements_to_every_instance():
     sizes_drawn = {"p": pockets.Pocket(14.29, 6.66), "n": pockets.Pocket(12.51, 3.46)}
