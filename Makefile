@@ -35,7 +35,7 @@ BOOT15_BUILT_VERILOG := $(foreach cell,$(BOOT15_CELLS),build/cells/$(cell)/$(cel
 # Print how long each target took
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all packages cells lef lib verilog block block-hv33 block-boot15 block-tables signoff signoff-hv33 signoff-boot15 fault-bench cycle-energy peak-supply test sizing driver-sizing driver-tables fanout compare clean
+.PHONY: all packages cells own lef lib verilog block block-hv33 block-boot15 block-tables signoff signoff-hv33 signoff-boot15 fault-bench cycle-energy peak-supply test sizing driver-sizing driver-tables fanout compare clean
 .DELETE_ON_ERROR:
 
 all: signoff fault-bench cycle-energy
@@ -75,6 +75,20 @@ OWN := build/own/bsdrv_4.spice
 build/own/%.spice: build/gds/%.gds cells/$$*/$$*.cdl build/gds/rcload.gds signoff/boot15.toml pokick/own_netlist.py pokick/pockets.py pokick/spice.py | packages
 	@mkdir -p $(@D)
 	$(call TIMED,$(PYTHON) -m pokick.own_netlist signoff/boot15.toml $* --gds $< --work build/own/$* --out $@)
+
+own: $(OWN)
+
+# Magic's flat extraction of bsdrv_4 with the own netlist's two junction capacitors, for the
+# fault bench. Build the own netlist and signoff's extracted netlists first only where they are
+# missing, as on a clean clone: make remakes an order-only prerequisite that is out of date, and
+# in a fault's copy the patched layout is newer than both while signoff extract refuses it
+FAULT_NETLIST := build/fault_bench/bsdrv_4.spice
+if_missing = $(if $(wildcard $(1)),,$(1))
+
+build/fault_bench/%.spice: build/gds/%.gds cells/$$*/$$*.cdl layout/extract.tcl pokick/fault_netlist.py pokick/pockets.py $$(wildcard build/own/$$*.json) | $$(call if_missing,build/own/$$*.spice) packages
+	@mkdir -p $(@D)
+	$(call TIMED,$(PYTHON) -m pokick.fault_netlist $* --gds $< --schematic cells/$*/$*.cdl --own build/own/$*.json \
+		--work build/fault_bench/magic --out $@)
 
 # Extracted netlists, the ones that signoff simulates; both configurations write the
 # same netlist of a cell that they share, and boot15 copies bsdrv_4's own
@@ -174,13 +188,13 @@ signoff-hv33: cells block-hv33 $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG) | pack
 signoff-boot15: cells block-boot15 $(BUILT_LEF) $(BOOT15_BUILT_LIB) $(BOOT15_BUILT_VERILOG) | signoff-hv33 packages
 	$(call TIMED,signoff run signoff/boot15.toml)
 
-# Driver bench on the faulty extraction of cn_contact_cut_boost, whose inner nets signoff
-# can't probe, from the artefacts of the boot15 run
-fault-bench: signoff-boot15 | packages
-	$(call TIMED,$(PYTHON) -m pokick.fault_bench build/signoff/boot15/netlists/bsdrv_4.spice \
-		build/signoff/boot15/faults/cn_contact_cut_boost/run/netlists/bsdrv_4.spice --cell bsdrv_4 \
-		--runs $(DRIVER_RUN) --corners $(CORNERS) --config signoff/boot15.toml --spec bsdrv_4_n_boost_ratio \
-		--fault cn_contact_cut_boost --figure n_k --out build/fault_bench/cn_contact_cut_boost)
+# The N side's boost row of the driver bench on that netlist, which must hold on the clean
+# layout and break in the copy of the C_N contact fault
+fault-bench: $(FAULT_NETLIST) | $(call if_missing,build/extracted/stamp) packages
+	$(call TIMED,$(PYTHON) -m pokick.fault_bench $(FAULT_NETLIST) --cell bsdrv_4 --schematic cells/bsdrv_4/bsdrv_4.cdl \
+		--own build/own/bsdrv_4.json --cells build/extracted/buf_4.spice build/extracted/rcload.spice \
+		--bench benches/drivers.sp --config signoff/boot15.toml --spec bsdrv_4_n_boost_ratio --figure n_k \
+		--out build/fault_bench/drivers)
 
 # bsdrv_4's switching energy in Liberty against the driver bench of the boot15 run,
 # standing in for signoff's energy item, whose deck starts each edge from the DC state

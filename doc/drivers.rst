@@ -612,16 +612,35 @@ cuts ThickGateOx from a gate of inv_1, which fails lvs and the row deck's
 ``hvrow_thickgateox`` row in ``signoff run signoff/hv33.toml``.
 ``tests/faults/cn_contact_cut.patch`` leaves out the contact cut on C_N's gate
 poly, so C_N no longer joins INB. It fails lvs in ``signoff run
-signoff/boot15.toml``. Its second half, the N side's k, is one that signoff
-can't judge, because it names the nets of an extraction that fails LVS after
-their positions and the bench finds no ``xbsdrv_4.inb``. ``make fault-bench``
-stands in. ``python3 -m pokick.fault_bench`` names the faulty extraction's nets
-after the good one's by their devices, runs the driver bench on it at tt and
-ss and holds k to the row's limit. In the run of ``make`` it reads k of
--0.177 at tt and -0.156 at ss on the N side, so the row fails and the fault is
-caught. C_N's floating gate gives ngspice no DC path, so ngspice's transient
-operating point sets the gate's start voltage, and the stand-in adds nothing
-to the netlist to give it one.
+signoff/boot15.toml``. Its second half, the N side's k, never reaches
+signoff's benches, because signoff signs bsdrv_4 off on the own netlist, which
+must match the schematic, and ``signoff extract`` refuses the faulty layout.
+The faults check therefore runs ``make fault-bench`` as a command fault and
+looks for the line ``fault_bench: [[spec]] bsdrv_4_n_boost_ratio is broken``.
+``layout/extract.tcl`` extracts the layout flat with Magic, and INB, P, PP, N
+and NN keep the names of their labels even where LVS fails.
+``python3 -m pokick.fault_netlist`` puts the ports in the schematic's order
+and adds ``CJP`` and ``CJN`` at the own netlist's values, after checking that
+its pocket sizes are the drawn ones. ``python3 -m pokick.fault_bench`` then
+runs ``benches/drivers.sp`` on that netlist at every corner of
+``bsdrv_4_n_boost_ratio`` and holds k to the row's limit. A run that fails
+prints an error and never that line, so signoff counts no crash as a catch.
+On the driver bench without the kit's junction elements, k of the N side is as
+follows.
+
+======  ===============  ======================
+Corner  k, clean layout  k, C_N's contact cut
+======  ===============  ======================
+tt      0.551            -0.188
+ss      0.541            -0.165
+ff      0.560            -0.180
+======  ===============  ======================
+
+In the fault's copy ``make`` takes the own netlist as the clean layout left
+it, so the two capacitors keep their clean values. C_N's
+floating gate gives ngspice no DC path, so ngspice's transient operating point
+sets the gate's start voltage, and nothing is added to the netlist to give it
+one.
 
 ``tests/faults/mn4_gate_on_inb.patch`` puts MN4's gate on INB, as in
 Fig. 1(a), in the schematic and the layout alike. In the layout, MN4's gate
@@ -645,8 +664,9 @@ ss      -0.51            60.5
 
 The same run also misses the P side's k, 0.452 at ff, and its step and level
 ratios, because MN4 now conducts while INB swings. In ``signoff run
-signoff/boot15.toml`` the faults check plants the patch, runs ``make cells``
-and judges ``bsdrv_4_droop`` alone. The row fails at tt and ss, so the fault is
+signoff/boot15.toml`` the faults check plants the patch, runs ``make cells
+own``, so that the own netlist follows the patched cell, and judges
+``bsdrv_4_droop`` alone. The row fails at tt and ss, so the fault is
 caught, about 28 s after the patch is applied.
 
 Two more faults test the peak rows, at the ff supplies of the table in "Peak

@@ -14,6 +14,13 @@ temp = 125
 name = "drv_n_boost_ratio"
 figure = "drivers.drv_n_k"
 min = 0.5
+corners = ["tt"]
+reason = "one corner keeps the tests short"
+
+[[spec]]
+name = "drv_n_boost_everywhere"
+figure = "drivers.drv_n_k"
+min = 0.5
 
 [[spec]]
 name = "drv_n_step_sharing"
@@ -22,27 +29,26 @@ min = 0.8
 max = 1.25
 
 [[spec]]
-name = "drv_droop"
-figure = "drivers.drv_droop_mv_per_us"
-max = 5
-corners = ["tt"]
-
-[[spec]]
 name = "drv_devices"
 figure = "devices.drv"
 
-[[fault]]
-name = "cn_contact_cut_boost"
-fails = "spec:drv_n_boost_ratio"
+[[spec]]
+name = "drv_n_boost_unlimited"
+figure = "drivers.drv_n_k"
 
-[[fault]]
-name = "cn_contact_cut"
-fails = "lvs"
+[[spec]]
+name = "drv_n_boost_text"
+figure = "drivers.drv_n_k"
+min = "0.5"
 
-[[fault]]
-name = "droop_fault"
-fails = "spec:drv_droop"
+[[spec]]
+name = "drv_n_boost_swept"
+figure = "drivers.drv_n_k"
+min = 0.5
+at = { temp = [-40, 125] }
 
-[[fault]]
-name = "devices_fault"
-fails = "spec:drv_devices"
+[[spec]]
+name = "drv_n_boost_fast"
+figure = "drivers.drv_n_k"
+min = 0.5
+corners = ["tt", "ff"]

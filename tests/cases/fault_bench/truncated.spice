@@ -1,5 +1,24 @@
-* drv cut off before its end
+* drv, a test driver: the kit's inverter to INB, ideal boost capacitors and an ideal output stage
+
 .subckt drv A Y VDD VSS
-X0 net_2_02 A VSS VSS sg13_hv_nmos ad=0.34p pd=2.68u w=1u l=0.6u
-X1 net_2_02 A VDD VDD sg13_hv_pmos ad=0.68p pd=4.68u w=2u l=0.5u
-X2 well_8_97 net_2_02 well_8_97
+XMN0 INB A VSS VSS sg13_hv_nmos w=1.0u l=0.6u ng=1
+XMP0 INB A VDD VDD sg13_hv_pmos w=2.0u l=0.5u ng=1
+
+* P side, precharged to VSS through 1 GOhm
+CCP INB P 100f
+CPAR_P P VSS 30f
+RP P VSS 1g
+RPP P PP 1
+
+* N side, precharged to VDD through 1 GOhm
+CCN INB N 100f
+CPAR_N N VSS 30f
+RN N VDD 1g
+RNN N NN 1
+
+* Output stage, Y following A
+EY YD VSS A VSS 1
+RY YD Y 100
+
+CJP P VDD 40f
+CJN N VSS 15f

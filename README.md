@@ -30,7 +30,7 @@ Two commands do the work.
 | `make` | draws every cell into `build/gds/`, writes the LEF views into `build/lef/`, characterises the extracted cells into `build/lib/`, writes their Verilog models into `build/cells/`, routes the hv33 and boot15 blocks into `build/block/hv33/` and `build/block/boot15/`, runs `signoff run signoff/hv33.toml` and `signoff run signoff/boot15.toml`, and then `make fault-bench` and `make cycle-energy` |
 | `make test` | runs the tests in `tests/`, which read the routed blocks and the last boot15 sign-off run, so it routes the blocks and signs off first where no run has left them |
 
-`make lef`, `make lib` and `make verilog` copy the rebuilt LEF views, Liberty files and Verilog models into `lef/`, `lib/` and `cells/` for committing. Signoff compares the committed views with the ones it has just seen built. `make block` routes both blocks without signing them off, `make block-hv33` and `make block-boot15` route one, and `make block-tables` writes the tables of `doc/block.rst` from their last runs. `make sizing` runs the schematic sizing bench of the unit inverter, `make driver-sizing` the sizing sweep of bsdrv_4, `make driver-tables` writes the driver tables of `doc/drivers.rst` and the draft datasheet of bsdrv_4 from the last boot15 run and a run on the schematic, `make fault-bench` runs the driver bench on the faulty extraction of the C_N contact fault, whose inner nets signoff can't probe, `make cycle-energy` holds bsdrv_4's Liberty energy to the driver bench's, where signoff's own energy item starts from the DC state, `make peak-supply` sweeps the supply of bsdrv_4's extracted netlist to find where each peak reaches 3.3 V and writes the peak figures of `doc/drivers.rst` and the two peak fault patches (219 s on 2 cores, so it is not part of `make`), `make fanout` the fanout-of-4 delay of inv_1 on its extracted and schematic netlists, and `make compare` sets inv_1 and buf_4 beside the kit's cells. CI runs `.ci/run`, which installs `make` and `patch` from Debian, prints `signoff/pending`, runs `make block` and `make` with the time of each, and then `make test`.
+`make lef`, `make lib` and `make verilog` copy the rebuilt LEF views, Liberty files and Verilog models into `lef/`, `lib/` and `cells/` for committing. Signoff compares the committed views with the ones it has just seen built. `make block` routes both blocks without signing them off, `make block-hv33` and `make block-boot15` route one, and `make block-tables` writes the tables of `doc/block.rst` from their last runs. `make sizing` runs the schematic sizing bench of the unit inverter, `make driver-sizing` the sizing sweep of bsdrv_4, `make driver-tables` writes the driver tables of `doc/drivers.rst` and the draft datasheet of bsdrv_4 from the last boot15 run and a run on the schematic, `make own` writes bsdrv_4's own netlist, signoff's extraction with its pocket junctions as two capacitors, `make fault-bench` extracts bsdrv_4 with Magic, adds the own netlist's two capacitors and runs the driver bench on it at every corner of the N side's boost row, which must hold here and break in the copy of the C_N contact fault, `make cycle-energy` holds bsdrv_4's Liberty energy to the driver bench's, where signoff's own energy item starts from the DC state, `make peak-supply` sweeps the supply of bsdrv_4's extracted netlist to find where each peak reaches 3.3 V and writes the peak figures of `doc/drivers.rst` and the two peak fault patches (219 s on 2 cores, so it is not part of `make`), `make fanout` the fanout-of-4 delay of inv_1 on its extracted and schematic netlists, and `make compare` sets inv_1 and buf_4 beside the kit's cells. CI runs `.ci/run`, which installs `make` and `patch` from Debian, prints `signoff/pending`, runs `make block` and `make` with the time of each, and then `make test`.
 
 ## Sign-off
 
@@ -41,6 +41,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | path | content |
 |---|---|
 | `layout/row.rb` | the row template and the PCell wrappers that every cell macro loads |
+| `layout/extract.tcl` | the Magic script of the fault bench's flat extraction |
 | `cells/CELL/` | a cell's CDL schematic, its KLayout Ruby layout macro and its generated Verilog model |
 | `cells/hv33.toml`, `cells/boot15.toml` | the cell functions and index grids of each configuration's characterisation |
 | `cells/bsdrv_4/datasheet.md` | the draft datasheet of bsdrv_4, generated |
@@ -48,7 +49,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `block/common/` | the flow settings and scripts that both blocks share, and the tie offsets that the block check reads |
 | `lef/` | generated LEF views, committed |
 | `lib/` | generated Liberty files, `hv33_tt.lib`, `hv33_ss.lib`, `boot15_tt.lib`, `boot15_ss.lib` and `boot15_ff.lib`, committed |
-| `pokick/` | Python drivers: the LEF writer, the row checks, the characteriser with its Liberty and Verilog writers, the fanout and kit comparisons, the block's netlist writer and checks, the row deck's driver, the post scripts of the driver, start-up, device-count and rcload benches, the pinned package installer, the driver bench's run on a faulty extraction, the energy comparison that stands in for signoff's, and the peak supply study |
+| `pokick/` | Python drivers: the LEF writer, the row checks, the characteriser with its Liberty and Verilog writers, the fanout and kit comparisons, the block's netlist writer and checks, the row deck's driver, the post scripts of the driver, start-up, device-count and rcload benches, the pinned package installer, the fault bench's netlist and its check of the boost row, the energy comparison that stands in for signoff's, and the peak supply study |
 | `benches/` | SPICE benches, among them `drivers.sp`, `start_up.sp` and `rcload.sp` |
 | `decks/` | the project's own KLayout Ruby deck, `hvrow.drc`, for the rules that the kit's decks leave to the row |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
