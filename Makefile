@@ -78,11 +78,12 @@ build/own/%.spice: build/gds/%.gds cells/$$*/$$*.cdl build/gds/rcload.gds signof
 
 own: $(OWN)
 
-# Magic's flat extraction of bsdrv_4 with the own netlist's two junction capacitors, for the
-# fault bench. Build the own netlist and signoff's extracted netlists first only where they are
-# missing, as on a clean clone: make remakes an order-only prerequisite that is out of date, and
-# in a fault's copy the patched layout is newer than both while signoff extract refuses it
+# Magic's flat extraction of bsdrv_4 with the own netlist's two junction capacitors, for the fault bench
 FAULT_NETLIST := build/fault_bench/bsdrv_4.spice
+
+# Build the own netlist and signoff's extracted netlists first only where they are missing, as on a
+# clean clone. make would remake an order-only prerequisite that is out of date, and in a fault's
+# copy the patched layout is newer than both while signoff extract refuses it.
 if_missing = $(if $(wildcard $(1)),,$(1))
 
 build/fault_bench/%.spice: build/gds/%.gds cells/$$*/$$*.cdl layout/extract.tcl pokick/fault_netlist.py pokick/pockets.py $$(wildcard build/own/$$*.json) | $$(call if_missing,build/own/$$*.spice) packages
