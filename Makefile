@@ -78,8 +78,6 @@ build/own/%.spice: build/gds/%.gds cells/$$*/$$*.cdl build/gds/rcload.gds signof
 	@mkdir -p $(@D)
 	$(call TIMED,$(PYTHON) -m pokick.own_netlist build signoff/boot15.toml $* --gds $< --work build/own/$* --out $@)
 
-own: $(OWN)
-
 # Magic's flat extraction of bsdrv_4 with the own netlist's two junction capacitors, for the fault bench
 FAULT_NETLIST := build/fault_bench/bsdrv_4.spice
 
