@@ -55,7 +55,7 @@ Taps and drivers in the boot15 block
 
 The tapcell step places ``tap`` at a distance of 19 um in a checkerboard, so
 that the ties of each well stand at most 38 um apart along a row (LU.a, LU.b).
-bsdrv_4 is 40.32 um wide and fits in no gap between two taps. It holds ties of
+bsdrv_4 is 43.2 um wide and fits in no gap between two taps. It holds ties of
 its own, which ``block/common/ties.toml`` lists from the cell's left side as
 drawn.
 
@@ -63,7 +63,7 @@ drawn.
 Well        Tie in bsdrv_4                        Centre
 ==========  ====================================  ===========
 NWell       beside MP1                            6.37 um
-NWell       in the NWell band at the right side   38.99 um
+NWell       in the NWell band at the right side   41.73 um
 Substrate   between the row NWell and the N       8.07 um
             pocket
 ==========  ====================================  ===========

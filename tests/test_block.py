@@ -156,20 +156,20 @@ def test_component_outside_every_row_fails(case, capsys):
 def test_driver_case_passes(case, capsys):
     status, output = run_check(case, capsys, prefix="driver_")
     assert status == 0
-    assert "11 NWell ties (bsdrv_4 4, tap 7), largest gap 32.62 um" in output
-    assert "9 substrate ties (bsdrv_4 2, tap 7), largest gap 33.21 um" in output
-    assert "drive (bsdrv_4) in ROW_0, largest gap 32.62 um of NWell ties, 33.21 um of substrate ties" in output
+    assert "11 NWell ties (bsdrv_4 4, tap 7), largest gap 35.36 um" in output
+    assert "9 substrate ties (bsdrv_4 2, tap 7), largest gap 36.09 um" in output
+    assert "drive (bsdrv_4) in ROW_0, largest gap 35.36 um of NWell ties, 36.09 um of substrate ties" in output
 
 
 # The tap after an N driver and the tap before an S driver stand just within and just
 # past 38 um of the driver's substrate tie, while its NWell ties stay close
 @pytest.mark.parametrize("old, new, row, status", [
-    ("TAP_DRIVER_0 tap + FIXED ( 43200 0 )", "TAP_DRIVER_0 tap + FIXED ( 47990 0 )", "ROW_0", 0),
-    ("TAP_DRIVER_0 tap + FIXED ( 43200 0 )", "TAP_DRIVER_0 tap + FIXED ( 48000 0 )", "ROW_0", 1),
+    ("TAP_DRIVER_0 tap + FIXED ( 46080 0 )", "TAP_DRIVER_0 tap + FIXED ( 47990 0 )", "ROW_0", 0),
+    ("TAP_DRIVER_0 tap + FIXED ( 46080 0 )", "TAP_DRIVER_0 tap + FIXED ( 48000 0 )", "ROW_0", 1),
     ("TAP_TAPCELL_ROW_1_7 tap + SOURCE DIST + FIXED ( 10000 7560 )",
-     "TAP_TAPCELL_ROW_1_7 tap + SOURCE DIST + FIXED ( 5210 7560 )", "ROW_1", 0),
+     "TAP_TAPCELL_ROW_1_7 tap + SOURCE DIST + FIXED ( 8090 7560 )", "ROW_1", 0),
     ("TAP_TAPCELL_ROW_1_7 tap + SOURCE DIST + FIXED ( 10000 7560 )",
-     "TAP_TAPCELL_ROW_1_7 tap + SOURCE DIST + FIXED ( 5200 7560 )", "ROW_1", 1),
+     "TAP_TAPCELL_ROW_1_7 tap + SOURCE DIST + FIXED ( 8080 7560 )", "ROW_1", 1),
 ])
 def test_substrate_gap_beside_a_driver(case, capsys, old, new, row, status):
     edit(case / "driver_routed.def", old, new)
@@ -181,10 +181,10 @@ def test_substrate_gap_beside_a_driver(case, capsys, old, new, row, status):
 
 
 @pytest.mark.parametrize("orient, nwell, substrate", [
-    ("N", [16.37, 48.99], [18.07]),
-    ("FS", [16.37, 48.99], [18.07]),
-    ("FN", [11.33, 43.95], [42.25]),
-    ("S", [11.33, 43.95], [42.25]),
+    ("N", [16.37, 51.73], [18.07]),
+    ("FS", [16.37, 51.73], [18.07]),
+    ("FN", [11.47, 46.83], [45.13]),
+    ("S", [11.47, 46.83], [45.13]),
 ])
 def test_driver_ties_follow_its_orientation(orient, nwell, substrate):
     driver = block.read_ties(TIES)["bsdrv_4"]
@@ -193,13 +193,13 @@ def test_driver_ties_follow_its_orientation(orient, nwell, substrate):
     assert sorted(centres["substrate"]) == pytest.approx(substrate)
 
 
-# Without the tap before it, an S driver leaves its substrate tie 42.25 um from the row's
+# Without the tap before it, an S driver leaves its substrate tie 45.13 um from the row's
 # first tap, while the same driver as FS brings it within 18.07 um
 def test_driver_turned_in_its_row_moves_its_substrate_tie(case, capsys):
     edit(case / "driver_routed.def", "TAP_TAPCELL_ROW_1_7 tap", "TAP_TAPCELL_ROW_1_7 fill_4")
     status, output = run_check(case, capsys, prefix="driver_")
     assert status == 1
-    assert "ROW_1: substrate ties 42.25 um apart" in output
+    assert "ROW_1: substrate ties 45.13 um apart" in output
     assert "ROW_1: NWell ties" not in output
     edit(case / "driver_routed.def", "- hold bsdrv_4 + FIXED ( 11920 7560 ) S", "- hold bsdrv_4 + FIXED ( 11920 7560 ) FS")
     status, output = run_check(case, capsys, prefix="driver_")
@@ -300,8 +300,8 @@ def test_tables_list_each_driver(case, capsys):
     assert status == 0
     text = out.read_text()
     print(text)
-    assert re.search(r"^drive +bsdrv_4 +ROW_0 +2.88 um +N +32.62 um +33.21 um$", text, flags=re.M)
-    assert re.search(r"^hold +bsdrv_4 +ROW_1 +11.92 um +S +32.62 um +33.21 um$", text, flags=re.M)
+    assert re.search(r"^drive +bsdrv_4 +ROW_0 +2.88 um +N +35.36 um +36.09 um$", text, flags=re.M)
+    assert re.search(r"^hold +bsdrv_4 +ROW_1 +11.92 um +S +35.36 um +36.09 um$", text, flags=re.M)
     assert re.search(r"^Substrate ties +9, bsdrv_4 2, tap 7$", text, flags=re.M)
 
 

@@ -294,12 +294,12 @@ def test_full_bands_keep_the_rules(cell, numbers, pockets):
 # Pockets moved just past each limit, in um
 
 PAST = [
-    ("N pocket 0.895 um from VSS", "nwell", (8.97, 0.895, 21.48, 0.9), None, "NW.b1"),
-    ("P pocket 0.895 um from VSS", "nwell", (23.28, 0.895, 37.57, 0.9), None, "NW.b1"),
-    ("N pocket 3.195 um from VDD", "nwell", (8.97, 4.36, 21.48, 4.365), None, "NBL.d"),
-    ("N pocket 2.795 um from VDD", "nwell", (8.97, 4.36, 21.48, 4.765), None, "NW.b1"),
-    ("isolbox nBuLay 1.295 um from VSS", "nbulay", (23.68, 1.295, 37.17, 1.3), None, "NBL.c"),
-    ("isolbox nBuLay 1.295 um from VSS", "nbulay", (23.68, 1.295, 37.17, 1.3), None, "NBL.d"),
+    ("N pocket 0.895 um from VSS", "nwell", (8.97, 0.895, 24.22, 0.9), None, "NW.b1"),
+    ("P pocket 0.895 um from VSS", "nwell", (26.02, 0.895, 40.31, 0.9), None, "NW.b1"),
+    ("N pocket 3.195 um from VDD", "nwell", (8.97, 4.36, 24.22, 4.365), None, "NBL.d"),
+    ("N pocket 2.795 um from VDD", "nwell", (8.97, 4.36, 24.22, 4.765), None, "NW.b1"),
+    ("isolbox nBuLay 1.295 um from VSS", "nbulay", (26.42, 1.295, 39.91, 1.3), None, "NBL.c"),
+    ("isolbox nBuLay 1.295 um from VSS", "nbulay", (26.42, 1.295, 39.91, 1.3), None, "NBL.d"),
 ]
 
 
@@ -313,8 +313,8 @@ def test_just_past_a_limit_fails(cell, numbers, name, layer, add, cut, rule):
 
 
 def test_pockets_on_the_vss_edge_touch_the_row_below(cell, numbers):
-    changed = altered(cell, "nwell", (8.97, 0.0, 21.48, 0.9))
-    changed = altered(changed, "nwell", (23.28, 0.0, 37.57, 0.9))
+    changed = altered(cell, "nwell", (8.97, 0.0, 24.22, 0.9))
+    changed = altered(changed, "nwell", (26.02, 0.0, 40.31, 0.9))
     worst = sweep(changed, numbers, find_pockets(changed, numbers))
     print("pockets on the VSS edge:")
     report(worst)
@@ -324,7 +324,7 @@ def test_pockets_on_the_vss_edge_touch_the_row_below(cell, numbers):
 
 @pytest.mark.parametrize("layer", ["nwell", "nbulay"])
 def test_strip_just_short_fails(cell, numbers, layer):
-    changed = altered(cell, layer, cut=(8.97, 6.56, 21.48, 6.565))
+    changed = altered(cell, layer, cut=(8.97, 6.56, 24.22, 6.565))
     gaps = strip_gaps(changed, numbers)
     print(f"{layer} strip 0.995 um high over the N pocket: gaps on {gaps}")
     assert gaps == [layer]
@@ -332,9 +332,9 @@ def test_strip_just_short_fails(cell, numbers, layer):
 
 # Grow one pocket just past its inset, in um
 SHORT_INSETS = [
-    ("N pocket", (8.97, 0.895, 21.48, 0.9), "N pocket 0.895 um from VSS"),
-    ("P pocket", (23.28, 0.895, 37.57, 0.9), "P pocket 0.895 um from VSS"),
-    ("N pocket top", (8.97, 4.36, 21.48, 4.365), "N pocket 3.195 um from VDD"),
+    ("N pocket", (8.97, 0.895, 24.22, 0.9), "N pocket 0.895 um from VSS"),
+    ("P pocket", (26.02, 0.895, 40.31, 0.9), "P pocket 0.895 um from VSS"),
+    ("N pocket top", (8.97, 4.36, 24.22, 4.365), "N pocket 3.195 um from VDD"),
 ]
 
 

@@ -39,7 +39,7 @@ proc instances_in_row { block y } {
 }
 
 # Place each driver right after a tap and a new tap right after the driver. bsdrv_4 is
-# 40.32 um wide and fits between no two taps, and it holds no substrate tie near its right
+# 43.2 um wide and fits between no two taps, and it holds no substrate tie near its right
 # side, so the tap that follows it keeps the next cell within reach of a substrate tie.
 # Step through the rows evenly and cycle through three columns, so that the drivers
 # spread over the block.

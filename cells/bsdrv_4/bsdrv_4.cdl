@@ -13,5 +13,5 @@ MCP P INB P P sg13_hv_nmos w=3.32u l=7.8u ng=1 m=1
 MN2 NN A VSS VSS sg13_hv_nmos w=1.0u l=0.6u ng=1 m=1
 MP3 NN A N N sg13_hv_pmos w=2.0u l=0.5u ng=1 m=1
 MP4 N NN VDD N sg13_hv_pmos w=2.0u l=0.5u ng=1 m=1
-MCN N INB N N sg13_hv_pmos w=2.22u l=7.66u ng=1 m=1
+MCN N INB N N sg13_hv_pmos w=2.22u l=10.4u ng=1 m=1
 .ENDS

@@ -4,13 +4,13 @@
 load File.expand_path("../../layout/row.rb", File.dirname(__FILE__))
 include Pokick
 
-cell = RowCell.new("bsdrv_4", 84)
+cell = RowCell.new("bsdrv_4", 90)
 
 # Boost capacitors, as drawn
 CP_WIDTH = 3.32
 CP_LENGTH = 7.80
 CN_WIDTH = 2.22
-CN_LENGTH = 7.66
+CN_LENGTH = 10.40
 
 # Horizontal Metal2 wires
 NN_Y = 2.10
