@@ -46,7 +46,7 @@ MCP     sg13_hv_nmos  3.32                7.8     P pocket   C_P, gate on INB, t
 MN2     sg13_hv_nmos  1.0                 0.6     substrate  discharges NN
 MP3     sg13_hv_pmos  2.0                 0.5     N pocket   joins NN to N
 MP4     sg13_hv_pmos  2.0                 0.5     N pocket   clamps N before INB falls
-MCN     sg13_hv_pmos  2.22                7.66    N pocket   C_N, gate on INB, the rest on N
+MCN     sg13_hv_pmos  2.22                10.4    N pocket   C_N, gate on INB, the rest on N
 ======  ============  ==================  ======  =========  ===============================================================
 
 Every gate is at the rated length or longer, 0.6 um on the NMOS and 0.5 um on
@@ -67,7 +67,7 @@ The gap stands in ``signoff/pending`` with a reason that starts with
 Layout
 ------
 
-bsdrv_4 is 84 sites wide, 40.32 um, and 304.8 um2. It keeps the row's rails,
+bsdrv_4 is 90 sites wide, 43.2 um, and 326.6 um2. It keeps the row's rails,
 ThickGateOx over the whole cell and the NWell and pSD bands at both sides, so
 it abuts every row cell. From left to right it holds these parts.
 
@@ -76,10 +76,10 @@ Part               x (um)           Content
 =================  ===============  ===========================================================
 Logic              0 to 7.17        MP0, MN0, MP2, MN2 and buf_4's output stage, an NWell tie
 Substrate tie      7.79 to 8.35     between the row NWell and the N pocket (NW.f1)
-N pocket           8.97 to 21.48    NWell at N, 12.51 x 3.46 um, with MP3, MP4, C_N and its tie
-P pocket           23.28 to 37.57   the kit's isolbox, 14.29 x 6.66 um, with MN3, MN4, C_P and
+N pocket           8.97 to 24.22    NWell at N, 15.25 x 3.46 um, with MP3, MP4, C_N and its tie
+P pocket           26.02 to 40.31   the kit's isolbox, 14.29 x 6.66 um, with MN3, MN4, C_P and
                                     a P tie
-Right band         38.19 to 40.32   the row NWell, with the tie that holds the isolbox ring
+Right band         40.93 to 43.2    the row NWell, with the tie that holds the isolbox ring
 =================  ===============  ===========================================================
 
 Both pockets sit 0.9 um above the VSS edge. Along the VDD edge the cell draws
@@ -92,6 +92,16 @@ nBuLay strip (NBL.d), so its top lies 3.2 um below the VDD edge. The isolbox
 ring's top side lies on the VDD edge, inside both strips. The ring is only
 1.05 um wide, too narrow for a tie inside ThickGateOx (NW.e1), so the right
 band carries the tie, 0.62 um from the ring.
+
+The strips join the isolbox ring, so the kit's rule nmosi.d holds them to the
+ring's least width of 0.62 um. Where an end of one copy's strip lies a single
+site from an end of another copy's strip in the flipped row across the VDD
+edge, the joined strips leave a step or a neck 0.48 um wide, which breaks the
+rule. Two copies of the first drawn cell, 84 sites wide, whose ends overlap by
+one site break it as well. signoff's abutment check places such a pair at
+90 sites and fails on nmosi.d. Moving the strips' ends does not avoid it,
+because the distance between two ends steps by 0.48 um from one placement to
+the next, so some placement always leaves it under 0.62 um.
 
 The pockets' heights set the capacitors' widths, 3.32 um for C_P and 2.22 um
 for C_N, so both are drawn longer and narrower than the schematic first had
@@ -110,13 +120,13 @@ Liberty. The kit's cell is context only.
 =======================  ===========  ===========================================
 Cell                     Area (um2)   Note
 =======================  ===========  ===========================================
-bsdrv_4                  304.8        drawn, 84 sites
+bsdrv_4                  326.6        drawn, 90 sites
 buf_4                    36.3         drawn, 10 sites, the same output stage
 sg13g2_buf_16 (kit)      45.4         thin-oxide, 3.78 um high, context only
 =======================  ===========  ===========================================
 
-bsdrv_4 takes 8.4 times buf_4's area. The pockets take 28.6 um of its
-40.32 um, and their junctions are what the boost pays for them. Neither pocket
+bsdrv_4 takes 9.0 times buf_4's area. The pockets take 31.3 um of its
+43.2 um, and their junctions are what the boost pays for them. Neither pocket
 is close to square, as the design review's fix for B1 asked. The row leaves
 the N pocket 3.46 um of height and the isolbox 6.66 um, so both are much
 wider than they are high. The junction elements carry the real area and perimeter,
@@ -159,7 +169,9 @@ The drawn isolbox must keep 0.62 um between the ring and every Activ inside
 its p-well is 10.89 um by 4.56 um, 49.7 um2 against the 38.2 um2 planned, 30%
 larger. k at ss then falls to 0.511 on the
 schematic, with nothing left for the wiring that extraction adds. At 25.9 um2
-k at ss is 0.549. C_N keeps its 17.0 um2, where k at ss is 0.606.
+k at ss is 0.549. C_N kept its 17.0 um2 here, where k at ss is 0.606, until
+the start-up rows with A low lengthened it to 10.4 um, or 23.1 um2 (see
+"Attempts at the start-up rows").
 
 The clamps and the inverter set the pocket junctions' forward bias. On A's
 fall, INB rises and pushes P up until MN4 conducts, and on A's rise INB falls
@@ -569,6 +581,142 @@ and ``bsdrv_4_start_high_p_level``. The other seven pass.
 ``signoff sim signoff/boot15.toml start_up --corner tt --schematic`` gives P
 0.420 V (A low) and 0.424 V (A high) above VSS during the ramp at tt on the
 schematic, against the design review's 0.405 V and 0.419 V into an ideal load.
+
+Attempts at the start-up rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables above describe the cell as it was first drawn, with C_N 7.66 um
+long. Its six missed rows fall into three groups, and each group got three
+design attempts (design review, finding J3). One change may serve more than
+one group, so seven changes make up the nine attempts. Each attempt keeps the
+12 devices, the rated gate lengths and the 1 us ramp, and no limit moved.
+
+Each attempt ran on copies of the decks of ``signoff run
+signoff/boot15.toml``, with ngspice and the benches' own post scripts. The
+start-up bench ran at tt, ss and ff, each at -40 C, 25 C and 125 C. The driver
+bench ran at the three corners, and at -40 C and 125 C for the peaks. A device
+change edits bsdrv_4's extracted netlist, with the diffusion areas and
+perimeters scaled to the new width. A device that grows a pocket lengthens the
+bench's junction element by as much as the layout would, 0.98 um for each
+NMOS finger in the isolbox and 0.88 um for each PMOS finger in the N pocket.
+The ring on VSS moves the isolbox element's NWell terminal to ground. The kept
+attempt ran on the extraction of the drawn cell instead, with the N pocket's
+element at its drawn 15.25 um.
+
+An attempt keeps the other rows when k stays at 0.5 or more on each side, the
+droop at 5 mV/us or less at tt and ss, both peaks at 3.3 V or less, the
+pockets' forward bias on the driver bench's edges at 0.4 V or less, the
+charge-sharing ratios within 0.8 to 1.25, and the other start-up rows within
+their limits. The bench's four delays, the settled and the first rise and
+fall, must also stay within 5% of the first drawn cell's at each corner, the band
+within which signoff's arcs item holds Liberty to ngspice.
+
+The first table gives the other rows' worst values for each change. k and the
+droop are worst at ss, the high-side peak at ff and 125 C, and the low-side
+peak and the edges' forward bias at ff and -40 C, for every change. The
+charge-sharing ratios stay between 0.850 and 1.084 throughout.
+
+=====  ==========================================  =====  =====  =======  ======  ======  =======  ========================
+Label  Change                                      k, P   k, N   Droop    High    Low     Edges    Largest delay change
+                                                                 (mV/us)  peak    peak    forward
+                                                                          (V)     (V)     (V)
+=====  ==========================================  =====  =====  =======  ======  ======  =======  ========================
+none   the cell as first drawn                     0.559  0.583  1.85     2.712   2.685   0.293
+A      isolbox ring on VSS instead of VDD          0.498  0.584  1.87     2.699   2.608   0.282    rise +7.6% (tt, ff)
+B      MN4 at 8 um in four fingers, isolbox        0.464  0.581  1.85     2.693   2.603   0.283    first rise +9.2% (ff)
+       2.94 um longer
+C      C_P at 10.0 um long, isolbox 2.2 um longer  0.603  0.584  1.85     2.705   2.764   0.277    fall +5.7% (ff)
+D      MP2 at 4 um and MP0 at 1.0 um long          0.556  0.597  1.84     2.755   2.680   0.293    first fall +59% (ff)
+E      C_N at 10.4 um long, N pocket 2.74 um       0.555  0.660  1.60     2.845   2.683   0.332    first rise +4.6% (tt, ff)
+       longer, as drawn
+F      MP4 at 6 um in three fingers, N pocket      0.556  0.533  2.42     2.671   2.671   0.262    first fall +8.4% (ff)
+       1.76 um longer
+G      MP0 at 0.7 um long                          0.560  0.616  1.86     2.737   2.695   0.293    first fall +27% (ff)
+=====  ==========================================  =====  =====  =======  ======  ======  =======  ========================
+
+With A high, the isolbox's junction to its ring carries P up with the supply,
+and so does INB through C_P early in the ramp, because INB floats up with the
+supply until MN0 turns on, near a supply of 0.7 V at -40 C. MN4 is
+diode-connected and clamps P only where its current matches that coupling. The attempts therefore take the ring
+off the supply (A), give the clamp four times the current (B) or divide the
+ring's coupling by a larger C_P (C). The table gives each row's worst value,
+all at one condition.
+
+=======  ==============  ===============  =========  ==========  ==========================================
+Attempt  P pocket, ramp  P pocket, after  P level    Condition   Other rows
+         (V)             (V)              (V)
+=======  ==============  ===============  =========  ==========  ==========================================
+none     0.502           0.500            0.413      ss, -40 C
+A        0.260           0.264            0.263      ff, -40 C   k of the P side and N with A high during
+                                                                 the ramp break, the rise slows by 7.6%,
+                                                                 and the ring does not fit the row
+B        0.511           0.491            0.402      ss, -40 C   k of the P side breaks, the first rise
+                                                                 slows by 9.2%
+C        0.507           0.500            0.416      ss, -40 C   the fall at ff slows by 5.7%
+=======  ==============  ===============  =========  ==========  ==========================================
+
+Ring A meets all three rows in simulation and breaks two others. At the same
+size the junction to a ring on VSS sits at a reverse bias of 0 V to 0.7 V over
+the boost instead of VDD to VDD + 0.7 V, so it adds 15.8 fF to C_par at tt and
+18.8 fF at ss, and the P side's k falls to 0.498 at ss. Early in the ramp INB
+floats and follows P, and N follows INB through C_N. With P held down, N lags
+the supply further, and with A high VDD stands 0.452 V above N at ss and
+-40 C. With A low the N pocket's rows worsen to 0.432 V there. The ring also
+does not fit the row. The isolbox draws its
+nBuLay 0.4 um inside the ring, and NBL.c asks 3.2 um between that nBuLay, on
+VSS, and the nBuLay strip on the VDD edge. The ring's top then lies at most
+3.76 um above the VSS edge, and with its bottom 0.9 um above that edge the
+isolbox is 2.86 um high instead of 6.66 um. That leaves a p-well 0.76 um
+high, less than the 1.24 um that 0.62 um of clearance to the ring on each
+side takes before any Activ. Neither C_P, at any length, nor MN3 and MN4 fit.
+
+With A low, the same ring junction carries P up until PP turns MN4 on, near a
+supply of 0.65 V at -40 C. The attempts take the ring off the supply (A), let
+PP lead INB with a stronger MP2 and a slower inverter (D), or widen MN4 (B).
+
+=======  ==============  ==========  ==================================================
+Attempt  P pocket, ramp  Condition   Other rows
+         (V)
+=======  ==============  ==========  ==================================================
+none     0.557           ss, -40 C
+A        0.148           ss, -40 C   as with A high
+D        0.542           ss, -40 C   the fall slows by 19% at ss and the first fall by
+                                     59% at ff
+B        0.552           ss, -40 C   as with A high
+=======  ==============  ==========  ==================================================
+
+With A low, MP4 is diode-connected and N follows INB through C_N against the N
+pocket's junction to the substrate. The attempts lengthen C_N so that INB's
+rise carries N further (E), widen MP4 for more current (F), or delay INB's rise
+with a longer MP0 (G). D also brings N within the limit, at 0.381 V at ff and
+-40 C.
+
+=======  ==============  ===============  ==========  ==========================================
+Attempt  N pocket, ramp  N pocket, after  Condition   Other rows
+         (V)             (V)
+=======  ==============  ===============  ==========  ==========================================
+none     0.411           0.412            tt, -40 C
+E        0.389           0.393            tt, -40 C   kept
+F        0.394           0.395            tt, -40 C   the first fall slows by 8.4% at ff and
+                                                      5.6% at tt
+G        0.392           0.397            tt, -40 C   the fall slows by 12% to 14% and the first
+                                                      fall by up to 27%
+=======  ==============  ===============  ==========  ==========================================
+
+E meets both rows of its group and keeps every other row, so the schematic and
+the layout now carry it. C_N is 10.4 um long, the N pocket 15.25 um and the
+cell 90 sites. The length trades the row's margin against the first rise.
+The cell drawn with C_N at 11.0 um left N 0.387 V below VDD and slowed the
+first rise by 5.5%, and its netlist edited to 10.0 um left N 0.397 V below VDD
+and slowed the first rise by 4.3%. With E the rows of the P pocket read 0.500 V
+during the ramp, 0.500 V after it and 0.413 V at the end with A high, and
+0.556 V with A low, all at ss and -40 C.
+
+No attempt meets the P pocket's four rows and keeps the others, so
+``bsdrv_4_start_high_p_forward_ramp``, ``bsdrv_4_start_high_p_forward_after``,
+``bsdrv_4_start_high_p_level`` and ``bsdrv_4_start_low_p_forward_ramp`` keep
+their limit of 0.4 V. Each goes out of reach with the three attempts of its
+group as its records.
 
 Peak supply
 -----------
