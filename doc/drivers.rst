@@ -67,7 +67,7 @@ a capacitance.
 
 Each value is the charge that the kit's diode model moves over the node's
 swing at tt, divided by the swing. The step reads the pockets' outer sizes from
-the GDS (the isolbox 14.29 um by 6.66 um, the N pocket 12.51 um by 3.46 um),
+the GDS (the isolbox 14.29 um by 6.66 um, the N pocket 15.25 um by 3.46 um),
 runs the driver at tt with the kit's ``isolbox`` and ``ddnwpsub`` elements to
 find each node's settled precharged and boosted levels, and sweeps each
 junction element alone across them. boot15 names the file as the cell's
@@ -79,8 +79,8 @@ own output.
 =========  ===========  ==============================  ==========
 Capacitor  Nodes        Swing at tt                     Value (fF)
 =========  ===========  ==============================  ==========
-CJP        P to VDD     P from -0.724 V to 0 V          43.6
-CJN        N to VSS     N from 1.500 V to 2.293 V       15.2
+CJP        P to VDD     P from -0.721 V to 0 V          43.6
+CJN        N to VSS     N from 1.500 V to 2.421 V       17.1
 =========  ===========  ==============================  ==========
 
 ``tests/test_own_netlist.py`` holds each value to a hand calculation within
@@ -137,7 +137,11 @@ rule. Two copies of the first drawn cell, 84 sites wide, whose ends overlap by
 one site break it as well. signoff's abutment check places such a pair at
 90 sites and fails on nmosi.d. Moving the strips' ends does not avoid it,
 because the distance between two ends steps by 0.48 um from one placement to
-the next, so some placement always leaves it under 0.62 um.
+the next, so some placement always leaves it under 0.62 um. The failure stands
+in ``signoff/pending``. Mending it takes a change to the row, either the same
+strips in every row cell, so that the bands never end inside a row, or strips
+held off the VDD edge by at least half of NBL.b's 1.5 um, with the isolbox
+ring moved down with them.
 
 The pockets' heights set the capacitors' widths, 3.32 um for C_P and 2.22 um
 for C_N, so both are drawn longer and narrower than the schematic first had

@@ -1,4 +1,4 @@
-# bsdrv_4's fall slew at ff once the rise before it has settled
+# bsdrv_4's fall slew once the rise before it has settled
 
 from pathlib import Path
 
@@ -9,62 +9,73 @@ from pokick.characterise import run_ngspice
 from pokick.driver_table import library_cell, output_pin
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ROOT / "lib/boot15_ff.lib"
 NETLIST = ROOT / "build/extracted/bsdrv_4.spice"
-SUPPLY = 1.65
-SLEW_NS = 0.12
-LOAD_PF = 0.005
+
+# Corners and table points of signoff's failed slew items, with the time from the rise to the
+# fall in signoff's deck for each
+POINTS = {
+    "ff": {"process": "ff", "supply": 1.65, "temp": -40, "slew_ns": 0.12, "load_pf": 0.005, "early_ns": 2.36},
+    "ss": {"process": "ss", "supply": 1.35, "temp": 125, "slew_ns": 0.02, "load_pf": 0.02, "early_ns": 6.08},
+}
 
 # signoff's arcs item allows 5% or 2 ps
 AGREEMENT = 0.05
 
 
-def fall_slew(folder, gap_ns):
-    """20% to 80% fall time of Y, gap_ns after a rise of A, at ff into the load."""
-    ramp = SLEW_NS / 0.6
+def fall_slew(folder, corner, gap_ns):
+    """20% to 80% fall time of Y, gap_ns after a rise of A, at one corner's table point."""
+    point = POINTS[corner]
+    supply = point["supply"]
+    ramp = point["slew_ns"] / 0.6
     rise_end = 0.2 + ramp
     fall_start = rise_end + gap_ns
     deck = "\n".join([
-        f"* bsdrv_4 fall {gap_ns} ns after a rise",
-        ".lib cornerMOShv.lib mos_ff",
-        ".temp -40",
+        f"* bsdrv_4 fall {gap_ns} ns after a rise at {corner}",
+        f".lib cornerMOShv.lib mos_{point['process']}",
+        f".temp {point['temp']}",
         f".include {NETLIST}",
-        f"vin a 0 pwl(0 0 0.2n 0 {rise_end:.6g}n {SUPPLY} {fall_start:.6g}n {SUPPLY} {fall_start + ramp:.6g}n 0)",
-        f"vdd vdd 0 {SUPPLY}",
+        f"vin a 0 pwl(0 0 0.2n 0 {rise_end:.6g}n {supply} {fall_start:.6g}n {supply} {fall_start + ramp:.6g}n 0)",
+        f"vdd vdd 0 {supply}",
         "x0 a y vdd 0 bsdrv_4",
-        f"cload y 0 {LOAD_PF}p",
-        f".nodeset v(x0.n)={SUPPLY} v(x0.nn)={SUPPLY} v(x0.p)=0 v(x0.pp)={SUPPLY}",
-        f".tran 1p {fall_start + 3:.6g}n",
+        f"cload y 0 {point['load_pf']}p",
+        f".nodeset v(x0.n)={supply} v(x0.nn)={supply} v(x0.p)=0 v(x0.pp)={supply}",
+        f".tran 1p {fall_start + 4:.6g}n",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
         "wrdata waves.txt v(a) v(y)", ".endc", ".end",
     ]) + "\n"
     waves = run_ngspice(folder, deck)
     start = (fall_start - 0.1) * 1e-9
-    upper = measure.crossing(waves["time"], waves["v(y)"], 0.8 * SUPPLY, "fall", start)
-    lower = measure.crossing(waves["time"], waves["v(y)"], 0.2 * SUPPLY, "fall", start)
+    upper = measure.crossing(waves["time"], waves["v(y)"], 0.8 * supply, "fall", start)
+    lower = measure.crossing(waves["time"], waves["v(y)"], 0.2 * supply, "fall", start)
     return (lower - upper) * 1e12
 
 
-@pytest.fixture(scope="module")
-def table_ps():
+def table_ps(corner):
     if not NETLIST.exists():
         pytest.fail(f"{NETLIST} is not built: run make build/extracted/stamp")
-    arc = output_pin(library_cell(LIBRARY, "bsdrv_4"), LIBRARY).one("timing")
-    value = compare.interpolate(liberty.read_table(arc.one("fall_transition")), SLEW_NS, LOAD_PF) * 1e3
-    print(f"Liberty fall_transition at {SLEW_NS} ns and {LOAD_PF} pF: {value:.1f} ps")
+    library = ROOT / f"lib/boot15_{corner}.lib"
+    point = POINTS[corner]
+    arc = output_pin(library_cell(library, "bsdrv_4"), library).one("timing")
+    value = compare.interpolate(liberty.read_table(arc.one("fall_transition")), point["slew_ns"],
+                                point["load_pf"]) * 1e3
+    print(f"Liberty fall_transition at {corner}, {point['slew_ns']} ns and {point['load_pf']} pF: {value:.1f} ps")
     return value
 
 
-# Stand in for signoff's item bsdrv_4/ff/slew/A-Y/fall, whose deck falls 2.4 ns after the rise
+# Stand in for signoff's fall slew items, whose deck falls a few nanoseconds after the rise
+@pytest.mark.parametrize("corner", ["ff", "ss"])
 @pytest.mark.parametrize("gap_ns", [10, 60])
-def test_settled_fall_slew_matches_liberty(tmp_path, table_ps, gap_ns):
-    found = fall_slew(tmp_path, gap_ns)
-    print(f"fall {gap_ns} ns after a rise: {found:.1f} ps against Liberty's {table_ps:.1f} ps")
-    assert abs(table_ps - found) <= max(AGREEMENT * found, 2.0)
+def test_settled_fall_slew_matches_liberty(tmp_path, corner, gap_ns):
+    expected = table_ps(corner)
+    found = fall_slew(tmp_path, corner, gap_ns)
+    print(f"fall {gap_ns} ns after a rise: {found:.1f} ps against Liberty's {expected:.1f} ps")
+    assert abs(expected - found) <= max(AGREEMENT * found, 2.0)
 
 
-def test_early_fall_is_faster_than_the_settled_one(tmp_path, table_ps):
-    early = fall_slew(tmp_path / "early", 2.4)
-    settled = fall_slew(tmp_path / "settled", 10)
-    print(f"fall 2.4 ns after a rise {early:.1f} ps, 10 ns after {settled:.1f} ps")
+@pytest.mark.parametrize("corner", ["ff", "ss"])
+def test_early_fall_is_faster_than_the_settled_one(tmp_path, corner):
+    early_ns = POINTS[corner]["early_ns"]
+    early = fall_slew(tmp_path / "early", corner, early_ns)
+    settled = fall_slew(tmp_path / "settled", corner, 60)
+    print(f"fall {early_ns} ns after a rise {early:.1f} ps, 60 ns after {settled:.1f} ps")
     assert early < settled

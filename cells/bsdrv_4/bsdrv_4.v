@@ -10,7 +10,7 @@ module bsdrv_4 (A, Y);
   // Take cell_rise and cell_fall of boot15_tt at the middle entry of each table
   specify
     // 0.3 ns input slew, 0.1 pF load
-    (A => Y) = (0.820, 1.002);
+    (A => Y) = (0.830, 0.991);
   endspecify
 endmodule
 `endcelldefine

@@ -16,22 +16,22 @@ The thick-oxide devices are rated at a gate-source voltage of at most 3.3 V at 2
 
 | corner | VDD (V) | temperature (C) | N, NN peak (V) | margin (V) | VDD - P, PP (V) | margin (V) |
 |---|---|---|---|---|---|---|
-| tt | 1.5 | -40 | 2.456 | 0.844 | 2.442 | 0.858 |
-| tt | 1.5 | 25 | 2.462 | 0.838 | 2.444 | 0.856 |
-| tt | 1.5 | 125 | 2.469 | 0.831 | 2.443 | 0.857 |
-| ss | 1.35 | -40 | 2.196 | 1.104 | 2.198 | 1.102 |
-| ss | 1.35 | 125 | 2.235 | 1.065 | 2.202 | 1.098 |
-| ff | 1.65 | -40 | 2.689 | 0.611 | 2.668 | 0.632 |
-| ff | 1.65 | 125 | 2.701 | 0.599 | 2.676 | 0.624 |
+| tt | 1.5 | -40 | 2.581 | 0.719 | 2.442 | 0.858 |
+| tt | 1.5 | 25 | 2.586 | 0.714 | 2.443 | 0.857 |
+| tt | 1.5 | 125 | 2.592 | 0.708 | 2.443 | 0.857 |
+| ss | 1.35 | -40 | 2.333 | 0.967 | 2.199 | 1.101 |
+| ss | 1.35 | 125 | 2.349 | 0.951 | 2.202 | 1.098 |
+| ff | 1.65 | -40 | 2.818 | 0.482 | 2.667 | 0.633 |
+| ff | 1.65 | 125 | 2.833 | 0.467 | 2.675 | 0.625 |
 
-The stated supply ends at 1.65 V, half the rating, which holds for any boost. On the extracted netlist a peak first reaches 3.3 V at a supply of 2.025 V, on the high side at ff and 125 C, from `make peak-supply`.
+The stated supply ends at 1.65 V, half the rating, which holds for any boost. On the extracted netlist a peak first reaches 3.3 V at a supply of 1.929 V, on the high side at ff and 125 C, from `make peak-supply`.
 
 ## Switching into rcload
 
 | corner | rise (ns) | first rise (ns) | fall (ns) | first fall (ns) | power at 10 MHz (uW) | energy per cycle (pJ) | boost below VSS (mV) | boost above VDD (mV) | droop (mV/us) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.31 | 1.47 | 1.28 | 1.41 | 28.2 | 2.82 | 724 | 794 | -0.00737 |
-| ss | 2.91 | 3.25 | 2.8 | 3.18 | 24.4 | 2.44 | 627 | 696 | 0.267 |
+| tt | 1.3 | 1.53 | 1.24 | 1.35 | 28.5 | 2.85 | 721 | 921 | -0.00365 |
+| ss | 2.89 | 3.38 | 2.67 | 3.02 | 24.6 | 2.46 | 624 | 813 | 0.203 |
 
 Figures from `signoff run signoff/boot15.toml`, on the same netlist as Liberty. A rise or fall follows an opposite edge 50 ns before, and a first rise or fall leaves the DC state, as after a long hold.
 
@@ -41,6 +41,6 @@ From `lib/boot15_CORNER.lib`, at 0.3 ns of input slew and 0.1 pF. Each edge was 
 
 | corner | input capacitance (fF) | rise (ns) | fall (ns) | leakage (pW) |
 |---|---|---|---|---|
-| tt | 36.3 | 0.820 | 1.002 | 0.444 |
-| ss | 34.8 | 1.362 | 1.573 | 137 |
-| ff | 38.1 | 0.539 | 0.679 | 0.0263 |
+| tt | 37.2 | 0.830 | 0.991 | 0.444 |
+| ss | 35.8 | 1.380 | 1.553 | 137 |
+| ff | 39.0 | 0.549 | 0.673 | 0.0263 |
