@@ -94,6 +94,12 @@ on the own netlist with none, and holds the delays within 3% and k within 0.02
 on each side. On the present layout the two agree within 1.2% on delay (the
 rise at ss) and within 0.01 on k (the P side at ss).
 
+The capacitors carry no leakage, where the kit's elements carry the junctions'
+reverse current, which pulls P and N back towards their rails during a hold.
+The droop row therefore reads lower on the own netlist, 0.20 mV/us at ss
+against 1.61 mV/us with the elements. The same test holds the droop with the
+elements to the row's 5 mV/us at tt and ss.
+
 The junctions that can be forward biased are the sources and drains of each
 pocket's own transistors to the pocket's body, and the transistor models carry
 them. The vertical NPN that a forward-biased n+ junction forms with the
@@ -336,21 +342,23 @@ The first answer
 ----------------
 
 Into the same rcload at 1.5 V, bsdrv_4 switches about twice as fast as buf_4,
-whose output stage it shares. At tt it rises 2.3 times and falls 1.7 times
-faster, and at ss both edges are about 2.0 times faster. After a long hold the
+whose output stage it shares. At tt it rises 2.3 times and falls 1.8 times
+faster, and at ss both edges are about 2.1 times faster. After a long hold the
 held boosted node has decayed, and bsdrv_4's first edge from the DC state is
-13 to 15% slower than these settled ones at tt and ss. It then rises 2.0 times
-and falls 1.5 times faster than buf_4 at tt, and 1.8 and 1.7 times at ss, in
-the table of first and settled edges under Results. It spends 13 to 15%
+9 to 18% slower than these settled ones at tt and ss. It then rises 2.0 times
+and falls 1.6 times faster than buf_4 at tt, and 1.8 times on both edges at ss,
+in the table of first and settled edges under Results. It spends 14 to 16%
 more energy a cycle, so its power-delay product is about half of buf_4's at
 both corners. The gain is the boosted gate drive of MP1 and MN1, and it holds.
-The boosted node droops at most 1.85 mV/us (ss), the peaks stay at least
-0.58 V under the 3.3 V rating at every corner, and the pockets' junctions are
-forward biased by at most 0.293 V (ff).
+The boosted node droops at most 0.20 mV/us on the own netlist and 1.61 mV/us
+with the kit's junction elements (ss), the peaks stay at least 0.46 V under
+the 3.3 V rating at every corner, and the pockets' junctions are forward
+biased by at most 0.325 V (ff).
 
-The price is area and input load. bsdrv_4 takes 8.4 times buf_4's area and
-4.6 times its input capacitance, and the pocket junctions that the area pays
-for also take a quarter of each boost. buf_4 is therefore not the baseline
+The price is area and input load. bsdrv_4 takes 9.0 times buf_4's area and
+4.5 times its input capacitance, and the pocket junctions that the area pays
+for also take about a quarter of the P side's boost and an eighth of the N
+side's. buf_4 is therefore not the baseline
 that decides whether the driver is worth its place (design review, finding
 Q1). The specification's schematic runs into an ideal 1 kOhm and 1 pF
 (architecture, The baseline at equal area) put a plain buffer with four times
@@ -367,11 +375,9 @@ the thick-oxide row gives up for its 3.3 V rating, and is no pass mark. The
 letter's Fig. 3(e) was measured at 0.4 V into 2.5 pF and cannot be set beside
 these figures beyond its device counts and the order of the three drivers.
 
-The pocket junctions take a quarter of each boost. At ss the P side's k falls
-from 0.747 without them to 0.559 with them, and the N side's from 0.644 to
-0.583. The extracted netlist and the schematic agree within 0.03 in k. The
-extracted P side gains a little from the wiring between INB and P, which acts
-as boost capacitance, and the extracted N side loses a little to N's wiring.
+The schematic carries no pocket junction, and the own netlist carries them as
+CJP and CJN. At ss the P side's k is 0.738 on the schematic and 0.565 on the
+own netlist, and the N side's 0.745 and 0.658.
 
 Timing views
 ------------
@@ -437,8 +443,8 @@ than any edge in a running circuit. At tt, 20 ps and 5 fF, Liberty gives
 cycle-energy`` stands in. ``python3 -m pokick.cycle_energy`` takes bsdrv_4's
 energy above buf_4's from Liberty at the bench's edge and 1 pF, and from the
 driver bench's energy per cycle, and holds their ratio
-within signoff's own factor of 1.35. On the run above it reads 1.224 at tt,
-1.145 at ss and 1.304 at ff. The bench's share is the larger because rcload's
+within signoff's own factor of 1.35. On the run above it reads 1.103 at tt,
+1.060 at ss and 1.175 at ff. The bench's share is the larger because rcload's
 series resistance keeps part of the load off Y, which lengthens the short
 circuit through the output stage. An energy taken from the DC state would put
 the ratio near 2.
@@ -449,14 +455,22 @@ existed, Liberty was characterised on signoff's extraction without them, and
 into rcload the bench's driver without the junctions rose in 0.891 ns at tt
 against 1.312 ns with them (design review, finding J1).
 
-One slew item of signoff's arcs check can't judge the settled cell. Its deck
-for bsdrv_4's fall at ff, 120 ps and 5 fF starts the fall 2.4 ns after a rise,
-where N has recharged only to 1.57 V of 1.65 V and PP has not reached its
-settled boost. There the fall slew is 109.8 ps, and from the DC state 58.7 ps.
-From 10 ns after the rise onwards it is 118.2 ps, and Liberty's 118.8 ps
-matches that. The item stands in ``signoff/pending`` with a reason that starts
-with ``tool:``, and ``tests/test_settled_slew.py`` holds Liberty to the
-settled fall within the arcs item's 5%.
+Two slew items of signoff's arcs check can't judge the settled cell. Its decks
+start bsdrv_4's fall a few nanoseconds after a rise, 2.4 ns at ff and 6.1 ns
+at ss, before MP4 has recharged N and PP has reached its settled boost, or
+from the DC state. Liberty keeps the slower state, with the rise 60 ns before.
+
+======  ===================  ================  ================  ==============  =============
+Corner  Point                From DC (ps)      signoff's gap     60 ns gap (ps)  Liberty (ps)
+                                               (ps)
+======  ===================  ================  ================  ==============  =============
+ff      120 ps, 5 fF         58.7              104.2             121.4           121.7
+ss      20 ps, 20 fF         250.7             282.2             297.3           297.6
+======  ===================  ================  ================  ==============  =============
+
+The items stand in ``signoff/pending`` with a reason that starts with
+``tool:``, and ``tests/test_settled_slew.py`` holds Liberty to the fall 10 ns
+and 60 ns after a rise within the arcs item's 5%.
 
 Limits and their rows
 ---------------------
@@ -471,14 +485,13 @@ extracted netlist. The start-up rows follow in their own section.
 =========================  ========================  =============
 Row                        Worst value               Limit
 =========================  ========================  =============
-``bsdrv_4_droop``          1.85 mV/us at ss          5 mV/us
-                           0.11 mV/us at tt
-``bsdrv_4_forward_bias``   0.293 V at ff             0.4 V
-``bsdrv_4_p_boost_ratio``  0.559 at ss               0.5
-``bsdrv_4_n_boost_ratio``  0.583 at ss               0.5
-charge-sharing ratios      0.905 to 1.010            0.8 to 1.25
-``bsdrv_4_nn_peak``        2.712 V at ff and 125 C   3.3 V
-``bsdrv_4_pp_peak``        2.685 V at ff and -40 C   3.3 V
+``bsdrv_4_droop``          0.20 mV/us at ss          5 mV/us
+``bsdrv_4_forward_bias``   0.325 V at ff             0.4 V
+``bsdrv_4_p_boost_ratio``  0.565 at ss               0.5
+``bsdrv_4_n_boost_ratio``  0.658 at ss               0.5
+charge-sharing ratios      0.939 to 1.005            0.8 to 1.25
+``bsdrv_4_nn_peak``        2.833 V at ff and 125 C   3.3 V
+``bsdrv_4_pp_peak``        2.675 V at ff and 125 C   3.3 V
 =========================  ========================  =============
 
 The draft datasheet, ``cells/bsdrv_4/datasheet.md``, gives the oxide rating
@@ -800,14 +813,15 @@ steps. A fine sweep then runs in 10 mV steps within 20 mV of the crossing
 that the coarse sweep suggests. The crossing is interpolated between the two
 sweep points, 10 mV apart, on either side of 3.3 V. The script fails if a
 sweep never passes 3.3 V, starts above it, or leaves more than 10 mV between
-those two points. ``make peak-supply`` took 219 s on two cores.
+those two points. ``make peak-supply`` took 86 s on eight cores.
 
 .. include:: peak_supply_figures.rst
 
-At equal supply the process and the temperature move each peak by 35 mV at
-most. The high side reaches 3.3 V first at every corner. The lowest crossing
-lies 360 mV above the stated 1.65 V, so a supply of 1.80 V would still pass
-every peak row, as the design review's finding B5 expects. The stated limit
+The process and the temperature move each side's crossing by 16 mV at most.
+The high side reaches 3.3 V first at every corner, because the longer C_N of
+the start-up attempts gives N the larger boost. The lowest crossing lies
+279 mV above the stated 1.65 V, so a supply of 1.80 V would still pass every
+peak row, as the design review's finding B5 expects. The stated limit
 stays at 1.65 V, because it holds for any boost ratio.
 
 Each peak fault raises the ff corner's supply 10 mV past the lower of that

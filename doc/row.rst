@@ -67,6 +67,12 @@ the cell's own band stops short of a side, you bring it back at that side at
 least 2.0 um wide. Its generated nBuLay then meets the strip over the 1.0 um of
 NBL.a.
 
+The strips leave one hazard open. Where two cells with pockets face each other
+across the VDD edge in flipped rows and their strips overlap by less than
+0.62 um, the joined NWell and nBuLay form a neck that breaks nmosi.d, the
+least width of NWell over nBuLay. signoff's abutment check finds it for two
+bsdrv_4, and it stands in ``signoff/pending`` until the row's VDD edge changes.
+
 You keep each pocket's NWell at least 0.9 um from the VSS edge. Two pockets that
 face each other across a VSS rail then stay 1.8 um apart, as NW.b1 asks of
 NWell on different nets. You keep an N pocket at least 3.2 um from the VDD
