@@ -9,7 +9,9 @@ reading of the architecture added the case marked C1, and boot15's first
 abutment run found the case marked T1. Drawing bsdrv_4 found the cases marked
 T2 to T4. A third review, of start-up and the comparison drivers, found the
 cases marked S, Q and D. Those that concern bsdrv_4 alone, S1, D2 and D4, are
-below, and the others wait for the comparison drivers. Each finding below names
+below, and the others wait for the comparison drivers. A fourth review, of the
+drawn driver and its signed-off views, found the cases marked J, and a review
+of its fixes the cases marked K. K3 concerns the flip-flop and waits for it. Each finding below names
 the test or run that covers it, or the row of ``signoff/pending`` that stands
 for it until the part it concerns is built.
 
@@ -111,13 +113,42 @@ S1      ngspice can start bsdrv_4 from a false   serious   ``.nodeset`` of P, PP
                                                                                                             saved node files, so no 'tool:' row is needed;
                                                                                                             ``benches/start_up.sp``
 D2      bsdrv_4's P pocket passes 0.4 V of       serious   a start-up bench with A low and high at each     ``signoff run signoff/boot15.toml``, rows
-        forward bias during power-up                       corner, rows on the forward bias during and      ``bsdrv_4_start_*``: seven pass, six stand in
-                                                           after the ramp and on P with A high, each miss   ``signoff/pending`` with P above VSS up to 0.557 V (A low)
-                                                           pending with its values                          and 0.502 V (A high) at ss and -40 C, and VDD above N up to
-                                                                                                            0.412 V at tt and -40 C; ``tests/test_start_up.py``
+        forward bias during power-up                       corner, rows on the forward bias during and      ``bsdrv_4_start_*``: nine pass, and the four of the P
+                                                           after the ramp and on P with A high, each miss   pocket are out of reach after three attempts each (J3),
+                                                           pending with its values                          with P above VSS up to 0.556 V (A low) and 0.500 V (A high)
+                                                                                                            at ss and -40 C; ``tests/test_start_up.py``
 D4      Liberty measured after an opposite edge  moderate  characterise each bootstrapped arc from the DC   ``pokick/characterise.py`` (``tests/test_start_states.py``);
         is fast for the first edge after a long            state and after an opposite edge, take the       the rise at tt, 1.2 pF is now 2049 ps against signoff's 2051
         hold                                               slower in Liberty, and set the bench's first     ps from the DC state, and every bsdrv_4 delay and slew item
                                                            edge beside Liberty                              of arcs passes; ``make driver-tables`` sets first, settled
                                                                                                             and Liberty edges side by side
+J1      Liberty leaves out the pockets'          serious   bsdrv_4's own netlist adds CJP (P to VDD) and    ``signoff run signoff/boot15.toml``: lvs, pex, logic and the
+        junctions, so timing finds bsdrv_4 30              CJN (N to VSS), each the kit model's charge      delay items of arcs pass on the own netlist, the fall slew
+        to 47% fast on the rise                            over the node's swing at tt over the swing;      items at ss and ff stand in ``signoff/pending`` with 'tool:'
+                                                           boot15 signs off and characterises it through    rows and ``tests/test_settled_slew.py``;
+                                                           extracted                                        ``tests/test_own_netlist.py`` holds the own netlist within
+                                                                                                            1.2% on delay and 0.01 on k of Magic's netlist with the
+                                                                                                            kit's elements at tt and ss
+J2      the C_N fault's boost half runs on a     moderate  label INB, P, PP, N and NN on their Metal1 so    ``layout/extract.tcl`` names every inner net of the faulty
+        stand-in that names nets by position               that a failing extraction keeps their names      layout; the fault bench lost its net renaming;
+                                                                                                            ``tests/test_lef.py`` keeps the labels out of the LEF pins
+J3      six start-up rows miss 0.4 V, worst      moderate  three recorded design attempts for each group    C_N at 10.4 um meets both rows of the N pocket (0.393 V at
+        0.557 V at ss and -40 C                            of rows, each keeping every other row, and       tt and -40 C); the four rows of the P pocket are
+                                                           out_of_reach where none meets a row              out_of_reach with the records in ``signoff/attempts/`` and
+                                                                                                            stand in ``signoff/pending``; the table of attempts in
+                                                                                                            ``doc/drivers.rst``
+K1      with extracted set, no faulty netlist    serious   the own netlist step runs signoff extract with   ``signoff run signoff/boot15.toml``, faults: all five
+        reaches the benches                                -D own=; faults that patch a matching layout     entries caught, cn_contact_cut_boost by ``make fault-bench``
+                                                           rebuild the own netlist; the C_N boost half is   and mn4_gate_on_inb on its rebuilt own netlist;
+                                                           a command fault on Magic's extraction with both  ``tests/test_fault_bench.py``
+                                                           capacitors
+K2      the junctions counted twice once the     serious   the driver bench adds no element; the start-up   ``tests/test_bench_start.py`` finds no junction element in
+        netlist carries CJP and CJN                        bench swaps CJP and CJN for the kit's isolbox    the driver bench; ``tests/test_start_up.py`` holds the swap;
+                                                           and ddnwpsub at the drawn sizes in a copy of     ``tests/test_own_netlist.py`` also holds the droop with the
+                                                           the netlist                                      kit's elements, which carry the reverse leakage that the
+                                                                                                            capacitors lack, to the row's 5 mV/us
+K4      a hand check of the junction capacitors  moderate  the hand check follows every capacitive element  ``tests/test_own_netlist.py``: CJP 43.6 fF and CJN 17.1 fF
+        from the drawn sizes alone is wrong by             of each model with its own grading and geometry  each within 10% of the hand calculation, and the drawn-area
+        a third                                                                                             estimate and the one without ddnwpsub's corner element both
+                                                                                                            fall outside
 ======  =======================================  ========  ===============================================  ============================================================
