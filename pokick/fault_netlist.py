@@ -182,7 +182,23 @@ def fault_text(magic, cell, schematic, values, own):
                   f"{junction['name']} {spelling[side]} {rail} {values[side]:.6g}"]
     title = [f"* {cell}, Magic's flat extraction with its pocket junctions, written by python3 -m pokick.fault_netlist"]
     subckt = [f".subckt {cell} {' '.join(ordered)}"]
-    return "\n".join(title + lines[:starts[0]] + subckt + lines[rest:ends[0]] + added + lines[ends[0]:]) + "\n"
+    body_lines = [extracted_device(line) for line in lines[rest:ends[0]]]
+    return "\n".join(title + lines[:starts[0]] + subckt + body_lines + added + lines[ends[0]:]) + "\n"
+
+
+def extracted_device(line):
+    """A kit transistor line with pre_layout=0, as signoff's extracted netlist gives it.
+
+    The kit's models otherwise add an estimate of the overlap and fringe capacitance
+    that the extraction already holds, which lowers k by about 0.04.
+    """
+    words = line.split()
+    if not words or words[0][0].upper() != "X" or any(word.lower().startswith("pre_layout=") for word in words):
+        return line
+    models = [word for word in words[1:] if "=" not in word]
+    if models and models[-1].lower().startswith("sg13_"):
+        return f"{line} pre_layout=0"
+    return line
 
 
 def build(cell, gds, schematic, own, work, out):

@@ -79,6 +79,23 @@ def test_netlist_takes_the_schematic_order_and_both_junctions(name):
     assert text.startswith("* drv, Magic's flat extraction with its pocket junctions, written by")
 
 
+def test_netlist_sets_pre_layout_on_every_kit_device():
+    text = fault_netlist.fault_text(CASES / "magic.spice", "drv", SCHEMATIC, VALUES, "own.json")
+    devices = [line for line in text.splitlines() if line.startswith("X")]
+    print("\n".join(devices))
+    assert len(devices) == 6 and all(line.endswith(" pre_layout=0") for line in devices)
+
+
+@pytest.mark.parametrize("line, expected", [
+    ("X0 A B C D sg13_hv_nmos w=1u l=0.6u", "X0 A B C D sg13_hv_nmos w=1u l=0.6u pre_layout=0"),
+    ("X0 A B C D sg13_hv_nmos w=1u pre_layout=1", "X0 A B C D sg13_hv_nmos w=1u pre_layout=1"),
+    ("X0 A B other w=1u", "X0 A B other w=1u"),
+    ("C0 A B 1f", "C0 A B 1f"),
+])
+def test_extracted_device_keeps_what_is_given(line, expected):
+    assert fault_netlist.extracted_device(line) == expected
+
+
 def test_netlist_in_magic_order_for_a_schematic_in_magic_order():
     text = fault_netlist.fault_text(CASES / "magic_schematic_order.spice", "drv", MAGIC, VALUES, "own.json")
     assert subckt_line(text) == ".subckt drv VSS VDD A Y"
