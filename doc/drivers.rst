@@ -852,15 +852,19 @@ its pocket sizes are the drawn ones. ``python3 -m pokick.fault_bench`` then
 runs ``benches/drivers.sp`` on that netlist at every corner of
 ``bsdrv_4_n_boost_ratio`` and holds k to the row's limit. A run that fails
 prints an error and never that line, so signoff counts no crash as a catch.
-On the driver bench without the kit's junction elements, k of the N side is as
-follows.
+The step gives every kit transistor ``pre_layout=0``, as signoff's extraction
+does, because the models otherwise add an estimate of the overlap and fringe
+capacitance that the extraction already holds. On the clean layout the fault
+bench then gives the N side the same k as ``signoff run signoff/boot15.toml``
+gives the own netlist. ``make fault-bench`` gave these figures, on the clean
+layout and in a copy with the patch applied.
 
 ======  ===============  ======================
 Corner  k, clean layout  k, C_N's contact cut
 ======  ===============  ======================
-tt      0.551            -0.188
-ss      0.541            -0.165
-ff      0.560            -0.180
+tt      0.667            -0.173
+ss      0.658            -0.153
+ff      0.672            -0.170
 ======  ===============  ======================
 
 In the fault's copy ``make`` takes the own netlist as the clean layout left
@@ -885,21 +889,20 @@ is NN, in the table of rows above.
 ======  ===============  =========================
 Corner  P, good (mV/us)  P, with the fault (mV/us)
 ======  ===============  =========================
-tt      -0.88            44.8
-ss      -0.51            60.5
+tt      -0.92            44.8
+ss      -0.60            61.2
 ======  ===============  =========================
 
-The same run also misses the P side's k, 0.452 at ff, and its step and level
-ratios, because MN4 now conducts while INB swings. In ``signoff run
+The same run also misses the P side's k, 0.477 at tt and 0.478 at ss, and its
+level ratio, because MN4 now conducts while INB swings. In ``signoff run
 signoff/boot15.toml`` the faults check plants the patch, runs ``make cells
 own``, so that the own netlist follows the patched cell, and judges
-``bsdrv_4_droop`` alone. The row fails at tt and ss, so the fault is
-caught, about 28 s after the patch is applied.
+``bsdrv_4_droop`` alone. The row fails at tt and ss, with 61.2 mV/us at ss,
+so the fault is caught.
 
 Two more faults test the peak rows, at the ff supplies of the table in "Peak
 supply". ``tests/faults/nn_peak_supply.patch`` raises the ff corner's supply
 past the high side's crossing and fails ``bsdrv_4_nn_peak`` in ``signoff run
-signoff/boot15.toml``, with 3.316 V at ff and 125 C.
+signoff/boot15.toml``, with 3.318 V at ff and 125 C.
 ``tests/faults/pp_peak_supply.patch`` does the same for the low side and
-fails ``bsdrv_4_pp_peak``, with 3.316 V at ff and -40 C. signoff's faults
-check ran each in 29 s on one core.
+fails ``bsdrv_4_pp_peak``, with 3.317 V at ff and 125 C.
