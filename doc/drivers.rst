@@ -404,30 +404,32 @@ start as ``CELL_start_low_p_v``, ``CELL_start_low_pp_v``,
 ``CELL_start_high_p_v`` and ``CELL_start_high_pp_v``, and fails if P, PP, N or
 NN starts more than 1% of VDD beyond a rail, because a DC state holds no boost
 and such a start is the false operating point of finding S1. In ``signoff run
-signoff/boot15.toml`` and on the schematic, P starts within 0.24 V of VSS at
+signoff/boot15.toml`` and on the schematic, P starts within 0.13 V of VSS at
 every corner, and PP at VDD with A low and at P with A high. The table of first
 and settled edges under Results sets both beside Liberty, which is
 characterised on the same netlist as the bench.
 
 signoff's arcs item passes a delay or slew table value that lies within 5%
 of the range between ngspice's figures from the DC operating point at the
-opposite input level and with an opposite edge a few nanoseconds before. The
-table gives the rise at 0.05 ns and 1.2 pF, which the item judged at tt and ss
-in two runs of ``signoff run signoff/boot15.toml``. The run on the earlier
-Liberty, characterised after an opposite edge alone, printed ngspice's figures
-for both states. The run on the present Liberty printed the figure from the DC
-state alone, and it was the same as before.
+opposite input level and with an opposite edge a few nanoseconds before. Two
+runs of ``signoff run signoff/boot15.toml`` on signoff's extraction without
+the pocket junctions, before the own netlist existed, showed that range for
+the rise at 0.05 ns and 1.2 pF. The run on a Liberty characterised after an
+opposite edge alone printed ngspice's figures for both states. The run on a
+Liberty characterised in both states printed the figure from the DC state
+alone, and it was the same as before.
 
-======  =============  ===========================  ====================  =====================
-Corner  From DC (ps)   After an opposite edge (ps)  Earlier Liberty (ps)  Present Liberty (ps)
-======  =============  ===========================  ====================  =====================
-tt      2051           1846                         1845                  2049
-ss      3559           3115                         3113                  3555
-======  =============  ===========================  ====================  =====================
+======  =============  ===========================  ======================  =====================
+Corner  From DC (ps)   After an opposite edge (ps)  One state only (ps)     Both states (ps)
+======  =============  ===========================  ======================  =====================
+tt      2051           1846                         1845                    2049
+ss      3559           3115                         3113                    3555
+======  =============  ===========================  ======================  =====================
 
-The earlier Liberty sat at the fast end of that range and the present one sits
-at its slow end. In the run on the present Liberty every bsdrv_4 delay and slew
-item passed at every corner.
+The Liberty of one state sat at the fast end of that range and the Liberty of
+both states at its slow end. On the own netlist every bsdrv_4 delay item
+passes at every corner, and so does every slew item but two falls, which the
+end of this section describes.
 
 signoff's own decks start bsdrv_4 at the true operating point, not at the
 false one of finding S1. The node files that its arcs deck saves after each
@@ -438,7 +440,7 @@ every corner. Its logic and arcs items therefore need no 'tool:' row for S1.
 signoff's energy item starts each edge from the DC operating point alone.
 There P, PP, N and NN have not been boosted, so the edge moves less charge
 than any edge in a running circuit. At tt, 20 ps and 5 fF, Liberty gives
-547.8 fJ for a rise and a fall and signoff's deck 327.6 fJ. The items stand in
+520.1 fJ for a rise and a fall and signoff's deck 266.6 fJ. The items stand in
 ``signoff/pending`` with a reason that starts with ``tool:``. ``make
 cycle-energy`` stands in. ``python3 -m pokick.cycle_energy`` takes bsdrv_4's
 energy above buf_4's from Liberty at the bench's edge and 1 pF, and from the
