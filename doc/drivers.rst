@@ -74,7 +74,7 @@ junction element alone across them. boot15 names the file as the cell's
 ``extracted`` netlist, and signoff accepts it because it matches the schematic
 and holds more than half of Magic's capacitance. The step blanks that setting
 with ``-D own=`` when it calls ``signoff extract``, so that it never reads its
-own output.
+own output. On the present layout ``make`` wrote these values.
 
 =========  ===========  ==============================  ==========
 Capacitor  Nodes        Swing at tt                     Value (fF)
@@ -91,13 +91,14 @@ grading and geometry. The isolbox's model takes its p-well's area as
 by a third (design review, finding K4). The same file runs the driver bench
 twice at tt and ss, once on Magic's netlist with the kit's elements and once
 on the own netlist with none, and holds the delays within 3% and k within 0.02
-on each side. On the present layout the two agree within 1.2% on delay (the
-rise at ss) and within 0.01 on k (the P side at ss).
+on each side. ``python3 -m pokick.own_netlist compare`` on the present layout
+gives agreement within 1.2% on delay (the rise at ss) and within 0.01 on k
+(the P side at ss).
 
 The capacitors carry no leakage, where the kit's elements carry the junctions'
 reverse current, which pulls P and N back towards their rails during a hold.
-The droop row therefore reads lower on the own netlist, 0.20 mV/us at ss
-against 1.61 mV/us with the elements. The same test holds the droop with the
+The droop row therefore reads lower on the own netlist. The same compare run
+gives 0.20 mV/us at ss against 1.61 mV/us with the elements. The same test holds the droop with the
 elements to the row's 5 mV/us at tt and ss.
 
 The junctions that can be forward biased are the sources and drains of each
@@ -350,8 +351,9 @@ and falls 1.6 times faster than buf_4 at tt, and 1.8 times on both edges at ss,
 in the table of first and settled edges under Results. It spends 14 to 16%
 more energy a cycle, so its power-delay product is about half of buf_4's at
 both corners. The gain is the boosted gate drive of MP1 and MN1, and it holds.
-The boosted node droops at most 0.20 mV/us on the own netlist and 1.61 mV/us
-with the kit's junction elements (ss), the peaks stay at least 0.46 V under
+The boosted node droops at most 0.20 mV/us on the own netlist and, in
+``python3 -m pokick.own_netlist compare``, 1.61 mV/us with the kit's junction
+elements (ss), the peaks stay at least 0.46 V under
 the 3.3 V rating at every corner, and the pockets' junctions are forward
 biased by at most 0.325 V (ff).
 

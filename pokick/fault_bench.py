@@ -10,7 +10,6 @@ from pathlib import Path
 from pokick import config as configuration
 from pokick import drivers, spice
 from pokick.characterise import CharacteriseError, read_corners, run_ngspice
-from pokick.charge_sharing import read_subckt
 from pokick.fault_netlist import FaultNetlistError, read_own, schematic_ports
 from pokick.measure import MeasureError
 from pokick.own_netlist import JUNCTIONS
@@ -45,15 +44,9 @@ def spice_number(text):
 def read_netlist(path, cell, ports):
     """The pocket junctions of the cell's netlist, which must have the schematic's ports."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise FaultBenchError(f"{path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise FaultBenchError(f"{path}: not a text netlist") from None
-    try:
-        found, body = read_subckt(text, cell)
-    except MeasureError as error:
-        raise FaultBenchError(f"{path}: {error}") from None
+        _, found, body = spice.read_cell(path, cell)
+    except spice.SpiceError as error:
+        raise FaultBenchError(str(error)) from None
     if [port.lower() for port in found] != [port.lower() for port in ports]:
         raise FaultBenchError(f"{path}: ports {' '.join(found)} where the schematic has {' '.join(ports)}")
     if not any(line[0].upper() in "XM" for line in body):
@@ -130,15 +123,9 @@ def cells_text(netlists):
     parts = ["* The cells of the fault bench"]
     for cell, path in netlists.items():
         try:
-            text = Path(path).read_text()
-        except OSError as error:
-            raise FaultBenchError(f"{path}: {error.strerror}") from None
-        except UnicodeDecodeError:
-            raise FaultBenchError(f"{path}: not a text netlist") from None
-        try:
-            read_subckt(text, cell)
-        except MeasureError as error:
-            raise FaultBenchError(f"{path}: {error}") from None
+            text, _, _ = spice.read_cell(path, cell)
+        except spice.SpiceError as error:
+            raise FaultBenchError(str(error)) from None
         parts.append(text.rstrip())
     return "\n\n".join(parts) + "\n"
 

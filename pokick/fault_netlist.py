@@ -9,9 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from pokick import pockets
-from pokick.charge_sharing import element_nets, read_subckt
-from pokick.measure import MeasureError
+from pokick import pockets, spice
+from pokick.charge_sharing import element_nets
 from pokick.own_netlist import JUNCTIONS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,15 +29,9 @@ class FaultNetlistError(Exception):
 
 def schematic_ports(path, cell):
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise FaultNetlistError(f"{path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise FaultNetlistError(f"{path}: not a text netlist") from None
-    try:
-        ports, _ = read_subckt(text, cell)
-    except MeasureError as error:
-        raise FaultNetlistError(f"{path}: {error}") from None
+        _, ports, _ = spice.read_cell(path, cell)
+    except spice.SpiceError as error:
+        raise FaultNetlistError(str(error)) from None
     if not ports:
         raise FaultNetlistError(f"{path}: subcircuit {cell} has no ports")
     return ports
@@ -135,15 +128,10 @@ def run_magic(gds, cell, work):
 def fault_text(magic, cell, schematic, values, own):
     """Magic's netlist with the schematic's port order and the two junction capacitors."""
     try:
-        lines = Path(magic).read_text().splitlines()
-    except OSError as error:
-        raise FaultNetlistError(f"{magic}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise FaultNetlistError(f"{magic}: not a text netlist") from None
-    try:
-        ports, body = read_subckt("\n".join(lines), cell)
-    except MeasureError as error:
-        raise FaultNetlistError(f"{magic}: {error}") from None
+        text, ports, body = spice.read_cell(magic, cell)
+    except spice.SpiceError as error:
+        raise FaultNetlistError(str(error)) from None
+    lines = text.splitlines()
     starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()]]
     ends = [index for index, line in enumerate(lines) if line.lower().split()[:1] == [".ends"]]
     if len(starts) != 1 or len(ends) != 1:

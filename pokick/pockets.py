@@ -21,18 +21,11 @@ class Pocket:
         return f"l={self.length:.3f}u w={self.width:.3f}u"
 
 
-def region(layout, cell, layer):
-    import klayout.db as db
-
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def drawn(gds, cell_name):
     """The isolbox at P and the N pocket's NWell, each as its outer length along the row and width across it."""
     import klayout.db as db
+
+    from pokick.lef import region
 
     path = Path(gds)
     if not path.is_file():
@@ -48,13 +41,13 @@ def drawn(gds, cell_name):
     outline = cell.dbbox()
 
     # Take the isolbox's outline from its marker
-    markers = list(region(layout, cell, ISOLBOX_MARKER).each())
+    markers = list(region(layout, cell, ISOLBOX_MARKER).merged().each())
     if len(markers) != 1:
         raise PocketError(f"{path}: {len(markers)} isolbox markers in {cell_name}, not one")
     isolbox = markers[0].to_dtype(layout.dbu).bbox()
 
     # Take the N pocket as the one NWell island that meets no cell side and not the VDD edge
-    islands = [polygon.to_dtype(layout.dbu).bbox() for polygon in region(layout, cell, NWELL).each()]
+    islands = [polygon.to_dtype(layout.dbu).bbox() for polygon in region(layout, cell, NWELL).merged().each()]
     islands = [box for box in islands
                if box.left > outline.left and box.right < outline.right and box.top < outline.top]
     if len(islands) != 1:

@@ -3,6 +3,9 @@
 import os
 from pathlib import Path
 
+from pokick.charge_sharing import read_subckt
+from pokick.measure import MeasureError
+
 MODELS = Path("ihp-sg13g2/libs.tech/ngspice/models")
 
 
@@ -49,3 +52,18 @@ def bench_body(path):
     if not any(line.strip().lower() == ".end" for line in lines):
         raise SpiceError(f"{path}: no .end line")
     return lines[1:]
+
+
+def read_cell(path, cell):
+    """A netlist file's text, and the ports and body lines of one subcircuit in it."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SpiceError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise SpiceError(f"{path}: not a text netlist") from None
+    try:
+        ports, body = read_subckt(text, cell)
+    except MeasureError as error:
+        raise SpiceError(f"{path}: {error}") from None
+    return text, ports, body
