@@ -4,16 +4,14 @@ import argparse
 import concurrent.futures
 import os
 import re
-import subprocess
 import sys
 import time
 import tomllib
 from pathlib import Path
 
-from pokick import config, lef, liberty, measure
+from pokick import config, lef, liberty, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = "ihp-sg13g2"
 SUPPLY_PORTS = ("VDD", "VSS")
 
 # Suffix of the loads' copies that start with the input low, and of the edges from the DC state
@@ -142,30 +140,8 @@ def model_lines(corner):
     return lines
 
 
-def control_lines(vectors):
-    """One run, its vectors written with one time column and their names."""
-    return [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
-        "run",
-        "wrdata waves.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
-    ]
-
-
 def instance(index, cell, ports, nets):
     return f"x{index} " + " ".join(nets[port] for port in ports) + f" {cell}"
-
-
-def nodeset_line(index, nodes, vdd):
-    """A .nodeset of an instance's inner nets, from their shares of VDD."""
-    if not nodes:
-        return []
-    return [".nodeset " + " ".join(f"v(x{index}.{net})={share * vdd:.6g}" for net, share in sorted(nodes.items()))]
 
 
 def edges(slew_ns, settle_ns):
@@ -222,7 +198,7 @@ def timing_deck(cell, corner, netlist, ports, pin, output, slew_ns, loads_pf, se
                 instance(name, cell, ports, nets),
                 f"cload{name} y{name} 0 {load}p",
             ]
-            lines += nodeset_line(name, (nodeset or {}).get(level), vdd)
+            lines += spice.nodeset_line(name, (nodeset or {}).get(level), vdd)
             vectors += [f"v(a{name})", f"v(y{name})", f"i(vin{name})", f"i(vdd{name})"]
 
     # Tighten the error control rather than the step, so that the flat settling
@@ -233,7 +209,7 @@ def timing_deck(cell, corner, netlist, ports, pin, output, slew_ns, loads_pf, se
         ".option reltol=1e-4 trtol=1",
         f".tran 1p {end + 0.5:.6g}n 0 50p",
     ]
-    lines += control_lines(vectors)
+    lines += spice.control_lines(vectors)
     return "\n".join(lines) + "\n"
 
 
@@ -251,39 +227,14 @@ def leakage_deck(cell, corner, netlist, ports, pin, output, nodeset=None):
             f"vdd{index} vdd{index} 0 {vdd}",
             instance(index, cell, ports, nets),
         ]
-        lines += nodeset_line(index, (nodeset or {}).get("high" if level else "low"), vdd)
+        lines += spice.nodeset_line(index, (nodeset or {}).get("high" if level else "low"), vdd)
         vectors += [f"i(vin{index})", f"i(vdd{index})", f"v(y{index})"]
     lines += ["", ".tran 1p 10p"]
-    lines += control_lines(vectors)
+    lines += spice.control_lines(vectors)
     return "\n".join(lines) + "\n"
 
 
 # Runs
-
-def run_ngspice(folder, deck, output="waves.txt"):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / KIT / "libs.tech/ngspice/.spiceinit"
-    try:
-        (folder / ".spiceinit").write_text(spiceinit.read_text())
-    except OSError as error:
-        raise CharacteriseError(f"{spiceinit}: {error.strerror}") from None
-    waves = folder / output
-    waves.unlink(missing_ok=True)
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, env=environment)
-        except OSError as error:
-            raise CharacteriseError(f"cannot start ngspice: {error.strerror}") from None
-    text = (folder / "ngspice.log").read_text()
-    failed = result.returncode != 0 or re.search(r"^\s*(Error|.*fatal)", text, re.I | re.M)
-    if failed or not waves.exists():
-        raise CharacteriseError(f"ngspice failed in {folder}, see ngspice.log")
-    return measure.read_wrdata(waves)
-
 
 def measure_timing(waves, corner, slew_ns, loads_pf, settle_ns, arc_sense, first_edges=False):
     """Delay, slew, energy and input charge for each load, keyed by the output's edge.
@@ -345,9 +296,9 @@ def measure_leakage(waves, corner):
 # Jobs
 
 def timing_job(job):
-    waves = run_ngspice(job["folder"], timing_deck(job["cell"], job["corner"], job["netlist"], job["ports"],
-                                                   job["pin"], job["output"], job["slew_ns"], job["loads_pf"],
-                                                   job["settle_ns"], job.get("nodeset")))
+    deck = timing_deck(job["cell"], job["corner"], job["netlist"], job["ports"], job["pin"], job["output"],
+                       job["slew_ns"], job["loads_pf"], job["settle_ns"], job.get("nodeset"))
+    waves = spice.run_ngspice(job["folder"], deck)
     try:
         return measure_timing(waves, job["corner"], job["slew_ns"], job["loads_pf"], job["settle_ns"], job["sense"],
                               first_edges=bool(job.get("nodeset")))
@@ -356,8 +307,9 @@ def timing_job(job):
 
 
 def leakage_job(job):
-    waves = run_ngspice(job["folder"], leakage_deck(job["cell"], job["corner"], job["netlist"], job["ports"],
-                                                    job["pin"], job["output"], job.get("nodeset")))
+    deck = leakage_deck(job["cell"], job["corner"], job["netlist"], job["ports"], job["pin"], job["output"],
+                        job.get("nodeset"))
+    waves = spice.run_ngspice(job["folder"], deck)
     try:
         return measure_leakage(waves, job["corner"])
     except measure.MeasureError as error:
@@ -506,7 +458,7 @@ def main(argv=None):
             path.write_text(liberty.write(f"{library}_{corner['name']}", corner, library_cells,
                                           f"python3 -m pokick.characterise {arguments.config}"))
             print(f"characterise: wrote {path}")
-    except (CharacteriseError, measure.MeasureError, lef.LefError) as error:
+    except (CharacteriseError, measure.MeasureError, spice.SpiceError, lef.LefError) as error:
         print(f"characterise: error: {error}", file=sys.stderr)
         return 1
     print(f"characterise: {len(jobs)} runs took {time.monotonic() - began:.0f} s")

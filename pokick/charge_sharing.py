@@ -4,8 +4,9 @@ import re
 from pathlib import Path
 
 from pokick import measure
-from pokick.characterise import CharacteriseError, control_lines, nodeset_line, read_cells, run_ngspice
+from pokick.characterise import CharacteriseError, read_cells
 from pokick.measure import MeasureError
+from pokick.spice import SpiceError, control_lines, element_nets, nodeset_line, read_subckt, rename_nets, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells/boot15.toml"
@@ -24,41 +25,6 @@ RAMP_NS = 100
 
 # Netlist
 
-def read_subckt(text, cell):
-    """Lines of one subcircuit, continuation lines joined, and its port list."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line.strip())
-    body, ports, inside = [], None, False
-    for line in joined:
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            ports, inside = words[2:], True
-            continue
-        if inside and words[0].lower() == ".ends":
-            return ports, body
-        if inside and not line.startswith("*"):
-            body.append(line)
-    raise MeasureError(f"no complete subcircuit {cell} in the netlist")
-
-
-def element_nets(line):
-    """The nets of an instance (X, M) or capacitor (C) line, or None for other elements."""
-    words = line.split()
-    kind = words[0][0].upper()
-    if kind in "XM":
-        nets = [word for word in words[1:] if "=" not in word]
-        return [net.lower() for net in nets[:-1]]
-    if kind == "C":
-        return [net.lower() for net in words[1:3]]
-    return None
-
-
 def split_boost(body, side):
     """The cell's elements without the boost capacitance of one side, and that capacitance.
 
@@ -76,20 +42,6 @@ def split_boost(body, side):
     if not any(line.split()[0][0].upper() in "XM" for line in boost):
         raise MeasureError(f"no boost capacitor between INB and {SIDES[side]['node'].upper()}")
     return rest, boost
-
-
-def rename_nets(line, names):
-    words = line.split()
-    nets = element_nets(line)
-    count = len(nets)
-    out, seen = [words[0]], 0
-    for word in words[1:]:
-        if seen < count and "=" not in word:
-            out.append(names.get(word.lower(), word))
-            seen += 1
-        else:
-            out.append(word)
-    return " ".join(out)
 
 
 # Precharge levels of the drivers' inner nets, from the characteriser's cell table
@@ -308,7 +260,7 @@ def side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, leve
 def simulate(folder, deck):
     try:
         return run_ngspice(folder, deck)
-    except CharacteriseError as error:
+    except SpiceError as error:
         raise MeasureError(str(error)) from None
 
 
@@ -319,7 +271,10 @@ def figures(cell, waves, vdd, rise_edge, fall_edge, netlist, run_deck, folder, l
         text = Path(netlist).read_text()
     except OSError as error:
         raise MeasureError(f"{netlist}: {error.strerror}") from None
-    ports, body = read_subckt(text, cell)
+    try:
+        ports, body = read_subckt(text, cell)
+    except SpiceError as error:
+        raise MeasureError(str(error)) from None
     header, extras = deck_parts(run_deck, f"x{label}")
     extras = [rename_nets(line, {f"vdd_{label}": "vdd"}) for line in extras]
     levels = precharge_levels(cell)

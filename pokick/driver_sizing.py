@@ -8,8 +8,8 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from pokick import drivers
-from pokick.characterise import CharacteriseError, run_ngspice
 from pokick.measure import MeasureError
+from pokick.spice import SpiceError, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "bsdrv_4"
@@ -130,7 +130,7 @@ def job(arguments):
         (folder / "run.sp").write_text((folder / "deck.sp").read_text())
         run = drivers.read_run(folder / f"drivers_{CELL}.txt", CORNERS[corner]["vdd"])
         return name, corner, drivers.measure_run(run), None
-    except (SizingError, MeasureError, CharacteriseError, OSError) as error:
+    except (SizingError, MeasureError, SpiceError, OSError) as error:
         return name, corner, None, str(error)
 
 

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from pokick import characterise, measure
+from pokick import characterise, measure, spice
 
 BENCH = characterise.ROOT / "benches/fanout4.sp"
 
@@ -40,7 +40,7 @@ def deck(corner, netlist):
     lines += characterise.model_lines(corner)
     lines.append(f".include {Path(netlist).resolve()}")
     lines += body[1:-1]
-    lines += characterise.control_lines(["v(a)", "v(b)"])
+    lines += spice.control_lines(["v(a)", "v(b)"])
     return "\n".join(lines) + "\n"
 
 
@@ -57,7 +57,7 @@ def measure_fanout(waves, vdd):
 
 
 def fanout4(corner, netlist, folder):
-    waves = characterise.run_ngspice(folder, deck(corner, netlist))
+    waves = spice.run_ngspice(folder, deck(corner, netlist))
     return measure_fanout(waves, corner["vdd"])
 
 
@@ -87,7 +87,7 @@ def main(argv=None):
         for view, netlist in netlists.items():
             print(f"fanout: simulating the {view} netlist at {arguments.corner}", flush=True)
             results[view] = fanout4(corner, netlist, work / view)
-    except (characterise.CharacteriseError, measure.MeasureError) as error:
+    except (characterise.CharacteriseError, measure.MeasureError, spice.SpiceError) as error:
         print(f"fanout: error: {error}", file=sys.stderr)
         return 1
 

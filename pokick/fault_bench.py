@@ -2,20 +2,18 @@
 
 import argparse
 import math
-import re
 import shutil
 import sys
 from pathlib import Path
 
 from pokick import config as configuration
 from pokick import drivers, spice
-from pokick.characterise import CharacteriseError, read_corners, run_ngspice
+from pokick.characterise import CharacteriseError, read_corners
 from pokick.fault_netlist import FaultNetlistError, read_own, schematic_ports
 from pokick.measure import MeasureError
 from pokick.own_netlist import JUNCTIONS
 
 BENCH = "drivers"
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 # The netlist prints each junction to six digits
 VALUE_TOLERANCE = 1e-5
@@ -28,15 +26,6 @@ class FaultBenchError(Exception):
 def broken_line(spec):
     """The one line that a broken row prints, which the command fault's says names."""
     return f"fault_bench: [[spec]] {spec} is broken"
-
-
-# Numbers
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not match:
-        raise FaultBenchError(f"not a number: {text!r}")
-    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
 # Netlist
@@ -62,7 +51,10 @@ def read_netlist(path, cell, ports):
         words = lines[0].split()
         if len(words) < 4 or sorted(word.lower() for word in words[1:3]) != sorted([side, rail]):
             raise FaultBenchError(f"{path}: {name} does not join {side.upper()} and {rail.upper()}: {lines[0]!r}")
-        values[side] = spice_number(words[3])
+        try:
+            values[side] = spice.spice_number(words[3])
+        except spice.SpiceError as error:
+            raise FaultBenchError(f"{path}: {name}: {error}") from None
         if not values[side] > 0:
             raise FaultBenchError(f"{path}: {name} is {words[3]}, not a positive capacitance")
     return values
@@ -133,10 +125,9 @@ def cells_text(netlists):
 def corner_deck(name, corner, bench):
     """The kit's header of the corner, the cells and the bench without its title line."""
     try:
-        lines = spice.kit_header(name, corner) + [".include cells.spice"] + spice.bench_body(bench)
+        return spice.bench_deck(spice.kit_header(name, corner), ["cells.spice"], bench)
     except spice.SpiceError as error:
         raise FaultBenchError(str(error)) from None
-    return "\n".join(lines) + "\n"
 
 
 # Runs
@@ -152,8 +143,8 @@ def run_corner(name, corner, deck, cells, cell, figure, folder):
     (folder / "run.sp").write_text(deck)
     print(f"fault_bench: {name}: running ngspice at {corner['vdd']:g} V and {corner['temp']:g} C in {folder}")
     try:
-        run_ngspice(folder, deck, output=f"drivers_{cell}.txt")
-    except (CharacteriseError, MeasureError) as error:
+        spice.run_ngspice(folder, deck, output=f"drivers_{cell}.txt")
+    except (spice.SpiceError, MeasureError) as error:
         raise FaultBenchError(str(error)) from None
 
     # Measure as the driver bench's post script does

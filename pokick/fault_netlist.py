@@ -10,7 +10,6 @@ import sys
 from pathlib import Path
 
 from pokick import pockets, spice
-from pokick.charge_sharing import element_nets
 from pokick.own_netlist import JUNCTIONS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -140,7 +139,7 @@ def fault_text(magic, cell, schematic, values, own):
     # Check the devices and the boosted nets
     nets = set()
     for line in body:
-        found = element_nets(line)
+        found = spice.element_nets(line)
         if found is None:
             raise FaultNetlistError(f"{magic}: {line.split()[0]} is neither a device (X, M) nor a wiring "
                                     f"capacitor (C): {line!r}")

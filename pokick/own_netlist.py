@@ -8,8 +8,9 @@ from pathlib import Path
 
 from pokick import config as configuration
 from pokick import drivers, measure, pockets, spice
-from pokick.characterise import CharacteriseError, control_lines, read_corners, run_ngspice
+from pokick.characterise import CharacteriseError, read_corners
 from pokick.measure import MeasureError
+from pokick.spice import SpiceError, control_lines, run_ngspice
 
 CORNER = "tt"
 LOAD = "rcload"
@@ -174,7 +175,7 @@ def build(config, cell, gds, work, out):
     corner = corners[CORNER]
     try:
         header = spice.kit_header(CORNER, corner)
-    except spice.SpiceError as error:
+    except SpiceError as error:
         raise OwnNetlistError(str(error)) from None
     netlists = extract(config, cell, work)
 
@@ -189,7 +190,7 @@ def build(config, cell, gds, work, out):
         # Sweep each junction alone over that swing
         waves = run_ngspice(work / "charge", charge_deck(header, sizes, swing, corner["vdd"]))
         values = capacitances(waves, swing)
-    except (CharacteriseError, MeasureError) as error:
+    except (SpiceError, MeasureError) as error:
         raise OwnNetlistError(str(error)) from None
     report = {
         "cell": cell, "corner": CORNER, "vdd": corner["vdd"], "temp": corner["temp"],
@@ -212,21 +213,15 @@ def build(config, cell, gds, work, out):
 
 def bench_deck(header, cells, instances, sizes):
     """The driver bench behind a header, with the kit's junction elements on each instance when sizes are given."""
-    try:
-        body = spice.bench_body(BENCH)
-    except spice.SpiceError as error:
-        raise OwnNetlistError(str(error)) from None
-    controls = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
-    if len(controls) != 1:
-        raise OwnNetlistError(f"{BENCH}: {len(controls)} .control lines, not one")
     elements = []
     for instance in instances if sizes else ():
         label = instance.removeprefix("x")
         elements += [element_line(f"xppocket_{label}", "p", f"{instance}.p", sizes["p"], f"vdd_{label}"),
                      element_line(f"xnpocket_{label}", "n", f"{instance}.n", sizes["n"], f"vdd_{label}")]
-    includes = [f".include {Path(path).resolve()}" for path in cells]
-    return "\n".join(["* driver bench"] + header + includes + body[:controls[0]] + elements
-                     + body[controls[0]:]) + "\n"
+    try:
+        return spice.bench_deck(["* driver bench"] + header, [Path(path).resolve() for path in cells], BENCH, elements)
+    except SpiceError as error:
+        raise OwnNetlistError(str(error)) from None
 
 
 def bench_figures(folder, deck, cell, supply):
@@ -236,7 +231,7 @@ def bench_figures(folder, deck, cell, supply):
         figures = drivers.delays(run)
         figures.update(drivers.boost_ratios(run))
         figures["droop_mv_per_us"] = drivers.droop(run)["droop_mv_per_us"]
-    except (CharacteriseError, MeasureError) as error:
+    except (SpiceError, MeasureError) as error:
         raise OwnNetlistError(f"{folder}: {error}") from None
     return figures
 
@@ -273,7 +268,7 @@ def compare(config, cell, gds, work, own, corner_names, extracted="build/extract
             raise OwnNetlistError(f"{config}: no corner {name}")
         try:
             header = spice.kit_header(name, corners[name])
-        except spice.SpiceError as error:
+        except SpiceError as error:
             raise OwnNetlistError(str(error)) from None
         supply = corners[name]["vdd"]
         print(f"own_netlist: {name}: the driver bench on Magic's netlist with the kit's junction elements")

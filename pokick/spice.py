@@ -1,20 +1,105 @@
-# SPICE decks on the kit's models
+# SPICE netlists, decks and ngspice runs
 
 import os
+import re
+import subprocess
 from pathlib import Path
 
-from pokick.charge_sharing import read_subckt
-from pokick.measure import MeasureError
+from pokick import measure
 
-MODELS = Path("ihp-sg13g2/libs.tech/ngspice/models")
+KIT = "ihp-sg13g2"
+MODELS = Path(KIT) / "libs.tech/ngspice/models"
+SPICEINIT = Path(KIT) / "libs.tech/ngspice/.spiceinit"
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class SpiceError(Exception):
     pass
 
 
+# Numbers
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise SpiceError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+# Netlists
+
+def read_subckt(text, cell):
+    """Lines of one subcircuit, continuation lines joined, and its port list."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    body, ports, inside = [], None, False
+    for line in joined:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = words[2:], True
+            continue
+        if inside and words[0].lower() == ".ends":
+            return ports, body
+        if inside and not line.startswith("*"):
+            body.append(line)
+    raise SpiceError(f"no complete subcircuit {cell} in the netlist")
+
+
+def read_cell(path, cell):
+    """A netlist file's text, and the ports and body lines of one subcircuit in it."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SpiceError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise SpiceError(f"{path}: not a text netlist") from None
+    try:
+        ports, body = read_subckt(text, cell)
+    except SpiceError as error:
+        raise SpiceError(f"{path}: {error}") from None
+    return text, ports, body
+
+
+def element_nets(line):
+    """The nets of an instance (X, M) or capacitor (C) line, or None for other elements."""
+    words = line.split()
+    kind = words[0][0].upper()
+    if kind in "XM":
+        nets = [word for word in words[1:] if "=" not in word]
+        return [net.lower() for net in nets[:-1]]
+    if kind == "C":
+        return [net.lower() for net in words[1:3]]
+    return None
+
+
+def rename_nets(line, names):
+    words = line.split()
+    nets = element_nets(line)
+    count = len(nets)
+    out, seen = [words[0]], 0
+    for word in words[1:]:
+        if seen < count and "=" not in word:
+            out.append(names.get(word.lower(), word))
+            seen += 1
+        else:
+            out.append(word)
+    return " ".join(out)
+
+
+# Decks
+
+def kit_folder():
+    return Path(os.environ.get("PDK_ROOT", "/nonexistent"))
+
+
 def models_folder():
-    return Path(os.environ.get("PDK_ROOT", "/nonexistent")) / MODELS
+    return kit_folder() / MODELS
 
 
 def kit_header(name, corner):
@@ -54,16 +139,77 @@ def bench_body(path):
     return lines[1:]
 
 
-def read_cell(path, cell):
-    """A netlist file's text, and the ports and body lines of one subcircuit in it."""
+def bench_deck(header, includes, bench, elements=()):
+    """A bench behind a header and the included netlists, with extra elements placed before its .control block."""
+    body = bench_body(bench)
+    if elements:
+        controls = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
+        if len(controls) != 1:
+            raise SpiceError(f"{bench}: {len(controls)} .control lines, not one")
+        body = body[:controls[0]] + list(elements) + body[controls[0]:]
+    return "\n".join(list(header) + [f".include {path}" for path in includes] + body) + "\n"
+
+
+def control_lines(vectors):
+    """One run, its vectors written with one time column and their names."""
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        "run",
+        "wrdata waves.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+
+
+def nodeset_line(index, nodes, vdd):
+    """A .nodeset of an instance's inner nets, from their shares of VDD."""
+    if not nodes:
+        return []
+    return [".nodeset " + " ".join(f"v(x{index}.{net})={share * vdd:.6g}" for net, share in sorted(nodes.items()))]
+
+
+# Runs
+
+def run_deck(folder, deck, log, environment=None):
+    """Run a deck of the folder in ngspice with one thread, and fail on its status or an error in its log."""
+    folder = Path(folder)
+    environment = dict(os.environ if environment is None else environment, OMP_NUM_THREADS="1")
+    with open(folder / log, "w") as stream:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                    env=environment)
+        except OSError as error:
+            raise SpiceError(f"cannot start ngspice: {error.strerror}") from None
+
+    # Check the exit status and the log, since ngspice may report an error and still exit 0
+    text = (folder / log).read_text()
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice ended with status {result.returncode}, see {folder / log}")
+    failed = re.search(r"^\s*(error|.*fatal).*$", text, re.I | re.M)
+    if failed:
+        raise SpiceError(f"ngspice reported {failed[0].strip()!r}, see {folder / log}")
+
+
+def run_ngspice(folder, deck, output="waves.txt"):
+    """Write the deck and the kit's start-up file into the folder, run it, and read the waveforms that it writes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    spiceinit = kit_folder() / SPICEINIT
     try:
-        text = Path(path).read_text()
+        (folder / ".spiceinit").write_text(spiceinit.read_text())
     except OSError as error:
-        raise SpiceError(f"{path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise SpiceError(f"{path}: not a text netlist") from None
+        raise SpiceError(f"{spiceinit}: {error.strerror}") from None
+    waves = folder / output
+    waves.unlink(missing_ok=True)
     try:
-        ports, body = read_subckt(text, cell)
-    except MeasureError as error:
-        raise SpiceError(f"{path}: {error}") from None
-    return text, ports, body
+        run_deck(folder, "deck.sp", "ngspice.log", dict(os.environ, PDK=KIT))
+    except SpiceError as error:
+        raise SpiceError(f"ngspice failed in {folder}: {error}") from None
+    if not waves.exists():
+        raise SpiceError(f"ngspice failed in {folder}: it wrote no {output}, see ngspice.log")
+    return measure.read_wrdata(waves)

@@ -4,18 +4,15 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from pokick import drivers, measure, pockets, spice
-from pokick.characterise import CharacteriseError, control_lines, run_ngspice
-from pokick.charge_sharing import element_nets, read_subckt
-from pokick.fault_bench import FaultBenchError, spice_number
 from pokick.measure import MeasureError
 from pokick.own_netlist import JUNCTIONS as CAPACITORS
+from pokick.spice import SpiceError, control_lines, element_nets, read_subckt, run_ngspice, spice_number
 
 LEVELS = ("low", "high")
 PHASES = ("ramp", "after")
@@ -27,7 +24,6 @@ SETTLED = drivers.SETTLED
 # A level that still moves over the run's last microsecond has been held too briefly
 SETTLE_WINDOW = 1e-6
 
-DIODES = Path("ihp-sg13g2/libs.tech/ngspice/models/diodes.lib")
 
 # Files that the command writes in the run's folder
 RUN_DECK = "run.sp"
@@ -202,7 +198,7 @@ def parameters(words):
 def number(text, where):
     try:
         return spice_number(text)
-    except FaultBenchError:
+    except SpiceError:
         raise MeasureError(f"{where}: not a number: {text!r}") from None
 
 
@@ -300,7 +296,7 @@ def size_text(junction, size):
 # Second simulation
 
 def diode_library():
-    return Path(os.environ.get("PDK_ROOT", "/nonexistent")) / DIODES
+    return spice.models_folder() / "diodes.lib"
 
 
 def current_deck(points, temperature):
@@ -324,7 +320,7 @@ def forward_currents(points, temperature, folder):
         raise MeasureError(f"{diode_library()}: no such file")
     try:
         waves = run_ngspice(folder, current_deck(points, temperature))
-    except CharacteriseError as error:
+    except SpiceError as error:
         raise MeasureError(f"the junction current simulation failed: {error}") from None
     return [-waves[f"i(vj{index})"][-1] for index in range(len(points))]
 
@@ -345,7 +341,10 @@ def run_netlist(folder):
 
 
 def junction_sizes(cell, junctions, folder):
-    _, body = read_subckt(run_netlist(folder), cell)
+    try:
+        _, body = read_subckt(run_netlist(folder), cell)
+    except SpiceError as error:
+        raise MeasureError(str(error)) from None
     sizes = {}
     for junction in junctions:
         if junction.diode in WELLS:
@@ -494,20 +493,10 @@ def simulate(folder, cells, environment):
             (folder / name).unlink(missing_ok=True)
     print(f"start_up: running ngspice on {folder / RUN_DECK}")
     started = time.monotonic()
-    with open(folder / RUN_LOG, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", RUN_DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                    env=dict(environment, OMP_NUM_THREADS="1"))
-        except OSError as error:
-            raise MeasureError(f"cannot start ngspice: {error.strerror}") from None
-
-    # Check the exit status and the log, since ngspice may report an error and still exit 0
-    text = (folder / RUN_LOG).read_text()
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice ended with status {result.returncode}, see {folder / RUN_LOG}")
-    failed = re.search(r"^\s*(error|.*fatal).*$", text, re.I | re.M)
-    if failed:
-        raise MeasureError(f"ngspice reported {failed[0].strip()!r}, see {folder / RUN_LOG}")
+    try:
+        spice.run_deck(folder, RUN_DECK, RUN_LOG, environment)
+    except SpiceError as error:
+        raise MeasureError(str(error)) from None
     print(f"start_up: ngspice took {time.monotonic() - started:.1f} s")
 
 

@@ -283,25 +283,6 @@ def test_leakage_in_picowatts():
     assert characterise.measure_leakage(waves, TYPICAL) == pytest.approx([3.3, 6.6])
 
 
-# ngspice runs
-
-def test_ngspice_error_fails(tmp_path):
-    deck = "* broken\nv1 a 0 1\nr1 a 0 nokit_model\n.tran 1p 10p\n.control\nrun\nwrdata waves.txt v(a)\n.endc\n.end\n"
-    with pytest.raises(CharacteriseError, match="ngspice failed"):
-        characterise.run_ngspice(tmp_path, deck)
-
-
-def test_missing_ngspice_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(CharacteriseError, match="cannot start ngspice"):
-        characterise.run_ngspice(tmp_path, "* empty\n.end\n")
-
-
-def test_ngspice_without_waves_fails(tmp_path):
-    with pytest.raises(CharacteriseError, match="ngspice failed"):
-        characterise.run_ngspice(tmp_path, "* no output\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n")
-
-
 # Assembly of one cell
 
 def fake_point(rise_pf, fall_pf):

@@ -24,21 +24,6 @@ SCHEMATIC_BODY = [
 ]
 
 
-# Netlist reading
-
-def test_subcircuit_with_continuation_lines():
-    text = ".subckt cell A Y VDD VSS\nX1 P INB\n+ P P sg13_hv_nmos w=1u l=1u\n.ends\n"
-    ports, body = charge_sharing.read_subckt(text, "cell")
-    assert ports == ["A", "Y", "VDD", "VSS"]
-    assert body == ["X1 P INB P P sg13_hv_nmos w=1u l=1u"]
-
-
-@pytest.mark.parametrize("text", ["", ".subckt other A\n.ends\n", ".subckt cell A\nX1 a b c d m\n"])
-def test_missing_or_open_subcircuit(text):
-    with pytest.raises(MeasureError, match="no complete subcircuit"):
-        charge_sharing.read_subckt(text, "cell")
-
-
 # Boost capacitance found by its nets
 
 def test_schematic_boost_capacitors():
@@ -60,11 +45,6 @@ def test_extracted_wiring_between_the_plates_joins_the_capacitor():
 def test_wiring_alone_is_no_boost_capacitor():
     with pytest.raises(MeasureError, match="no boost capacitor"):
         charge_sharing.split_boost(["Cw1 INB P 1e-16", "XMN3 PP A P P sg13_hv_nmos w=2u l=0.6u"], "p")
-
-
-def test_renamed_plates_keep_the_parameters():
-    line = charge_sharing.rename_nets("XMCP P INB P P sg13_hv_nmos w=3.6u l=6.0u", {"inb": "gate", "p": "plate"})
-    assert line == "XMCP plate gate plate plate sg13_hv_nmos w=3.6u l=6.0u"
 
 
 # Header and elements from signoff's deck

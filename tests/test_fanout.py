@@ -6,6 +6,7 @@ import pytest
 
 from pokick import fanout, measure
 from pokick.characterise import CharacteriseError
+from pokick.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 25}
@@ -58,7 +59,7 @@ def test_bench_without_end_fails(tmp_path, monkeypatch):
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(CharacteriseError, match="ngspice failed"):
+    with pytest.raises(SpiceError, match="ngspice failed"):
         fanout.fanout4(TYPICAL, tmp_path / "absent.spice", tmp_path / "run")
 
 

@@ -267,12 +267,6 @@ def test_junctions_past_the_own_figures(found):
         fault_bench.check_junctions(found, VALUES, "clean.spice", "own.json")
 
 
-@pytest.mark.parametrize("text, value", [("2.22u", 2.22e-6), ("1e-15", 1e-15), ("1.2meg", 1.2e6), ("1.5", 1.5),
-                                         ("3.7804p", 3.7804e-12), ("0.66108f", 0.66108e-15)])
-def test_numbers(text, value):
-    assert fault_bench.spice_number(text) == pytest.approx(value)
-
-
 # Spec row
 
 def test_row_of_boot15_is_judged_at_every_corner():

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from pokick import characterise, liberty
+from pokick import liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "lib/hv33_tt.lib"
@@ -40,9 +40,9 @@ def on_currents(tmp_path):
         f"vsp sp 0 {VDD}",
         f"xp dp gp sp sp sg13_hv_pmos w={PMOS['w']} l={PMOS['l']} ng=1",
         ".tran 1p 10p",
-        *characterise.control_lines(["i(vdn)", "i(vsp)"]),
+        *spice.control_lines(["i(vdn)", "i(vsp)"]),
     ]) + "\n"
-    waves = characterise.run_ngspice(tmp_path, deck)
+    waves = spice.run_ngspice(tmp_path, deck)
     return -waves["i(vdn)"][0], -waves["i(vsp)"][0]
 
 

@@ -320,8 +320,8 @@ def test_garbled_diode_model_fails_the_charge_run(tmp_path, monkeypatch):
     header = spice.kit_header("tt", {"process": "tt", "vdd": 1.5, "temp": 25})
     sizes_drawn = {"p": pockets.Pocket(14.29, 6.66), "n": pockets.Pocket(12.51, 3.46)}
     deck = own_netlist.charge_deck(header, sizes_drawn, {"p": [-0.7, 0.0], "n": [1.5, 2.3]}, 1.5)
-    with pytest.raises(Exception, match="ngspice failed"):
-        own_netlist.run_ngspice(tmp_path / "charge", deck)
+    with pytest.raises(spice.SpiceError, match="ngspice failed"):
+        spice.run_ngspice(tmp_path / "charge", deck)
 
 
 def test_layout_without_an_isolbox_fails(tmp_path):

@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from pokick import compare, liberty, measure
-from pokick.characterise import run_ngspice
 from pokick.driver_table import library_cell, output_pin
+from pokick.spice import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/extracted/bsdrv_4.spice"
