@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import shutil
 from pathlib import Path
 from types import SimpleNamespace
@@ -98,9 +99,11 @@ def write_run(folder, level, changes=(), drop=None, garble=None, cell=CELL):
     times = {round(index * STEP, 12) for index in range(int(round(END / STEP)) + 1)}
     times |= {round(time, 12) for key in keys for time, _ in series[key]}
     lines = [" ".join(["time"] + [names[key] for key in keys])]
+
+    # Write every value in full, so that a level set at a limit is read back at it
     for moment in sorted(times):
         values = [moment] + [interpolate(series[key], moment) for key in keys]
-        lines.append(" ".join(f"{value:.12e}" for value in values))
+        lines.append(" ".join(f"{value:.17e}" for value in values))
     if garble:
         lines[garble] = lines[garble].rsplit(" ", 1)[0] + " 1.5e-0x"
     path = Path(folder) / f"start_up_{level}_{cell}.txt"
@@ -278,6 +281,18 @@ def test_ramp_that_never_reaches_vdd(tmp_path, share, reaches):
             read(tmp_path, "low", changes)
 
 
+# A supply that peaks at the limit reaches VDD, and one a step of a double below it does not
+@pytest.mark.parametrize("past", [False, True])
+def test_ramp_that_peaks_at_the_limit(tmp_path, past):
+    limit = (1 - drivers.SETTLED) * SUPPLY
+    changes = [hold("vdd", RAMP, math.nextafter(limit, 0.0) if past else limit)]
+    if past:
+        with pytest.raises(MeasureError, match="never reaches VDD"):
+            read(tmp_path, "low", changes)
+    else:
+        assert read(tmp_path, "low", changes).ramp_end == pytest.approx(RAMP)
+
+
 def test_start_from_an_operating_point(tmp_path):
     with pytest.raises(MeasureError, match="did not start"):
         read(tmp_path, "high", [peak("p", 0.0, -7.6)])
@@ -299,6 +314,20 @@ def test_level_that_still_moves(tmp_path, level, node, moved, settles):
     else:
         with pytest.raises(MeasureError, match="too short"):
             start_up.levels(read(tmp_path, level, changes))
+
+
+# Y and P rest at 0 V with A low, so that a peak of 1% of VDD moves them by exactly the limit
+@pytest.mark.parametrize("node", ["y", "p"])
+@pytest.mark.parametrize("past", [False, True])
+def test_level_that_moves_by_the_limit(tmp_path, node, past):
+    limit = drivers.SETTLED * SUPPLY
+    changes = [peak(node, 2.5 * US, math.nextafter(limit, 1.0) if past else limit)]
+    run = read(tmp_path, "low", changes)
+    if past:
+        with pytest.raises(MeasureError, match="too short"):
+            start_up.settled_level(run, node)
+    else:
+        assert start_up.settled_level(run, node) == 0.0
 
 
 def test_hold_too_short(tmp_path):
@@ -361,6 +390,14 @@ def test_two_diffusions_add_up():
     assert (area, perimeter, count) == (pytest.approx(0.2 + 0.3), pytest.approx(1 + 2), 2)
 
 
+# An element of two or three terminals has no diffusion, even on the junction's nets
+@pytest.mark.parametrize("line", ["XCJP p VDD VSS isolbox l=14.290u w=6.660u", "CJP p VSS 44f", "R0 p VSS 100k"])
+def test_junction_skips_other_elements(line):
+    body = [line, "X1 p pp VSS p sg13_hv_nmos ad=0.5p pd=3u as=0.2p ps=1u w=1u l=0.6u"]
+    area, perimeter, count = start_up.junction_diffusion(body, start_up.JUNCTIONS[0])
+    assert (area, perimeter, count) == (pytest.approx(0.2), pytest.approx(1), 1)
+
+
 def test_junction_without_a_device():
     body = ["X1 p pp VSS p sg13_hv_nmos ad=0.5p pd=3u as=0.2p ps=1u w=1u l=0.6u"]
     with pytest.raises(MeasureError, match="has no size"):
@@ -389,32 +426,73 @@ def test_well_element_not_found_once(change, count):
         start_up.well_element(body, start_up.JUNCTIONS[4])
 
 
+# Neither the well's model on another node nor another model on the pocket is the well element
+@pytest.mark.parametrize("junction, line", [
+    (4, "XCJX nn VDD VSS isolbox l=1u w=1u"),
+    (4, "XD0 p VSS dantenna dev_a=1 dev_p=4"),
+    (5, "XCJX pp VSS ddnwpsub l=1u w=1u"),
+    (5, "XD0 n VDD dpwdnw l=1u w=1u"),
+])
+def test_well_element_among_others(junction, line):
+    junction = start_up.JUNCTIONS[junction]
+    found = start_up.well_element(swapped_body() + [line], junction)
+    assert found == {"dpwdnw": "l=14.290u w=6.660u", "ddnwpsub": "l=12.510u w=3.460u"}[junction.diode]
+
+
+def test_well_element_of_one_node():
+    body = [line for line in swapped_body() if not line.startswith("XCJN")] + ["XCJN n ddnwpsub l=12.510u w=3.460u"]
+    assert start_up.well_element(body, start_up.JUNCTIONS[5]) == "l=12.510u w=3.460u"
+
+
 # Kit diode against the diode equation
 
 K_OVER_Q = 8.617333262e-5
 NOMINAL = 300.15
-GAP = 1.11
 
-# dantenna's three diodes in the kit: is, n, xti, isr, vj, m, and the size that multiplies them
+# dantenna's three diodes in the kit: is, n, xti, isr, vj, m, ik, and the size that multiplies is, isr and ik
 ANTENNA = [
-    (2.315e-19, 1.009, 5.039, 7.413e-19, 0.696, 0.3036, "area"),
-    (3.851e-21, 1.022, 3.0, 1.011e-17, 0.598, 0.01923, "perimeter"),
-    (6.502e-21, 1.0, 3.0, 0.0, 0.7, 0.5, "corners"),
+    (2.315e-19, 1.009, 5.039, 7.413e-19, 0.696, 0.3036, 1.434e-7, "area"),
+    (3.851e-21, 1.022, 3.0, 1.011e-17, 0.598, 0.01923, 7.838e-8, "perimeter"),
+    (6.502e-21, 1.0, 3.0, 0.0, 0.7, 0.5, 1e-6, "corners"),
+]
+
+# ddnwpsub's bottom and edge diodes in the same form. Their cards give no vj or m, and the edge's
+# is and jsw both scale with the perimeter. Its two capacitance diodes, with
+# saturation currents of a few 1e-24 A, are left out.
+DDNWPSUB = [
+    (4.052e-18, 1.01, 2.112, 86e-18, 1.0, 0.5, 1.023e-9, "area"),
+    (4.052e-18 + 17.26e-18, 1.01, 2.112, 10e-18, 1.0, 0.5, 1.023e-9, "perimeter"),
 ]
 
 
-def diode_equation(volts, celsius, sizes):
-    """Diffusion and recombination current of SPICE's diode, with its temperature scaling."""
+# The cards give no eg. ngspice then takes 1.11 eV at tlev=0, and at tlev=2, which the well
+# cards set, 1.16 eV less the gap's fall with temperature.
+def band_gap(kelvin, tlev):
+    if tlev == 0:
+        return 1.11
+    return 1.16 - 7.02e-4 * kelvin ** 2 / (kelvin + 1108)
+
+
+def saturation(current, emission, exponent, kelvin, tlev):
+    """A saturation current at kelvin, from its value at the cards' 27 C."""
+    def gap_over_thermal(temperature):
+        return band_gap(temperature, tlev) / (emission * K_OVER_Q * temperature)
+    activation = math.exp(gap_over_thermal(NOMINAL) - gap_over_thermal(kelvin))
+    return current * activation * (kelvin / NOMINAL) ** (exponent / emission)
+
+
+def diode_equation(volts, celsius, diodes, tlev, sizes):
+    """Diffusion current below its knee and recombination current of SPICE's diode."""
     kelvin = celsius + 273.15
     thermal = K_OVER_Q * kelvin
-    ratio = kelvin / NOMINAL
     total = 0.0
-    for saturation, emission, exponent, recombination, built_in, grading, size in ANTENNA:
-        diffusion = saturation * math.exp((ratio - 1) * GAP / (emission * thermal)) * ratio ** (exponent / emission)
-        generation = recombination * math.exp((ratio - 1) * GAP / (2 * thermal)) * ratio ** (exponent / 2)
+    for current, emission, exponent, recombination, built_in, grading, knee, size in diodes:
+        diffusion = sizes[size] * saturation(current, emission, exponent, kelvin, tlev)
+        diffusion *= math.expm1(volts / (emission * thermal))
+        diffusion /= 1 + math.sqrt(diffusion / (sizes[size] * knee))
+        generation = sizes[size] * saturation(recombination, 2, exponent, kelvin, tlev)
         shape = ((1 - volts / built_in) ** 2 + 0.005) ** (grading / 2)
-        total += sizes[size] * (diffusion * math.expm1(volts / (emission * thermal))
-                                + generation * math.expm1(volts / (2 * thermal)) * shape)
+        total += diffusion + generation * math.expm1(volts / (2 * thermal)) * shape
     return total
 
 
@@ -422,7 +500,7 @@ def test_forward_current_against_the_diode_equation(tmp_path):
     volts, celsius = 0.5, -40.0
     junction = start_up.JUNCTIONS[0]
     simulated = start_up.forward_currents([(junction, (0.68, 4.68, 1), volts)], celsius, tmp_path)[0]
-    hand = diode_equation(volts, celsius, {"area": 0.68, "perimeter": 4.68, "corners": 4})
+    hand = diode_equation(volts, celsius, ANTENNA, 0, {"area": 0.68, "perimeter": 4.68, "corners": 4})
     print(f"{junction.name} by {volts} V at {celsius} C: kit {simulated * 1e15:.4g} fA, hand {hand * 1e15:.4g} fA")
     assert 0.8 < simulated / hand < 1.25
 
@@ -542,6 +620,41 @@ def test_well_current_takes_the_run_element(tmp_path, capsys):
     assert "dpwdnw (the run's isolbox element, l=20.000u w=7.000u)" in out
 
 
+def printed_element(note):
+    """The kit element's diodes, tlev and sizes as a worst point's line prints them."""
+    antenna = re.search(r"dantenna \(([\d.]+) um2 and ([\d.]+) um in (\d+) diffusion", note)
+    if antenna:
+        return ANTENNA, 0, {"area": float(antenna[1]), "perimeter": float(antenna[2]), "corners": 4 * int(antenna[3])}
+    well = re.search(r"ddnwpsub element, l=([\d.]+)u w=([\d.]+)u", note)
+    assert well, f"no dantenna or ddnwpsub size in {note!r}"
+    length, width = float(well[1]), float(well[2])
+    return DDNWPSUB, 2, {"area": length * width, "perimeter": 2 * (length + width)}
+
+
+# The printed current at a worst point against the diode equation at the printed sizes
+@pytest.mark.parametrize("level, changes, pocket, junction", [
+    ("low", [], "p", P_VSS),
+    ("high", [peak("vdd", 0.5 * US, -0.2), peak("n", 0.5 * US, -0.3), peak("nn", 0.5 * US, -0.25)], "n", VSS_N),
+])
+def test_printed_forward_current(tmp_path, capsys, level, changes, pocket, junction):
+    run_folder(tmp_path)
+    write_run(tmp_path, level, changes)
+    status, printed, out, _ = run_report(tmp_path, capsys)
+    assert status == 0
+    volts = printed[f"{CELL}_{level}_{pocket}_forward_ramp_v"]
+    assert volts == pytest.approx(0.3)
+    note = next(line for line in out.splitlines() if f"A {level}, {pocket.upper()} pocket during" in line)
+    assert f"{junction} by 0.3 V" in note
+    diodes, tlev, sizes = printed_element(note)
+    hand = diode_equation(volts, TEMPERATURE, diodes, tlev, sizes) * 1e12
+    figure = printed[f"{CELL}_{level}_{pocket}_forward_ramp_pa"]
+    print(f"{junction} by {volts:.4g} V at {TEMPERATURE} C: printed {figure:.4g} pA, by hand {hand:.4g} pA")
+
+    # Allow 10%. The series resistances and the edge's own emission coefficient in its temperature
+    # law, which the equation leaves out, move the current by under 1% here, and a factor of 2 still fails.
+    assert figure == pytest.approx(hand, rel=0.1)
+
+
 def test_missing_waveform_file(tmp_path, capsys):
     run_folder(tmp_path)
     (tmp_path / f"start_up_high_{CELL}.txt").unlink()
@@ -558,6 +671,16 @@ def test_deck_without_a_level(tmp_path, capsys):
     status, _, _, error = run_report(tmp_path, capsys)
     assert status == 1
     assert "no run of bsdrv_4 with A high" in error
+
+
+def test_deck_whose_wrdata_names_no_file(tmp_path, capsys):
+    run_folder(tmp_path)
+    deck = tmp_path / start_up.RUN_DECK
+    deck.write_text("\n".join("wrdata" if line.startswith("wrdata") else line
+                              for line in deck.read_text().splitlines()) + "\n")
+    status, printed, _, error = run_report(tmp_path, capsys)
+    assert status == 1 and not printed
+    assert "no wrdata line writes" in error
 
 
 def test_garbled_line(tmp_path, capsys):
