@@ -227,6 +227,21 @@ def test_cell_without_rows_fails():
         peak_supply.read_rows(CONFIG, "other")
 
 
+def write_rows(folder, high_side_at):
+    text = ""
+    for side, at in (("nn", high_side_at), ("pp", "at = { temp = [-40, 125] }")):
+        text += f'[[spec]]\nname = "drv_{side}_peak"\nfigure = "drivers.drv_{side}_peak_v"\nmax = 3.3\n{at}\n\n'
+    (folder / "config.toml").write_text(text)
+    return folder / "config.toml"
+
+
+@pytest.mark.parametrize("at", ["", "at = { temp = [] }", 'at = { temp = ["cold"] }', 'at = { temp = [-40, "125"] }'])
+def test_row_without_readable_temperatures_fails(tmp_path, at):
+    config = write_rows(tmp_path, at)
+    with pytest.raises(PeakSupplyError, match="drv_nn_peak names no temperatures in at"):
+        peak_supply.read_rows(config, "drv")
+
+
 # Fine sweep
 
 def test_fine_sweep_is_the_ten_millivolt_window_near_the_estimate():
@@ -234,6 +249,13 @@ def test_fine_sweep_is_the_ten_millivolt_window_near_the_estimate():
     values = {(row.name, "ff", -40.0, 1950): 3.15, (row.name, "ff", -40.0, 2050): 3.31}
     # The estimate is 2.04375 V, so the window runs from 2.020 V to 2.070 V, clipped to the bracket
     assert peak_supply.fine_supplies(values, [row], "ff", (-40.0,)) == [2020, 2030, 2040]
+
+
+def test_fine_sweep_holds_the_top_of_the_window():
+    row = rows()[0]
+    values = {(row.name, "ff", -40.0, 1950): 3.2, (row.name, "ff", -40.0, 2050): 3.6}
+    # The estimate is 1.975 V, so the window runs from 1.950 V to 2.000 V, inside the bracket
+    assert peak_supply.fine_supplies(values, [row], "ff", (-40.0,)) == [1960, 1970, 1980, 1990, 2000]
 
 
 def test_fine_sweep_without_a_bracket_fails():
@@ -285,6 +307,17 @@ def test_corner_document_either_way_round(tmp_path):
     assert path.name == "config.toml"
 
 
+@pytest.mark.parametrize("corner, name", [("tt", "typical.toml"), ("ff", "fast.toml")])
+def test_corner_document_of_two_included_files(tmp_path, corner, name):
+    (tmp_path / "typical.toml").write_text('[[corner]]\nname = "tt"\nvdd = 1.5\n')
+    (tmp_path / "fast.toml").write_text('[[corner]]\nname = "ff"\nvdd = 1.65\n')
+    config = tmp_path / "config.toml"
+    config.write_text(f'include = ["{tmp_path / "typical.toml"}", "{tmp_path / "fast.toml"}"]\n')
+    path, text = peak_supply.corner_document(config, corner)
+    print(f"{corner}'s supply is set in {path.name}")
+    assert path.name == name and f'name = "{corner}"' in text
+
+
 @pytest.mark.parametrize("limits_corner, own_corner, count", [
     ('name = "ff"\nvdd = 1.65', 'name = "ff"\nvdd = 1.7', 2),
     ('name = "ff"\nlib = ["a.lib"]', 'name = "ff"\nlib = ["b.lib"]', 0),
@@ -326,6 +359,15 @@ def test_sweep_reads_a_whole_run(tmp_path, monkeypatch):
     values = peak_supply.read_values(path, rows())
     peak_supply.check_complete(values, rows(), "ff", [2000, 2010, 2020], (-40.0, 125.0), path)
     assert "--at vdd=2.000,2.010,2.020 --at temp=-40,125" in (tmp_path / "fine_ff.log").read_text()
+
+
+def test_second_sweep_into_the_same_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("PEAK_SUPPLY_STUB", "ok")
+    out = tmp_path / "study"
+    for name in ("coarse_ff", "fine_ff"):
+        path = peak_supply.sweep(CONFIG, "drivers", "ff", [2000, 2010], (-40.0,), out / name, 1, signoff=str(STUB))
+        print(f"sweep {name} wrote {path}")
+        assert peak_supply.read_values(path, rows())[("drv_nn_peak", "ff", -40.0, 2010)] == 3.29
 
 
 def test_sweep_without_signoff_fails(tmp_path):
