@@ -85,6 +85,14 @@ def test_driver_below_the_baseline_fails(tmp_path, capsys):
     assert "no more energy" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("bench_pj, library_pj", [(2.0, 0.5), (2.4, 0.1)])
+def test_energy_equal_to_the_baseline_fails(tmp_path, bench_pj, library_pj):
+    log = write_run(tmp_path / "runs", "tt", bench_pj, 2.0)
+    path = write_library(tmp_path / "lib", "tt", driver_pj=library_pj, buffer_pj=0.1)
+    with pytest.raises(cycle_energy.EnergyError, match="no more energy"):
+        cycle_energy.compare_corner(log, path)
+
+
 # Worst corner
 
 @pytest.mark.parametrize("ratios", [{"tt": 1.2, "ss": 0.7}, {"ss": 0.7, "tt": 1.2}])
