@@ -344,13 +344,19 @@ def test_broken_corners_in_either_order(results, broken):
 
 # Command on the test driver
 
+def flags(tmp_path, own="own.json", cells=("load.spice",), spec="drv_n_boost_ratio", config=CONFIG):
+    return {"--cell": ["drv"], "--schematic": [str(CASES / "drv.cdl")], "--own": [str(CASES / own)],
+            "--cells": [str(CASES / name) for name in cells], "--bench": [str(CASES / "bench.sp")],
+            "--config": [str(config)], "--spec": [spec], "--figure": ["n_k"], "--out": [str(tmp_path)]}
+
+
+def command(netlist, given):
+    return [str(CASES / netlist)] + [word for flag, values in given.items() for word in (flag, *values)]
+
+
 def check(tmp_path, netlist, capsys, own="own.json", cells=("load.spice",), spec="drv_n_boost_ratio",
           config=CONFIG):
-    arguments = [str(CASES / netlist), "--cell", "drv", "--schematic", str(CASES / "drv.cdl"),
-                 "--own", str(CASES / own), "--cells", *[str(CASES / name) for name in cells],
-                 "--bench", str(CASES / "bench.sp"), "--config", str(config), "--spec", spec, "--figure", "n_k",
-                 "--out", str(tmp_path)]
-    status = fault_bench.main(arguments)
+    status = fault_bench.main(command(netlist, flags(tmp_path, own, cells, spec, config)))
     output = capsys.readouterr()
     with capsys.disabled():
         print(output.out + output.err)
@@ -388,6 +394,18 @@ def test_errors_before_the_runs_never_say_the_line(tmp_path, capsys, netlist, ow
     assert status == 1
     assert SAYS not in out + err and "is broken" not in out + err
     assert re.search(message, err)
+
+
+@pytest.mark.parametrize("flag", ["--cell", "--schematic", "--own", "--cells", "--bench", "--config", "--spec",
+                                  "--figure", "--out"])
+def test_each_flag_is_required(tmp_path, capsys, flag):
+    given = {name: values for name, values in flags(tmp_path).items() if name != flag}
+    with pytest.raises(SystemExit) as stop:
+        fault_bench.main(command("clean.spice", given))
+    err = capsys.readouterr().err
+    print(err)
+    assert stop.value.code == 2
+    assert f"the following arguments are required: {flag}" in err
 
 
 def test_garbled_spec_row_never_says_the_line(tmp_path, capsys):
