@@ -1,11 +1,14 @@
 # Driver tables and datasheet
 
+from pathlib import Path
+
 import pytest
 
 from pokick import datasheet, driver_table, liberty, peak_supply
 from pokick.peak_supply import PeakSupplyError
 from pokick.driver_table import TableError
 
+ROOT = Path(__file__).resolve().parent.parent
 FIGURES = {
     "rise_ns": 1.2, "fall_ns": 1.1, "first_rise_ns": 1.4, "first_fall_ns": 1.3, "power_uw": 26.8, "energy_pj": 2.68, "pdp_fj": 32.2,
     "boost_neg_mv": 678.0, "boost_pos_mv": 838.0, "droop_mv_per_us": 0.1,
@@ -99,6 +102,35 @@ def test_table_holds_both_corners_and_the_kit_cell(tmp_path):
     assert text.count("304.8") == 2 and text.count("36.3") == 2
     assert text.count("38.3") == 2 and text.count("19.1") == 2
     assert "tt      0.10           2.500               2.350              0.290" in text
+
+
+def between(square, across, down):
+    """A value inside four table points, across the slews and down the loads."""
+    (first, second), (third, fourth) = square
+    low = first + down * (second - first)
+    high = third + down * (fourth - third)
+    return low + across * (high - low)
+
+
+# sg13g2_buf_16, pin X, internal_power of the kit's typical 1.5 V Liberty, at the index_1 rows
+# 0.0966 and 0.174 ns and the index_2 columns 0.624 and 1.0368 pF
+KIT_RISE_POWER = ((0.127248, 0.126022), (0.129315, 0.129819))
+KIT_FALL_POWER = ((0.125011, 0.129302), (0.131952, 0.130494))
+
+
+def test_kit_power_is_its_liberty_energy_and_the_load_at_the_bench_frequency(tmp_path):
+    write_runs(tmp_path)
+    table = driver_table.rows(tmp_path / "extracted", tmp_path / "lef", tmp_path / "lib")
+    kit = next(row for cell, corner, row, _ in table if cell.startswith("sg13g2_buf_16") and corner == "tt")
+
+    # Place the kit's 0.1 ns edge and the 1 pF load between the table points
+    across, down = (0.1 - 0.0966) / (0.174 - 0.0966), (1.0 - 0.624) / (1.0368 - 0.624)
+    internal_pj = between(KIT_RISE_POWER, across, down) + between(KIT_FALL_POWER, across, down)
+
+    # Add the load's C V^2 at 1.5 V, and take one rise and one fall each 100 ns
+    expected_uw = (internal_pj + 1.0 * 1.5 ** 2) * 10.0
+    print(f"sg13g2_buf_16 at tt: table {kit['power_uw']:.4f} uW, by hand {expected_uw:.4f} uW")
+    assert kit["power_uw"] == pytest.approx(expected_uw, rel=1e-4)
 
 
 # Input capacitance and the hold table
@@ -272,6 +304,22 @@ def test_edge_rows_set_first_settled_and_liberty_side_by_side(tmp_path):
     assert rows[0][2:] == ["1.400", "1.200", "1.000", "1.300", "1.100", "1.000"]
     assert rows[3][2] == "" and rows[3][5] == "" and rows[3][3] == "1.200"
     assert [row[1] for row in rows] == ["tt"] * 2 + ["ss"] * 2 + ["ff"] * 2
+
+
+# bsdrv_4, pin Y, cell_rise of the committed boot15_tt Liberty, at the index_1 rows 0.05 and 0.12 ns
+# and the index_2 columns 0.5 and 1.2 pF. Retype them whenever make lib renews that file.
+BSDRV_4_RISE_TT = ((1.54778, 2.56251), (1.56839, 2.57983))
+
+
+def test_liberty_rise_at_the_bench_edge_and_load(tmp_path):
+    write_runs(tmp_path)
+    rows = driver_table.liberty_rows(tmp_path / "extracted", ROOT / "lib")
+
+    # Place the bench's 0.06 ns edge and rcload's 1 pF between the table points
+    expected = between(BSDRV_4_RISE_TT, (0.06 - 0.05) / (0.12 - 0.05), (1.0 - 0.5) / (1.2 - 0.5))
+    print(f"bsdrv_4 Liberty rise at tt: table {rows[0][4]} ns, by hand {expected:.4f} ns")
+    assert rows[0][:2] == ["bsdrv_4", "tt"]
+    assert float(rows[0][4]) == pytest.approx(expected, abs=6e-4)
 
 
 def test_edge_rows_need_the_first_edges(tmp_path):
