@@ -28,15 +28,16 @@ FREQUENCY_MHZ = 10.0
 # Netlists of the boost comparison: the run's own folder, and its schematic twin
 NETLISTS = (("extracted, with CJP and CJN", "extracted"), ("schematic, no pocket junctions", "schematic"))
 
-# The letter's Fig. 3(e), at 0.4 V into 2.5 pF
+# The letter's Fig. 3(e), at 0.4 V into 2.5 pF, for the drivers of its Fig. 1(a), Fig. 1(b) and Fig. 2.
+# No test reads these figures, so check a change against the row of Fig. 3(e) that each one copies.
 LETTER = [
     ("Device count", "12", "16", "12"),
     ("Input capacitance (fF)", "2.5", "3.4", "2.5"),
-    ("Positive boost (mV)", "270", "337", "350"),
-    ("Negative boost (mV)", "-270", "-317", "-325"),
-    ("Rise delay (ns)", "13.2", "11.5", "11.0"),
-    ("Fall delay (ns)", "16.1", "12.5", "11.3"),
-    ("Power (nW)", "4.45", "2.88", "2.44"),
+    ("Positive boost (mV)", "270", "337", "350"),  # positive delta V_BOOST
+    ("Negative boost (mV)", "-270", "-317", "-325"),  # negative delta V_BOOST
+    ("Rise delay (ns)", "13.2", "11.5", "11.0"),  # t_p for the output rising
+    ("Fall delay (ns)", "16.1", "12.5", "11.3"),  # t_p for the output falling
+    ("Power (nW)", "4.45", "2.88", "2.44"),  # power consumption
     ("Power-delay product (aJ)", "71.7", "35.9", "27.6"),
 ]
 
