@@ -1,6 +1,8 @@
 # rcload bench tests
 
 import math
+import os
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -167,6 +169,23 @@ def test_serpentine(tmp_path):
     assert wire.footprint_perimeter_um == pytest.approx(9)
 
 
+# Insert a point halfway along the first run's outer side, where the merged region has none
+def test_serpentine_with_a_collinear_vertex(tmp_path):
+    layout = db.Layout()
+    layout.read(str(make_gds(tmp_path, SERPENTINE)))
+    region = db.Region(layout.cell("rcload").begin_shapes_rec(layout.layer(*rcload.LAYERS["Metal2"]))).merged()
+    points = list(next(iter(region.each())).each_point_hull())
+    start = points.index(db.Point(0, 0))
+    first, following = points[start], points[(start + 1) % len(points)]
+    points.insert(start + 1, db.Point((first.x + following.x) // 2, (first.y + following.y) // 2))
+    outline = db.Polygon(points, True)
+    print(f"outline of {outline.num_points()} points: {outline}")
+    assert outline.num_points() == len(points)
+    wire = rcload.wire_of(outline, layout.dbu)
+    assert wire.bends == 4
+    assert wire.squares == pytest.approx(rcload.read_geometry(make_gds(tmp_path, SERPENTINE)).wire.squares)
+
+
 def test_hand_values(tmp_path):
     geometry = rcload.read_geometry(make_gds(tmp_path, BAR, cuts=2))
     values = rcload.hand(geometry)
@@ -190,6 +209,35 @@ def test_corners_in_both_orders(tmp_path):
     assert worst["mim_pf"] == pytest.approx(1.65 * 100 / 1000 + 0.040 * 40 / 1000)
     assert rcload.hand(geometry, res="wcs")["mim_pf"] == typical["mim_pf"]
     assert rcload.hand(geometry, cap="wcs")["resistance_ohm"] == typical["resistance_ohm"]
+
+
+# Magic's extraction rules of the kit, whose high-end resistance variants give the slow corner
+KIT_EXTRACTION = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
+
+
+def kit_milliohms(variants):
+    """Return the sheet resistance of each layer and the resistance of each cut of one variants block."""
+    text = KIT_EXTRACTION.read_text()
+    blocks = re.findall(rf"^variants {re.escape(variants)}\n(.*?)(?=^variants )", text, flags=re.S | re.M)
+    assert len(blocks) == 1, f"{KIT_EXTRACTION}: {len(blocks)} blocks of variants {variants}"
+    lines = re.findall(r"^\s*(?:resist|contact) (\S+)\s+(\d+)\s*$", blocks[0], flags=re.M)
+    return {name: int(value) for name, value in lines}
+
+
+# Take the slow corner's Metal2 sheet resistance and cut resistances from the kit's
+# Magic rules, where via5 is TopVia1, and count the serpentine's squares from its drawing
+def test_slow_corner_resistance_by_hand(tmp_path):
+    kit = kit_milliohms("(hrhc),(hrlc)")
+    sheet = kit["(allm2)/metal2"] / 1000
+    cuts = [kit[name] / 1000 for name in ("via2", "via3", "via4", "via5")]
+    print(f"kit at the slow corner: Metal2 {sheet} ohm per square, cuts {cuts} ohm")
+    centreline = 3 * 3.0 - 4 * WIDTH / 2 + 2 * 2 * WIDTH
+    squares = centreline / WIDTH - 4 * (1 - 0.56)
+    geometry = rcload.read_geometry(make_gds(tmp_path, SERPENTINE, cuts=2))
+    values = rcload.hand(geometry, res="wcs")
+    print(f"{squares:.2f} squares: {sheet * squares:.4f} ohm by hand, {values['serpentine_ohm']:.4f} ohm from rcload")
+    assert values["serpentine_ohm"] == pytest.approx(sheet * squares, rel=0.001)
+    assert values["resistance_ohm"] == pytest.approx(sheet * squares + sum(cuts) / 2, rel=0.001)
 
 
 @pytest.mark.parametrize("corners, message", [
@@ -249,6 +297,13 @@ def test_slanted_wire(tmp_path):
     layout.write(str(path))
     with pytest.raises(RcloadError, match="not horizontal or vertical"):
         rcload.read_geometry(path)
+
+
+def test_wire_of_zero_area():
+    line = db.Polygon([db.Point(0, 0), db.Point(3000, 0), db.Point(3000, 0), db.Point(0, 0)], True)
+    assert line.area() == 0
+    with pytest.raises(RcloadError, match="area 0 um2 .* has no width"):
+        rcload.wire_of(line, 0.001)
 
 
 def test_missing_layout(tmp_path):
