@@ -68,6 +68,19 @@ def test_garbled_statement(tmp_path, line, message):
         devices.count(path, "bsdrv_4")
 
 
+# Read m=1 in both spellings as one device, and refuse any other multiplier
+@pytest.mark.parametrize("multiplier, read", [("m=1", True), ("m=1.0", True), ("M=1.0", True), ("m=2", False),
+                                              ("m=1.5", False)])
+def test_multiplier(tmp_path, multiplier, read):
+    path = write(tmp_path, DRIVER.replace("RLEAK", f"MN9 INB A VSS VSS sg13_hv_nmos w=1u l=0.6u {multiplier}\nRLEAK"))
+    print(f"reading {multiplier}")
+    if read:
+        assert devices.count(path, "bsdrv_4") == 6
+    else:
+        with pytest.raises(DevicesError, match="multiplier other than 1"):
+            devices.count(path, "bsdrv_4")
+
+
 @pytest.mark.parametrize("text, message", [
     (DRIVER.replace(".ENDS\n", ""), "no .ENDS"),
     (DRIVER.replace("bsdrv_4 A Y", "bsconv_4 A Y"), "no subcircuit"),
