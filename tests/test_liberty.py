@@ -140,6 +140,16 @@ def test_verilog_of_named_cells_only(tmp_path):
         verilog.write(path, tmp_path / "out", ["bsdrv_4", "buf_16"])
 
 
+def test_verilog_written_twice_into_one_folder(tmp_path):
+    path = tmp_path / "hv33_tt.lib"
+    path.write_text(liberty.write("hv33_tt", CORNER, [inverter()], "make lib"))
+    first = verilog.write(path, tmp_path / "out")
+    text = first[0].read_text()
+    print(f"writing {first[0]} a second time")
+    assert verilog.write(path, tmp_path / "out") == first
+    assert first[0].read_text() == text
+
+
 def test_verilog_of_an_empty_library(tmp_path):
     path = tmp_path / "empty.lib"
     path.write_text("library (empty) {\n}\n")
