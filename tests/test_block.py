@@ -327,6 +327,19 @@ def test_garbled_ties_file_fails(case, capsys, text, message):
     assert message in output
 
 
+# Take a tie on either side of the cell, and one 0.01 um past either side
+@pytest.mark.parametrize("offset, read", [(0.0, True), (1.92, True), (-0.01, False), (1.93, False)])
+def test_tie_on_the_side_of_its_cell(tmp_path, offset, read):
+    path = tmp_path / "ties.toml"
+    path.write_text(f"[tap]\nwidth = 1.92\nnwell = [{offset}]\nsubstrate = [0.96]\n")
+    print(f"reading an NWell tie at {offset} um")
+    if read:
+        assert block.read_ties(path)["tap"].ties == {"nwell": [offset], "substrate": [0.96]}
+    else:
+        with pytest.raises(BlockError, match=rf"tap.nwell has \[{offset}\] outside the cell's 1.92 um"):
+            block.read_ties(path)
+
+
 def test_missing_ties_file_fails(case, capsys):
     status, output = run_check(case, capsys, ties=case / "ties.toml")
     assert status == 1
