@@ -144,7 +144,8 @@ BLOCK_CORES := $(shell echo $$(( $(JOBS) / $(words $(BLOCKS)) > 1 ? $(JOBS) / $(
 block_flow = $(MAKE) -j1 --no-print-directory -C $(call block_work,$(1)) -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(CURDIR)/block/$(1)/config.mk PLATFORM_DIR=$(CURDIR)/$(call block_platform,$(1)) NUM_CORES=$(BLOCK_CORES)
 block_check = --source block/$(1)/$(1)_block.v --routed $(call block_results,$(1))/6_final.def \
-	--route-metrics $(call block_logs,$(1))/5_2_route.json --ties block/common/ties.toml
+	--route-metrics $(call block_logs,$(1))/5_2_route.json --ties block/common/ties.toml \
+	--lef $(filter-out lef/hv_site.lef,$(LEF))
 
 block: $(BLOCKS:%=block-%)
 

@@ -101,7 +101,9 @@ block-boot15`` routes one. Each block runs as follows.
    when the threads of two blocks outnumber the cores.
 3. ``pokick/block.py check`` compares the routed DEF with the source netlist.
    It prints each cell's count in both and fails when a source instance is
-   missing, has changed its cell, or when a count differs. It counts the ties
+   missing, has changed its cell, or when a count differs. It takes each
+   cell's width from its LEF view in ``lef/`` and fails when an instance does
+   not lie in a row from its origin to its end. It counts the ties
    of each well in every row from ``block/common/ties.toml``, reading a cell
    turned FN or S from its other side, and prints the largest gap of each well
    beside each logic cell that holds ties. It fails when two ties of a well in
@@ -201,9 +203,9 @@ instantiates buf_4 or another cell with Y = A, because OpenROAD's
 them. A synthesised design that should be buffered freely can leave that hook
 out. If your design holds bsdrv_4, take ``block/boot15/tapcell.tcl`` instead of
 the shared tap script and keep bsdrv_4 in ``DONT_USE_CELLS``. Run
-``pokick/block.py check`` with ``--ties block/common/ties.toml`` on your routed
-DEF to print each cell's count and to check the row ends and the tie gaps of
-each well.
+``pokick/block.py check`` with ``--ties block/common/ties.toml`` and ``--lef``
+with the cells' LEF views on your routed DEF to print each cell's count and to
+check the placement in the rows, the row ends and the tie gaps of each well.
 
 Limits
 ------

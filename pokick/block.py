@@ -170,7 +170,35 @@ def read_ties(path):
     return cells
 
 
-def place_in_rows(layout, path):
+def read_macro_widths(paths):
+    """Return the width of each MACRO of the LEF views, in um."""
+    widths = {}
+    for path in paths:
+        text = read_text(path)
+        opened = re.findall(r"^\s*MACRO (\S+)\s*$", text, flags=re.M)
+        macros = re.findall(r"^\s*MACRO (\S+)\s*$(.*?)^\s*END \1\s*$", text, flags=re.S | re.M)
+        if not opened:
+            raise BlockError(f"{path}: no MACRO")
+        if [name for name, _ in macros] != opened:
+            raise BlockError(f"{path}: a MACRO has no END")
+        for name, body in macros:
+            sizes = re.findall(r"^\s*SIZE (\S+) BY \S+\s*;", body, flags=re.M)
+            if len(sizes) != 1:
+                raise BlockError(f"{path}: {name} has {len(sizes)} SIZE lines, not one")
+            try:
+                width = float(sizes[0])
+            except ValueError:
+                raise BlockError(f"{path}: {name} has the width '{sizes[0]}', which is not a number")
+            if not width > 0:
+                raise BlockError(f"{path}: {name} has no positive width")
+            if name in widths:
+                raise BlockError(f"{path}: {name} is defined a second time")
+            widths[name] = width
+    return widths
+
+
+def place_in_rows(layout, path, widths):
+    """Sort each component into the row that holds it from its origin to its end."""
     by_y = {}
     for row in layout.rows:
         row.cells = []
@@ -179,6 +207,13 @@ def place_in_rows(layout, path):
         row = by_y.get(component.y)
         if row is None or not row.x <= component.x < row.x + row.sites * row.step:
             raise BlockError(f"{path}: {component.name} lies in no row")
+        if component.cell not in widths:
+            raise BlockError(f"{path}: {component.name} is a {component.cell}, which no LEF view holds")
+        end = component.x + round(widths[component.cell] * layout.units)
+        row_end = row.x + row.sites * row.step
+        if end > row_end:
+            raise BlockError(f"{path}: {component.name} ends at x = {end / layout.units:.2f}, past the end of "
+                             f"{row.name} at {row_end / layout.units:.2f}")
         row.cells.append(component)
     for row in layout.rows:
         row.cells.sort(key=lambda component: component.x)
@@ -288,7 +323,9 @@ def tie_summary(counts, well):
 def check(args):
     instances = verilog_instances(args.source)
     layout = read_def(args.routed)
-    place_in_rows(layout, args.routed)
+    widths = read_macro_widths(args.lef)
+    print(f"block: {len(widths)} macros in {len(args.lef)} LEF views")
+    place_in_rows(layout, args.routed, widths)
     source = Counter(instances.values())
     routed = Counter(component.cell for component in layout.components)
 
@@ -391,7 +428,7 @@ def tables(args):
     instances = verilog_instances(args.source)
     source = Counter(instances.values())
     layout = read_def(args.routed)
-    place_in_rows(layout, args.routed)
+    place_in_rows(layout, args.routed, read_macro_widths(args.lef))
     routed = Counter(component.cell for component in layout.components)
     tie_cells = read_ties(args.ties)
     gaps, counts, _ = row_figures(layout, tie_cells, set(args.endcap))
@@ -459,6 +496,8 @@ def main(argv=None):
         command.add_argument("--routed", type=Path, required=True, help="the routed DEF")
         command.add_argument("--route-metrics", type=Path, required=True, help="the flow's 5_2_route.json")
         command.add_argument("--ties", type=Path, required=True, help="the tie offsets of each cell that holds ties")
+        command.add_argument("--lef", type=Path, nargs="+", required=True,
+                             help="the cells' LEF views, which give each macro's width")
         command.add_argument("--endcap", nargs="+", default=["fill_2"])
         command.add_argument("--physical", nargs="*", default=["tap", "fill_1", "fill_2", "fill_4", "fill_8"])
     table = commands.choices["tables"]

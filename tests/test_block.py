@@ -18,6 +18,7 @@ BLOCK = ROOT / "block/hv33"
 BOOT15 = ROOT / "block/boot15"
 COMMON = ROOT / "block/common"
 TIES = COMMON / "ties.toml"
+LEFS = [str(path) for path in sorted((ROOT / "lef").glob("*.lef")) if path.name != "hv_site.lef"]
 
 
 @pytest.fixture
@@ -27,10 +28,10 @@ def case(tmp_path):
     return tmp_path
 
 
-def run_check(folder, capsys, prefix="", ties=TIES):
+def run_check(folder, capsys, prefix="", ties=TIES, lefs=LEFS):
     status = block.main(["check", "--source", str(folder / f"{prefix}source.v"),
                          "--routed", str(folder / f"{prefix}routed.def"),
-                         "--route-metrics", str(folder / "route.json"), "--ties", str(ties)])
+                         "--route-metrics", str(folder / "route.json"), "--ties", str(ties), "--lef", *lefs])
     output = capsys.readouterr().out
     print(output)
     return status, output
@@ -89,7 +90,7 @@ def test_renamed_instance_fails(case, capsys):
 def test_cell_that_is_no_source_or_physical_cell_fails(case, capsys):
     edit(case / "routed.def", "COMPONENTS 10 ;", "COMPONENTS 11 ;")
     edit(case / "routed.def", "END COMPONENTS", "    - spare clkbuf_8 + PLACED ( 30000 7560 ) FS ;\nEND COMPONENTS")
-    status, output = run_check(case, capsys)
+    status, output = run_check(case, capsys, lefs=LEFS + [str(case / "clkbuf_8.lef")])
     assert status == 1
     assert "clkbuf_8: 1 routed, none in the source" in output
 
@@ -223,11 +224,38 @@ def test_instance_at_the_end_of_its_row(x, placed):
     layout = block.Layout(1000, (0, 0, 96000, 7560), [block.Row("ROW_0", 0, 0, "N", 200, 480)],
                           [block.Component("last", "fill_1", x, 0, "N")])
     if placed:
-        block.place_in_rows(layout, "synthetic")
+        block.place_in_rows(layout, "synthetic", block.read_macro_widths(LEFS))
         assert [component.name for component in layout.rows[0].cells] == ["last"]
     else:
         with pytest.raises(BlockError, match="last lies in no row"):
-            block.place_in_rows(layout, "synthetic")
+            block.place_in_rows(layout, "synthetic", block.read_macro_widths(LEFS))
+
+
+# End fill_2 and buf_4 on the row's end, and one site past it, where the origin still lies in the row
+@pytest.mark.parametrize("cell, width", [("fill_2", 960), ("buf_4", 4800)])
+@pytest.mark.parametrize("past", [0, 480])
+def test_instance_that_ends_at_the_end_of_its_row(cell, width, past):
+    x = 96000 - width + past
+    layout = block.Layout(1000, (0, 0, 96000, 7560), [block.Row("ROW_0", 0, 0, "N", 200, 480)],
+                          [block.Component("last", cell, x, 0, "N")])
+    print(f"{cell} from x = {x / 1000:.2f} um to {(x + width) / 1000:.2f} um in a row of 96.00 um")
+    if not past:
+        block.place_in_rows(layout, "synthetic", block.read_macro_widths(LEFS))
+        assert [component.name for component in layout.rows[0].cells] == ["last"]
+    else:
+        with pytest.raises(BlockError, match=rf"last ends at x = {(x + width) / 1000:.2f}, past the end of ROW_0 at 96.00"):
+            block.place_in_rows(layout, "synthetic", block.read_macro_widths(LEFS))
+
+
+def test_instance_past_the_end_of_its_row_fails_the_check(case, capsys):
+    edit(case / "routed.def", "- third inv_1 + PLACED ( 20160 7560 )", "- third inv_1 + PLACED ( 94560 7560 )")
+    status, output = run_check(case, capsys)
+    assert status == 1
+    assert "third ends at x = 96.48, past the end of ROW_1 at 96.00" in output
+
+
+# Widths in um of the end cell and of the tie cells below
+SYNTHETIC_WIDTHS = {"fill_2": 0.96, "ntie": 1.0, "ptie": 1.0, "drv": 10.0, "both": 1.0}
 
 
 def synthetic_layout(rows):
@@ -240,7 +268,7 @@ def synthetic_layout(rows):
         placed = [("fill_2", 0.0)] + cells + [("fill_2", 95.04)]
         for number, (cell, x) in enumerate(placed):
             layout.components.append(block.Component(f"{cell}_{index}_{number}", cell, round(x * 1000), y, orient))
-    block.place_in_rows(layout, "synthetic")
+    block.place_in_rows(layout, "synthetic", SYNTHETIC_WIDTHS)
     return layout
 
 
@@ -294,7 +322,7 @@ def test_gap_beside_a_driver_is_the_larger_side(left, right):
 def test_tables_list_each_driver(case, capsys):
     out = case / "figures.rst"
     status = block.main(["tables", "--source", str(case / "driver_source.v"), "--routed", str(case / "driver_routed.def"),
-                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES),
+                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES), "--lef", *LEFS,
                          "--final-metrics", str(case / "final.json"), "--timing", f"tt={case / 'timing_tt.txt'}",
                          "--run", "a test", "--out", str(out)])
     assert status == 0
@@ -344,6 +372,40 @@ def test_missing_ties_file_fails(case, capsys):
     status, output = run_check(case, capsys, ties=case / "ties.toml")
     assert status == 1
     assert "ties.toml: no such file" in output
+
+
+# The LEF views
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  SIZE 1.920 BY 7.560 ;\n", "", "inv_1 has 0 SIZE lines, not one"),
+    ("SIZE 1.920 BY", "SIZE wide BY", "inv_1 has the width 'wide', which is not a number"),
+    ("SIZE 1.920 BY", "SIZE 0.000 BY", "inv_1 has no positive width"),
+    ("END inv_1\n", "", "a MACRO has no END"),
+    ("MACRO inv_1", "SITE inv_1", "no MACRO"),
+])
+def test_garbled_lef_fails(case, capsys, old, new, message):
+    text = (ROOT / "lef/inv_1.lef").read_text()
+    assert old in text
+    (case / "inv_1.lef").write_text(text.replace(old, new))
+    lefs = [str(case / "inv_1.lef") if Path(path).name == "inv_1.lef" else path for path in LEFS]
+    status, output = run_check(case, capsys, lefs=lefs)
+    assert status == 1
+    assert f"inv_1.lef: {message}" in output
+
+
+@pytest.mark.parametrize("change, message", [
+    ("absent", "absent.lef: no such file"),
+    ("site", "hv_site.lef: no MACRO"),
+    ("twice", "inv_1.lef: inv_1 is defined a second time"),
+    ("no buf_4", "second is a buf_4, which no LEF view holds"),
+])
+def test_lef_views_that_do_not_cover_the_block_fail(case, capsys, change, message):
+    lefs = {"absent": LEFS + [str(case / "absent.lef")], "site": LEFS + [str(ROOT / "lef/hv_site.lef")],
+            "twice": LEFS + [str(ROOT / "lef/inv_1.lef")],
+            "no buf_4": [path for path in LEFS if Path(path).name != "buf_4.lef"]}[change]
+    status, output = run_check(case, capsys, lefs=lefs)
+    assert status == 1
+    assert message in output
 
 
 def gds_ties(path):
@@ -498,7 +560,7 @@ def test_slack_that_is_no_number_fails(tmp_path, capsys):
 def test_tables_hold_every_figure(case, capsys):
     out = case / "figures.rst"
     status = block.main(["tables", "--source", str(case / "source.v"), "--routed", str(case / "routed.def"),
-                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES), "--final-metrics", str(case / "final.json"),
+                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES), "--lef", *LEFS, "--final-metrics", str(case / "final.json"),
                          "--timing", f"tt={case / 'timing_tt.txt'}", "--run", "a test", "--out", str(out)])
     assert status == 0
     text = out.read_text()
@@ -515,7 +577,7 @@ def test_tables_hold_every_figure(case, capsys):
 def write_tables(case, capsys):
     out = case / "figures.rst"
     status = block.main(["tables", "--source", str(case / "source.v"), "--routed", str(case / "routed.def"),
-                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES),
+                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES), "--lef", *LEFS,
                          "--final-metrics", str(case / "final.json"), "--timing", f"tt={case / 'timing_tt.txt'}",
                          "--run", "a test", "--out", str(out)])
     print(capsys.readouterr().out)
@@ -545,7 +607,7 @@ def test_tables_give_the_size_of_a_die_off_the_origin(case, capsys):
 def test_tables_without_a_metric_fail(case, capsys):
     (case / "final.json").write_text('{"finish__design__core__area": 756.0}')
     status = block.main(["tables", "--source", str(case / "source.v"), "--routed", str(case / "routed.def"),
-                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES), "--final-metrics", str(case / "final.json"),
+                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES), "--lef", *LEFS, "--final-metrics", str(case / "final.json"),
                          "--timing", f"tt={case / 'timing_tt.txt'}", "--run", "a test",
                          "--out", str(case / "figures.rst")])
     assert status == 1
@@ -789,7 +851,7 @@ def test_wire_length_matches_the_routed_segments(name):
 
 def test_every_driver_of_the_boot15_block_stands_between_taps():
     layout = block.read_def(built(results("boot15") / "6_final.def"))
-    block.place_in_rows(layout, "boot15")
+    block.place_in_rows(layout, "boot15", block.read_macro_widths(LEFS))
     ties = block.read_ties(TIES)
     drivers = 0
     for row in layout.rows:
