@@ -614,6 +614,46 @@ def test_tables_without_a_metric_fail(case, capsys):
     assert "no finish__design__instance__utilization" in capsys.readouterr().out
 
 
+# Command lines
+
+CHECK_FLAGS = ["--source", "--routed", "--route-metrics", "--ties", "--lef"]
+TABLE_FLAGS = ["--final-metrics", "--timing", "--run", "--out"]
+
+
+def command_line(case, command):
+    if command == "timing":
+        return ["timing", str(case / "timing_tt.txt"), "--corner", "tt"]
+    arguments = [command, "--source", str(case / "source.v"), "--routed", str(case / "routed.def"),
+                 "--route-metrics", str(case / "route.json"), "--ties", str(TIES), "--lef", *LEFS]
+    if command == "tables":
+        arguments += ["--final-metrics", str(case / "final.json"), "--timing", f"tt={case / 'timing_tt.txt'}",
+                      "--run", "a test", "--out", str(case / "figures.rst")]
+    return arguments
+
+
+@pytest.mark.parametrize("command", ["check", "tables", "timing"])
+def test_whole_command_line_passes(case, capsys, command):
+    assert block.main(command_line(case, command)) == 0
+
+
+# Leave out each required flag with its values, and the command itself
+@pytest.mark.parametrize("command, flag", [("check", flag) for flag in CHECK_FLAGS]
+                         + [("tables", flag) for flag in CHECK_FLAGS + TABLE_FLAGS]
+                         + [("timing", "--corner"), (None, "command")])
+def test_each_required_flag_left_out_fails(case, capsys, command, flag):
+    arguments = command_line(case, command) if command else []
+    if command:
+        start = arguments.index(flag)
+        end = next((index for index in range(start + 1, len(arguments)) if arguments[index].startswith("--")),
+                   len(arguments))
+        del arguments[start:end]
+    print(f"running block {' '.join(arguments[:1])} without {flag}")
+    with pytest.raises(SystemExit) as stop:
+        block.main(arguments)
+    assert stop.value.code == 2
+    assert f"the following arguments are required: {flag}" in capsys.readouterr().err
+
+
 # The blocks' netlists
 
 @pytest.mark.parametrize("folder, name", [(BLOCK, "hv33_block.v"), (BOOT15, "boot15_block.v")])
