@@ -18,6 +18,7 @@ BLOCK = ROOT / "block/hv33"
 BOOT15 = ROOT / "block/boot15"
 COMMON = ROOT / "block/common"
 TIES = COMMON / "ties.toml"
+LEFS = [str(path) for path in sorted((ROOT / "lef").glob("*.lef")) if path.name != "hv_site.lef"]
 
 
 @pytest.fixture
@@ -27,10 +28,10 @@ def case(tmp_path):
     return tmp_path
 
 
-def run_check(folder, capsys, prefix="", ties=TIES):
+def run_check(folder, capsys, prefix="", ties=TIES, lefs=LEFS):
     status = block.main(["check", "--source", str(folder / f"{prefix}source.v"),
                          "--routed", str(folder / f"{prefix}routed.def"),
-                         "--route-metrics", str(folder / "route.json"), "--ties", str(ties)])
+                         "--route-metrics", str(folder / "route.json"), "--ties", str(ties), "--lef", *lefs])
     output = capsys.readouterr().out
     print(output)
     return status, output
@@ -89,7 +90,7 @@ def test_renamed_instance_fails(case, capsys):
 def test_cell_that_is_no_source_or_physical_cell_fails(case, capsys):
     edit(case / "routed.def", "COMPONENTS 10 ;", "COMPONENTS 11 ;")
     edit(case / "routed.def", "END COMPONENTS", "    - spare clkbuf_8 + PLACED ( 30000 7560 ) FS ;\nEND COMPONENTS")
-    status, output = run_check(case, capsys)
+    status, output = run_check(case, capsys, lefs=LEFS + [str(case / "clkbuf_8.lef")])
     assert status == 1
     assert "clkbuf_8: 1 routed, none in the source" in output
 
@@ -223,11 +224,38 @@ def test_instance_at_the_end_of_its_row(x, placed):
     layout = block.Layout(1000, (0, 0, 96000, 7560), [block.Row("ROW_0", 0, 0, "N", 200, 480)],
                           [block.Component("last", "fill_1", x, 0, "N")])
     if placed:
-        block.place_in_rows(layout, "synthetic")
+        block.place_in_rows(layout, "synthetic", block.read_macro_widths(LEFS))
         assert [component.name for component in layout.rows[0].cells] == ["last"]
     else:
         with pytest.raises(BlockError, match="last lies in no row"):
-            block.place_in_rows(layout, "synthetic")
+            block.place_in_rows(layout, "synthetic", block.read_macro_widths(LEFS))
+
+
+# End fill_2 and buf_4 on the row's end, and one site past it, where the origin still lies in the row
+@pytest.mark.parametrize("cell, width", [("fill_2", 960), ("buf_4", 4800)])
+@pytest.mark.parametrize("past", [0, 480])
+def test_instance_that_ends_at_the_end_of_its_row(cell, width, past):
+    x = 96000 - width + past
+    layout = block.Layout(1000, (0, 0, 96000, 7560), [block.Row("ROW_0", 0, 0, "N", 200, 480)],
+                          [block.Component("last", cell, x, 0, "N")])
+    print(f"{cell} from x = {x / 1000:.2f} um to {(x + width) / 1000:.2f} um in a row of 96.00 um")
+    if not past:
+        block.place_in_rows(layout, "synthetic", block.read_macro_widths(LEFS))
+        assert [component.name for component in layout.rows[0].cells] == ["last"]
+    else:
+        with pytest.raises(BlockError, match=rf"last ends at x = {(x + width) / 1000:.2f}, past the end of ROW_0 at 96.00"):
+            block.place_in_rows(layout, "synthetic", block.read_macro_widths(LEFS))
+
+
+def test_instance_past_the_end_of_its_row_fails_the_check(case, capsys):
+    edit(case / "routed.def", "- third inv_1 + PLACED ( 20160 7560 )", "- third inv_1 + PLACED ( 94560 7560 )")
+    status, output = run_check(case, capsys)
+    assert status == 1
+    assert "third ends at x = 96.48, past the end of ROW_1 at 96.00" in output
+
+
+# Widths in um of the end cell and of the tie cells below
+SYNTHETIC_WIDTHS = {"fill_2": 0.96, "ntie": 1.0, "ptie": 1.0, "drv": 10.0, "both": 1.0}
 
 
 def synthetic_layout(rows):
@@ -240,7 +268,7 @@ def synthetic_layout(rows):
         placed = [("fill_2", 0.0)] + cells + [("fill_2", 95.04)]
         for number, (cell, x) in enumerate(placed):
             layout.components.append(block.Component(f"{cell}_{index}_{number}", cell, round(x * 1000), y, orient))
-    block.place_in_rows(layout, "synthetic")
+    block.place_in_rows(layout, "synthetic", SYNTHETIC_WIDTHS)
     return layout
 
 
@@ -294,7 +322,7 @@ def test_gap_beside_a_driver_is_the_larger_side(left, right):
 def test_tables_list_each_driver(case, capsys):
     out = case / "figures.rst"
     status = block.main(["tables", "--source", str(case / "driver_source.v"), "--routed", str(case / "driver_routed.def"),
-                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES),
+                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES), "--lef", *LEFS,
                          "--final-metrics", str(case / "final.json"), "--timing", f"tt={case / 'timing_tt.txt'}",
                          "--run", "a test", "--out", str(out)])
     assert status == 0
@@ -327,10 +355,57 @@ def test_garbled_ties_file_fails(case, capsys, text, message):
     assert message in output
 
 
+# Take a tie on either side of the cell, and one 0.01 um past either side
+@pytest.mark.parametrize("offset, read", [(0.0, True), (1.92, True), (-0.01, False), (1.93, False)])
+def test_tie_on_the_side_of_its_cell(tmp_path, offset, read):
+    path = tmp_path / "ties.toml"
+    path.write_text(f"[tap]\nwidth = 1.92\nnwell = [{offset}]\nsubstrate = [0.96]\n")
+    print(f"reading an NWell tie at {offset} um")
+    if read:
+        assert block.read_ties(path)["tap"].ties == {"nwell": [offset], "substrate": [0.96]}
+    else:
+        with pytest.raises(BlockError, match=rf"tap.nwell has \[{offset}\] outside the cell's 1.92 um"):
+            block.read_ties(path)
+
+
 def test_missing_ties_file_fails(case, capsys):
     status, output = run_check(case, capsys, ties=case / "ties.toml")
     assert status == 1
     assert "ties.toml: no such file" in output
+
+
+# The LEF views
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  SIZE 1.920 BY 7.560 ;\n", "", "inv_1 has 0 SIZE lines, not one"),
+    ("SIZE 1.920 BY", "SIZE wide BY", "inv_1 has the width 'wide', which is not a number"),
+    ("SIZE 1.920 BY", "SIZE 0.000 BY", "inv_1 has no positive width"),
+    ("END inv_1\n", "", "a MACRO has no END"),
+    ("MACRO inv_1", "SITE inv_1", "no MACRO"),
+])
+def test_garbled_lef_fails(case, capsys, old, new, message):
+    text = (ROOT / "lef/inv_1.lef").read_text()
+    assert old in text
+    (case / "inv_1.lef").write_text(text.replace(old, new))
+    lefs = [str(case / "inv_1.lef") if Path(path).name == "inv_1.lef" else path for path in LEFS]
+    status, output = run_check(case, capsys, lefs=lefs)
+    assert status == 1
+    assert f"inv_1.lef: {message}" in output
+
+
+@pytest.mark.parametrize("change, message", [
+    ("absent", "absent.lef: no such file"),
+    ("site", "hv_site.lef: no MACRO"),
+    ("twice", "inv_1.lef: inv_1 is defined a second time"),
+    ("no buf_4", "second is a buf_4, which no LEF view holds"),
+])
+def test_lef_views_that_do_not_cover_the_block_fail(case, capsys, change, message):
+    lefs = {"absent": LEFS + [str(case / "absent.lef")], "site": LEFS + [str(ROOT / "lef/hv_site.lef")],
+            "twice": LEFS + [str(ROOT / "lef/inv_1.lef")],
+            "no buf_4": [path for path in LEFS if Path(path).name != "buf_4.lef"]}[change]
+    status, output = run_check(case, capsys, lefs=lefs)
+    assert status == 1
+    assert message in output
 
 
 def gds_ties(path):
@@ -485,7 +560,7 @@ def test_slack_that_is_no_number_fails(tmp_path, capsys):
 def test_tables_hold_every_figure(case, capsys):
     out = case / "figures.rst"
     status = block.main(["tables", "--source", str(case / "source.v"), "--routed", str(case / "routed.def"),
-                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES), "--final-metrics", str(case / "final.json"),
+                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES), "--lef", *LEFS, "--final-metrics", str(case / "final.json"),
                          "--timing", f"tt={case / 'timing_tt.txt'}", "--run", "a test", "--out", str(out)])
     assert status == 0
     text = out.read_text()
@@ -502,7 +577,7 @@ def test_tables_hold_every_figure(case, capsys):
 def write_tables(case, capsys):
     out = case / "figures.rst"
     status = block.main(["tables", "--source", str(case / "source.v"), "--routed", str(case / "routed.def"),
-                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES),
+                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES), "--lef", *LEFS,
                          "--final-metrics", str(case / "final.json"), "--timing", f"tt={case / 'timing_tt.txt'}",
                          "--run", "a test", "--out", str(out)])
     print(capsys.readouterr().out)
@@ -532,11 +607,51 @@ def test_tables_give_the_size_of_a_die_off_the_origin(case, capsys):
 def test_tables_without_a_metric_fail(case, capsys):
     (case / "final.json").write_text('{"finish__design__core__area": 756.0}')
     status = block.main(["tables", "--source", str(case / "source.v"), "--routed", str(case / "routed.def"),
-                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES), "--final-metrics", str(case / "final.json"),
+                         "--route-metrics", str(case / "route.json"), "--ties", str(TIES), "--lef", *LEFS, "--final-metrics", str(case / "final.json"),
                          "--timing", f"tt={case / 'timing_tt.txt'}", "--run", "a test",
                          "--out", str(case / "figures.rst")])
     assert status == 1
     assert "no finish__design__instance__utilization" in capsys.readouterr().out
+
+
+# Command lines
+
+CHECK_FLAGS = ["--source", "--routed", "--route-metrics", "--ties", "--lef"]
+TABLE_FLAGS = ["--final-metrics", "--timing", "--run", "--out"]
+
+
+def command_line(case, command):
+    if command == "timing":
+        return ["timing", str(case / "timing_tt.txt"), "--corner", "tt"]
+    arguments = [command, "--source", str(case / "source.v"), "--routed", str(case / "routed.def"),
+                 "--route-metrics", str(case / "route.json"), "--ties", str(TIES), "--lef", *LEFS]
+    if command == "tables":
+        arguments += ["--final-metrics", str(case / "final.json"), "--timing", f"tt={case / 'timing_tt.txt'}",
+                      "--run", "a test", "--out", str(case / "figures.rst")]
+    return arguments
+
+
+@pytest.mark.parametrize("command", ["check", "tables", "timing"])
+def test_whole_command_line_passes(case, capsys, command):
+    assert block.main(command_line(case, command)) == 0
+
+
+# Leave out each required flag with its values, and the command itself
+@pytest.mark.parametrize("command, flag", [("check", flag) for flag in CHECK_FLAGS]
+                         + [("tables", flag) for flag in CHECK_FLAGS + TABLE_FLAGS]
+                         + [("timing", "--corner"), (None, "command")])
+def test_each_required_flag_left_out_fails(case, capsys, command, flag):
+    arguments = command_line(case, command) if command else []
+    if command:
+        start = arguments.index(flag)
+        end = next((index for index in range(start + 1, len(arguments)) if arguments[index].startswith("--")),
+                   len(arguments))
+        del arguments[start:end]
+    print(f"running block {' '.join(arguments[:1])} without {flag}")
+    with pytest.raises(SystemExit) as stop:
+        block.main(arguments)
+    assert stop.value.code == 2
+    assert f"the following arguments are required: {flag}" in capsys.readouterr().err
 
 
 # The blocks' netlists
@@ -776,7 +891,7 @@ def test_wire_length_matches_the_routed_segments(name):
 
 def test_every_driver_of_the_boot15_block_stands_between_taps():
     layout = block.read_def(built(results("boot15") / "6_final.def"))
-    block.place_in_rows(layout, "boot15")
+    block.place_in_rows(layout, "boot15", block.read_macro_widths(LEFS))
     ties = block.read_ties(TIES)
     drivers = 0
     for row in layout.rows:
