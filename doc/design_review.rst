@@ -11,7 +11,9 @@ T2 to T4. A third review, of start-up and the comparison drivers, found the
 cases marked S, Q and D. Those that concern bsdrv_4 alone, S1, D2 and D4, are
 below, and the others wait for the comparison drivers. A fourth review, of the
 drawn driver and its signed-off views, found the cases marked J, and a review
-of its fixes the cases marked K. K3 concerns the flip-flop and waits for it. Each finding below names
+of its fixes the cases marked K. K3 concerns the flip-flop and waits for it. A
+review of the repository at 6a50fad, with two random draws of one-token changes
+(seeds 1223 and 1224), found the cases marked M. Each finding below names
 the test or run that covers it, or the row of ``signoff/pending`` that stands
 for it until the part it concerns is built.
 
@@ -151,4 +153,66 @@ K4      a hand check of the junction capacitors  moderate  the hand check follow
         from the drawn sizes alone is wrong by             of each model with its own grading and geometry  each within 10% of the hand calculation, and the drawn-area
         a third                                                                                             estimate and the one without ddnwpsub's corner element both
                                                                                                             fall outside
+M1      22 one-token changes that alter a        moderate  a case for each change that fails on it,         the cases listed under "Survivors of the random draws" below;
+        decision or a printed figure survive               applied by hand to the module and reverted       each failed on its change and passed on the code, and none
+        every test                                                                                          was a listed miss
+M2      ``place_in_rows`` accepts an instance    moderate  check each instance's end with its LEF           ``tests/test_block.py``: fill_2 and buf_4 ending on the row's
+        whose width runs past its row's end                macro's width                                    end pass and one site past fail; ``make block`` places both
+                                                                                                            blocks
+M3      bench modules take the netlist reader,   minor     one ``pokick/spice.py`` with its own error       ``tests/test_spice.py``; ``make all`` after the move left every
+        numbers and ngspice runner from each               class, imported by the characteriser and every   committed view and table unchanged
+        other                                              bench's post script
+M4      one pending row stands for the whole     minor     one ``unbuilt:top:`` row for each part of the    ``signoff/pending``
+        die                                                die
 ======  =======================================  ========  ===============================================  ============================================================
+
+Survivors of the random draws
+-----------------------------
+
+Each draw made 90 one-token changes in ``pokick/`` and ran each against the test
+files that reach the changed module. Seed 1223 drew on ``start_up.py``,
+``fault_bench.py``, ``peak_supply.py``, ``cycle_energy.py``, ``config.py`` and
+``hvrow.py``, and 62 changes were caught. Seed 1224 drew on ``block.py``,
+``characterise.py``, ``liberty.py``, ``verilog.py``, ``devices.py``,
+``rcload.py`` and ``driver_table.py``, and 68 were caught. The table gives each
+survivor that alters a decision or a printed figure, with its line at 6a50fad
+and the case in ``tests/`` that now fails on it. Each change was made by hand in
+the current module, its case was run and failed, and the module was restored.
+Every case passed on the code, so none is a listed miss. The other survivors
+change only a message, an argparse default or a column's width.
+
+Two cases differ from the change's plain reading. A wrdata line that writes one
+vector has three words, so only a bare ``wrdata`` line tells ``>`` from ``>=``.
+``fault_bench.py``'s flags have changed since 6a50fad, and the case leaves out
+each of the nine flags that it requires now.
+
+The letter's figures in ``driver_table.py`` are typed from the letter, and no
+test reads them. The table's source names the row of the letter's Fig. 3(e)
+that each one copies.
+
+==================  ==================================  ===============================================================================================
+File and line       Change that survived                Case
+==================  ==================================  ===============================================================================================
+start_up.py 389     forward current scaled by 1e-12     test_start_up.py, test_printed_forward_current
+start_up.py 116     ``<`` to ``<=`` on the ramp's peak  test_start_up.py, test_ramp_that_peaks_at_the_limit
+start_up.py 139     ``>`` to ``>=`` on a moving level   test_start_up.py, test_level_that_moves_by_the_limit
+start_up.py 237     ``or`` to ``and``, four terminals   test_start_up.py, test_junction_skips_other_elements
+start_up.py 264     element match with ``or``           test_start_up.py, test_well_element_among_others
+start_up.py 264     ``>=`` to ``>`` on the word count   test_start_up.py, test_well_element_of_one_node
+start_up.py 346     ``>`` to ``>=`` on wrdata's words   test_start_up.py, test_deck_whose_wrdata_names_no_file
+peak_supply.py 75   ``or`` to ``and``, temperatures     test_peak_supply.py, test_row_without_readable_temperatures_fails
+peak_supply.py 249  ``high + 1`` to ``high - 1``        test_peak_supply.py, test_fine_sweep_holds_the_top_of_the_window
+peak_supply.py 351  ``==`` to ``!=``, corner lookup     test_peak_supply.py, test_corner_document_of_two_included_files
+peak_supply.py 199  ``exist_ok`` to ``False``           test_peak_supply.py, test_second_sweep_into_the_same_folder
+cycle_energy.py 42  ``<=`` to ``<`` on the energy       test_cycle_energy.py, test_energy_equal_to_the_baseline_fails
+fault_bench.py 348  required flags made optional        test_fault_bench.py, test_each_flag_is_required
+driver_table.py 26  ``FREQUENCY_MHZ`` 10 to 11.01       test_driver_tables.py, test_kit_power_is_its_liberty_energy_and_the_load_at_the_bench_frequency
+driver_table.py 23  ``LOAD_PF`` 1.0 to 1.11             test_driver_tables.py, test_liberty_rise_at_the_bench_edge_and_load
+rcload.py 15        slow Metal2 sheet 0.103 to 0.123    test_rcload.py, test_slow_corner_resistance_by_hand
+rcload.py 126       ``<`` to ``<=`` in the turn count   test_rcload.py, test_serpentine_with_a_collinear_vertex
+rcload.py 138       ``area <= 0`` to ``area < 0``       test_rcload.py, test_wire_of_zero_area
+block.py 161        ``offset <= width`` to ``<``        test_block.py, test_tie_on_the_side_of_its_cell
+devices.py 133      the accepted multiplier ``1.0``     test_devices.py, test_multiplier
+verilog.py 74       ``exist_ok`` to ``False``           test_liberty.py, test_verilog_written_twice_into_one_folder
+block.py 455        required flags made optional        test_block.py, test_each_required_flag_left_out_fails
+==================  ==================================  ===============================================================================================

@@ -188,7 +188,7 @@ def read_macro_widths(paths):
             try:
                 width = float(sizes[0])
             except ValueError:
-                raise BlockError(f"{path}: {name} has the width '{sizes[0]}', which is not a number")
+                raise BlockError(f"{path}: {name} has the width '{sizes[0]}', which is not a number") from None
             if not width > 0:
                 raise BlockError(f"{path}: {name} has no positive width")
             if name in widths:
