@@ -49,7 +49,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `block/common/` | the flow settings and scripts that both blocks share, and the tie offsets that the block check reads |
 | `lef/` | generated LEF views, committed |
 | `lib/` | generated Liberty files, `hv33_tt.lib`, `hv33_ss.lib`, `boot15_tt.lib`, `boot15_ss.lib` and `boot15_ff.lib`, committed |
-| `pokick/` | Python drivers: the LEF writer, the row checks, the characteriser with its Liberty and Verilog writers, the fanout and kit comparisons, the block's netlist writer and checks, the row deck's driver, bsdrv_4's own netlist with its pocket junctions, the post scripts of the driver and rcload benches, the commands of the start-up and device-count benches, the pinned package installer, the fault bench's netlist and its check of the boost row, the energy comparison that stands in for signoff's, and the peak supply study |
+| `pokick/` | Python drivers: one SPICE module with the netlist reader and the ngspice runner that every bench shares, the LEF writer, the row checks, the characteriser with its Liberty and Verilog writers, the fanout and kit comparisons, the block's netlist writer and checks, the row deck's driver, bsdrv_4's own netlist with its pocket junctions, the post scripts of the driver and rcload benches, the commands of the start-up and device-count benches, the pinned package installer, the fault bench's netlist and its check of the boost row, the energy comparison that stands in for signoff's, and the peak supply study |
 | `benches/` | SPICE benches, among them `drivers.sp`, `start_up.sp` and `rcload.sp` |
 | `decks/` | the project's own KLayout Ruby deck, `hvrow.drc`, for the rules that the kit's decks leave to the row |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
