@@ -146,21 +146,17 @@ def test_ngspice_without_waves_fails(tmp_path):
         spice.run_ngspice(tmp_path, "* no output\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n")
 
 
-def test_status_of_ngspice_fails_the_run(tmp_path):
+@pytest.mark.parametrize("script, message", [
+    ("echo all went well\nexit 3", "ngspice ended with status 3"),
+    ("echo 'Error: no such vector v(x1.p)'\nexit 0", "ngspice reported 'Error: no such vector v\\(x1.p\\)'"),
+    ("echo 'doAnalyses: TRAN:  Timestep too small; fatal'\nexit 0", "ngspice reported .*fatal"),
+])
+def test_status_or_log_of_ngspice_fails_the_run(tmp_path, script, message):
     tools = tmp_path / "tools"
     tools.mkdir()
-    (tools / "ngspice").write_text("#!/bin/sh\necho all went well\nexit 3\n")
+    (tools / "ngspice").write_text(f"#!/bin/sh\n{script}\n")
     (tools / "ngspice").chmod(0o755)
     (tmp_path / "run.sp").write_text("* any\n.end\n")
-    with pytest.raises(SpiceError, match="ngspice ended with status 3"):
-        spice.run_deck(tmp_path, "run.sp", "run.log", {"PATH": str(tools)})
-
-
-def test_error_in_the_log_fails_a_run_that_exits_0(tmp_path):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    (tools / "ngspice").write_text("#!/bin/sh\necho 'Error: no such vector v(x1.p)'\nexit 0\n")
-    (tools / "ngspice").chmod(0o755)
-    (tmp_path / "run.sp").write_text("* any\n.end\n")
-    with pytest.raises(SpiceError, match="ngspice reported 'Error: no such vector v\\(x1.p\\)'"):
+    print(f"fake ngspice: {script!r}")
+    with pytest.raises(SpiceError, match=message):
         spice.run_deck(tmp_path, "run.sp", "run.log", {"PATH": str(tools)})
