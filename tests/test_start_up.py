@@ -375,7 +375,7 @@ def test_sizes_that_cannot_be_read(line):
 
 
 def test_junctions_of_the_schematic():
-    _, body = start_up.read_subckt(SCHEMATIC.read_text(), CELL)
+    _, body = spice.read_subckt(SCHEMATIC.read_text(), CELL)
     for junction in start_up.JUNCTIONS:
         if junction.diode.endswith("antenna"):
             area, perimeter, count = start_up.junction_diffusion(body, junction)
@@ -406,7 +406,7 @@ def test_junction_without_a_device():
 
 def swapped_body():
     text, _ = start_up.swap_junctions(OWN.read_text(), CELL, SIZES)
-    return start_up.read_subckt(text, CELL)[1]
+    return spice.read_subckt(text, CELL)[1]
 
 
 def test_well_elements_of_the_run():
