@@ -212,7 +212,7 @@ def test_corners_in_both_orders(tmp_path):
 
 
 # Magic's extraction rules of the kit, whose high-end resistance variants give the slow corner
-KIT_EXTRACTION = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
+KIT_EXTRACTION = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
 
 
 def kit_milliohms(variants):
