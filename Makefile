@@ -74,7 +74,7 @@ OWN := build/own/bsdrv_4.spice
 
 own: $(OWN)
 
-build/own/%.spice: build/gds/%.gds cells/$$*/$$*.cdl build/gds/rcload.gds signoff/boot15.toml pokick/own_netlist.py pokick/pockets.py pokick/spice.py | packages
+build/own/%.spice: build/gds/%.gds cells/$$*/$$*.cdl build/gds/rcload.gds signoff/boot15.toml pokick/own_netlist.py pokick/pockets.py pokick/lef.py pokick/spice.py | packages
 	@mkdir -p $(@D)
 	$(call TIMED,$(PYTHON) -m pokick.own_netlist build signoff/boot15.toml $* --gds $< --work build/own/$* --out $@)
 
@@ -86,7 +86,7 @@ FAULT_NETLIST := build/fault_bench/bsdrv_4.spice
 # copy the patched layout is newer than both while signoff extract refuses it.
 if_missing = $(if $(wildcard $(1)),,$(1))
 
-build/fault_bench/%.spice: build/gds/%.gds cells/$$*/$$*.cdl layout/extract.tcl pokick/fault_netlist.py pokick/pockets.py $$(wildcard build/own/$$*.json) | $$(call if_missing,build/own/$$*.spice) packages
+build/fault_bench/%.spice: build/gds/%.gds cells/$$*/$$*.cdl layout/extract.tcl pokick/fault_netlist.py pokick/pockets.py pokick/lef.py pokick/spice.py $$(wildcard build/own/$$*.json) | $$(call if_missing,build/own/$$*.spice) packages
 	@mkdir -p $(@D)
 	$(call TIMED,$(PYTHON) -m pokick.fault_netlist $* --gds $< --schematic cells/$*/$*.cdl --own build/own/$*.json \
 		--work build/fault_bench/magic --out $@)

@@ -23,20 +23,16 @@ class Pocket:
 
 def drawn(gds, cell_name):
     """The isolbox at P and the N pocket's NWell, each as its outer length along the row and width across it."""
-    import klayout.db as db
-
-    from pokick.lef import region
+    from pokick.lef import LefError, read_cell, region
 
     path = Path(gds)
     if not path.is_file():
         raise PocketError(f"{path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PocketError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
+        layout, cell = read_cell(str(path))
+    except LefError as error:
+        raise PocketError(str(error)) from None
+    if cell.name != cell_name:
         raise PocketError(f"{path}: no cell {cell_name}")
     outline = cell.dbbox()
 

@@ -295,7 +295,7 @@ def test_missing_layout_fails_the_step(tmp_path):
 def test_garbled_layout_fails_the_step(tmp_path):
     layout = tmp_path / "bsdrv_4.gds"
     layout.write_bytes(b"\x00\x06\x00\x02garbled")
-    with pytest.raises(OwnNetlistError, match="not a readable layout"):
+    with pytest.raises(OwnNetlistError, match="unreadable GDS"):
         own_netlist.build(CONFIG, CELL, layout, tmp_path / "work", tmp_path / "own.spice")
 
 
@@ -333,6 +333,27 @@ def test_layout_without_an_isolbox_fails(tmp_path):
     path = tmp_path / "bsdrv_4.gds"
     layout.write(str(path))
     with pytest.raises(pockets.PocketError, match="0 isolbox markers"):
+        pockets.drawn(path, CELL)
+
+
+# A stray text file, a layout of another cell, and one whose top cell is not named after its file
+@pytest.mark.parametrize("top, message", [
+    (None, "not a GDS file"),
+    ("other", "no cell bsdrv_4"),
+    (CELL, "top cell is bsdrv_4, expected other"),
+])
+def test_layout_that_is_not_the_cell_fails(tmp_path, top, message):
+    import klayout.db as db
+
+    path = tmp_path / "other.gds"
+    if top is None:
+        path.write_text("not a stream\n")
+    else:
+        layout = db.Layout()
+        layout.create_cell(top)
+        layout.write(str(path))
+    print(f"reading {path.name} with top cell {top}, expecting {message!r}")
+    with pytest.raises(pockets.PocketError, match=message):
         pockets.drawn(path, CELL)
 
 
