@@ -154,8 +154,8 @@ K4      a hand check of the junction capacitors  moderate  the hand check follow
         a third                                                                                             estimate and the one without ddnwpsub's corner element both
                                                                                                             fall outside
 M1      22 one-token changes that alter a        moderate  a case for each change that fails on it,         the cases listed under "Survivors of the random draws" below;
-        decision or a printed figure survive               applied by hand to the module and reverted       each failed on its change and passed on the code, and none
-        every test                                                                                          was a listed miss
+        decision or a printed figure survive               with the change put into the module and then     each failed on its change and passed on the code, and none
+        every test                                         reverted                                         was a listed miss
 M2      ``place_in_rows`` accepts an instance    moderate  check each instance's end with its LEF           ``tests/test_block.py``: fill_2 and buf_4 ending on the row's
         whose width runs past its row's end                macro's width                                    end pass and one site past fail; ``make block`` places both
                                                                                                             blocks
@@ -176,8 +176,8 @@ files that reach the changed module. Seed 1223 drew on ``start_up.py``,
 ``characterise.py``, ``liberty.py``, ``verilog.py``, ``devices.py``,
 ``rcload.py`` and ``driver_table.py``, and 68 were caught. The table gives each
 survivor that alters a decision or a printed figure, with its line at 6a50fad
-and the case in ``tests/`` that now fails on it. Each change was made by hand in
-the current module, its case was run and failed, and the module was restored.
+and the case in ``tests/`` that now fails on it. Each change was put into the
+current module, its case was run and failed, and the module was restored.
 Every case passed on the code, so none is a listed miss. The other survivors
 change only a message, an argparse default or a column's width.
 

@@ -129,7 +129,7 @@ def test_kit_power_is_its_liberty_energy_and_the_load_at_the_bench_frequency(tmp
 
     # Add the load's C V^2 at 1.5 V, and take one rise and one fall each 100 ns
     expected_uw = (internal_pj + 1.0 * 1.5 ** 2) * 10.0
-    print(f"sg13g2_buf_16 at tt: table {kit['power_uw']:.4f} uW, by hand {expected_uw:.4f} uW")
+    print(f"sg13g2_buf_16 at tt: table {kit['power_uw']:.4f} uW, hand calculation {expected_uw:.4f} uW")
     assert kit["power_uw"] == pytest.approx(expected_uw, rel=1e-4)
 
 
@@ -317,7 +317,7 @@ def test_liberty_rise_at_the_bench_edge_and_load(tmp_path):
 
     # Place the bench's 0.06 ns edge and rcload's 1 pF between the table points
     expected = between(BSDRV_4_RISE_TT, (0.06 - 0.05) / (0.12 - 0.05), (1.0 - 0.5) / (1.2 - 0.5))
-    print(f"bsdrv_4 Liberty rise at tt: table {rows[0][4]} ns, by hand {expected:.4f} ns")
+    print(f"bsdrv_4 Liberty rise at tt: table {rows[0][4]} ns, hand calculation {expected:.4f} ns")
     assert rows[0][:2] == ["bsdrv_4", "tt"]
     assert float(rows[0][4]) == pytest.approx(expected, abs=6e-4)
 

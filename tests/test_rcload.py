@@ -235,7 +235,7 @@ def test_slow_corner_resistance_by_hand(tmp_path):
     squares = centreline / WIDTH - 4 * (1 - 0.56)
     geometry = rcload.read_geometry(make_gds(tmp_path, SERPENTINE, cuts=2))
     values = rcload.hand(geometry, res="wcs")
-    print(f"{squares:.2f} squares: {sheet * squares:.4f} ohm by hand, {values['serpentine_ohm']:.4f} ohm from rcload")
+    print(f"{squares:.2f} squares: {sheet * squares:.4f} ohm from the hand calculation, {values['serpentine_ohm']:.4f} ohm from rcload")
     assert values["serpentine_ohm"] == pytest.approx(sheet * squares, rel=0.001)
     assert values["resistance_ohm"] == pytest.approx(sheet * squares + sum(cuts) / 2, rel=0.001)
 

@@ -648,7 +648,7 @@ def test_printed_forward_current(tmp_path, capsys, level, changes, pocket, junct
     diodes, tlev, sizes = printed_element(note)
     hand = diode_equation(volts, TEMPERATURE, diodes, tlev, sizes) * 1e12
     figure = printed[f"{CELL}_{level}_{pocket}_forward_ramp_pa"]
-    print(f"{junction} by {volts:.4g} V at {TEMPERATURE} C: printed {figure:.4g} pA, by hand {hand:.4g} pA")
+    print(f"{junction} by {volts:.4g} V at {TEMPERATURE} C: printed {figure:.4g} pA, hand calculation {hand:.4g} pA")
 
     # Allow 10%. The series resistances and the edge's own emission coefficient in its temperature
     # law, which the equation leaves out, move the current by under 1% here, and a factor of 2 still fails.
