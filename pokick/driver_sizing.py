@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from pokick import drivers
+from pokick import drivers, spice
 from pokick.measure import MeasureError
 from pokick.spice import SpiceError, run_ngspice
 
@@ -84,7 +84,10 @@ def sized(text, changes):
 def deck(corner, pockets):
     """The driver bench with the kit's pocket junction elements added, behind a header for one corner."""
     settings = CORNERS[corner]
-    lines = BENCH.read_text().splitlines()
+    try:
+        lines = BENCH.read_text().splitlines()[:1] + spice.keep_cells(spice.bench_body(BENCH), [CELL, "buf_4"], BENCH)
+    except (OSError, spice.SpiceError) as error:
+        raise SizingError(str(error)) from None
     if any(re.search(r"\b(isolbox|ddnwpsub|dpwdnw)\b", line) for line in lines if not line.startswith("*")):
         raise SizingError(f"{BENCH.name} has a junction element of its own, which the sweep would count twice")
 

@@ -122,10 +122,11 @@ def cells_text(netlists):
     return "\n\n".join(parts) + "\n"
 
 
-def corner_deck(name, corner, bench):
-    """The kit's header of the corner, the cells and the bench without its title line."""
+def corner_deck(name, corner, bench, netlists):
+    """The kit's header of the corner, the cells and the bench without its title line or the cells that it lacks."""
     try:
-        return spice.bench_deck(spice.kit_header(name, corner), ["cells.spice"], bench)
+        driven = [cell for cell in spice.bench_cells(spice.bench_body(bench)) if cell in netlists]
+        return spice.bench_deck(spice.kit_header(name, corner), ["cells.spice"], bench, cells=driven)
     except spice.SpiceError as error:
         raise FaultBenchError(str(error)) from None
 
@@ -193,7 +194,7 @@ def main(argv=None):
         for path in arguments.cells:
             netlists[Path(path).stem] = path
         cells = cells_text(netlists)
-        decks = {name: corner_deck(name, corner, arguments.bench) for name, corner in corners.items()}
+        decks = {name: corner_deck(name, corner, arguments.bench, netlists) for name, corner in corners.items()}
     except (FaultBenchError, FaultNetlistError) as error:
         print(f"fault_bench: error: {error}", file=sys.stderr)
         return 1

@@ -219,7 +219,8 @@ def bench_deck(header, cells, instances, sizes):
         elements += [element_line(f"xppocket_{label}", "p", f"{instance}.p", sizes["p"], f"vdd_{label}"),
                      element_line(f"xnpocket_{label}", "n", f"{instance}.n", sizes["n"], f"vdd_{label}")]
     try:
-        return spice.bench_deck(["* driver bench"] + header, [Path(path).resolve() for path in cells], BENCH, elements)
+        return spice.bench_deck(["* driver bench"] + header, [Path(path).resolve() for path in cells], BENCH, elements,
+                                cells=[instances[0].removeprefix("x"), BASELINE])
     except SpiceError as error:
         raise OwnNetlistError(str(error)) from None
 

@@ -139,9 +139,62 @@ def bench_body(path):
     return lines[1:]
 
 
-def bench_deck(header, includes, bench, elements=()):
-    """A bench behind a header and the included netlists, with extra elements placed before its .control block."""
+# Words that tie a bench line to one of its cells, such as xload_buf_4 or y_bsdrv_4_high
+CELL_PREFIXES = ("xload_", "xppocket_", "xnpocket_", "vdd_", "drivers_", "y_", "x", "")
+COPY_SUFFIX = "_high"
+
+
+def bench_cells(body):
+    """The cells that a bench instantiates, each as x<cell> on a subcircuit of the same name."""
+    cells = []
+    for line in body:
+        words = [word for word in line.lower().split() if "=" not in word]
+        if len(words) > 2 and words[0] == f"x{words[-1]}" and words[-1] not in cells:
+            cells.append(words[-1])
+    return cells
+
+
+def line_cells(line, cells):
+    """The cells whose instances, supplies, loads or waveform files a bench line names."""
+    found = set()
+    for word in re.findall(r"[a-z0-9_]+", line.lower()):
+        for prefix in CELL_PREFIXES:
+            if word.startswith(prefix):
+                stem = word[len(prefix):].removesuffix(COPY_SUFFIX)
+                if stem in cells:
+                    found.add(stem)
+    return found
+
+
+def keep_cells(body, keep, bench="the bench"):
+    """The bench's lines without those of every cell but the kept ones."""
+    cells = bench_cells(body)
+    unknown = [cell for cell in keep if cell not in cells]
+    if unknown:
+        raise SpiceError(f"{bench} has no instance of {', '.join(unknown)}")
+    kept, dropping = [], False
+    for line in body:
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        named = line_cells(line, cells) if not line.startswith("*") else set()
+        if named & set(keep) and named - set(keep):
+            raise SpiceError(f"{bench}: a line names both kept and dropped cells: {line!r}")
+        dropping = bool(named) and not named & set(keep)
+        if not dropping:
+            kept.append(line)
+    return kept
+
+
+def bench_deck(header, includes, bench, elements=(), cells=None):
+    """A bench behind a header and the included netlists, with extra elements placed before its .control block.
+
+    With cells given, the bench keeps the lines of those cells only.
+    """
     body = bench_body(bench)
+    if cells is not None:
+        body = keep_cells(body, cells, bench)
     if elements:
         controls = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
         if len(controls) != 1:

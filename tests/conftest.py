@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from pokick import driver_sizing
+from pokick import driver_sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER_BENCH_VDD = 1.5
@@ -37,7 +37,8 @@ def driver_bench(tmp_path_factory):
         pytest.fail("ngspice is not on the PATH")
     folder = tmp_path_factory.mktemp("drivers")
     schematic_cells(folder)
-    deck = (ROOT / "benches/drivers.sp").read_text().splitlines()
+    bench = ROOT / "benches/drivers.sp"
+    deck = bench.read_text().splitlines()[:1] + spice.keep_cells(spice.bench_body(bench), ["bsdrv_4", "buf_4"])
     header = [".lib cornerMOShv.lib mos_tt", ".lib cornerDIO.lib dio_tt", ".lib cornerCAP.lib cap_typ",
               ".temp 25", f".param vdd={DRIVER_BENCH_VDD}", ".include cells.spice"]
     checks = [line.format(half=DRIVER_BENCH_VDD / 2) for line in CHECK_LINES]

@@ -52,11 +52,26 @@ def pocket_lines(text, label):
                   for line in text.splitlines() if re.match(rf"x[pn]pocket_{label} ", line))
 
 
-def test_driver_bench_adds_no_junction_element():
-    elements = [line for line in BENCH.read_text().splitlines()
-                if not line.startswith("*") and re.search(r"\b(isolbox|ddnwpsub|dpwdnw)\b", line)]
-    print(f"junction elements in the driver bench: {elements}")
+def junction_elements(label):
+    return [line for line in BENCH.read_text().splitlines()
+            if not line.startswith("*") and re.search(r"\b(isolbox|ddnwpsub|dpwdnw)\b", line)
+            and re.search(rf"\bx{label}\.", line)]
+
+
+# bsdrv_4's netlist carries CJP and CJN, and the schematic drivers carry no junction
+@pytest.mark.parametrize("label", ["bsdrv_4", "bsdrv_4_high"])
+def test_driver_bench_adds_no_junction_element_to_bsdrv_4(label):
+    elements = junction_elements(label)
+    print(f"junction elements on x{label}: {elements}")
     assert elements == []
+
+
+@pytest.mark.parametrize("label", ["bsconv_4", "bsconv_4_high", "bsee_4", "bsee_4_high"])
+def test_driver_bench_adds_one_element_for_each_pocket_of_a_schematic_driver(label):
+    elements = junction_elements(label)
+    print(f"junction elements on x{label}: {elements}")
+    assert [line.split()[4 if " isolbox " in line else 3] for line in elements] == ["isolbox", "ddnwpsub"]
+    assert "l=14.29u w=6.66u" in elements[0] and "l=15.25u w=3.46u" in elements[1]
 
 
 def test_sizing_adds_the_same_junctions_to_both_copies_and_keeps_their_nodesets():

@@ -184,7 +184,8 @@ def test_bench_deck_adds_elements_to_every_instance():
         assert f"xnpocket_{label} x{label}.n 0 ddnwpsub l=12.510u w=3.460u" in deck
     assert deck.index("xnpocket_bsdrv_4_high") < deck.index(".control")
     bare = own_netlist.bench_deck(["* header"], ["cells.spice"], ["xbsdrv_4"], None)
-    assert "isolbox" not in bare and "ddnwpsub" not in bare
+    elements = [line for line in bare.splitlines() if not line.startswith("*")]
+    assert not [line for line in elements if "isolbox" in line or "ddnwpsub" in line]
 
 
 # Agreement bounds
