@@ -1,11 +1,13 @@
 # Charge sharing of the boosted nodes
 
 import re
+import tomllib
 from pathlib import Path
 
 from pokick import measure
-from pokick.characterise import CharacteriseError, read_cells
+from pokick.characterise import CharacteriseError, check_nodeset, read_cells
 from pokick.measure import MeasureError
+from pokick.spice import COPY_SUFFIX as HIGH
 from pokick.spice import SpiceError, control_lines, element_nets, nodeset_line, read_subckt, rename_nets, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,9 +20,22 @@ SIDES = {
     "n": {"node": "n", "partner": "nn", "hold": "0", "sign": 1},
 }
 
+# Nets that start at the partner's rail and join the boosted node with it, such as
+# bsee_4's P1 and N1 (design review D3), count in C_pre where a cell has them
+JOINED = {"p": "p1", "n": "n1"}
+
 SETTLE = 200e-9
 BEFORE = 1e-9
 RAMP_NS = 100
+
+
+def partners(side, body):
+    """The side's precharged partner, and the joined net where the cell has one."""
+    nets = {net for line in body for net in element_nets(line) or ()}
+    found = [SIDES[side]["partner"]]
+    if JOINED[side] in nets:
+        found.append(JOINED[side])
+    return found
 
 
 # Netlist
@@ -28,10 +43,10 @@ RAMP_NS = 100
 def split_boost(body, side):
     """The cell's elements without the boost capacitance of one side, and that capacitance.
 
-    Every element that touches only INB and the side's two boosted nets is boost
+    Every element that touches only INB and the side's boosted nets is boost
     capacitance: the MOS capacitor and the wiring between its plates.
     """
-    boosted = {SIDES[side]["node"], SIDES[side]["partner"]}
+    boosted = {SIDES[side]["node"], *partners(side, body)}
     rest, boost = [], []
     for line in body:
         nets = element_nets(line)
@@ -46,16 +61,27 @@ def split_boost(body, side):
 
 # Precharge levels of the drivers' inner nets, from the characteriser's cell table
 
+# A driver that is not characterised yet keeps its tables under [nodeset.CELL]
 def precharge_levels(cell, path=CELLS):
     """The cell's nodeset tables, as shares of VDD for each level of A."""
     try:
         _, cells = read_cells(path)
+        with open(path, "rb") as handle:
+            spare = tomllib.load(handle).get("nodeset", {})
     except CharacteriseError as error:
         raise MeasureError(str(error)) from None
-    if "nodeset" not in cells.get(cell, {}):
+    if "nodeset" in cells.get(cell, {}):
+        if cell in spare:
+            raise MeasureError(f"{path}: {cell} has a nodeset table under [cell.{cell}] and under [nodeset]")
+        return cells[cell]["nodeset"]
+    if cell not in spare:
         raise MeasureError(f"{path}: {cell} has no nodeset table, so its second simulation can't start "
                            f"at the true operating point")
-    return cells[cell]["nodeset"]
+    try:
+        check_nodeset(path, cell, spare[cell])
+    except CharacteriseError as error:
+        raise MeasureError(str(error)) from None
+    return spare[cell]
 
 
 # Header and bench elements from the deck that signoff ran
@@ -109,14 +135,15 @@ def replica_deck(header, boost, side, low, high):
     return "\n".join(lines + control_lines(["i(vgate)", "v(gate)"])) + "\n"
 
 
-def node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases, levels):
-    """The cell without its boost capacitance, the boosted pair forced along the phases.
+def node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases, levels, joined=()):
+    """The cell without its boost capacitance, the boosted nets forced along the phases.
 
-    Each phase gives the pair's start and end voltage and Y's. Node and partner
-    move together, so the transfer device between them carries no current.
+    Each phase gives the nets' start and end voltage and Y's. The node, its partner
+    and any joined net move together, so the devices between them carry no current.
     """
     config = SIDES[side]
     node, partner = config["node"], config["partner"]
+    forced = [node, partner, *joined]
     hold = vdd if config["hold"] == "vdd" else 0
     lines = ["* boosted pair forced"] + header
     lines += [f".subckt {cell}_shared {' '.join(ports)}"] + rest + [".ends"]
@@ -126,7 +153,7 @@ def node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases, le
     lines += extras
 
     # Start the other side's nets at their precharge levels for the held A
-    free = {net: share for net, share in levels["high" if hold else "low"].items() if net not in (node, partner)}
+    free = {net: share for net, share in levels["high" if hold else "low"].items() if net not in forced}
     lines += nodeset_line(instance.removeprefix("x"), free, vdd)
 
     # Build the forcing waveforms
@@ -140,10 +167,14 @@ def node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases, le
         f"va a 0 {hold}",
         f"vnode {instance}.{node} 0 {ramp(pair)}",
         f"vpartner {instance}.{partner} 0 {ramp(pair)}",
+    ]
+    lines += [f"vjoined_{net} {instance}.{net} 0 {ramp(pair)}" for net in joined]
+    lines += [
         f"vy y 0 {ramp(output)}",
         f".tran 0.1n {time + 1}n",
     ]
-    return "\n".join(lines + control_lines(["i(vnode)", "i(vpartner)"])) + "\n"
+    sources = ["i(vnode)", "i(vpartner)"] + [f"i(vjoined_{net})" for net in joined]
+    return "\n".join(lines + control_lines(sources)) + "\n"
 
 
 # Charges
@@ -230,10 +261,13 @@ def side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, leve
         (at(partner, before), at(node, before), at(output, before), at(output, before)),
         (at(node, before), at(node, after), at(output, before), at(output, after)),
     ]
+    joined = partners(side, body)[1:]
     forced = simulate(Path(folder) / f"{label}_{side}_forced",
-                         node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases, levels))
-    parasitic_step = (delivered(forced, "vnode", 0) + delivered(forced, "vpartner", 0)) / (phases[0][1] - phases[0][0])
-    precharge = (delivered(forced, "vpartner", 1) + delivered(forced, "vpartner", 2)) / (phases[2][1] - phases[1][0])
+                      node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases, levels, joined))
+    precharged = ["vpartner"] + [f"vjoined_{net}" for net in joined]
+    parasitic_step = sum(delivered(forced, source, 0) for source in ["vnode"] + precharged) / (phases[0][1] - phases[0][0])
+    precharge = sum(delivered(forced, source, phase) for source in precharged for phase in (1, 2)) / (
+        phases[2][1] - phases[1][0])
     parasitic_node = delivered(forced, "vnode", 2) / (phases[2][1] - phases[2][0])
     parasitic = parasitic_node + precharge
 
@@ -264,8 +298,11 @@ def simulate(folder, deck):
         raise MeasureError(str(error)) from None
 
 
-def figures(cell, waves, vdd, rise_edge, fall_edge, netlist, run_deck, folder, label=None):
-    """Charge-sharing figures of both sides of one boosted driver, instance x{label} of cell."""
+def figures(cell, waves, vdd, rise_edge, fall_edge, netlist, run_deck, folder, label=None, levels_of=None):
+    """Charge-sharing figures of both sides of one boosted driver, instance x{label} of cell.
+
+    The precharge levels are those of levels_of, or of the cell itself.
+    """
     label = label or cell
     try:
         text = Path(netlist).read_text()
@@ -277,8 +314,110 @@ def figures(cell, waves, vdd, rise_edge, fall_edge, netlist, run_deck, folder, l
         raise MeasureError(str(error)) from None
     header, extras = deck_parts(run_deck, f"x{label}")
     extras = [rename_nets(line, {f"vdd_{label}": "vdd"}) for line in extras]
-    levels = precharge_levels(cell)
+    levels = precharge_levels(levels_of or cell)
     result = {}
     for side, edge in (("p", rise_edge), ("n", fall_edge)):
         result.update(side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, levels, folder, label))
+    return result
+
+
+# Fig. 1(a) without its clamps (design review D3)
+
+# Cells whose clamps conduct during INB's swing, so that their formulas are held without them
+UNCLAMPED = ("bsconv_4",)
+CLAMPS = {"p": {"p", "vss"}, "n": {"n", "vdd"}}
+UNCLAMPED_EDGE_NS = 20
+UNCLAMPED_END_NS = 300
+
+
+def remove_clamps(body):
+    """The cell's elements without MN4 and MP4, each found by its channel and its gate on INB."""
+    kept, removed = [], {}
+    for line in body:
+        nets = element_nets(line)
+        side = None
+        if nets and len(nets) == 4 and nets[1] == "inb":
+            side = next((name for name, channel in CLAMPS.items() if {nets[0], nets[2]} == channel), None)
+        if side is None:
+            kept.append(line)
+            continue
+        if side in removed:
+            raise MeasureError(f"two clamps on the {side.upper()} side: {removed[side]!r} and {line!r}")
+        removed[side] = line
+    missing = [side.upper() for side in CLAMPS if side not in removed]
+    if missing:
+        raise MeasureError(f"no clamp gated by INB on the {' or '.join(missing)} side")
+    return kept
+
+
+def unclamped_deck(header, netlist, cell, ports, extras, vdd, levels):
+    """The cell without its clamps, one copy rising and one falling from the DC state, each held there by .ic."""
+    label = f"{cell}_unclamped"
+    edge = UNCLAMPED_EDGE_NS
+    lines = ["* driver without its clamps"] + header + [f".include {Path(netlist).resolve()}"]
+    lines += [
+        f"va a 0 {ramp([(0, 0), (edge - 0.05, 0), (edge + 0.05, vdd)])}",
+        f"va_high a_high 0 {ramp([(0, vdd), (edge - 0.05, vdd), (edge + 0.05, 0)])}",
+    ]
+    vectors = ["v(a)", "v(a_high)"]
+    for suffix, source, level in (("", "a", "low"), (HIGH, "a_high", "high")):
+        copy = f"{label}{suffix}"
+        instance = f"x{copy}"
+        nets = {"a": source, "y": f"y_{copy}", "vdd": f"vdd_{copy}", "vss": "0"}
+        lines += [
+            f"vdd_{copy} vdd_{copy} 0 {vdd}",
+            f"{instance} " + " ".join(nets[port.lower()] for port in ports) + f" {label}",
+            f"xload_{copy} y_{copy} 0 rcload",
+        ]
+
+        # Move the run's junction elements onto this copy
+        names = {f"vdd_{cell}": f"vdd_{copy}"}
+        for line in extras:
+            names.update({net: f"{instance}.{net.split('.', 1)[1]}" for net in element_nets(line) or ()
+                          if net.startswith(f"x{cell}.")})
+        for line in extras:
+            name, rest = rename_nets(line, names).split(None, 1)
+            lines.append(f"{name.replace(cell, copy, 1)} {rest}")
+
+        # Hold the floating pockets at their precharge levels while the operating point is found
+        lines.append(".ic " + " ".join(f"v({instance}.{net})={share * vdd:.6g}" for net, share in
+                                       sorted(levels[level].items())))
+        vectors += [f"v(y_{copy})"] + [f"v({instance}.{net})" for net in ("inb", "p", "pp", "n", "nn")]
+    lines.append(f".tran 0.1n {UNCLAMPED_END_NS}n")
+    return "\n".join(lines + control_lines(vectors)) + "\n"
+
+
+def unclamped(cell, vdd, netlist, run_deck, folder):
+    """Charge-sharing figures of the cell without MN4 and MP4, on a second simulation of its own."""
+    label = f"{cell}_unclamped"
+    try:
+        text = Path(netlist).read_text()
+        ports, body = read_subckt(text, cell)
+    except OSError as error:
+        raise MeasureError(f"{netlist}: {error.strerror}") from None
+    except SpiceError as error:
+        raise MeasureError(str(error)) from None
+    header, extras = deck_parts(run_deck, f"x{cell}")
+    levels = precharge_levels(cell)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Write the cell without its clamps beside the run's cells
+    body = remove_clamps(body)
+    own = folder / f"{label}.spice"
+    own.write_text("\n".join([f".subckt {label} {' '.join(ports)}"] + body + [".ends"]) + "\n")
+    deck = unclamped_deck(header, netlist, cell, ports, extras, vdd, levels).replace(
+        f".include {Path(netlist).resolve()}", f".include {Path(netlist).resolve()}\n.include {own.resolve()}")
+    waves = simulate(folder / "run", deck)
+    deck_path = folder / "run" / "deck.sp"
+
+    # Measure the P side on the rising copy and the N side on the falling one
+    result = {}
+    for side, copy, source, direction in (("p", label, "a", "rise"), ("n", f"{label}{HIGH}", "a_high", "fall")):
+        edge = measure.crossing(waves["time"], waves[f"v({source})"], vdd / 2, direction)
+        copy_header, copy_extras = deck_parts(deck_path, f"x{copy}")
+        copy_extras = [rename_nets(line, {f"vdd_{copy}": "vdd"}) for line in copy_extras]
+        found = side_figures(label, side, waves, vdd, edge, copy_header, ports, body, copy_extras, levels, folder,
+                             copy)
+        result.update({name.replace(f"{copy}_", f"{label}_", 1): value for name, value in found.items()})
     return result

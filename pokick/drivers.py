@@ -5,16 +5,17 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from pokick import charge_sharing, measure
+from pokick import charge_sharing, hold_plot, measure, spice
 from pokick.measure import MeasureError
 
-BASELINE = ("buf_4",)
+# Every other label of a run is measured as a plain buffer
+BOOTSTRAPPED = ("bsdrv_4", "bsconv_4", "bsee_4")
 
 BOOSTED_NODES = ("inb", "p", "pp", "n", "nn")
 VSS = 0.0
 
 # A run's copy on the second input, which starts high, is labelled CELL_high
-HIGH = "_high"
+HIGH = spice.COPY_SUFFIX
 STARTED_NODES = ("p", "pp", "n", "nn")
 
 # Share of the supply that counts as settled, or as having left a rail
@@ -51,40 +52,40 @@ class Run:
     signals: dict
     edges: Edges
     waves: dict
+    bootstrapped: bool
 
     @property
     def cell(self):
         return self.label
 
-    @property
-    def bootstrapped(self):
-        return self.cell not in BASELINE
-
 
 # Waveforms
 
-def columns_of(label):
+def columns_of(label, bootstrapped=None):
     names = {"a": "v(a)", "y": f"v(y_{label})", "current": f"i(vdd_{label})"}
-    if label not in BASELINE:
+    if label in BOOTSTRAPPED if bootstrapped is None else bootstrapped:
         names.update({node: f"v(x{label}.{node})" for node in BOOSTED_NODES})
         names.update({"a_high": "v(a_high)", "y_high": f"v(y_{label}{HIGH})"})
         names.update({f"{node}_high": f"v(x{label}{HIGH}.{node})" for node in STARTED_NODES})
     return names
 
 
-def read_run(path, supply):
+def read_run(path, supply, bootstrapped=None):
+    """One label's run, bootstrapped as the label says or as the caller states."""
     path = Path(path)
     label = path.stem.removeprefix("drivers_")
     if not label or label == path.stem:
         raise MeasureError(f"{path}: not a drivers_CELL.txt file")
     columns = measure.read_wrdata(path)
     signals = {}
-    for key, name in columns_of(label).items():
+    bootstrapped = label in BOOTSTRAPPED if bootstrapped is None else bootstrapped
+    for key, name in columns_of(label, bootstrapped).items():
         if name not in columns:
             raise MeasureError(f"{path}: no column {name!r} (has {' '.join(columns)})")
         signals[key] = columns[name]
     time = columns["time"]
-    return Run(label, path.parent, supply, time, signals, find_edges(time, signals["a"], supply), columns)
+    return Run(label, path.parent, supply, time, signals, find_edges(time, signals["a"], supply), columns,
+               bootstrapped)
 
 
 # Input edges
@@ -148,6 +149,95 @@ def delays(run):
         found = measure.delay(run.time, run.signals["a"], run.signals["y"], run.supply,
                               direction, direction, start)
         figures[f"{direction}_ns"] = found * 1e9
+    return figures
+
+
+# Delay at rcload's capacitor, from a second simulation of the run's own rcload netlist driven
+# by Y's waveform, which gives the plate's voltage exactly because the load is linear
+
+PLATE_MODEL = "cap_cmim"
+CELLS_FILE = "cells.spice"
+RUN_DECK = "run.sp"
+
+
+def load_of(run_deck, label):
+    """The subcircuit of the label's load, from its xload_LABEL line in the run's deck."""
+    try:
+        lines = Path(run_deck).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{run_deck}: {error.strerror}") from None
+    found = [[word for word in line.split() if "=" not in word] for line in lines
+             if line.lower().startswith(f"xload_{label} ")]
+    if len(found) != 1 or len(found[0]) != 4:
+        raise MeasureError(f"{run_deck}: {len(found)} lines xload_{label} Y 0 LOAD, not one")
+    return found[0][-1]
+
+
+def plate_node(netlist, load):
+    """Node of the load that lies on the MIM's top plate, as the replica deck names it."""
+    try:
+        _, ports, body = spice.read_cell(netlist, load)
+    except spice.SpiceError as error:
+        raise MeasureError(str(error)) from None
+    # Take the MIM, or the one capacitor of a load written at its stated values
+    plates, capacitors = [], []
+    for line in body:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0][0].upper() == "X" and words[-1].lower() == PLATE_MODEL:
+            plates.append(spice.element_nets(line)[0])
+        elif words[0][0].upper() == "C":
+            capacitors.append(spice.element_nets(line)[0])
+    if not plates and len(capacitors) == 1:
+        plates = capacitors
+    if len(plates) != 1:
+        raise MeasureError(f"{netlist}: {len(plates)} {PLATE_MODEL} elements and {len(capacitors)} capacitors "
+                           f"in {load}, so its plate is unknown")
+    outer = dict(zip((port.lower() for port in ports), ("y", "0")))
+    if len(ports) != 2:
+        raise MeasureError(f"{netlist}: {load} has ports {' '.join(ports)}, not A and VSS")
+    return outer.get(plates[0], f"xload.{plates[0]}")
+
+
+def plate_deck(header, netlist, load, points, plate, end):
+    lines = ["* the load driven by the run's Y"] + header + [f".include {Path(netlist).resolve()}"]
+    lines.append("vy y 0 pwl(" + " ".join(f"{moment:.6e} {value:.6e}" for moment, value in points) + ")")
+    lines += [f"xload y 0 {load}", f".tran 0.05n {end:.6e}"]
+    return "\n".join(lines + spice.control_lines(["v(y)", f"v({plate})"])) + "\n"
+
+
+def plate_delays(run):
+    """Rise and fall delay from A to the capacitor, on the edges that delays() measures."""
+    edges = run.edges
+    rise_start = departure(run, "rise", edges.falls[-3])
+    fall_start = departure(run, "fall", edges.rises[-2])
+
+    # Start the replica where Y has settled low, and end it where A next rises
+    start = (edges.falls[-3] + rise_start) / 2
+    end = edges.rises[-1]
+    points = [(measure_time - start, value) for measure_time, value in zip(run.time, run.signals["y"])
+              if start < measure_time < end]
+    points = [(0.0, measure.value_at(run.time, run.signals["y"], start))] + points
+    netlist = run.folder / CELLS_FILE
+    load = load_of(run.folder / RUN_DECK, run.label)
+    plate = plate_node(netlist, load)
+    header, _ = charge_sharing.deck_parts(run.folder / RUN_DECK, f"x{run.label}")
+    try:
+        waves = spice.run_ngspice(run.folder / "plate" / run.label,
+                                  plate_deck(header, netlist, load, points, plate, end - start))
+    except spice.SpiceError as error:
+        raise MeasureError(str(error)) from None
+    time = [moment + start for moment in waves["time"]]
+    values = waves[f"v({plate})"]
+    figures = {}
+    for direction, moment, rail in (("rise", rise_start, VSS), ("fall", fall_start, run.supply)):
+        try:
+            measure.settled(time, values, rail, run.supply, moment, SETTLED)
+        except MeasureError as error:
+            raise MeasureError(f"the capacitor has not settled before the last periodic {direction}: "
+                               f"{error}") from None
+        source = measure.crossing(run.time, run.signals["a"], run.supply / 2, direction, moment)
+        target = measure.crossing(time, values, run.supply / 2, direction, moment)
+        figures[f"cap_{direction}_ns"] = (target - source) * 1e9
     return figures
 
 
@@ -243,6 +333,14 @@ def droop(run):
     return figures
 
 
+def held_levels(run):
+    """Depth of P below VSS and of N above VDD where each hold ends."""
+    edges = run.edges
+    p = measure.value_at(run.time, run.signals["p"], edges.high_end)
+    n = measure.value_at(run.time, run.signals["n"], edges.low_end)
+    return {"held_p_mv": (VSS - p) * 1e3, "held_n_mv": (n - run.supply) * 1e3}
+
+
 def forward_bias(run):
     p_pocket = n_pocket = -float("inf")
 
@@ -283,7 +381,7 @@ def boost_ratios(run):
 # Measurements of the bootstrapped drivers
 
 # Each takes one driver's run and returns its figures without the cell prefix
-BOOTSTRAPPED_MEASUREMENTS = [start_point, first_edges, boost, droop, forward_bias, peaks, boost_ratios]
+BOOTSTRAPPED_MEASUREMENTS = [start_point, first_edges, boost, droop, held_levels, forward_bias, peaks, boost_ratios]
 
 
 # Second simulation of the bootstrapped drivers
@@ -295,7 +393,41 @@ def charge_sharing_figures(run):
     return {name.removeprefix(f"{run.label}_"): value for name, value in figures.items()}
 
 
-SECOND_SIMULATIONS = [charge_sharing_figures]
+def unclamped_figures(run):
+    """bsconv_4's charge-sharing figures on a second simulation without its clamps MN4 and MP4."""
+    if run.cell not in charge_sharing.UNCLAMPED:
+        return {}
+    figures = charge_sharing.unclamped(run.cell, run.supply, run.folder / CELLS_FILE, run.folder / RUN_DECK,
+                                       run.folder / "unclamped")
+    return {name.removeprefix(f"{run.label}_"): value for name, value in figures.items()}
+
+
+SECOND_SIMULATIONS = [plate_delays, charge_sharing_figures, unclamped_figures]
+PLAIN_SECOND_SIMULATIONS = [plate_delays]
+
+
+# Held level of Fig. 2 against Fig. 1(a)
+
+HELD = ("bsdrv_4", "bsconv_4")
+HELD_FLOOR_MV = 1.0
+
+
+def held_ratios(measured):
+    """bsdrv_4's held depth of P and of N over bsconv_4's, where the run measured both."""
+    held, against = (measured.get(cell) for cell in HELD)
+    if held is None or against is None:
+        return {}
+    ratios = {}
+    for side in ("p", "n"):
+        name = f"held_{side}_mv"
+        if against[name] < HELD_FLOOR_MV:
+            raise MeasureError(f"{HELD[1]} holds {side.upper()} {against[name]:.4g} mV beyond its rail, under "
+                               f"{HELD_FLOOR_MV:g} mV, so no ratio of the held levels can be taken")
+        ratios[f"{HELD[0]}_held_{side}_ratio"] = held[name] / against[name]
+    return ratios
+
+
+HOLD_PLOT = "hold.svg"
 
 
 class PartialMeasure(MeasureError):
@@ -309,20 +441,23 @@ class PartialMeasure(MeasureError):
 def measure_run(run):
     figures = delays(run)
     figures.update(power(run, max(figures["rise_ns"], figures["fall_ns"])))
-    if not run.bootstrapped:
-        return figures
-    for measurement in BOOTSTRAPPED_MEASUREMENTS + SECOND_SIMULATIONS:
+    measurements = BOOTSTRAPPED_MEASUREMENTS + SECOND_SIMULATIONS if run.bootstrapped else PLAIN_SECOND_SIMULATIONS
+    failed = []
+    for measurement in measurements:
         try:
             added = measurement(run)
         except MeasureError as error:
             if measurement not in SECOND_SIMULATIONS:
                 raise
 
-            # Keep the first run's figures, so that a broken boost path still prints its k
-            raise PartialMeasure(f"{measurement.__name__}: {error}", figures) from None
+            # Keep the other figures, so that a broken boost path still prints its k
+            failed.append(f"{measurement.__name__}: {error}")
+            continue
         if repeated := set(added) & set(figures):
             raise MeasureError(f"{measurement.__name__} prints {', '.join(sorted(repeated))} a second time")
         figures.update(added)
+    if failed:
+        raise PartialMeasure("; ".join(failed), figures)
     return figures
 
 
@@ -361,10 +496,11 @@ def main(environment=None):
         return 1
 
     # Measure every driver, so that one failure still shows the others
-    failures = 0
+    failures, measured, runs = 0, {}, []
     for path in paths:
         try:
             run = read_run(path, supply)
+            runs.append(run)
             figures = measure_run(run)
         except PartialMeasure as error:
             print(f"drivers: error: {path.name}: {error}; the first run's figures follow", file=sys.stderr)
@@ -378,6 +514,26 @@ def main(environment=None):
               f"{run.edges.period * 1e9:.4g} ns, hold from {run.edges.hold_rise * 1e9:.4g} ns")
         for name, value in figures.items():
             print(f"{run.label}_{name} = {value:.6g}")
+        measured[run.label] = figures
+
+    # Compare the held levels of the two drivers that differ only in MN4's and MP4's gates
+    try:
+        ratios = held_ratios(measured)
+    except MeasureError as error:
+        print(f"drivers: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in ratios.items():
+        print(f"{name} = {value:.6g}")
+
+    # Plot the boosted nodes over the holds
+    source = (f"the driver bench at {environment.get('SIGNOFF_CORNER', 'an unnamed corner')}, "
+              f"{supply:.4g} V and {environment.get('SIGNOFF_TEMP', '?')} C")
+    try:
+        (folder / HOLD_PLOT).write_text(hold_plot.svg([run for run in runs if run.bootstrapped], source))
+    except hold_plot.PlotError as error:
+        print(f"drivers: error: the hold plot: {error}", file=sys.stderr)
+        return 1
+    print(f"drivers: wrote {folder / HOLD_PLOT}")
     return 1 if failures else 0
 
 

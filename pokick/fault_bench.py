@@ -151,7 +151,7 @@ def run_corner(name, corner, deck, cells, cell, figure, folder):
     # Measure as the driver bench's post script does
     print(f"fault_bench: {name}: measuring {cell} with pokick.drivers")
     try:
-        run = drivers.read_run(folder / f"drivers_{cell}.txt", corner["vdd"])
+        run = drivers.read_run(folder / f"drivers_{cell}.txt", corner["vdd"], bootstrapped=True)
         figures = drivers.measure_run(run)
     except drivers.PartialMeasure as error:
         print(f"fault_bench: {name}: pokick.drivers measured the first run only: {error}")

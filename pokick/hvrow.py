@@ -56,8 +56,9 @@ def read_config(root, path):
     return library, entries
 
 
+# A [[cell]] whose layout is "" is on schematic only, and has no layers to check yet
 def row_cells(root, path):
-    """The row cells of a configuration, with the layout and schematic of each."""
+    """The drawn row cells of a configuration with the layout and schematic of each, and the undrawn ones' names."""
     library, entries = read_config(root, path)
     own = {}
     for entry in entries:
@@ -65,10 +66,13 @@ def row_cells(root, path):
             raise RowDeckError(f"{path}: a [[cell]] has no name")
         own[entry["name"]] = entry
     names = list(dict.fromkeys([*library.get("cells", []), *own]))
-    found = []
+    found, undrawn = [], []
     for name in names:
         settings = library | own.get(name, {})
         if not settings.get("row", True):
+            continue
+        if own.get(name, {}).get("layout") == "":
+            undrawn.append(name)
             continue
         views = {}
         for view in ("layout", "schematic"):
@@ -78,8 +82,8 @@ def row_cells(root, path):
             views[view] = Path(root) / pattern.format(cell=name)
         found.append(RowCell(name, views["layout"], views["schematic"]))
     if not found:
-        raise RowDeckError(f"{path} lists no row cell")
-    return found
+        raise RowDeckError(f"{path} lists no drawn row cell")
+    return found, undrawn
 
 
 # Capacitors in a netlist
@@ -220,10 +224,12 @@ def main(argv=None):
         print(f"hvrow: error: no row deck at {deck}", file=sys.stderr)
         return 1
     try:
-        cells = row_cells(root, arguments.config)
+        cells, undrawn = row_cells(root, arguments.config)
     except RowDeckError as error:
         print(f"hvrow: error: {error}", file=sys.stderr)
         return 1
+    for name in undrawn:
+        print(f"hvrow: {name} is on schematic only, so the row deck has no layer of it to check")
     work.mkdir(parents=True, exist_ok=True)
     print(f"hvrow: {len(cells)} row cells of {arguments.config}, results in {work}")
     if not arguments.netlist:

@@ -182,3 +182,99 @@ def test_boost_capacitance_against_the_oxide(bench, side, kind, device):
 def test_precharge_is_part_of_the_parasitic(bench):
     for side in ("p", "n"):
         assert 0 < bench[f"{side}_cpre_ff"] < bench[f"{side}_cpar_ff"]
+
+
+# Fig. 1(b)'s P1 and N1, which start at the opposite rail, count in C_pre
+
+def test_joined_nets_are_partners_where_the_cell_has_them():
+    body = ["XMN5 P1 A P P sg13_hv_nmos w=2u l=0.6u", "XMP5 N1 A N N sg13_hv_pmos w=2u l=0.5u"]
+    assert charge_sharing.partners("p", body) == ["pp", "p1"]
+    assert charge_sharing.partners("n", body) == ["nn", "n1"]
+    assert charge_sharing.partners("p", SCHEMATIC_BODY) == ["pp"]
+
+
+def test_forced_deck_moves_the_joined_net_with_the_pair():
+    phases = [(-0.1, -0.4, 1.5, 0.1), (-0.3, -0.45, 0.0, 0.0), (-0.45, -0.38, 0.0, 1.5)]
+    deck = charge_sharing.node_deck([".lib models.lib mos_tt"], "bsee_4", ["A", "Y", "VDD", "VSS"],
+                                    ["XMN5 P1 A P P sg13_hv_nmos w=2u l=0.6u"], [], "xbsee_4", "p", VDD, phases,
+                                    charge_sharing.precharge_levels("bsee_4"), ["p1"])
+    assert pwl_points(deck, "vjoined_p1") == pwl_points(deck, "vnode")
+    assert "i(vjoined_p1)" in deck
+    nodesets = [line for line in deck.splitlines() if line.startswith(".nodeset")]
+    assert nodesets and not any("xbsee_4.p1" in line for line in nodesets)
+
+
+@pytest.fixture(scope="module")
+def comparison(driver_bench):
+    found = {}
+    for cell in ("bsdrv_4", "bsconv_4", "bsee_4"):
+        run = drivers.read_run(driver_bench / f"drivers_{cell}.txt", VDD)
+        found[cell] = {**drivers.charge_sharing_figures(run), **drivers.unclamped_figures(run)}
+    return found
+
+
+# bsee_4 holds the band once P1 and N1 count, and its C_pre exceeds bsdrv_4's by them
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_bsee_4_ratios_with_the_joined_nets(comparison, side):
+    bsee, bsdrv = comparison["bsee_4"], comparison["bsdrv_4"]
+    print(f"{side}: bsee_4 C_pre {bsee[f'{side}_cpre_ff']:.2f} fF, bsdrv_4 {bsdrv[f'{side}_cpre_ff']:.2f} fF, "
+          f"level ratio {bsee[f'{side}_level_ratio']:.4f}")
+    assert 0.8 <= bsee[f"{side}_level_ratio"] <= 1.25 and 0.8 <= bsee[f"{side}_step_ratio"] <= 1.25
+    assert bsee[f"{side}_cpre_ff"] > bsdrv[f"{side}_cpre_ff"] + 1.0
+
+
+# bsconv_4 without its clamps holds the band, and its real ratios fall short by the leak
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_bsconv_4_leak_against_the_unclamped_driver(comparison, side):
+    found = comparison["bsconv_4"]
+    real, unclamped = found[f"{side}_level_ratio"], found[f"unclamped_{side}_level_ratio"]
+    print(f"{side}: bsconv_4 level ratio {real:.4f}, without MN4 and MP4 {unclamped:.4f}")
+    assert 0.8 <= unclamped <= 1.25 and 0.8 <= found[f"unclamped_{side}_step_ratio"] <= 1.25
+    assert real < unclamped - 0.05
+
+
+def test_unclamped_figures_only_for_fig_1a(driver_bench):
+    run = drivers.read_run(driver_bench / "drivers_bsdrv_4.txt", VDD)
+    assert drivers.unclamped_figures(run) == {}
+
+
+# Clamps found by their channel and gate
+
+CLAMPED = ["XMN4 P INB VSS P sg13_hv_nmos w=2u l=0.6u", "XMP4 N INB VDD N sg13_hv_pmos w=2u l=0.5u",
+           "XMN3 PP A P P sg13_hv_nmos w=2u l=0.6u"]
+
+
+def test_remove_clamps_keeps_every_other_device():
+    assert charge_sharing.remove_clamps(CLAMPED) == CLAMPED[2:]
+
+
+@pytest.mark.parametrize("body, message", [
+    (["XMN4 P PP VSS P sg13_hv_nmos w=2u l=0.6u", CLAMPED[1]], "no clamp gated by INB on the P side"),
+    ([CLAMPED[0]], "on the N side"),
+    (CLAMPED + ["XMN4b VSS INB P P sg13_hv_nmos w=2u l=0.6u"], "two clamps on the P side"),
+])
+def test_remove_clamps_refuses_a_cell_without_one_clamp_a_side(body, message):
+    with pytest.raises(MeasureError, match=message):
+        charge_sharing.remove_clamps(body)
+
+
+# Nodeset tables of drivers not characterised yet
+
+def test_spare_nodeset_table(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text('[grid]\nslews_ns = [0.1]\nsettle_ns = 10\n[nodeset.drv]\nlow = {p = 0}\nhigh = {p = 1}\n')
+    assert charge_sharing.precharge_levels("drv", path) == {"low": {"p": 0}, "high": {"p": 1}}
+
+
+@pytest.mark.parametrize("tables, message", [
+    ("", "has no nodeset table"),
+    ("[nodeset.drv]\nlow = {p = 2}\nhigh = {p = 1}\n", "share of VDD"),
+    ("[nodeset.drv]\nlow = {p = 0}\n", "a low and a high table"),
+    ('[cell.drv]\nfootprint = "buf"\nfunction = {Y = "A"}\nloads_pf = [0.1]\n[cell.drv.nodeset]\n'
+     'low = {p = 0}\nhigh = {p = 1}\n[nodeset.drv]\nlow = {p = 0}\nhigh = {p = 1}\n', "under \\[cell.drv\\] and under"),
+])
+def test_garbled_spare_nodeset_table(tmp_path, tables, message):
+    path = tmp_path / "cells.toml"
+    path.write_text('[grid]\nslews_ns = [0.1]\nsettle_ns = 10\n' + tables)
+    with pytest.raises(MeasureError, match=message):
+        charge_sharing.precharge_levels("drv", path)

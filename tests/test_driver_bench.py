@@ -52,3 +52,25 @@ def test_energy_against_the_load(figures, cell):
     print(f"{cell}: {energy:.3f} pJ per cycle against C V squared of {hand:.3f} pJ")
     assert hand <= energy <= 1.3 * hand
     assert figures[cell]["power_uw"] == pytest.approx(energy * 1e-12 * 10e6 * 1e6, rel=1e-3)
+
+
+# Hold the delay at the capacitor, from the replica of the load, to ngspice's measure of
+# the load's own plate in the bench run, and keep it past Y's by the load's RC
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_capacitor_delay_against_ngspice(driver_bench, figures, edge):
+    ours = figures["bsdrv_4"][f"cap_{edge}_ns"]
+    theirs = measured(driver_bench, f"check_cap_{edge}") * 1e9
+    at_y = figures["bsdrv_4"][f"{edge}_ns"]
+    print(f"bsdrv_4 {edge} at the capacitor: replica {ours:.4f} ns, ngspice {theirs:.4f} ns, at Y {at_y:.4f} ns")
+    assert ours == pytest.approx(theirs, rel=0.01)
+    assert ours - at_y > 0.3
+
+
+# The run's five drivers all print their delays at the capacitor
+@pytest.mark.parametrize("cell", ["bsdrv_4", "bsconv_4", "bsee_4", "buf_4", "buf_16"])
+def test_every_driver_has_its_capacitor_delays(driver_bench, cell):
+    found = drivers.measure_run(drivers.read_run(driver_bench / f"drivers_{cell}.txt", VDD))
+    print(f"{cell}: " + ", ".join(f"{name} {found[name]:.4g}" for name in ("rise_ns", "cap_rise_ns", "fall_ns",
+                                                                          "cap_fall_ns")))
+    assert found["cap_rise_ns"] > found["rise_ns"] and found["cap_fall_ns"] > found["fall_ns"]
+    assert ("held_p_mv" in found) == (cell in drivers.BOOTSTRAPPED)

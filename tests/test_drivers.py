@@ -131,6 +131,7 @@ def signals(driver):
 @pytest.fixture(autouse=True)
 def waveforms_only(monkeypatch):
     monkeypatch.setattr(drivers, "SECOND_SIMULATIONS", [])
+    monkeypatch.setattr(drivers, "PLAIN_SECOND_SIMULATIONS", [])
     monkeypatch.setattr(drivers, "BOOTSTRAPPED_MEASUREMENTS",
                         [measurement for measurement in drivers.BOOTSTRAPPED_MEASUREMENTS
                          if measurement is not drivers.boost_ratios])
@@ -628,3 +629,110 @@ def test_start_beyond_a_rail_is_a_false_point(tmp_path, level, node, value, true
     else:
         with pytest.raises(MeasureError, match="false operating point"):
             measured(tmp_path, driver)
+
+
+# Held levels where each hold ends, against the made-up ramps: P falls from 0.4 V below
+# VSS at 50 mV/us and N from 0.45 V above VDD at 30 mV/us, both from a swing's end
+def hand_held(level, slope, start):
+    high_end = FALLS[-1] + SETTLED_SHARE * EDGE
+    end = {"p": high_end, "n": END}[start]
+    begin = {"p": RISES[-1], "n": FALLS[-1]}[start] + RESPONSE + SWING
+    return (level - slope * (end - begin)) * 1e3
+
+
+def test_held_levels_against_the_ramps(tmp_path):
+    figures = measured(tmp_path, Driver(slopes={"p": 5e4, "pp": 0.0, "n": -3e4, "nn": 0.0}))
+    print(f"held P {figures['held_p_mv']:.4f} mV, N {figures['held_n_mv']:.4f} mV")
+    assert figures["held_p_mv"] == pytest.approx(hand_held(0.4, 5e4, "p"), rel=1e-4)
+    assert figures["held_n_mv"] == pytest.approx(hand_held(0.45, 3e4, "n"), rel=1e-4)
+
+
+@pytest.mark.parametrize("held, against, ratios", [
+    ((600.0, 900.0), (300.0, 450.0), (2.0, 2.0)),
+    ((300.0, 450.0), (600.0, 900.0), (0.5, 0.5)),
+    ((600.0, 400.0), (1.01, 800.0), (600.0 / 1.01, 0.5)),
+])
+def test_held_ratios_in_both_orders(held, against, ratios):
+    measured_figures = {"bsdrv_4": {"held_p_mv": held[0], "held_n_mv": held[1]},
+                        "bsconv_4": {"held_p_mv": against[0], "held_n_mv": against[1]}}
+    found = drivers.held_ratios(measured_figures)
+    assert found == pytest.approx({"bsdrv_4_held_p_ratio": ratios[0], "bsdrv_4_held_n_ratio": ratios[1]})
+
+
+def test_held_ratio_of_a_decayed_level_fails():
+    with pytest.raises(MeasureError, match="under 1 mV"):
+        drivers.held_ratios({"bsdrv_4": {"held_p_mv": 600.0, "held_n_mv": 900.0},
+                             "bsconv_4": {"held_p_mv": 300.0, "held_n_mv": 0.99}})
+
+
+def test_held_ratio_needs_both_drivers():
+    assert drivers.held_ratios({"bsdrv_4": {"held_p_mv": 600.0, "held_n_mv": 900.0}}) == {}
+
+
+def test_post_script_prints_the_held_ratios(tmp_path, capsys):
+    write_run(tmp_path)
+    write_run(tmp_path, Driver(below=0.2, above=0.3), cell="bsconv_4")
+    status, printed, _ = run_main(tmp_path, capsys)
+    assert status == 0
+    assert printed["bsdrv_4_held_p_ratio"] == pytest.approx(2.0, rel=1e-4)
+    assert printed["bsdrv_4_held_n_ratio"] == pytest.approx(1.5, rel=1e-4)
+    assert (tmp_path / drivers.HOLD_PLOT).read_text().startswith("<svg")
+
+
+# The load's plate
+
+LOADS = {
+    "extracted": (".subckt rcload A VSS\nX0 A__label0xt0 VSS__label1xt0 cap_cmim l=25.765u w=25.765u\n"
+                  "Rw1 A A__label0xt0 998.657\nCw1 A__label0xt0 untied_substrate 4.6e-14\n.ends rcload\n",
+                  "xload.a__label0xt0"),
+    "schematic": ".subckt rcload A VSS\nXC1 A VSS cap_cmim w=25.765u l=25.765u m=1\n.ends\n",
+    "stated": ".subckt rcload A VSS\nrwire A far 1k\ncplate far VSS 1p\n.ends\n",
+}
+
+
+@pytest.mark.parametrize("kind, plate", [("extracted", "xload.a__label0xt0"), ("schematic", "y"),
+                                         ("stated", "xload.far")])
+def test_plate_node(tmp_path, kind, plate):
+    text = LOADS[kind][0] if isinstance(LOADS[kind], tuple) else LOADS[kind]
+    (tmp_path / "cells.spice").write_text(text)
+    assert drivers.plate_node(tmp_path / "cells.spice", "rcload") == plate
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt rcload A VSS\nX0 A VSS cap_cmim l=1u w=1u\nX1 A VSS cap_cmim l=1u w=1u\n.ends\n", "plate is unknown"),
+    (".subckt rcload A VSS\nrwire A far 1k\n.ends\n", "plate is unknown"),
+    (".subckt other A VSS\nX0 A VSS cap_cmim l=1u w=1u\n.ends\n", "no complete subcircuit rcload"),
+    (".subckt rcload A B VSS\nX0 A VSS cap_cmim l=1u w=1u\n.ends\n", "not A and VSS"),
+])
+def test_garbled_load(tmp_path, text, message):
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        drivers.plate_node(tmp_path / "cells.spice", "rcload")
+
+
+@pytest.mark.parametrize("lines, message", [([], "0 lines"), (["xload_buf_4 y_buf_4 0 rcload"] * 2, "2 lines")])
+def test_load_line_of_the_run(tmp_path, lines, message):
+    (tmp_path / "run.sp").write_text("\n".join(["title"] + lines) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        drivers.load_of(tmp_path / "run.sp", "buf_4")
+
+
+# Delay at the capacitor against a hand calculation: Y ramps over 2 EDGE into 1 kOhm and
+# 1 pF, and the plate crosses half its swing ln(RC (e^(T/RC) - 1) / T * 2) RC after the
+# ramp starts, T after that ramp's own middle less T / 2
+def hand_plate_delay(at_y):
+    ramp, tau = 2 * EDGE, 1e-9
+    after_start = tau * math.log(2 * tau / ramp * (math.exp(ramp / tau) - 1))
+    return (at_y + after_start - ramp / 2) / NS
+
+
+def test_capacitor_delay_against_the_load_rc(tmp_path):
+    path = write_run(tmp_path, cell="buf_4")
+    (tmp_path / "cells.spice").write_text(LOADS["stated"])
+    (tmp_path / "run.sp").write_text("drivers\n.lib cornerCAP.lib cap_typ\n.param vdd=1.5\n.include cells.spice\n"
+                                     "xload_buf_4 y_buf_4 0 rcload\n.end\n")
+    run = drivers.read_run(path, SUPPLY)
+    figures = drivers.plate_delays(run)
+    print(f"capacitor rise {figures['cap_rise_ns']:.4f} ns, fall {figures['cap_fall_ns']:.4f} ns")
+    assert figures["cap_rise_ns"] == pytest.approx(hand_plate_delay(0.7 * NS), rel=0.01)
+    assert figures["cap_fall_ns"] == pytest.approx(hand_plate_delay(0.9 * NS), rel=0.01)

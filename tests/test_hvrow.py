@@ -339,24 +339,32 @@ def test_missing_schematic_fails(tmp_path):
 
 def test_project_row_cells():
     for config, loads in (("hv33", []), ("boot15", ["rcload"])):
-        names = [cell.name for cell in hvrow.row_cells(ROOT, ROOT / f"signoff/{config}.toml")]
-        print(f"{config}: {names}")
-        assert "tap" in names and not set(loads) & set(names)
-        assert all(cell.layout == ROOT / f"build/gds/{cell.name}.gds"
-                   for cell in hvrow.row_cells(ROOT, ROOT / f"signoff/{config}.toml"))
+        cells, undrawn = hvrow.row_cells(ROOT, ROOT / f"signoff/{config}.toml")
+        names = [cell.name for cell in cells]
+        print(f"{config}: {names}, on schematic only: {undrawn}")
+        assert "tap" in names and not set(loads) & set(names) and not set(undrawn) & set(names)
+        assert all(cell.layout == ROOT / f"build/gds/{cell.name}.gds" for cell in cells)
 
 
 def test_cell_without_row_is_left_out(tmp_path):
     config = probes.write_project(tmp_path, {"one": (probes.gate_hole(), probes.schematic("one"))},
                                   outside=["rcload"])
-    assert [cell.name for cell in hvrow.row_cells(tmp_path, config)] == ["one"]
+    assert [cell.name for cell in hvrow.row_cells(tmp_path, config)[0]] == ["one"]
+
+
+def test_cell_on_schematic_only_is_named_and_left_out(tmp_path):
+    path = write_text(tmp_path / "signoff/one.toml",
+                      '[library]\ncells = ["one", "two"]\nlayout = "build/gds/{cell}.gds"\nschematic = "x"\n'
+                      '[[cell]]\nname = "two"\nlayout = ""\n')
+    cells, undrawn = hvrow.row_cells(tmp_path, path)
+    assert [cell.name for cell in cells] == ["one"] and undrawn == ["two"]
 
 
 @pytest.mark.parametrize("text, message", [
     ('[library]\ncells = ["one"]\nschematic = "cells/{cell}/{cell}.cdl"\n', "no layout"),
     ('[library]\ncells = ["one"]\nlayout = "build/gds/{cell}.gds"\nschematic = "x"\n[[cell]]\nname = "one"\n'
-     'layout = ""\n', "no layout"),
-    ('[library]\ncells = []\n', "lists no row cell"),
+     'layout = ""\n', "lists no drawn row cell"),
+    ('[library]\ncells = []\n', "lists no drawn row cell"),
     ('[library\ncells = ["one"]\n', "one.toml"),
     ('include = "signoff/absent.toml"\n', "No such file"),
 ])
@@ -503,7 +511,7 @@ def test_netlist_capacitors(tmp_path, capsys, monkeypatch, text, status):
 def built_cells():
     found = {}
     for config in ("hv33", "boot15"):
-        for cell in hvrow.row_cells(ROOT, ROOT / f"signoff/{config}.toml"):
+        for cell in hvrow.row_cells(ROOT, ROOT / f"signoff/{config}.toml")[0]:
             found[cell.name] = cell
     return found
 
