@@ -8,7 +8,8 @@ from pathlib import Path
 from pokick import charge_sharing, measure
 from pokick.measure import MeasureError
 
-BASELINE = ("buf_4",)
+# Every other label, such as buf_16 or a baseline of pokick.baselines, is a plain buffer
+BOOTSTRAPPED = ("bsdrv_4", "bsconv_4", "bsee_4")
 
 BOOSTED_NODES = ("inb", "p", "pp", "n", "nn")
 VSS = 0.0
@@ -58,14 +59,14 @@ class Run:
 
     @property
     def bootstrapped(self):
-        return self.cell not in BASELINE
+        return self.cell in BOOTSTRAPPED
 
 
 # Waveforms
 
 def columns_of(label):
     names = {"a": "v(a)", "y": f"v(y_{label})", "current": f"i(vdd_{label})"}
-    if label not in BASELINE:
+    if label in BOOTSTRAPPED:
         names.update({node: f"v(x{label}.{node})" for node in BOOSTED_NODES})
         names.update({"a_high": "v(a_high)", "y_high": f"v(y_{label}{HIGH})"})
         names.update({f"{node}_high": f"v(x{label}{HIGH}.{node})" for node in STARTED_NODES})

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from pokick import config as configuration
-from pokick import fault_bench, fault_netlist, pockets
+from pokick import drivers, fault_bench, fault_netlist, pockets
 from pokick.fault_bench import FaultBenchError
 from pokick.fault_netlist import FaultNetlistError
 
@@ -337,6 +337,13 @@ def test_broken_corners_in_either_order(results, broken):
 
 
 # Command on the test driver
+
+# Measure the test driver drv as a bootstrapped one, because pokick.drivers measures every
+# label but the three drivers as a plain buffer
+@pytest.fixture(autouse=True)
+def bootstrapped_drv(monkeypatch):
+    monkeypatch.setattr(drivers, "BOOTSTRAPPED", drivers.BOOTSTRAPPED + ("drv",))
+
 
 def flags(tmp_path, own="own.json", cells=("load.spice",), spec="drv_n_boost_ratio", config=CONFIG):
     return {"--cell": ["drv"], "--schematic": [str(CASES / "drv.cdl")], "--own": [str(CASES / own)],
