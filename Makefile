@@ -35,7 +35,7 @@ BOOT15_BUILT_VERILOG := $(foreach cell,$(BOOT15_CELLS),build/cells/$(cell)/$(cel
 # Print how long each target took
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all packages cells own lef lib verilog block block-hv33 block-boot15 block-tables signoff signoff-hv33 signoff-boot15 fault-bench cycle-energy peak-supply test sizing driver-sizing driver-tables fanout compare clean
+.PHONY: all packages cells own lef lib verilog block block-hv33 block-boot15 block-tables signoff signoff-hv33 signoff-boot15 fault-bench cycle-energy peak-supply test sizing driver-sizing driver-tables baselines fanout compare clean
 .DELETE_ON_ERROR:
 
 all: signoff fault-bench cycle-energy
@@ -229,6 +229,11 @@ driver-tables: | packages
 	$(PYTHON) -m pokick.datasheet bsdrv_4 $(DRIVER_RUN) --run "signoff run signoff/boot15.toml" \
 		--state "The cell is drawn, and every figure here comes from its own netlist, the extracted layout with the pocket junctions as the capacitors CJP and CJN." \
 		--out cells/bsdrv_4/datasheet.md
+
+# Equal-area and equal-input buffers of each bootstrapped driver, a second simulation on their
+# schematics into rcload's extracted netlist at tt and ss, for the driver tables
+baselines: | $(call if_missing,build/extracted/stamp) packages
+	$(call TIMED,$(PYTHON) -m pokick.baselines --jobs $(JOBS) --run "make baselines" --out build/baselines)
 
 # Supply at which each of bsdrv_4's peaks reaches 3.3 V, on the extracted netlist, with
 # the figures of doc/drivers.rst and the two peak fault patches that follow from it
