@@ -511,10 +511,15 @@ that state, so a deck that starts from a DC operating point may start where
 the die never goes. The start-up bench shows what a real power-up leaves
 instead.
 
-``benches/start_up.sp`` ramps each bootstrapped driver's supply from 0 V to
-VDD in 1 us and then holds it for 2 us. The driver drives its own rcload. The
-bench runs twice, once with A held low and once with A following the supply.
-Every node starts at 0 V (``uic``), so ngspice solves no operating point. In
+``benches/start_up.sp`` ramps the supplies of bsdrv_4, bsconv_4, bsee_4,
+buf_4 and buf_16 from 0 V to VDD in 1 us and then holds them for 2 us. Each
+cell has its own supply and drives its own rcload, all in one deck. The bench
+runs twice, once with A held low and once with A following the supply. In the
+run with A high, A then falls once in 0.1 ns, 2 us after the ramp (design
+review, finding D1), and the run goes on for 300 ns after the fall. Y is
+within 1% of VSS 21 ns after the fall and P 11 ns after it at every corner
+and temperature. Every node starts at 0 V (``uic``), so ngspice solves no
+operating point. In
 the run below, Y, P with A low and N with A high settle within 1 mV of their
 final level at most 0.21 us after the ramp, so the hold covers them nearly ten
 times over. The other boosted node floats until the first edge, because its
@@ -524,8 +529,8 @@ would read it closer to its rail, never farther from it.
 
 The bench is a signoff command bench, ``python3 -m pokick.start_up
 benches/start_up.sp --layouts build/gds``, which signoff starts once for each
-corner and each temperature that a row's ``at`` names, with bsdrv_4 and rcload
-in ``$SIGNOFF_NETLIST``. The driver's own netlist stands for its pocket
+corner and each temperature that a row's ``at`` names, with the five cells and
+rcload in ``$SIGNOFF_NETLIST``. bsdrv_4's own netlist stands for its pocket
 junctions with two capacitors, ``CJP`` and ``CJN``, sized for the swing of a
 boosted node. At 0 V a junction holds about 1.5 times that capacitance, and
 the ramp couples into the pocket through it. The command therefore copies
@@ -535,8 +540,27 @@ driver's subcircuit, ``CJP`` with the kit's ``isolbox`` on P, VDD and VSS, and
 pockets in ``build/gds/CELL.gds``. The command then writes ``run.sp`` from the
 bench's title, ``$SIGNOFF_HEADER``, an include of the copy and the rest of the
 bench, runs ngspice with one thread in ``$SIGNOFF_DIR`` and measures the two
-waveform files. The bench itself adds no well element, and the command
-refuses one that does.
+waveform files of each cell.
+
+The command decides for each cell where its pocket junctions come from.
+
+============================================  =====================================================
+Cell in ``$SIGNOFF_NETLIST``                  Pocket junctions
+============================================  =====================================================
+has P, PP, N and NN, and ``CJP`` and ``CJN``  the kit's elements at the drawn sizes in place of the
+                                              capacitors. A well element of the bench on this cell
+                                              fails the command, since it would count a junction
+                                              twice.
+has P, PP, N and NN, and no capacitor         exactly the bench's ``isolbox`` on P, the cell's VDD
+                                              and VSS and its ``ddnwpsub`` on N and VSS, each with
+                                              its own l and w, or the command fails
+has none of P, PP, N and NN                   none. The command prints Y's figures only, and a
+                                              well element of the bench on it fails the command.
+============================================  =====================================================
+
+bsconv_4 and bsee_4 exist as schematics only, so the bench adds their
+elements at bsdrv_4's drawn pocket sizes, as the driver bench does. A cell
+with only some of the four nets fails the command.
 
 The command prints these figures for each driver, where LEVEL is ``low`` or
 ``high`` and POCKET is ``p`` or ``n``.
@@ -544,16 +568,24 @@ The command prints these figures for each driver, where LEVEL is ``low`` or
 ========================================  =============================================================
 Figure                                    Definition
 ========================================  =============================================================
-``CELL_LEVEL_y_error_pct``                Y's distance from A at the end of the run, in % of VDD
-``CELL_low_p_from_vss_v``                 P's distance from VSS at the end of the run, with A low
-``CELL_high_n_from_vdd_v``                N's distance from VDD at the end of the run, with A high
-``CELL_high_p_level_v``                   P above VSS at the end of the run, with A high
+``CELL_LEVEL_y_error_pct``                Y's distance from A at the end of the hold, in % of VDD
+``CELL_low_p_from_vss_v``                 P's distance from VSS at the end of the hold, with A low
+``CELL_high_n_from_vdd_v``                N's distance from VDD at the end of the hold, with A high
+``CELL_high_p_level_v``                   P above VSS at the end of the hold, with A high
 ``CELL_LEVEL_POCKET_forward_ramp_v``      the largest forward bias of the pocket's junctions until VDD
                                           first reaches 99% of its final value
-``CELL_LEVEL_POCKET_forward_after_v``     the same from then to the end of the run
+``CELL_LEVEL_POCKET_forward_after_v``     the same from then to the end of the hold
+``CELL_high_POCKET_forward_edge_v``       the same from the end of the hold to the end of the run
 ``CELL_LEVEL_POCKET_forward_PHASE_pa``    that junction's forward current at that point, from the kit's
                                           diode model
 ========================================  =============================================================
+
+The hold ends with the run when A is low. With A high it ends at the last time
+point before A falls through 99% of VDD, because Y and N follow A's edge
+through gate capacitance within picoseconds. That point belongs to both the
+phase after the ramp and the edge, so the edge's figure starts from the level
+that the fall meets, wherever ngspice puts its next point. A plain buffer
+prints only ``CELL_LEVEL_y_error_pct``.
 
 The P pocket's junctions are P above VSS and P above PP, the two of the driver
 bench's forward-bias figure, and P above VDD, the isolbox's p-well over its
@@ -569,8 +601,9 @@ junctions use ``dantenna`` (n+ in a p-well) and the N pocket's ``dpantenna``
 perimeter of the diffusions on that junction in the run's netlist, with four
 corners to each diffusion. A device line without diffusion sizes gets the
 estimate that the kit's device model makes from w and ng. The well junctions
-use the kit's ``dpwdnw`` and ``ddnwpsub`` at the sizes of the elements in the
-copy that ran. ngspice puts a gmin of 1 pA/V across every diode, more than a
+use the kit's ``dpwdnw`` and ``ddnwpsub`` at the sizes of the elements that
+ran, in the copy of the netlist for bsdrv_4 and in the bench for the
+schematic drivers. ngspice puts a gmin of 1 pA/V across every diode, more than a
 junction's own current at -40 C, so the second simulation sets it far lower.
 The kit states that these diode models are fitted for the reverse direction,
 so a forward current here gives only its order of size.
@@ -579,16 +612,24 @@ MN4's drain at -40 C, within 0.8 to 1.25 of the diode equation with the
 model's diffusion and recombination terms.
 
 The command exits non-zero if the swap does not find exactly one ``CJP``
-between P and VDD and one ``CJN`` between N and VSS in the driver's
-subcircuit, if the netlist lacks that subcircuit or its VDD or VSS port, if a
-setting, the header, the netlist or the layout is missing, or if ngspice ends
-with an error. It does the same if the supply never reaches 99% of VDD, if a
-node does not start at 0 V, if A is not at the level that the file names, if
-the hold after that point lasts 1 us or less, or if Y or the clamped node
-moves by more than 1% of VDD over the last microsecond. A missing or garbled
-waveform file or column, and a failed second simulation, fail it too. A
-schematic netlist carries no ``CJP`` or ``CJN``, so the bench does not run
-with ``--schematic``.
+between P and VDD and one ``CJN`` between N and VSS in a drawn driver's
+subcircuit, if a cell's pocket junctions break the rules above, if the
+netlist lacks a cell's subcircuit or its VDD or VSS port, if a setting, the
+header, the netlist or the layout is missing, or if ngspice ends with an
+error. It does the same if the supply never reaches 99% of VDD, if a node does
+not start at 0 V, if A is not at the level that the file names, if the hold
+after that point lasts 1 us or less, or if the run goes on for less than
+200 ns after A's fall. With A high, A must fall once from VDD and end within
+1% of VSS. A missing or garbled waveform file or column, a bootstrapped
+driver's file without P, PP, N and NN, and a failed second simulation fail it
+too. If Y or the clamped node moves by more than 1% of VDD over the hold's
+last microsecond, the command leaves out that figure alone and says why, so
+that its row fails as unmeasured at that point while the other cells' figures
+still reach signoff. bsconv_4's Y with A high does so at ss and -40 C
+(60 mV) and at ss and 25 C (17 mV), where PP at about 0.69 V barely turns
+MP1 on. No row of Y is judged at those points. bsdrv_4's own netlist is
+needed for its ``CJP`` and ``CJN``, so the bench does not run with
+``--schematic``.
 
 These rows of ``signoff/boot15.toml`` judge the figures at every corner, and
 the forward-bias rows and P's level with A high at -40 C, 25 C and 125 C as

@@ -1,6 +1,7 @@
 # Start-up bench
 
 import argparse
+import bisect
 import math
 import os
 import re
@@ -12,17 +13,24 @@ from pathlib import Path
 from pokick import drivers, measure, pockets, spice
 from pokick.measure import MeasureError
 from pokick.own_netlist import JUNCTIONS as CAPACITORS
-from pokick.spice import SpiceError, control_lines, element_nets, read_subckt, run_ngspice, spice_number
+from pokick.spice import SpiceError, control_lines, element_nets, run_ngspice, spice_number
 
 LEVELS = ("low", "high")
-PHASES = ("ramp", "after")
-PHASE_WORDS = {"ramp": "during the ramp", "after": "after the ramp"}
+RAMP, AFTER, EDGE = "ramp", "after", "edge"
+PHASE_WORDS = {RAMP: "during the ramp", AFTER: "after the ramp", EDGE: "after A's fall"}
+
+# Phases of both runs, where only the run with A high has the edge after A's fall
+PHASES = (RAMP, AFTER)
 NODES = ("p", "pp", "n", "nn")
 VSS = drivers.VSS
 SETTLED = drivers.SETTLED
 
-# A level that still moves over the run's last microsecond has been held too briefly
+# A level that still moves over the hold's last microsecond has been held too briefly
 SETTLE_WINDOW = 1e-6
+
+# Keep the run with A high going past A's fall for as long as the driver bench waits
+# for Y to settle after an edge, so that the edge's worst point lies inside it
+EDGE_WINDOW = drivers.BOOST_READ
 
 
 # Files that the command writes in the run's folder
@@ -75,6 +83,21 @@ class Run:
     time: list
     signals: dict
     ramp_end: float
+    hold_end: float
+
+    @property
+    def bootstrapped(self):
+        return all(node in self.signals for node in NODES)
+
+    # Put the hold's last point, where A starts to fall, both after the ramp and in the edge,
+    # so that the edge starts from the level that the fall meets, wherever ngspice puts the
+    # next time point
+    def phases_at(self, moment):
+        if moment <= self.ramp_end:
+            return [RAMP]
+        if self.level == "low" or moment < self.hold_end:
+            return [AFTER]
+        return [AFTER, EDGE] if moment == self.hold_end else [EDGE]
 
 
 @dataclass
@@ -101,10 +124,14 @@ def label_of(path):
 
 
 def read_run(path, supply):
+    """One run's waveforms, with P, PP, N and NN if the file has any of them."""
     level, cell = label_of(path)
     columns = measure.read_wrdata(path)
+    names = columns_of(cell)
+    if not any(names[node] in columns for node in NODES):
+        names = {key: name for key, name in names.items() if key not in NODES}
     signals = {}
-    for key, name in columns_of(cell).items():
+    for key, name in names.items():
         if name not in columns:
             raise MeasureError(f"{path}: no column {name!r} (has {' '.join(columns)})")
         signals[key] = columns[name]
@@ -123,42 +150,86 @@ def read_run(path, supply):
         raise MeasureError(f"{path}: the supply ramp never reaches VDD: it peaks at {highest:.4g} V "
                            f"of {supply:.4g} V")
     ramp_end = measure.crossing(time, signals["vdd"], (1 - SETTLED) * supply, "rise")
-    if time[-1] - ramp_end <= SETTLE_WINDOW:
-        raise MeasureError(f"{path}: the hold after the ramp lasts {(time[-1] - ramp_end) * 1e6:.3g} us, "
-                           f"not over {SETTLE_WINDOW * 1e6:.3g} us")
 
-    # Check that A is at the level that the file names
-    a_end = signals["a"][-1]
-    if level == "low" and max(signals["a"]) > SETTLED * supply:
-        raise MeasureError(f"{path}: A rises to {max(signals['a']):.4g} V in a run with A low")
-    if level == "high" and a_end < (1 - SETTLED) * supply:
-        raise MeasureError(f"{path}: A ends at {a_end:.4g} V in a run with A high")
-    return Run(cell, level, supply, time, signals, ramp_end)
+    # Check that A is at the level that the file names, and find where the hold ends
+    if level == "low":
+        if max(signals["a"]) > SETTLED * supply:
+            raise MeasureError(f"{path}: A rises to {max(signals['a']):.4g} V in a run with A low")
+        hold_end = time[-1]
+    else:
+        hold_end = fall_of(path, time, signals["a"], supply, ramp_end)
+    if hold_end - ramp_end <= SETTLE_WINDOW:
+        raise MeasureError(f"{path}: the hold after the ramp lasts {(hold_end - ramp_end) * 1e6:.3g} us, "
+                           f"not over {SETTLE_WINDOW * 1e6:.3g} us")
+    if level == "high" and time[-1] - hold_end < EDGE_WINDOW:
+        raise MeasureError(f"{path}: the run ends {(time[-1] - hold_end) * 1e9:.4g} ns after A's fall, "
+                           f"short of {EDGE_WINDOW * 1e9:.4g} ns")
+    return Run(cell, level, supply, time, signals, ramp_end, hold_end)
+
+
+# End the hold at the last time point before A crosses 99% of VDD on its fall, not at the
+# crossing, because Y and N follow A's edge through gate capacitance within picoseconds
+def fall_of(path, time, a, supply, ramp_end):
+    """The last moment of the hold before A's one fall after the ramp, in a run with A high."""
+    try:
+        fall = measure.crossing(time, a, (1 - SETTLED) * supply, "fall", ramp_end)
+    except MeasureError:
+        raise MeasureError(f"{path}: A never falls from VDD after the ramp in a run with A high") from None
+    if a[-1] > SETTLED * supply:
+        raise MeasureError(f"{path}: A ends at {a[-1]:.4g} V in a run with A high, which falls to VSS "
+                           f"after the hold")
+    try:
+        again = measure.crossing(time, a, (1 - SETTLED) * supply, "rise", fall)
+    except MeasureError:
+        return time[bisect.bisect_left(time, fall) - 1]
+    raise MeasureError(f"{path}: A leaves VDD at {fall * 1e6:.4g} us and returns at {again * 1e6:.4g} us "
+                       f"in a run with A high, which falls once")
 
 
 # Levels after the ramp
 
+class Unsettled(MeasureError):
+    """Levels that still move where the hold ends, beside the figures that could be read."""
+
+    def __init__(self, messages, figures):
+        super().__init__("; ".join(messages))
+        self.messages = messages
+        self.figures = figures
+
+
+def level_at_hold_end(run, node):
+    return measure.value_at(run.time, run.signals[node], run.hold_end)
+
+
 def settled_level(run, node):
-    """The node's level at the end of the run, refused while it still moves."""
-    start = run.time[-1] - SETTLE_WINDOW
-    lowest, highest = drivers.extremes(run.time, run.signals[node], start, run.time[-1])
+    """The node's level where the hold ends, refused while it still moves."""
+    start = run.hold_end - SETTLE_WINDOW
+    lowest, highest = drivers.extremes(run.time, run.signals[node], start, run.hold_end)
     if highest - lowest > SETTLED * run.supply:
         raise MeasureError(f"{run.cell} with A {run.level}: {node.upper()} moves {(highest - lowest) * 1e3:.3g} mV "
-                           f"in the last {SETTLE_WINDOW * 1e6:.3g} us, over {SETTLED:.0%} of {run.supply:.4g} V, "
-                           f"so the hold is too short for it to settle")
-    return run.signals[node][-1]
+                           f"in the hold's last {SETTLE_WINDOW * 1e6:.3g} us, over {SETTLED:.0%} of "
+                           f"{run.supply:.4g} V, so the hold is too short for it to settle")
+    return level_at_hold_end(run, node)
 
 
 def levels(run):
-    y = settled_level(run, "y")
-    figures = {"y_error_pct": 100 * abs(y - run.signals["a"][-1]) / run.supply}
-    if run.level == "low":
-        figures["p_from_vss_v"] = abs(settled_level(run, "p") - VSS)
-    else:
-        figures["n_from_vdd_v"] = abs(run.signals["vdd"][-1] - settled_level(run, "n"))
+    """The levels where the hold ends. A level that still moves leaves out its own figure only."""
+    readings = {"y_error_pct": lambda: 100 * abs(settled_level(run, "y") - level_at_hold_end(run, "a")) / run.supply}
+    if run.bootstrapped and run.level == "low":
+        readings["p_from_vss_v"] = lambda: abs(settled_level(run, "p") - VSS)
+    elif run.bootstrapped:
+        readings["n_from_vdd_v"] = lambda: abs(level_at_hold_end(run, "vdd") - settled_level(run, "n"))
 
         # Read P where the hold ends, because with MN4 diode-connected it still falls slowly
-        figures["p_level_v"] = run.signals["p"][-1] - VSS
+        readings["p_level_v"] = lambda: level_at_hold_end(run, "p") - VSS
+    figures, messages = {}, []
+    for name, reading in readings.items():
+        try:
+            figures[name] = reading()
+        except MeasureError as error:
+            messages.append(str(error))
+    if messages:
+        raise Unsettled(messages, figures)
     return figures
 
 
@@ -170,17 +241,14 @@ def junction_bias(run, junction):
 
 
 def worst_junctions(run):
-    """The most forward-biased junction of each pocket, during the ramp and after it."""
+    """The most forward-biased junction of each pocket during the ramp, after it, and after A's fall."""
     found = {}
     for junction in JUNCTIONS:
-        bias = junction_bias(run, junction)
-        for phase in PHASES:
-            points = [(volts, moment) for moment, volts in zip(run.time, bias)
-                      if (moment <= run.ramp_end) == (phase == "ramp")]
-            volts, moment = max(points, key=lambda point: point[0])
-            key = (junction.pocket, phase)
-            if key not in found or volts > found[key].volts:
-                found[key] = Worst(junction, volts, moment)
+        for moment, volts in zip(run.time, junction_bias(run, junction)):
+            for phase in run.phases_at(moment):
+                key = (junction.pocket, phase)
+                if key not in found or volts > found[key].volts:
+                    found[key] = Worst(junction, volts, moment)
     return found
 
 
@@ -258,8 +326,8 @@ def junction_diffusion(body, junction):
     return area, perimeter, count
 
 
-def well_element(body, junction):
-    """Parameters of the run's one element that carries a pocket's well junction."""
+def well_element(body, junction, added=()):
+    """Parameters of the run's one element that carries a pocket's well junction, in the cell or from the deck."""
     model, pocket = WELLS[junction.diode]
     found = []
     for line in body:
@@ -269,9 +337,10 @@ def well_element(body, junction):
         positional = [word for word in words[1:] if "=" not in word]
         if len(positional) >= 2 and positional[-1].lower() == model and positional[0].lower() == pocket:
             found.append(" ".join(word for word in words[1:] if "=" in word))
+    found += [element.sizes for element in added if element.model == model and element.node == pocket]
     if len(found) != 1:
-        raise MeasureError(f"{len(found)} {model} elements on {pocket.upper()} in the run's netlist, not one, "
-                           f"so {junction.name} has no size")
+        raise MeasureError(f"{len(found)} {model} elements on {pocket.upper()} in the run's netlist and deck, "
+                           f"not one, so {junction.name} has no size")
     return found[0]
 
 
@@ -325,30 +394,31 @@ def forward_currents(points, temperature, folder):
     return [-waves[f"i(vj{index})"][-1] for index in range(len(points))]
 
 
-def run_netlist(folder):
-    """The netlist that the run's deck includes, with the kit's well elements in place of the capacitors."""
+def deck_lines(folder):
     deck = folder / RUN_DECK
     try:
-        lines = deck.read_text().splitlines()
+        return deck.read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"{deck}: {error.strerror}") from None
-    if f".include {NETLIST}" not in (line.strip() for line in lines):
-        raise MeasureError(f"{deck}: no .include {NETLIST}, so the run's junction sizes are unknown")
+
+
+def run_netlist(folder):
+    """The netlist that the run's deck includes, with the kit's well elements in place of the capacitors."""
+    if f".include {NETLIST}" not in (line.strip() for line in deck_lines(folder)):
+        raise MeasureError(f"{folder / RUN_DECK}: no .include {NETLIST}, so the run's junction sizes are unknown")
     try:
         return (folder / NETLIST).read_text()
     except OSError as error:
         raise MeasureError(f"{folder / NETLIST}: {error.strerror}") from None
 
 
-def junction_sizes(cell, junctions, folder):
-    try:
-        _, body = read_subckt(run_netlist(folder), cell)
-    except SpiceError as error:
-        raise MeasureError(str(error)) from None
+def junction_sizes(cell, junctions, body, folder):
+    """Each junction's size from the cell's lines in the run's netlist and the deck's well elements on it."""
+    added = [element for element in well_elements(deck_lines(folder)) if element.instance == f"x{cell}"]
     sizes = {}
     for junction in junctions:
         if junction.diode in WELLS:
-            sizes[junction] = well_element(body, junction)
+            sizes[junction] = well_element(body, junction, added)
         else:
             sizes[junction] = junction_diffusion(body, junction)
     return sizes
@@ -381,6 +451,95 @@ def subcircuit(found, cell):
     if start is None:
         raise MeasureError(f"no subcircuit {cell} in the netlist")
     raise MeasureError(f"subcircuit {cell} has no .ends")
+
+
+def cell_lines(text, cell):
+    """A subcircuit's ports in order and its statements, comments left out."""
+    found = statements(text.splitlines())
+    start, end, ports = subcircuit(found, cell)
+    body = [statement for _, _, statement in found[start + 1:end] if statement and not statement.startswith("*")]
+    return list(ports.values()), body
+
+
+def has_pockets(cell, body):
+    """Whether a cell has P, PP, N and NN, refusing one that has only some of them."""
+    nets = {net for line in body for net in element_nets(line) or []}
+    found = [node for node in NODES if node in nets]
+    if found and len(found) < len(NODES):
+        missing = [node.upper() for node in NODES if node not in found]
+        raise MeasureError(f"{cell} has {', '.join(node.upper() for node in found)} but no {', '.join(missing)}, "
+                           f"so it is neither a bootstrapped driver nor a plain buffer")
+    return bool(found)
+
+
+def carries_capacitors(body):
+    names = {capacitor["name"].lower() for capacitor in CAPACITORS.values()}
+    return any(line.split()[0].lower() in names for line in body)
+
+
+@dataclass(frozen=True)
+class WellElement:
+    name: str
+    model: str
+    nets: tuple
+    sizes: str
+
+    @property
+    def instance(self):
+        return self.nets[0].rpartition(".")[0]
+
+    @property
+    def node(self):
+        return self.nets[0].rpartition(".")[2]
+
+    def text(self):
+        return f"{self.name} ({self.model} on {' '.join(self.nets)})"
+
+
+def well_elements(lines):
+    """The kit's well elements that a bench or deck places itself."""
+    found = []
+    for _, _, statement in statements(lines):
+        words = statement.split()
+        positional = [word for word in words[1:] if "=" not in word]
+        if words and words[0][0].lower() == "x" and len(positional) > 1 and positional[-1].lower() in WELL_MODELS:
+            found.append(WellElement(words[0], positional[-1].lower(), tuple(net.lower() for net in positional[:-1]),
+                                     " ".join(word for word in words[1:] if "=" in word)))
+    return found
+
+
+def instance_nets(lines):
+    """The nets of each cell's instance x<cell> in a bench."""
+    nets = {}
+    for _, _, statement in statements(lines):
+        words = [word.lower() for word in statement.split() if "=" not in word]
+        if len(words) > 2 and words[0] == f"x{words[-1]}":
+            nets[words[-1]] = words[1:-1]
+    return nets
+
+
+def check_added_wells(bench, cell, ports, nets, added):
+    """The bench's isolbox on P and ddnwpsub on N of a driver whose netlist carries no pocket junction."""
+    if len(nets) != len(ports):
+        raise MeasureError(f"{bench}: x{cell} has {len(nets)} nets for the {len(ports)} ports of {cell}")
+    rails = dict(zip((port.lower() for port in ports), nets))
+    missing = [rail.upper() for rail in ("vdd", "vss") if rail not in rails]
+    if missing:
+        raise MeasureError(f"subcircuit {cell} has no port {' or '.join(missing)} for the well elements")
+    wanted = [("isolbox", (f"x{cell}.p", rails["vdd"], rails["vss"])), ("ddnwpsub", (f"x{cell}.n", rails["vss"]))]
+    if sorted((element.model, element.nets) for element in added) != sorted(wanted):
+        expected = " and ".join(f"one {model} on {' '.join(terminals)}" for model, terminals in wanted)
+        actual = ", ".join(element.text() for element in added) or "none"
+        raise MeasureError(f"{bench}: {cell}'s netlist carries no CJP or CJN, so the bench must add exactly "
+                           f"{expected}, but it adds {actual}")
+
+    # Refuse an element without a size of its own, where the kit's default of 3 um would stand in
+    for element in added:
+        values = parameters(element.sizes.split())
+        for key in ("l", "w"):
+            if key not in values or not number(values[key], element.name) > 0:
+                raise MeasureError(f"{bench}: {element.name} gives no positive {key} for {cell}'s "
+                                   f"{element.node.upper()} pocket")
 
 
 def element_for(side, words, ports, sizes):
@@ -437,18 +596,11 @@ def swap_junctions(text, cell, sizes):
 # Deck
 
 def bench_lines(bench):
-    """Title and body of the bench, which must add no well element of its own."""
     try:
         body = spice.bench_body(bench)
         title = Path(bench).read_text().splitlines()[0]
     except spice.SpiceError as error:
         raise MeasureError(str(error)) from None
-    for line in body:
-        words = line.split()
-        positional = [word for word in words[1:] if "=" not in word]
-        if words and words[0][0].lower() == "x" and positional and positional[-1].lower() in WELL_MODELS:
-            raise MeasureError(f"{bench}: {words[0]} adds a {positional[-1]} of its own, which would count a "
-                               f"pocket junction twice beside the netlist's")
     return title, body
 
 
@@ -471,15 +623,40 @@ def prepare(bench, layouts, environment, folder):
     (folder / RUN_DECK).write_text("\n".join([title] + header + [f".include {NETLIST}"] + body) + "\n")
     cells = expected_files(folder / RUN_DECK)
 
-    # Swap each cell's capacitors for elements at its drawn pocket sizes
+    # Refuse a well element that stands on no pocket of a measured cell
+    added = well_elements(body)
+    instances = instance_nets(body)
+    measured = {f"x{cell}" for cell in cells}
+    for element in added:
+        if element.instance not in measured:
+            raise MeasureError(f"{bench}: {element.text()} stands on no pocket of a measured cell")
+
+    # Take each cell's pocket junctions from its netlist or from the bench, never from both
     for cell in cells:
-        try:
-            sizes = pockets.drawn(Path(layouts) / f"{cell}.gds", cell)
-        except pockets.PocketError as error:
-            raise MeasureError(str(error)) from None
-        text, notes = swap_junctions(text, cell, sizes)
-        for note in notes:
-            print(note)
+        if cell not in instances:
+            raise MeasureError(f"{bench}: no instance x{cell} of {cell}")
+        ports, lines = cell_lines(text, cell)
+        own = [element for element in added if element.instance == f"x{cell}"]
+        if not has_pockets(cell, lines):
+            if own:
+                raise MeasureError(f"{bench}: {own[0].text()} is a well element on {cell}, a plain buffer "
+                                   f"without pockets")
+            print(f"start_up: {cell} has no P, PP, N or NN, so only Y is measured")
+        elif carries_capacitors(lines):
+            if own:
+                raise MeasureError(f"{bench}: {own[0].text()} adds a well element of its own to {cell}, whose "
+                                   f"netlist carries CJP and CJN, so the run would count a pocket junction twice")
+            try:
+                sizes = pockets.drawn(Path(layouts) / f"{cell}.gds", cell)
+            except pockets.PocketError as error:
+                raise MeasureError(str(error)) from None
+            text, notes = swap_junctions(text, cell, sizes)
+            for note in notes:
+                print(note)
+        else:
+            check_added_wells(bench, cell, ports, instances[cell], own)
+            print(f"start_up: {cell} carries no CJP or CJN, so it runs with the bench's "
+                  f"{' and '.join(f'{element.model} {element.sizes} on {element.node.upper()}' for element in own)}")
     (folder / NETLIST).write_text(text)
     return cells
 
@@ -530,21 +707,53 @@ def temperature_from(environment):
     return temperature
 
 
+def check_kind(cell, body, runs, files):
+    """Hold each run's pocket columns to what the cell's lines in the run's netlist show."""
+    expected = has_pockets(cell, body)
+    for level, run in runs.items():
+        if run.bootstrapped and not expected:
+            raise MeasureError(f"{files[level]} has P, PP, N and NN, which {cell} lacks in the run's netlist")
+        if expected and not run.bootstrapped:
+            raise MeasureError(f"{files[level]} has no column of P, PP, N or NN, which {cell} has in the "
+                               f"run's netlist")
+
+
 def measure_cell(cell, files, folder, supply, temperature):
-    """Figures of one driver's two runs, and lines that name each worst junction."""
+    """Figures of one cell's two runs, and lines that name each worst junction."""
     figures, notes, points = {}, [], []
     runs = {level: read_run(folder / files[level], supply) for level in LEVELS}
     for level, run in runs.items():
-        figures.update({f"{level}_{name}": value for name, value in levels(run).items()})
-        for (pocket, phase), worst in worst_junctions(run).items():
-            figures[f"{level}_{pocket}_forward_{phase}_v"] = worst.volts
-            points.append((level, pocket, phase, worst))
+        # Leave out a level that still moves, so that its row alone fails as unmeasured here and
+        # the command still exits 0 with every other figure of the corner
+        try:
+            found = levels(run)
+        except Unsettled as error:
+            found = error.figures
+            for message in error.messages:
+                print(f"start_up: {cell}: a figure left out: {message}", file=sys.stderr)
+        figures.update({f"{level}_{name}": value for name, value in found.items()})
+        if run.bootstrapped:
+            for (pocket, phase), worst in worst_junctions(run).items():
+                figures[f"{level}_{pocket}_forward_{phase}_v"] = worst.volts
+                points.append((level, pocket, phase, worst))
+    low, high = runs["low"], runs["high"]
     notes.append(f"start_up: {cell} at {supply:.4g} V and {temperature:.4g} C, VDD reached at "
-                 f"{runs['low'].ramp_end * 1e6:.4g} us, held to {runs['low'].time[-1] * 1e6:.4g} us")
+                 f"{low.ramp_end * 1e6:.4g} us, held to {low.hold_end * 1e6:.4g} us with A low, and with A high "
+                 f"held to {high.hold_end * 1e6:.4g} us, where A falls, and run to {high.time[-1] * 1e6:.4g} us")
+
+    # Check the pockets against the run's netlist, keeping the voltages if it can't be read
+    try:
+        _, body = cell_lines(run_netlist(folder), cell)
+    except MeasureError as error:
+        raise drivers.PartialMeasure(f"the run's netlist: {error}", figures) from None
+    check_kind(cell, body, runs, files)
+    if not points:
+        return figures, notes
 
     # Run the kit's diodes at each worst point, keeping the voltages if that fails
+    print(f"start_up: {cell}: {len(points)} junction currents from the kit's diode models")
     try:
-        sizes = junction_sizes(cell, {worst.junction for *_, worst in points}, folder)
+        sizes = junction_sizes(cell, {worst.junction for *_, worst in points}, body, folder)
         currents = forward_currents([(worst.junction, sizes[worst.junction], worst.volts) for *_, worst in points],
                                     temperature, folder / "start_up_currents" / cell)
     except MeasureError as error:
@@ -569,6 +778,7 @@ def report(folder, supply, temperature):
     # Measure every driver, so that one failure still shows the others
     failures = 0
     for cell, files in cells.items():
+        print(f"start_up: measuring {cell}")
         try:
             figures, notes = measure_cell(cell, files, folder, supply, temperature)
         except drivers.PartialMeasure as error:

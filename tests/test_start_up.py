@@ -15,6 +15,7 @@ from pokick.measure import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff/boot15.toml"
 DECK = ROOT / "benches/start_up.sp"
+DRIVER_BENCH = ROOT / "benches/drivers.sp"
 SCHEMATIC = ROOT / "cells/bsdrv_4/bsdrv_4.cdl"
 OWN = ROOT / "tests/cases/start_up/own.spice"
 LAYOUTS = ROOT / "build/gds"
@@ -24,41 +25,54 @@ SUPPLY = 1.5
 TEMPERATURE = 25.0
 CELL = "bsdrv_4"
 US = 1e-6
+NS = 1e-9
 RAMP = 1 * US
-END = 3 * US
+FALL = 3 * US
+END = {"low": 3 * US, "high": 3.3 * US}
 STEP = 10e-9
 NEAR = 0.005
 WIDTH = 0.1 * US
+
+# The driver's boost after A's fall in the run with A high
+BOOST = 0.8
 
 # Junction names as pokick.start_up prints them
 P_VSS, P_PP, P_VDD = "P above VSS", "P above PP", "P above VDD"
 VDD_N, NN_N, VSS_N = "VDD above N", "NN above N", "VSS above N"
 
 
-def supply_points():
-    return [(0.0, 0.0), (RAMP, SUPPLY), (END, SUPPLY)]
+def supply_points(level="low"):
+    return [(0.0, 0.0), (RAMP, SUPPLY), (END[level], SUPPLY)]
+
+
+def falling(level, start, end):
+    """A node that holds start until A's fall and moves to end 5 ns later."""
+    return [(0.0, 0.0), (RAMP, start), (FALL, start), (FALL + 5 * NS, end), (END[level], end)]
 
 
 def nodes(level):
-    """Breakpoints of a clean start: P clamped with A low, N clamped with A high, the other side floating."""
+    """Breakpoints of a clean start: P clamped with A low, N clamped with A high, the other side floating,
+    and with A high a clean fall of A, which boosts N and NN and clamps P."""
     if level == "low":
         return {
-            "a": [(0.0, 0.0), (END, 0.0)],
-            "vdd": supply_points(),
-            "y": [(0.0, 0.0), (END, 0.0)],
-            "p": [(0.0, 0.0), (0.4 * US, 0.3), (0.6 * US, 0.0), (END, 0.0)],
-            "pp": supply_points(),
-            "n": [(0.0, 0.0), (RAMP, SUPPLY - 0.2), (END, SUPPLY - 0.15)],
-            "nn": [(0.0, 0.0), (RAMP, SUPPLY - 0.2), (END, SUPPLY - 0.15)],
+            "a": [(0.0, 0.0), (END[level], 0.0)],
+            "vdd": supply_points(level),
+            "y": [(0.0, 0.0), (END[level], 0.0)],
+            "p": [(0.0, 0.0), (0.4 * US, 0.3), (0.6 * US, 0.0), (END[level], 0.0)],
+            "pp": supply_points(level),
+            "n": [(0.0, 0.0), (RAMP, SUPPLY - 0.2), (END[level], SUPPLY - 0.15)],
+            "nn": [(0.0, 0.0), (RAMP, SUPPLY - 0.2), (END[level], SUPPLY - 0.15)],
         }
     return {
-        "a": supply_points(),
-        "vdd": supply_points(),
-        "y": supply_points(),
-        "p": [(0.0, 0.0), (0.9 * US, 0.35), (RAMP, 0.34), (END, 0.3)],
-        "pp": [(0.0, 0.0), (0.9 * US, 0.35), (RAMP, 0.34), (END, 0.3)],
-        "n": supply_points(),
-        "nn": [(0.0, 0.0), (0.3 * US, 0.05), (0.5 * US, 0.0), (END, 0.0)],
+        "a": [(0.0, 0.0), (RAMP, SUPPLY), (FALL, SUPPLY), (FALL + 0.1 * NS, 0.0), (END[level], 0.0)],
+        "vdd": supply_points(level),
+        "y": falling(level, SUPPLY, 0.0),
+        "p": [(0.0, 0.0), (0.9 * US, 0.35), (RAMP, 0.34), (FALL, 0.3), (FALL + 5 * NS, 0.0), (END[level], 0.0)],
+        "pp": [(0.0, 0.0), (0.9 * US, 0.35), (RAMP, 0.34), (FALL, 0.3), (FALL + 5 * NS, SUPPLY),
+               (END[level], SUPPLY)],
+        "n": falling(level, SUPPLY, SUPPLY + BOOST),
+        "nn": [(0.0, 0.0), (0.3 * US, 0.05), (0.5 * US, 0.0), (FALL, 0.0), (FALL + 5 * NS, SUPPLY + BOOST),
+               (END[level], SUPPLY + BOOST)],
     }
 
 
@@ -69,34 +83,43 @@ def interpolate(points, moment):
     return points[-1][1]
 
 
-def peak(node, moment, value):
-    """A change that takes a node to value at moment and back onto its line 0.1 us either side."""
-    return ("peak", node, moment, value)
+def peak(node, moment, value, width=WIDTH):
+    """A change that takes a node to value at moment and back onto its line a width either side."""
+    return ("peak", node, moment, value, width)
 
 
 def hold(node, start, value):
     """A change that takes a node to value at start, from its line 0.1 us before, and holds it."""
-    return ("hold", node, start, value)
+    return ("hold", node, start, value, WIDTH)
+
+
+def replace(node, points):
+    """A change that gives a node new breakpoints."""
+    return ("replace", node, None, points, None)
 
 
 def changed(points, change):
-    kind, _, moment, value = change
-    before, after = max(moment - WIDTH, 0.0), min(moment + WIDTH, END)
+    kind, _, moment, value, width = change
+    if kind == "replace":
+        return value
+    end = points[-1][0]
+    before, after = max(moment - width, 0.0), min(moment + width, end)
     if kind == "hold":
         kept = [(time, volts) for time, volts in points if time < before]
-        return kept + [(before, interpolate(points, before)), (moment, value), (END, value)]
+        return kept + [(before, interpolate(points, before)), (moment, value), (end, value)]
     kept = [(time, volts) for time, volts in points if not before <= time <= after]
     added = [(before, interpolate(points, before)), (moment, value), (after, interpolate(points, after))]
     return sorted({round(time, 12): volts for time, volts in kept + added}.items())
 
 
-def write_run(folder, level, changes=(), drop=None, garble=None, cell=CELL):
+def write_run(folder, level, changes=(), drop=(), garble=None, cell=CELL):
     series = nodes(level)
     for change in changes:
         series[change[1]] = changed(series[change[1]], change)
     names = start_up.columns_of(cell)
-    keys = [key for key in names if key != drop]
-    times = {round(index * STEP, 12) for index in range(int(round(END / STEP)) + 1)}
+    keys = [key for key in names if key not in drop]
+    end = series["a"][-1][0]
+    times = {round(index * STEP, 12) for index in range(int(round(end / STEP)) + 1)}
     times |= {round(time, 12) for key in keys for time, _ in series[key]}
     lines = [" ".join(["time"] + [names[key] for key in keys])]
 
@@ -129,14 +152,32 @@ def limit(name, figure):
     return row["max"]
 
 
-# Run folder as the command leaves it, with waveforms of a clean start
-def run_folder(folder):
+# The bench's cells as signoff's netlist holds them, bsdrv_4 in the form of its own netlist
+# and the others as schematics
+SCHEMATIC_CELLS = ("bsconv_4", "bsee_4", "buf_4", "buf_16")
+PLAIN = ("buf_4", "buf_16")
+ALL_CELLS = (CELL,) + SCHEMATIC_CELLS
+
+
+def schematic(cell):
+    text = (ROOT / f"cells/{cell}/{cell}.cdl").read_text()
+    return "\n".join(re.sub(r"^M", "XM", line) for line in text.splitlines())
+
+
+def bench_netlist(own=None):
+    return "\n".join([OWN.read_text() if own is None else own] + [schematic(cell) for cell in SCHEMATIC_CELLS]) + "\n"
+
+
+# Run folder as the command leaves it, with waveforms of a clean start of the kept cells
+def run_folder(folder, cells=(CELL,)):
     title, body = start_up.bench_lines(DECK)
+    body = spice.keep_cells(body, list(cells))
     (folder / start_up.RUN_DECK).write_text("\n".join([title, f".include {start_up.NETLIST}"] + body) + "\n")
-    text, _ = start_up.swap_junctions(OWN.read_text(), CELL, SIZES)
+    text, _ = start_up.swap_junctions(bench_netlist(), CELL, SIZES)
     (folder / start_up.NETLIST).write_text(text)
-    for level in start_up.LEVELS:
-        write_run(folder, level)
+    for cell in cells:
+        for level in start_up.LEVELS:
+            write_run(folder, level, cell=cell, drop=start_up.NODES if cell in PLAIN else ())
 
 
 def printed_figures(output):
@@ -177,6 +218,11 @@ def test_clean_start(tmp_path):
     assert high["n_forward_ramp_v"] == pytest.approx(0.0, abs=1e-9)
     assert high["n_forward_after_v"] == pytest.approx(0.0, abs=1e-9)
 
+    # Start the edge from P's level where A falls, and find N boosted above VDD after it
+    assert high["p_forward_edge_v"] == pytest.approx(0.3)
+    assert high["n_forward_edge_v"] == pytest.approx(0.0, abs=1e-9)
+    assert "p_forward_edge_v" not in low
+
 
 # Each figure just inside and just past its row's limit
 
@@ -202,6 +248,11 @@ CASES = {
                               lambda value: [peak("n", 0.5 * US, 0.5 * SUPPLY - value)]),
     "high_n_forward_after_v": ("bsdrv_4_start_high_n_forward_after", "high",
                                lambda value: [peak("n", 1.3 * US, SUPPLY - value)]),
+    "high_p_forward_edge_v": ("bsdrv_4_start_high_p_forward_edge", "high",
+                              lambda value: [peak("p", FALL + 0.15 * US, value, 0.05 * US)]),
+    "high_n_forward_edge_v": ("bsdrv_4_start_high_n_forward_edge", "high",
+                              lambda value: [peak("n", FALL + 0.15 * US, SUPPLY - value, 0.05 * US),
+                                             peak("nn", FALL + 0.15 * US, SUPPLY - value, 0.05 * US)]),
 }
 
 
@@ -249,6 +300,90 @@ def test_ramp_and_hold_apart(tmp_path, during, after):
     worst = start_up.worst_junctions(read(tmp_path, "low", [peak("p", 0.4 * US, during), peak("p", 1.3 * US, after)]))
     assert worst[("p", "ramp")].volts == pytest.approx(during)
     assert worst[("p", "after")].volts == pytest.approx(after)
+
+
+# After the ramp and A's fall
+
+@pytest.mark.parametrize("hold_peak, edge_peak", [(0.38, 0.35), (0.35, 0.38)])
+def test_hold_and_edge_apart(tmp_path, hold_peak, edge_peak):
+    changes = [peak("p", 2.5 * US, hold_peak), peak("p", FALL + 0.15 * US, edge_peak, 0.05 * US)]
+    worst = start_up.worst_junctions(read(tmp_path, "high", changes))
+    print(f"after the ramp {worst[('p', 'after')].volts:.4g} V, after A's fall {worst[('p', 'edge')].volts:.4g} V")
+    assert worst[("p", "after")].volts == pytest.approx(hold_peak)
+    assert worst[("p", "edge")].volts == pytest.approx(edge_peak)
+    assert worst[("p", "edge")].moment == pytest.approx(FALL + 0.15 * US)
+
+
+@pytest.mark.parametrize("early, late", [(0.36, 0.33), (0.33, 0.36)])
+def test_worst_point_after_the_fall(tmp_path, early, late):
+    changes = [peak("p", FALL + 0.1 * US, early, 0.03 * US), peak("p", FALL + 0.2 * US, late, 0.03 * US)]
+    worst = start_up.worst_junctions(read(tmp_path, "high", changes))[("p", "edge")]
+    assert worst.volts == pytest.approx(max(early, late))
+    assert worst.moment == pytest.approx(FALL + (0.1 if early > late else 0.2) * US)
+
+
+@pytest.mark.parametrize("n, nn, junction, volts", [
+    (SUPPLY - 0.3, SUPPLY - 0.1, VDD_N, 0.3),
+    (SUPPLY - 0.3, SUPPLY + 0.05, NN_N, 0.35),
+])
+def test_worst_junction_after_the_fall(tmp_path, n, nn, junction, volts):
+    moment = FALL + 0.15 * US
+    changes = [peak("n", moment, n, 0.05 * US), peak("nn", moment, nn, 0.05 * US)]
+    worst = start_up.worst_junctions(read(tmp_path, "high", changes))[("n", "edge")]
+    assert worst.junction.name == junction
+    assert worst.volts == pytest.approx(volts)
+
+
+# The hold's last point starts the edge, wherever the next point lies
+@pytest.mark.parametrize("clamped", [0.01 * NS, 1 * NS, 5 * NS])
+def test_edge_starts_from_the_held_level(tmp_path, clamped):
+    points = [(0.0, 0.0), (0.9 * US, 0.35), (RAMP, 0.34), (FALL, 0.36), (FALL + clamped, 0.0), (END["high"], 0.0)]
+    run = read(tmp_path, "high", [replace("p", points)])
+    worst = start_up.worst_junctions(run)
+    assert run.hold_end == FALL
+    assert start_up.levels(run)["p_level_v"] == pytest.approx(0.36)
+    assert worst[("p", "after")].volts == pytest.approx(0.36)
+    assert worst[("p", "edge")].volts == pytest.approx(0.36)
+    assert worst[("p", "edge")].moment == FALL
+
+
+# Y and N follow A's edge within picoseconds, so the levels are read before the fall's first point
+def test_levels_read_before_the_fall(tmp_path):
+    changes = [replace("y", [(0.0, 0.0), (RAMP, SUPPLY), (FALL, SUPPLY), (FALL + 0.01 * NS, SUPPLY - 0.3),
+                             (FALL + 5 * NS, 0.0), (END["high"], 0.0)]),
+               replace("n", [(0.0, 0.0), (RAMP, SUPPLY), (FALL, SUPPLY), (FALL + 0.01 * NS, SUPPLY - 0.3),
+                             (FALL + 5 * NS, SUPPLY + BOOST), (END["high"], SUPPLY + BOOST)])]
+    found = start_up.levels(read(tmp_path, "high", changes))
+    assert found["y_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert found["n_from_vdd_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("points, message", [
+    ([(0.0, 0.0), (RAMP, SUPPLY), (END["high"], SUPPLY)], "A never falls from VDD after the ramp"),
+    ([(0.0, 0.0), (RAMP, SUPPLY), (FALL, SUPPLY), (FALL + 0.1 * NS, 0.5 * SUPPLY), (END["high"], 0.5 * SUPPLY)],
+     "A ends at 0.75 V in a run with A high"),
+    ([(0.0, 0.0), (RAMP, SUPPLY), (2.5 * US, SUPPLY), (2.6 * US, 0.5 * SUPPLY), (2.7 * US, SUPPLY), (FALL, SUPPLY),
+      (FALL + 0.1 * NS, 0.0), (END["high"], 0.0)], "which falls once"),
+    ([(0.0, 0.0), (RAMP, SUPPLY), (1.9 * US, SUPPLY), (1.9 * US + 0.1 * NS, 0.0), (END["high"], 0.0)],
+     "the hold after the ramp lasts 0.91 us"),
+])
+def test_fall_that_fails(tmp_path, points, message):
+    with pytest.raises(MeasureError, match=re.escape(message)):
+        read(tmp_path, "high", [replace("a", points)])
+
+
+# The run must go on for 200 ns after A's fall
+@pytest.mark.parametrize("after, passes", [(0.21 * US, True), (0.19 * US, False)])
+def test_edge_window(tmp_path, after, passes):
+    path = write_run(tmp_path, "high")
+    lines = path.read_text().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) <= FALL + after]
+    path.write_text("\n".join(lines[:1] + kept) + "\n")
+    if passes:
+        start_up.read_run(path, SUPPLY)
+    else:
+        with pytest.raises(MeasureError, match="190 ns after A's fall, short of 200 ns"):
+            start_up.read_run(path, SUPPLY)
 
 
 # The device junctions are those of the driver bench's forward bias
@@ -307,13 +442,33 @@ def test_input_at_the_wrong_level(tmp_path, level, value):
 @pytest.mark.parametrize("level, node", [("low", "y"), ("low", "p"), ("high", "y"), ("high", "n")])
 @pytest.mark.parametrize("moved, settles", [(0.009, True), (0.011, False)])
 def test_level_that_still_moves(tmp_path, level, node, moved, settles):
-    rest = interpolate(nodes(level)[node], END)
+    rest = interpolate(nodes(level)[node], FALL)
     changes = [peak(node, 2.5 * US, rest + moved * SUPPLY)]
     if settles:
         start_up.levels(read(tmp_path, level, changes))
     else:
         with pytest.raises(MeasureError, match="too short"):
             start_up.levels(read(tmp_path, level, changes))
+
+
+# A level that still moves leaves out its own figure and keeps the others
+@pytest.mark.parametrize("node, kept", [("y", {"n_from_vdd_v", "p_level_v"}), ("n", {"y_error_pct", "p_level_v"})])
+def test_unsettled_level_keeps_the_others(tmp_path, node, kept):
+    rest = interpolate(nodes("high")[node], FALL)
+    with pytest.raises(start_up.Unsettled, match="too short") as error:
+        start_up.levels(read(tmp_path, "high", [peak(node, 2.5 * US, rest - 0.02 * SUPPLY)]))
+    print(error.value.messages)
+    assert set(error.value.figures) == kept
+    assert len(error.value.messages) == 1 and f"{node.upper()} moves" in error.value.messages[0]
+
+
+def test_report_leaves_out_an_unsettled_level(tmp_path, capsys):
+    run_folder(tmp_path, ALL_CELLS)
+    write_run(tmp_path, "high", [hold("y", 2.5 * US, 0.5 * SUPPLY)], cell="bsconv_4")
+    status, printed, _, error = run_report(tmp_path, capsys)
+    assert status == 0
+    assert set(printed) == {name for cell in ALL_CELLS for name in figure_names(cell)} - {"bsconv_4_high_y_error_pct"}
+    assert "bsconv_4: a figure left out: bsconv_4 with A high: Y moves" in error
 
 
 # Y and P rest at 0 V with A low, so that a peak of 1% of VDD moves them by exactly the limit
@@ -574,38 +729,203 @@ def test_swap_that_fails(text, message):
         start_up.swap_junctions(text, CELL, SIZES)
 
 
-def test_bench_adds_no_well_element():
+# Pocket junctions of each cell, from its netlist or from the bench
+
+def test_bench_adds_wells_to_the_schematic_drivers_only():
     title, body = start_up.bench_lines(DECK)
     assert title == "start_up"
-    elements = [line for line in body if not line.startswith("*")]
-    assert not [line for line in elements if any(model in line.lower() for model in start_up.WELL_MODELS)]
+    added = sorted((element.instance, element.node, element.model) for element in start_up.well_elements(body))
+    print(f"well elements of the bench: {added}")
+    assert added == [("xbsconv_4", "n", "ddnwpsub"), ("xbsconv_4", "p", "isolbox"),
+                     ("xbsee_4", "n", "ddnwpsub"), ("xbsee_4", "p", "isolbox")]
 
 
-@pytest.mark.parametrize("element", ["xppocket_bsdrv_4 xbsdrv_4.p vdd_bsdrv_4 0 isolbox l=14.29u w=6.66u",
-                                     "xnpocket_bsdrv_4 xbsdrv_4.n 0 DDNWPSUB w=3.46u l=12.51u"])
-def test_bench_with_its_own_well_element(tmp_path, element):
-    bench = tmp_path / "start_up.sp"
-    lines = DECK.read_text().splitlines()
-    bench.write_text("\n".join(lines[:-1] + [element, lines[-1]]) + "\n")
-    with pytest.raises(MeasureError, match="of its own"):
-        start_up.bench_lines(bench)
+# The schematic drivers share bsdrv_4's pockets, as in the driver bench
+def test_bench_wells_at_the_drawn_sizes():
+    drawn = pockets.drawn(LAYOUTS / f"{CELL}.gds", CELL)
+    driver_bench = {(element.instance, element.model): element.sizes
+                    for element in start_up.well_elements(spice.bench_body(DRIVER_BENCH))}
+    for element in start_up.well_elements(start_up.bench_lines(DECK)[1]):
+        values = start_up.parameters(element.sizes.split())
+        print(f"{element.text()}: {element.sizes}, drawn {drawn[element.node].element()}")
+        assert spice.spice_number(values["l"]) == pytest.approx(drawn[element.node].length * US)
+        assert spice.spice_number(values["w"]) == pytest.approx(drawn[element.node].width * US)
+        assert element.sizes == driver_bench[(element.instance, element.model)]
+
+
+def test_bench_writes_every_cell_and_bsee_4s_inner_nets():
+    cells = start_up.expected_files(DECK)
+    assert list(cells) == ["bsdrv_4", "bsconv_4", "bsee_4", "buf_4", "buf_16"]
+    wrdata = [line.split() for line in DECK.read_text().splitlines() if line.startswith("wrdata start_up_")]
+    for words in wrdata:
+        level, cell = start_up.label_of(words[1])
+        expected = [name for key, name in start_up.columns_of(cell).items() if cell not in PLAIN or key not in
+                    start_up.NODES]
+        if cell == "bsee_4":
+            expected += ["v(xbsee_4.p1)", "v(xbsee_4.n1)"]
+        assert words[2:] == expected, f"{cell} with A {level}"
+
+
+def bench_with(folder, drop=(), add=()):
+    """A copy of the bench without the lines that start with the dropped words, and with lines added."""
+    lines = [line for line in DECK.read_text().splitlines() if line.split()[:1] not in ([word] for word in drop)]
+    control = lines.index(".control")
+    bench = folder / "start_up.sp"
+    bench.write_text("\n".join(lines[:control] + list(add) + lines[control:]) + "\n")
+    return bench
+
+
+def prepared(folder, bench=DECK, netlist=None):
+    header, cells = folder / "header.spice", folder / "cells.spice"
+    header.write_text(".param vdd=1.5\n")
+    cells.write_text(bench_netlist() if netlist is None else netlist)
+    settings = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells)}
+    return start_up.prepare(bench, LAYOUTS, settings, folder)
+
+
+def test_prepare_takes_each_cell_from_its_netlist_or_the_bench(tmp_path, capsys):
+    cells = prepared(tmp_path)
+    out = capsys.readouterr().out
+    print(out)
+    assert list(cells) == ["bsdrv_4", "bsconv_4", "bsee_4", "buf_4", "buf_16"]
+    drawn = pockets.drawn(LAYOUTS / f"{CELL}.gds", CELL)
+    text = (tmp_path / start_up.NETLIST).read_text()
+    assert f"XCJP p VDD VSS isolbox {drawn['p'].element()}" in text.splitlines()
+    assert f"XCJN n VSS ddnwpsub {drawn['n'].element()}" in text.splitlines()
+    for cell in SCHEMATIC_CELLS:
+        assert start_up.cell_lines(text, cell) == start_up.cell_lines(bench_netlist(), cell)
+    for cell in ("bsconv_4", "bsee_4"):
+        assert (f"{cell} carries no CJP or CJN, so it runs with the bench's isolbox l=14.29u w=6.66u on P and "
+                f"ddnwpsub l=15.25u w=3.46u on N") in out
+    for cell in PLAIN:
+        assert f"{cell} has no P, PP, N or NN, so only Y is measured" in out
+
+
+DEMAND = "bsconv_4's netlist carries no CJP or CJN, so the bench must add exactly one isolbox"
+
+
+@pytest.mark.parametrize("drop, add, message", [
+    (["xppocket_bsconv_4"], [], DEMAND),
+    (["xppocket_bsee_4", "xnpocket_bsee_4"], [], "but it adds none"),
+    ([], ["xextra_bsconv_4 xbsconv_4.p vdd_bsconv_4 0 isolbox l=1u w=1u"], DEMAND),
+    (["xppocket_bsconv_4"], ["xppocket_bsconv_4 xbsconv_4.p vdd_bsdrv_4 0 isolbox l=14.29u w=6.66u"], DEMAND),
+    (["xnpocket_bsconv_4"], ["xnpocket_bsconv_4 xbsconv_4.n 0 dpwdnw l=15.25u w=3.46u"], DEMAND),
+    (["xnpocket_bsconv_4"], ["xnpocket_bsconv_4 xbsconv_4.nn 0 ddnwpsub l=15.25u w=3.46u"], DEMAND),
+    (["xnpocket_bsconv_4"], ["xnpocket_bsconv_4 xbsconv_4.n 0 ddnwpsub w=3.46u"], "no positive l for bsconv_4's N"),
+    (["xppocket_bsee_4"], ["xppocket_bsee_4 xbsee_4.p vdd_bsee_4 0 isolbox l=14.29u w=-6.66u"],
+     "no positive w for bsee_4's P"),
+    ([], ["xppocket_bsdrv_4 xbsdrv_4.p vdd_bsdrv_4 0 isolbox l=14.29u w=6.66u"], "count a pocket junction twice"),
+    ([], ["xnpocket_bsdrv_4 xbsdrv_4.n 0 DDNWPSUB w=3.46u l=15.25u"], "count a pocket junction twice"),
+    ([], ["xnpocket_buf_4 xbuf_4.n 0 ddnwpsub l=1u w=1u"], "on buf_4, a plain buffer without pockets"),
+    ([], ["xnpocket_nokit_4 xnokit_4.n 0 ddnwpsub l=1u w=1u"], "stands on no pocket of a measured cell"),
+    ([], ["xnpocket_rcload xload_bsdrv_4.c 0 ddnwpsub l=1u w=1u"], "stands on no pocket of a measured cell"),
+    (["xbuf_16"], [], "no instance xbuf_16"),
+])
+def test_prepare_that_fails(tmp_path, drop, add, message):
+    with pytest.raises(MeasureError, match=re.escape(message)):
+        prepared(tmp_path, bench=bench_with(tmp_path, drop, add))
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (bench_netlist(own_lines({"CJP": None, "CJN": None})), "bsdrv_4's netlist carries no CJP or CJN"),
+    (bench_netlist(own_lines({"CJN": None})), "no CJN in bsdrv_4"),
+    (bench_netlist().replace("XMN0 net1 A VSS VSS sg13_hv_nmos w=3.99u", "XMN0 n A VSS VSS sg13_hv_nmos w=3.99u"),
+     "buf_16 has N but no P, PP, NN"),
+    (bench_netlist().replace(".SUBCKT bsee_4", ".SUBCKT nokit_4"), "no subcircuit bsee_4"),
+])
+def test_prepare_on_a_netlist_that_fails(tmp_path, netlist, message):
+    with pytest.raises(MeasureError, match=re.escape(message)):
+        prepared(tmp_path, netlist=netlist)
 
 
 # Figures of a finished run
+
+def figure_names(cell):
+    names = {f"{cell}_{level}_y_error_pct" for level in start_up.LEVELS}
+    if cell in PLAIN:
+        return names
+    names |= {f"{cell}_low_p_from_vss_v", f"{cell}_high_n_from_vdd_v", f"{cell}_high_p_level_v"}
+    names |= {f"{cell}_{level}_{pocket}_forward_{phase}_{unit}" for level in start_up.LEVELS
+              for pocket in ("p", "n") for phase in start_up.PHASES for unit in ("v", "pa")}
+    names |= {f"{cell}_high_{pocket}_forward_edge_{unit}" for pocket in ("p", "n") for unit in ("v", "pa")}
+    return names
+
 
 def test_report_prints_both_levels(tmp_path, capsys):
     run_folder(tmp_path)
     status, printed, out, _ = run_report(tmp_path, capsys)
     assert status == 0
-    for level in start_up.LEVELS:
-        for pocket in ("p", "n"):
-            for phase in start_up.PHASES:
-                assert f"{CELL}_{level}_{pocket}_forward_{phase}_v" in printed
-                assert f"{CELL}_{level}_{pocket}_forward_{phase}_pa" in printed
+    assert set(printed) == figure_names(CELL)
     assert printed[f"{CELL}_high_p_level_v"] == pytest.approx(0.3)
+    assert printed[f"{CELL}_high_p_forward_edge_v"] == pytest.approx(0.3)
+    assert "P pocket after A's fall: P above VSS by 0.3 V at 3 us" in out
     assert printed[f"{CELL}_low_p_forward_ramp_v"] == pytest.approx(0.3)
     assert printed[f"{CELL}_low_p_forward_ramp_pa"] > 0
     assert "P above VSS by 0.3 V" in out and "fitted for reverse bias" in out
+
+
+def test_report_on_every_kind_of_cell(tmp_path, capsys):
+    run_folder(tmp_path, ALL_CELLS)
+    status, printed, out, _ = run_report(tmp_path, capsys)
+    assert status == 0
+    assert set(printed) == {name for cell in ALL_CELLS for name in figure_names(cell)}
+    for cell in ("bsconv_4", "bsee_4"):
+        assert printed[f"{cell}_high_p_forward_edge_v"] == pytest.approx(0.3)
+    assert [line for line in out.splitlines() if line.startswith("start_up: measuring")] == [
+        f"start_up: measuring {cell}" for cell in ALL_CELLS]
+
+
+def test_bootstrapped_driver_without_pocket_columns(tmp_path, capsys):
+    run_folder(tmp_path, ALL_CELLS)
+    write_run(tmp_path, "high", cell="bsconv_4", drop=start_up.NODES)
+    status, printed, _, error = run_report(tmp_path, capsys)
+    assert status == 1
+    assert ("start_up_high_bsconv_4.txt has no column of P, PP, N or NN, which bsconv_4 has in the run's "
+            "netlist") in error
+    assert not [name for name in printed if name.startswith("bsconv_4_")]
+    assert "bsee_4_high_p_forward_edge_v" in printed and "buf_4_high_y_error_pct" in printed
+
+
+def test_plain_buffer_with_pocket_columns(tmp_path, capsys):
+    run_folder(tmp_path, ALL_CELLS)
+    write_run(tmp_path, "low", cell="buf_16")
+    status, printed, _, error = run_report(tmp_path, capsys)
+    assert status == 1
+    assert "start_up_low_buf_16.txt has P, PP, N and NN, which buf_16 lacks in the run's netlist" in error
+    assert not [name for name in printed if name.startswith("buf_16_")]
+
+
+# P above VDD at bsconv_4's worst point, sized by the deck's isolbox on its P
+P_ABOVE_VDD = [hold("p", 0.1 * US, 0.0), peak("p", 0.4 * US, 0.05), peak("vdd", 0.4 * US, -0.1)]
+
+
+def test_schematic_driver_well_from_the_deck(tmp_path, capsys):
+    run_folder(tmp_path, ALL_CELLS)
+    write_run(tmp_path, "low", P_ABOVE_VDD, cell="bsconv_4")
+    status, printed, out, _ = run_report(tmp_path, capsys)
+    assert status == 0
+    assert printed["bsconv_4_low_p_forward_ramp_v"] == pytest.approx(0.15)
+    assert printed["bsconv_4_low_p_forward_ramp_pa"] > 0
+    note = next(line for line in out.splitlines() if "bsconv_4 with A low, P pocket during" in line)
+    assert "P above VDD by 0.15 V" in note and "dpwdnw (the run's isolbox element, l=14.29u w=6.66u)" in note
+
+
+@pytest.mark.parametrize("change, count", [("drop", 0), ("repeat", 2)])
+def test_schematic_driver_well_not_found_once(tmp_path, capsys, change, count):
+    run_folder(tmp_path, ALL_CELLS)
+    write_run(tmp_path, "low", P_ABOVE_VDD, cell="bsconv_4")
+    if change == "drop":
+        deck = tmp_path / start_up.RUN_DECK
+        deck.write_text("\n".join(line for line in deck.read_text().splitlines()
+                                  if not line.startswith("xppocket_bsconv_4")) + "\n")
+    else:
+        netlist = tmp_path / start_up.NETLIST
+        added = "XCJX P VDD VSS isolbox l=1u w=1u\nXMCP P INB P P"
+        netlist.write_text(netlist.read_text().replace("XMCP P INB P P", added, 1))
+    status, printed, _, error = run_report(tmp_path, capsys)
+    assert status == 1
+    assert f"bsconv_4: junction currents: {count} isolbox elements on P in the run's netlist and deck" in error
+    assert "bsconv_4_low_p_forward_ramp_v" in printed and "bsconv_4_low_p_forward_ramp_pa" not in printed
 
 
 def test_well_current_takes_the_run_element(tmp_path, capsys):
@@ -694,7 +1014,7 @@ def test_garbled_line(tmp_path, capsys):
 @pytest.mark.parametrize("column", ["vdd", "y", "pp", "nn"])
 def test_missing_column(tmp_path, capsys, column):
     run_folder(tmp_path)
-    write_run(tmp_path, "high", drop=column)
+    write_run(tmp_path, "high", drop=[column])
     status, printed, _, error = run_report(tmp_path, capsys)
     assert status == 1 and not printed
     assert "no column" in error
@@ -734,7 +1054,7 @@ def command_folder(folder, netlist=None, header=None):
     """Files and settings of one command run at tt, with ngspice reading the kit's start-up file."""
     run = folder / "run"
     run.mkdir()
-    (run / "cells.spice").write_text(OWN.read_text() if netlist is None else netlist)
+    (run / "cells.spice").write_text(bench_netlist() if netlist is None else netlist)
     lines = spice.kit_header("tt", CORNER) if header is None else header
     (run / "header.spice").write_text("\n".join(lines) + "\n")
     init = folder / "spice"
@@ -758,12 +1078,15 @@ def test_command_runs_the_bench_on_the_swapped_netlist(tmp_path, capsys):
     run, settings = command_folder(tmp_path)
     status, printed, out, _ = run_command(settings, capsys)
     assert status == 0
-    names = {f"{CELL}_{level}_y_error_pct" for level in start_up.LEVELS}
-    names |= {f"{CELL}_low_p_from_vss_v", f"{CELL}_high_n_from_vdd_v", f"{CELL}_high_p_level_v"}
-    names |= {f"{CELL}_{level}_{pocket}_forward_{phase}_{unit}" for level in start_up.LEVELS
-              for pocket in ("p", "n") for phase in start_up.PHASES for unit in ("v", "pa")}
-    assert set(printed) == names
-    assert printed[f"{CELL}_low_y_error_pct"] < 5 and printed[f"{CELL}_high_y_error_pct"] < 5
+    assert set(printed) == {name for cell in ALL_CELLS for name in figure_names(cell)}
+    for cell in ALL_CELLS:
+        assert printed[f"{cell}_low_y_error_pct"] < 5 and printed[f"{cell}_high_y_error_pct"] < 5
+    assert re.search(r"ngspice took [\d.]+ s", out)
+
+    # Check that bsee_4's waveform files keep P1 and N1
+    for level in start_up.LEVELS:
+        columns = (run / f"start_up_{level}_bsee_4.txt").read_text().split("\n", 1)[0].split()
+        assert {"v(xbsee_4.p1)", "v(xbsee_4.n1)"} <= set(columns)
 
     # Check the elements against the drawn pockets and the deck against the header
     drawn = pockets.drawn(LAYOUTS / f"{CELL}.gds", CELL)
@@ -776,7 +1099,7 @@ def test_command_runs_the_bench_on_the_swapped_netlist(tmp_path, capsys):
 
 
 def test_command_without_a_capacitor(tmp_path, capsys):
-    run, settings = command_folder(tmp_path, netlist=own_lines({"CJN": None}))
+    run, settings = command_folder(tmp_path, netlist=bench_netlist(own_lines({"CJN": None})))
     status, printed, _, error = run_command(settings, capsys)
     assert status == 1 and not printed
     assert "no CJN in bsdrv_4" in error
