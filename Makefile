@@ -213,22 +213,29 @@ sizing:
 driver-sizing: | packages
 	$(call TIMED,$(PYTHON) -m pokick.driver_sizing --jobs $(JOBS))
 
-# Driver tables and the bsdrv_4 datasheet draft from the last boot15 run, with the
-# schematic's boost beside the extracted netlist's
+# Driver tables, the hold plots and the drivers' datasheet drafts from the last boot15 run
+# and the baselines, with the schematic's boost beside the extracted netlist's
 SCHEMATIC_SIM := build/signoff/boot15.sim.drivers
 SCHEMATIC_RUN := $(SCHEMATIC_SIM)/spec/drivers
-driver-tables: | packages
-	@# signoff sim ends non-zero while the bsconv_4 and bsee_4 rows print nothing; the table
-	@# script fails on any figure of bsdrv_4 or buf_4 that the run did not print. Clear the
-	@# last run first, so that a sim that dies early leaves no old figures to read.
+SCHEMATIC_STATE := The cell is on schematic only, and every figure here comes from its schematic with bsdrv_4's drawn pocket junctions added by the bench.
+driver-tables: baselines | packages
+	@# signoff sim ends non-zero where a row misses; the table script fails on any figure
+	@# that the run did not print. Clear the last run first, so that a sim that dies early
+	@# leaves no old figures to read.
 	rm -rf $(SCHEMATIC_SIM)
 	-signoff sim signoff/boot15.toml drivers --schematic > build/driver_schematic.log 2>&1
 	$(PYTHON) -m pokick.driver_table $(DRIVER_RUN) --run "signoff run signoff/boot15.toml" \
 		--schematic $(SCHEMATIC_RUN) --schematic-run "signoff sim signoff/boot15.toml drivers --schematic" \
-		--out doc/driver_figures.rst
+		--baselines build/baselines/figures.json --out doc/driver_figures.rst
+	cp $(DRIVER_RUN)/tt/hold.svg doc/drivers_hold_tt.svg
+	cp $(DRIVER_RUN)/ss/hold.svg doc/drivers_hold_ss.svg
 	$(PYTHON) -m pokick.datasheet bsdrv_4 $(DRIVER_RUN) --run "signoff run signoff/boot15.toml" \
 		--state "The cell is drawn, and every figure here comes from its own netlist, the extracted layout with the pocket junctions as the capacitors CJP and CJN." \
 		--out cells/bsdrv_4/datasheet.md
+	$(PYTHON) -m pokick.datasheet bsconv_4 $(DRIVER_RUN) --run "signoff run signoff/boot15.toml" \
+		--state "$(SCHEMATIC_STATE)" --out cells/bsconv_4/datasheet.md
+	$(PYTHON) -m pokick.datasheet bsee_4 $(DRIVER_RUN) --run "signoff run signoff/boot15.toml" \
+		--state "$(SCHEMATIC_STATE)" --out cells/bsee_4/datasheet.md
 
 # Equal-area and equal-input buffers of each bootstrapped driver, a second simulation on their
 # schematics into rcload's extracted netlist at tt and ss, for the driver tables

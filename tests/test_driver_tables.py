@@ -1,5 +1,6 @@
 # Driver tables and datasheet
 
+import json
 from pathlib import Path
 
 import pytest
@@ -15,7 +16,13 @@ FIGURES = {
     "nn_peak_v": 2.5, "pp_peak_v": 2.35, "forward_bias_v": 0.29,
     "p_cb_ff": 90.0, "p_cpar_ff": 59.0, "p_cpre_ff": 24.0, "p_k": 0.57, "p_step_ratio": 0.97, "p_level_ratio": 1.02,
     "n_cb_ff": 73.0, "n_cpar_ff": 32.0, "n_cpre_ff": 15.0, "n_k": 0.61, "n_step_ratio": 0.92, "n_level_ratio": 1.01,
+    "cap_rise_ns": 2.3, "cap_fall_ns": 2.2, "held_p_mv": 700.0, "held_n_mv": 900.0,
 }
+# Figures of the bench that only one label prints
+SPARE = {"bsdrv_4_held_p_ratio": 1.7, "bsdrv_4_held_n_ratio": 2.3}
+UNCLAMPED = {f"{side}_{key}": value for side in ("p", "n") for key, value in
+             (("cb_ff", 100.0), ("cpar_ff", 60.0), ("cpre_ff", 20.0), ("step_ratio", 0.99), ("level_ratio", 0.95))}
+ALL_CELLS = ("bsdrv_4", "bsconv_4", "bsee_4", "buf_4", "buf_16")
 
 
 def write_log(folder, name, figures, extra="", labels=("bsdrv_4", "buf_4")):
@@ -57,13 +64,29 @@ def write_libraries(folder, cells=None):
 
 
 def write_runs(folder):
-    labels = ("bsdrv_4", "buf_4")
+    extra = "".join(f"{name} = {value}\n" for name, value in SPARE.items())
+    extra += "".join(f"bsconv_4_unclamped_{name} = {value}\n" for name, value in UNCLAMPED.items())
     for run in ("extracted", "schematic"):
         for corner in ("tt", "ss", "ff"):
-            write_log(folder / run, corner, FIGURES, labels=labels)
-    write_lef(folder / "lef", "bsdrv_4", 40.32)
-    write_lef(folder / "lef", "buf_4", 4.8)
+            write_log(folder / run, corner, FIGURES, extra=extra, labels=ALL_CELLS)
     write_libraries(folder / "lib")
+    return write_baselines(folder / "baselines.json")
+
+
+def write_baselines(path, drop=None):
+    figures = {key: FIGURES[key] * 0.5 for key in driver_table.BENCH_FIGURES}
+    data = {
+        "run": "make baselines", "simulation": "second simulation of a test",
+        "cells": {cell: {"area_um2": 326.6 if cell.startswith("bs") else 36.3,
+                         "area_from": "drawn" if cell in ("bsdrv_4", "buf_4") else "a test rule",
+                         "input_gate_um2": 5.4} for cell in ALL_CELLS},
+        "baselines": {"area_bsdrv_4": {"area_um2": 326.6, "input_gate_um2": 24.89, "rule": "equal area",
+                                       "area_from": "a test rule", "figures": {"tt": figures, "ss": dict(figures)}}},
+    }
+    if drop:
+        del data["baselines"]["area_bsdrv_4"]["figures"]["ss"][drop]
+    path.write_text(json.dumps(data))
+    return path
 
 
 def test_post_log_figures(tmp_path):
@@ -87,21 +110,23 @@ def test_missing_figure(tmp_path):
     for corner in ("tt", "ss", "ff"):
         write_log(tmp_path, corner, {key: value for key, value in FIGURES.items() if key != "p_k"})
     with pytest.raises(TableError, match="no figure bsdrv_4_p_k"):
-        driver_table.sharing_rows(tmp_path)
+        driver_table.hold_rows(tmp_path)
 
 
 def test_table_holds_both_corners_and_the_kit_cell(tmp_path):
-    write_runs(tmp_path)
+    baselines = write_runs(tmp_path)
     text = driver_table.render(tmp_path / "extracted", "a test run", tmp_path / "schematic", "a schematic run",
-                               tmp_path / "lef", tmp_path / "lib")
+                               baselines, tmp_path / "lib")
     print(text)
     assert text.count("sg13g2_buf_16 (kit, context)") == 2
-    assert "-678 / +838" in text
-    assert "Made by ``a test run``" in text
+    assert text.count("area_bsdrv_4 (second simulation)") == 2
+    assert text.count("-678 / +838") == 6
+    assert "Made by ``a test run``" in text and "``make baselines``" in text
     assert "``a schematic run``" in text
-    assert text.count("304.8") == 2 and text.count("36.3") == 2
     assert text.count("38.3") == 2 and text.count("19.1") == 2
-    assert "tt      0.10           2.500               2.350              0.290" in text
+    assert "- bsconv_4: a test rule." in text and "- area_bsdrv_4: equal area; a test rule." in text
+    assert "bsee_4    tt      0.10           700          900          2.500               2.350" in text
+    assert "tt      1.70                      2.30" in text
 
 
 def between(square, across, down):
@@ -119,9 +144,7 @@ KIT_FALL_POWER = ((0.125011, 0.129302), (0.131952, 0.130494))
 
 
 def test_kit_power_is_its_liberty_energy_and_the_load_at_the_bench_frequency(tmp_path):
-    write_runs(tmp_path)
-    table = driver_table.rows(tmp_path / "extracted", tmp_path / "lef", tmp_path / "lib")
-    kit = next(row for cell, corner, row, _ in table if cell.startswith("sg13g2_buf_16") and corner == "tt")
+    kit = driver_table.kit_figures("tt")
 
     # Place the kit's 0.1 ns edge and the 1 pF load between the table points
     across, down = (0.1 - 0.0966) / (0.174 - 0.0966), (1.0 - 0.624) / (1.0368 - 0.624)
@@ -159,28 +182,36 @@ def test_hold_rows_need_the_forward_bias(tmp_path):
         driver_table.hold_rows(tmp_path)
 
 
-# Areas from the LEF views
+# Baselines and the held ratios
 
-def test_area_from_the_lef(tmp_path):
-    path = write_lef(tmp_path, "bsdrv_4", 40.32)
-    assert driver_table.lef_area(path) == pytest.approx(304.8192)
+def test_comparison_rows_of_a_drawn_and_a_schematic_cell(tmp_path):
+    baselines = driver_table.read_baselines(write_runs(tmp_path))
+    table = driver_table.comparison_rows(tmp_path / "extracted", baselines, tmp_path / "lib")
+    found = {(row[0], row[1]): row for row in table}
+    print(found[("bsconv_4", "tt")])
+    assert found[("bsdrv_4", "tt")][-1] == "38.3" and found[("bsconv_4", "tt")][-1] == ""
+    assert found[("area_bsdrv_4 (second simulation)", "ss")][2:4] == ["0.600", "0.550"]
+    assert found[("buf_16", "tt")][9] == ""
 
 
-@pytest.mark.parametrize("text, message", [
-    ("MACRO bsdrv_4\nEND bsdrv_4\n", "0 SIZE lines"),
-    ("SIZE 1 BY 7.56 ;\nSIZE 2 BY 7.56 ;\n", "2 SIZE lines"),
-    ("SIZE wide BY 7.56 ;\n", "not a size"),
+@pytest.mark.parametrize("change, message", [
+    (lambda path: path.write_text("{"), "not JSON"),
+    (lambda path: path.unlink(), "No such file"),
+    (lambda path: write_baselines(path, drop="cap_fall_ns"), "area_bsdrv_4 has no cap_fall_ns at ss"),
+    (lambda path: path.write_text(path.read_text().replace('"bsee_4"', '"other"')), "no area and input gate of bsee_4"),
 ])
-def test_garbled_lef(tmp_path, text, message):
-    path = tmp_path / "bsdrv_4.lef"
-    path.write_text(text)
+def test_garbled_baselines(tmp_path, change, message):
+    path = write_runs(tmp_path)
+    change(path)
     with pytest.raises(TableError, match=message):
-        driver_table.lef_area(path)
+        driver_table.read_baselines(path)
 
 
-def test_missing_lef(tmp_path):
-    with pytest.raises(TableError, match="No such file"):
-        driver_table.lef_area(tmp_path / "bsdrv_4.lef")
+def test_held_ratio_rows_need_the_ratio(tmp_path):
+    for corner in ("tt", "ss"):
+        write_log(tmp_path, corner, FIGURES, extra="bsdrv_4_held_p_ratio = 1.7\n")
+    with pytest.raises(TableError, match="no figure bsdrv_4_held_n_ratio"):
+        driver_table.held_ratio_rows(tmp_path)
 
 
 # Boost on each netlist
