@@ -18,6 +18,10 @@ SIDES = {
     "n": {"node": "n", "partner": "nn", "hold": "0", "sign": 1},
 }
 
+# Nets that start at the opposite rail and join the boosted pair while A holds the boost,
+# so that they count in C_pre: bsee_4's P1 and N1
+JOINED = {"bsee_4": {"p": ("p1",), "n": ("n1",)}}
+
 SETTLE = 200e-9
 BEFORE = 1e-9
 RAMP_NS = 100
@@ -56,6 +60,46 @@ def precharge_levels(cell, path=CELLS):
         raise MeasureError(f"{path}: {cell} has no nodeset table, so its second simulation can't start "
                            f"at the true operating point")
     return cells[cell]["nodeset"]
+
+
+def start_levels(cell, run_deck, label, vdd, path=CELLS):
+    """The characteriser's levels of a cell that it holds, or else the deck's own."""
+    try:
+        _, cells = read_cells(path)
+    except CharacteriseError as error:
+        raise MeasureError(str(error)) from None
+    if cell in cells:
+        return precharge_levels(cell, path)
+    return deck_levels(run_deck, label, vdd)
+
+
+def deck_levels(run_deck, label, vdd):
+    """Precharge levels from the .nodeset lines of the deck that ran, x{label} with A low and its copy with A high.
+
+    The drivers that the characteriser does not hold yet start from these.
+    """
+    try:
+        text = Path(run_deck).read_text()
+    except OSError as error:
+        raise MeasureError(f"{run_deck}: {error.strerror}") from None
+    levels = {}
+    for level, instance in (("low", f"x{label}"), ("high", f"x{label}_high")):
+        found = {}
+        for line in text.lower().splitlines():
+            if line.startswith(".nodeset"):
+                found.update(re.findall(rf"v\({instance}\.(\w+)\)=(\S+)", line))
+        if not found:
+            raise MeasureError(f"{run_deck}: no .nodeset for {instance}, so the second simulation can't start "
+                               f"at the true operating point")
+        shares = {}
+        for net, value in found.items():
+            try:
+                shares[net] = 1.0 if value == "{vdd}" else float(value) / vdd
+            except ValueError:
+                raise MeasureError(f"{run_deck}: .nodeset of {instance}.{net} is {value!r}, not {{vdd}} "
+                                   f"or a number") from None
+        levels[level] = shares
+    return levels
 
 
 # Header and bench elements from the deck that signoff ran
@@ -109,11 +153,12 @@ def replica_deck(header, boost, side, low, high):
     return "\n".join(lines + control_lines(["i(vgate)", "v(gate)"])) + "\n"
 
 
-def node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases, levels):
+def node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases, levels, joined=()):
     """The cell without its boost capacitance, the boosted pair forced along the phases.
 
     Each phase gives the pair's start and end voltage and Y's. Node and partner
-    move together, so the transfer device between them carries no current.
+    move together, so the transfer device between them carries no current. Each
+    joined net follows the partner.
     """
     config = SIDES[side]
     node, partner = config["node"], config["partner"]
@@ -126,7 +171,8 @@ def node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases, le
     lines += extras
 
     # Start the other side's nets at their precharge levels for the held A
-    free = {net: share for net, share in levels["high" if hold else "low"].items() if net not in (node, partner)}
+    forced = (node, partner, *joined)
+    free = {net: share for net, share in levels["high" if hold else "low"].items() if net not in forced}
     lines += nodeset_line(instance.removeprefix("x"), free, vdd)
 
     # Build the forcing waveforms
@@ -140,10 +186,12 @@ def node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases, le
         f"va a 0 {hold}",
         f"vnode {instance}.{node} 0 {ramp(pair)}",
         f"vpartner {instance}.{partner} 0 {ramp(pair)}",
+        *(f"vjoined_{net} {instance}.{net} 0 {ramp(pair)}" for net in joined),
         f"vy y 0 {ramp(output)}",
         f".tran 0.1n {time + 1}n",
     ]
-    return "\n".join(lines + control_lines(["i(vnode)", "i(vpartner)"])) + "\n"
+    vectors = ["i(vnode)", "i(vpartner)"] + [f"i(vjoined_{net})" for net in joined]
+    return "\n".join(lines + control_lines(vectors)) + "\n"
 
 
 # Charges
@@ -230,10 +278,14 @@ def side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, leve
         (at(partner, before), at(node, before), at(output, before), at(output, before)),
         (at(node, before), at(node, after), at(output, before), at(output, after)),
     ]
+    joined = JOINED.get(cell, {}).get(side, ())
     forced = simulate(Path(folder) / f"{label}_{side}_forced",
-                         node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases, levels))
-    parasitic_step = (delivered(forced, "vnode", 0) + delivered(forced, "vpartner", 0)) / (phases[0][1] - phases[0][0])
-    precharge = (delivered(forced, "vpartner", 1) + delivered(forced, "vpartner", 2)) / (phases[2][1] - phases[1][0])
+                         node_deck(header, cell, ports, rest, extras, instance, side, vdd, phases, levels, joined))
+    precharged = ["vpartner"] + [f"vjoined_{net}" for net in joined]
+    step_charge = sum(delivered(forced, source, 0) for source in ["vnode"] + precharged)
+    parasitic_step = step_charge / (phases[0][1] - phases[0][0])
+    precharge_charge = sum(delivered(forced, source, phase) for source in precharged for phase in (1, 2))
+    precharge = precharge_charge / (phases[2][1] - phases[1][0])
     parasitic_node = delivered(forced, "vnode", 2) / (phases[2][1] - phases[2][0])
     parasitic = parasitic_node + precharge
 
@@ -277,7 +329,7 @@ def figures(cell, waves, vdd, rise_edge, fall_edge, netlist, run_deck, folder, l
         raise MeasureError(str(error)) from None
     header, extras = deck_parts(run_deck, f"x{label}")
     extras = [rename_nets(line, {f"vdd_{label}": "vdd"}) for line in extras]
-    levels = precharge_levels(cell)
+    levels = start_levels(cell, run_deck, label, vdd)
     result = {}
     for side, edge in (("p", rise_edge), ("n", fall_edge)):
         result.update(side_figures(cell, side, waves, vdd, edge, header, ports, body, extras, levels, folder, label))
