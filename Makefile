@@ -209,7 +209,7 @@ sizing:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/
 	$(call TIMED,cd build/sizing && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../benches/inverter_ratio.sp 2>&1 | grep -E '^(ratio|[0-9])')
 
-# bsdrv_4 sizing sweep on the schematic
+# Sizing sweep of the bootstrapped drivers on the schematic
 driver-sizing: | packages
 	$(call TIMED,$(PYTHON) -m pokick.driver_sizing --jobs $(JOBS))
 
