@@ -228,6 +228,76 @@ With MP4 at 1 um, N falls 0.48 V below VDD at ff, past the 0.4 V limit. At
 2 um the worst forward bias is 0.299 V, on the N side at ff. The inverter is
 kept small, 1.0 um and 2.0 um, so that it lags the clamps.
 
+Sizing of the comparison drivers
+--------------------------------
+
+bsconv_4 and bsee_4 exist as schematics only. ``make driver-sizing`` sweeps
+them in the same run as bsdrv_4, or one at a time with ``python3 -m
+pokick.driver_sizing --cell CELL``. For each driver the run keeps that
+driver's lines of ``benches/drivers.sp`` and buf_4's, and uses the bench's own
+isolbox and ddnwpsub elements, which stand at bsdrv_4's drawn pocket sizes. A
+variant that lengthens a capacitor or adds fingers to a pocket transistor
+lengthens its pocket by as much, and the run resizes the elements to match.
+Each variant runs at tt, ss and ff and also at -40 C and 125 C. On two cores
+the whole run, 110 simulations of the three drivers, took 119 s.
+
+bsee_4 keeps bsdrv_4's output stage, inverter and boost capacitors. Its four
+extra devices, MN5 and MP5 in the pockets and MP6 and MN6 in the bands, all
+have their gates on A. Every variant in the table meets the driver bench's
+rows, so the choice is the least input gate area, which the equal-input
+baseline is held to. All four at the kit's least width of 0.3 um give
+6.06 um2 of gate on A against 9.2 um2 for the first sizes. They are also the
+fastest, because a smaller P1 and N1 bring less charge into C_pre. The
+charge-sharing ratios count P1 and N1 in C_pre, and the table gives the worst
+value over the three corners.
+
+=====================================  =========  ============  =============  ==============  =======
+Variant                                Gate on A  Forward bias  Least k        Sharing         Rise at
+                                       (um2)      (V)           (P / N)        ratios          tt (ns)
+=====================================  =========  ============  =============  ==============  =======
+MN5, MP5, MP6, MN6 at 0.3 um (chosen)  6.06       0.334         0.537 / 0.683  0.957 to 1.050  1.14
+First sizes                            9.2        0.326         0.511 / 0.648  0.947 to 0.997  1.31
+MN5 at 2.0 um                          7.08       0.330         0.523 / 0.689  0.958 to 1.030  1.31
+MP5 at 2.0 um                          6.91       0.332         0.546 / 0.676  0.978 to 1.070  1.18
+MP6 at 2.0 um                          6.91       0.333         0.527 / 0.639  0.901 to 1.050  1.16
+MN6 at 1.0 um                          6.48       0.333         0.508 / 0.670  0.917 to 1.020  1.14
+All four at 0.5 um                     6.5        0.332         0.530 / 0.680  0.958 to 1.040  1.16
+=====================================  =========  ============  =============  ==============  =======
+
+With the chosen sizes bsee_4 droops at most 1.67 mV/us (ss), and its peaks
+stay at or under 2.88 V at every corner and at -40 C and 125 C.
+
+bsconv_4 keeps bsdrv_4's sizes, so that the comparison stays fair (design
+review, finding D1). Its settled edges keep both pockets within 0.36 V, but
+after a long hold its clamps are off and leakage has already floated the held
+node into forward bias, by up to 0.58 V on N at ss and -40 C. The first edge
+from that state adds INB's coupling. Three attempts tried to meet
+``bsconv_4_forward_bias``. A slows the inverter 4 times, B widens MN4 and MP4
+4 times, and C does both. The table gives the row's value at each corner, its
+worst value over all points, the worst on the settled edges, and the least k
+over the corners.
+
+=====================  ===================  ================  =========  =============  =========
+Variant                tt / ss / ff (V)     Worst (V)         Settled    Least k        Rise at
+                                                              (V)        (P / N)        tt (ns)
+=====================  ===================  ================  =========  =============  =========
+bsdrv_4's sizes        0.678 / 0.534 /      0.905, ss, -40 C  0.356      0.418 / 0.508  1.51
+(kept)                 0.859
+A                      0.580 / 0.426 /      0.817, ss, -40 C  0.186      0.243 / 0.342  2.62
+                       0.731
+B                      0.515 / 0.364 /      0.783, ss, -40 C  0.175      0.252 / 0.325  2.06
+                       0.682
+C                      0.488 / 0.301 /      0.735, ss, -40 C  0.087      0.160 / 0.223  2.74
+                       0.626
+=====================  ===================  ================  =========  =============  =========
+
+No attempt meets the row at tt or ff, and each breaks k and slows the driver.
+``bsconv_4_forward_bias`` therefore stands out of reach with the three
+records in ``signoff/attempts``, and its limit stays at 0.4 V. With the kept
+sizes the P side's k is already under the row's 0.5, from 0.418 to 0.443 at
+the three corners, because MN4 conducts while INB falls (design review,
+finding D3).
+
 The load
 --------
 
