@@ -8,8 +8,7 @@ first cells had landed, and a route probe found the cases marked R. A second
 reading of the architecture added the case marked C1, and boot15's first
 abutment run found the case marked T1. Drawing bsdrv_4 found the cases marked
 T2 to T4. A third review, of start-up and the comparison drivers, found the
-cases marked S, Q and D. Those that concern bsdrv_4 alone, S1, D2 and D4, are
-below, and the others wait for the comparison drivers. A fourth review, of the
+cases marked S, Q and D. A fourth review, of the
 drawn driver and its signed-off views, found the cases marked J, and a review
 of its fixes the cases marked K. K3 concerns the flip-flop and waits for it. A
 review of the repository at 6a50fad, with two random draws of one-token changes
@@ -26,7 +25,8 @@ L1      VDD k predicts twice the boost that the  serious   compare the step of P
                                                            0.8 to 1.25                                      the extracted netlist at 0.89 to 1.01
 L2      a 20 ns droop window cannot tell MN4's   serious   a 2 us hold measured from 200 ns after the       row ``bsdrv_4_droop``, met on the extracted netlist at 1.9 mV/us at
         gate on INB from Fig. 2                            edge, at most 5 mV/us for bsdrv_4 and at least   most; droop cases in ``tests/test_drivers.py``;
-                                                           10 mV/us for bsconv_4                            ``unbuilt:row:bsconv_4_droop``; the fault
+                                                           10 mV/us for bsconv_4                            row ``bsconv_4_droop``, 53 and 76 mV/us at tt and ss on
+                                                                                                            bsconv_4's schematic; the fault
                                                                                                             ``mn4_gate_on_inb``, caught by the row
 L3      the first edge from the DC point is      moderate  characterise each arc after an opposite edge,    ``pokick/characterise.py`` measures each bsdrv_4 edge after
         8.3% faster than a settled one                     state signoff's start state, compare the         an opposite edge and, since D4, from the DC state too, and
@@ -124,6 +124,25 @@ D4      Liberty measured after an opposite edge  moderate  characterise each boo
         hold                                               slower in Liberty, and set the bench's first     ps from the DC state, and every bsdrv_4 delay and slew item
                                                            edge beside Liberty                              of arcs passes; ``make driver-tables`` sets first, settled
                                                                                                             and Liberty edges side by side
+Q1      buf_4 is the wrong baseline: a plain     serious   buf_16 on schematic; for each bootstrapped       ``make baselines`` and ``make driver-tables``: at tt the
+        buffer of 4 times its output stage                 driver a buffer of equal area and one of equal   buffer of bsdrv_4's area reaches rcload's capacitor in 1.23
+        beats bsdrv_4 in a third of its area               input gate in a second simulation, labelled;     ns against 2.44 ns, and the equal-input one in 2.13 ns;
+                                                           delays at Y and at rcload's capacitor            ``tests/test_baselines.py`` (sizing, area rule, delay
+                                                                                                            against ngspice); the capacitor delay in
+                                                                                                            ``tests/test_driver_bench.py`` against ngspice and in
+                                                                                                            ``tests/test_drivers.py`` against a hand calculation
+D1      bsconv_4 cannot hold its pockets'        serious   keep bsdrv_4's sizes, bind its forward-bias      ``signoff run signoff/boot15.toml``, row
+        forward bias to 0.4 V                              rows, record three sizing attempts and enter     ``bsconv_4_forward_bias`` (0.859 V at ff) and its start-up
+                                                           the rows as out of reach; add the first edge     forward rows, out of reach with
+                                                           from the DC state and a power-up with A high     ``signoff/attempts/bsconv_4_*.md``; rows
+                                                           followed by a fall                               ``CELL_start_high_*_forward_edge``; ``make driver-sizing``
+D3      the charge-sharing band cannot hold for  moderate  hold bsee_4 to the band with P1 and N1 in        rows ``bsee_4_*_sharing`` (0.96 to 1.05 on the schematic)
+        bsconv_4, whose clamps leak during                 C_pre; hold bsconv_4's formulas on a second      and ``bsconv_4_*_sharing`` on the second simulation (0.94 to
+        INB's swing                                        simulation without MN4 and MP4, and print its    1.00), bsconv_4's own level ratio 0.51 to 0.75;
+                                                           own ratios as the leak's loss                    ``tests/test_charge_sharing.py``
+D5      buf_16 alone is neither an equal-area    moderate  print every cell and baseline with its area,     ``make driver-tables``, the comparison table of
+        nor an equal-input baseline                        drawn or estimated with its rule, and its gate   ``doc/drivers.rst``; ``tests/test_baselines.py`` and
+                                                           area on A                                        ``tests/test_driver_tables.py``
 J1      Liberty leaves out the pockets'          serious   bsdrv_4's own netlist adds CJP (P to VDD) and    ``signoff run signoff/boot15.toml``: lvs, pex, logic and the
         junctions, so timing finds bsdrv_4 30              CJN (N to VSS), each the kit model's charge      delay items of arcs pass on the own netlist, the fall slew
         to 47% fast on the rise                            over the node's swing at tt over the swing;      items at ss and ff stand in ``signoff/pending`` with 'tool:'

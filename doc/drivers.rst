@@ -5,11 +5,14 @@ bsdrv_4 is the leakage-free bootstrapped driver of the enhanced bootstrapped
 CMOS driver letter (Section 3, Fig. 2), built from the SG13G2 thick-oxide
 devices. Its output stage is buf_4's, so that the drivers and their baseline
 differ only in how the output gates are driven. It runs from the boot15
-supplies, 1.35 V to 1.65 V. This page covers its schematic, its layout, its
-sizes, the bench that judges it, its timing views and the first answer to the
-question it was built for. Unless a
-table says otherwise, its figures come from the extracted netlist of the drawn
-cell.
+supplies, 1.35 V to 1.65 V. Two comparison drivers, bsconv_4 (the letter's
+Fig. 1(a)) and bsee_4 (Fig. 1(b)), keep its devices and differ only in their
+clamps, and buf_16 is the row's strong plain buffer. This page covers the
+three drivers' schematics, bsdrv_4's layout, their sizes, the benches that
+judge them, the plain buffers they are held against, bsdrv_4's timing views,
+and the answer to the question they were built for. bsdrv_4 is drawn, and
+unless a table says otherwise its figures come from its extracted netlist.
+bsconv_4, bsee_4 and buf_16 exist as schematics only.
 
 Circuit
 -------
@@ -106,6 +109,57 @@ pocket's own transistors to the pocket's body, and the transistor models carry
 them. The vertical NPN that a forward-biased n+ junction forms with the
 isolbox's nBuLay is in no model. The 0.4 V limit on every pocket's forward
 bias keeps it off.
+
+The comparison drivers
+----------------------
+
+bsconv_4 is the letter's conventional bootstrapped driver, Fig. 1(a). It has
+bsdrv_4's twelve devices at bsdrv_4's sizes in the same two pockets, with the
+gates of the clamps MN4 and MP4 on INB instead of PP and NN. When A rises and
+INB falls, P goes below VSS, and MN4's gate on INB, now at VSS, lies above
+its source on P. MN4 conducts and pulls P back towards VSS, so the boost
+decays during a hold, and on A's fall INB turns MN4 on only as it pushes P up
+through C_P. These are the droop and the forward bias that the comparison
+shows (design review, finding D1).
+
+bsee_4 is the letter's enhanced driver, Fig. 1(b). The copy of the letter at
+hand holds its text but not its figures, so the circuit was rebuilt from the
+description of its four extra devices in Section 2. MN4's gate is on P1 and
+MP4's on N1. With A low, MP6 holds P1 at VDD, so MN4 clamps P to VSS, and MP5
+joins N1 to N. With A high, MN5 joins P1 to P, so MN4's gate follows its
+source below VSS and MN4 stays off, and MN6 holds N1 at VSS, so MP4 clamps N
+to VDD. bsee_4 keeps bsdrv_4's output stage, inverter and boost capacitors.
+It counts 16 devices and bsconv_4 counts 12, the locked rows
+``bsee_4_devices`` and ``bsconv_4_devices``.
+
+======  ============  ======  ======  =========  =========================================
+Device  Kind          W (um)  L (um)  Well       In bsee_4
+======  ============  ======  ======  =========  =========================================
+MN4     sg13_hv_nmos  2.0     0.6     P pocket   P to VSS, gate on P1 (INB in bsconv_4)
+MP4     sg13_hv_pmos  2.0     0.5     N pocket   N to VDD, gate on N1 (INB in bsconv_4)
+MN5     sg13_hv_nmos  0.3     0.6     P pocket   P1 to P, gate on A
+MP5     sg13_hv_pmos  0.3     0.5     N pocket   N1 to N, gate on A
+MP6     sg13_hv_pmos  0.3     0.5     row NWell  VDD to P1, gate on A
+MN6     sg13_hv_nmos  0.3     0.6     substrate  N1 to VSS, gate on A
+======  ============  ======  ======  =========  =========================================
+
+MP6 and MN6 have their boosted terminal on a diffusion whose junction stays
+reverse biased in the ordinary wells, so they sit in the row's bands. The
+choice of the four extra widths is under "Sizing of the comparison drivers".
+
+buf_16 is the row's strong buffer and the die's second plain-buffer point
+beside buf_4. Its output stage is four times buf_4's, 15.96 um of NMOS and
+35.16 um of PMOS in 12 fingers each, and its first stage is buf_4's output
+stage, 3.99 um and 8.79 um in 3 fingers, which gives 6.79 um2 of gate on A.
+It is drawn with the rest of the hv33 core.
+
+The three cells are in ``signoff/boot15.toml`` with ``layout = ""``. signoff
+simulates their schematics, and since the driver and start-up benches hold
+them, it judges every row of those two benches, bsdrv_4's too, as an item
+``ROW/schematic`` on the bench's netlists, where bsdrv_4 is still its own
+netlist. The item ``ROW`` stays open until the cells are drawn, and
+``signoff/pending`` lists each with its reason. The drawn checks and the
+timing views of the three cells stand in ``signoff/pending`` as well.
 
 Layout
 ------
@@ -330,17 +384,22 @@ optimistic on the wire's share.
 Driver bench
 ------------
 
-``benches/drivers.sp`` drives each driver into its own copy of rcload from
-one input. The input has 0.1 ns edges and runs four cycles at 10 MHz, then
-rises for a 2 us hold high and falls for a 2 us hold low. ``python3 -m
+``benches/drivers.sp`` drives bsdrv_4, bsconv_4, bsee_4, buf_4 and buf_16,
+each into its own copy of rcload, from one input. The input has 0.1 ns edges
+and runs four cycles at 10 MHz, then rises for a 2 us hold high and falls for
+a 2 us hold low. Each bootstrapped driver has a copy on a second input, which
+starts high and falls once, for the first fall from the DC state. ``python3 -m
 pokick.drivers`` is the bench's post script. It finds the edges from A and
-prints these figures for each driver.
+prints these figures for each driver. The plain buffers print the delays,
+power, energy and PDP only.
 
 ==================================  ==================================================================
 Figure                              Definition
 ==================================  ==================================================================
 ``CELL_rise_ns``, ``CELL_fall_ns``  A to Y at 50%, on the last periodic edges, each after an opposite
                                     edge, with Y settled within 1% of its rail before the edge
+``CELL_cap_rise_ns``,               A to rcload's capacitor at 50%, on the same edges
+``CELL_cap_fall_ns``
 ``CELL_power_uw``                   supply power averaged over the last two periodic cycles
 ``CELL_energy_pj``                  supply energy per cycle
 ``CELL_pdp_fj``                     power times the larger delay, as Fig. 3(e) forms it
@@ -348,6 +407,10 @@ Figure                              Definition
 ``CELL_boost_pos_mv``               NN minus VDD, 200 ns after the hold's falling edge
 ``CELL_droop_mv_per_us``            the worst fall of P, PP, N or NN towards its rail, from 200 ns
                                     after the hold's edge to the end of the hold
+``CELL_held_p_mv``,                 P below VSS where the hold high ends, and N above VDD where the
+``CELL_held_n_mv``                  hold low ends
+``bsdrv_4_held_p_ratio``,           bsdrv_4's held level over bsconv_4's, on each side
+``bsdrv_4_held_n_ratio``
 ``CELL_forward_bias_v``             the worst forward bias of either pocket's junctions over the run,
                                     in the copy on A and in the copy on the second input
 ``CELL_nn_peak_v``                  the highest voltage of N or NN above VSS
@@ -356,9 +419,26 @@ Figure                              Definition
                                     N
 ==================================  ==================================================================
 
-The bench adds no junction element, because the own netlist's CJP and CJN
-already stand for the pocket junctions, and a second element on the same node
-would count each junction twice (design review, finding K2).
+The bench adds no junction element to bsdrv_4, because the own netlist's CJP
+and CJN already stand for the pocket junctions, and a second element on the
+same node would count each junction twice (design review, finding K2).
+bsconv_4 and bsee_4 are schematics, which carry no junction, so the bench adds
+the kit's isolbox at P and ddnwpsub at N to each of their instances, at
+bsdrv_4's drawn pocket sizes of 14.29 um by 6.66 um and 15.25 um by 3.46 um.
+The three drivers share those pockets. The elements go once the two cells are
+drawn and their own netlists carry CJP and CJN.
+
+rcload's capacitor lies behind the serpentine's resistance, so no port of the
+cell reaches it. The post script therefore runs a second simulation of the
+run's own rcload netlist, driven by Y's recorded waveform over the last
+periodic cycle, and reads the capacitor's plate there. The load is linear, so
+this gives the plate's voltage exactly. ``tests/test_driver_bench.py`` holds
+it within 1% of ngspice's own measure of the plate in the whole bench run, and
+``tests/test_drivers.py`` holds it to a hand calculation of a ramp into
+1 kOhm and 1 pF.
+
+A droop below 0.01 mV/us, or a negative one, is no lost prefix, so the bench's
+``as_printed`` lists the three droop figures.
 
 The boost is read once the edge is over. If Y lies more than 1% of VDD off
 its rail at any time in the 50 ns before the read, or the boosted node moves
@@ -387,6 +467,19 @@ in C_par.
   forced together, so that MN3 or MP3 carries no current. C_pre is PP's (or
   NN's) charge from its precharge level to the boosted level, and C_par adds
   P's (or N's) charge over its own swing.
+* bsee_4's P1 (or N1) starts at the opposite rail and joins P (or N) through
+  MN5 (or MP5) when A switches, so it is forced with PP (or NN) and its charge
+  counts in C_pre (design review, finding D3). In the schematic run of
+  ``tests/test_charge_sharing.py`` at tt, bsee_4's C_pre on the P side is
+  24.6 fF with P1 and 21.8 fF without it.
+* bsconv_4's clamps are gated by INB and conduct while INB swings, which is the
+  leak that the comparison shows. Its formulas are therefore held on a second
+  simulation of the cell without MN4 and MP4, one copy rising and one falling
+  from the DC state, each held at its precharge levels by ``.ic`` while the
+  operating point is found, because nothing else holds the pockets then. Those
+  figures print as ``bsconv_4_unclamped_SIDE_step_ratio`` and
+  ``_level_ratio``, and its rows judge them. Its own ratios print as usual
+  and give the leak's loss.
 
 The step of P across INB's swing, from 95% to 5% of it, is compared with INB's
 step times C_b / (C_b + C_par). The level beyond the rail, 200 ns after the
@@ -396,50 +489,87 @@ the end of the boost, the capacitances are never taken as Cox W L. Over the
 whole swing C_P gives 108 fF at tt on the schematic, 0.90 of its Cox W L of
 120 fF, which ``tests/test_charge_sharing.py`` holds between 0.6 and 1.0.
 
+Baselines at equal area and equal input
+---------------------------------------
+
+buf_4 shares the drivers' output stage, so it is not the baseline that
+decides whether a bootstrapped driver is worth its area (design review,
+finding Q1). No single cell matches every driver's area and input gate either
+(finding D5). ``make baselines`` runs ``python3 -m pokick.baselines``, which
+sizes two plain two-stage buffers for each bootstrapped driver and runs them
+in a second simulation, labelled as such in every table. The area-matched
+buffer has whole fingers of buf_4's 1.33 um NMOS and 2.93 um PMOS, as many as
+bring its estimated area nearest the driver's, one in four of them in the
+first stage as in buf_4. The input-matched buffer's first stage has the
+driver's gate area on A, and its output stage three times that width, as in
+buf_4. Each runs on its schematic into ``build/extracted/rcload.spice`` with
+the driver bench's input at tt and ss, and the driver bench's post script
+measures it. The run takes 3 s.
+
+Areas come from the LEF views where a cell is drawn. A plain buffer that is
+not drawn, buf_16 among them, is estimated from its finger columns as
+``layout/row.rb`` draws them, a rule that gives inv_1 and buf_4 their drawn
+site counts. bsconv_4 has bsdrv_4's devices and pockets, so its estimate is
+bsdrv_4's drawn area, and bsee_4 adds a finger column for each of its four
+extra devices. The gate area on A is read from each schematic. The driver
+table gives every area with the rule that made it.
+
 Results
 -------
 
 The tables come from one whole ``signoff run signoff/boot15.toml``, with
-bsdrv_4, buf_4 and rcload simulated from their extracted layouts, and from
-``signoff sim signoff/boot15.toml drivers --schematic`` for the schematic's
-boost. ``make driver-tables`` wrote them. The input capacitance is that of the
-boot15 Liberty. The kit's sg13g2_buf_16 is a thin-oxide cell, read from the
-kit's 1.5 V and 1.35 V Liberty at 1 pF and a 0.1 ns input slew. It and the
-letter's figures are context only and never a pass mark.
+bsdrv_4, buf_4 and rcload simulated from their extracted layouts and
+bsconv_4, bsee_4 and buf_16 from their schematics, from ``make baselines``,
+and from ``signoff sim signoff/boot15.toml drivers --schematic`` for bsdrv_4's
+schematic boost. ``make driver-tables`` wrote them. The input capacitance is
+that of the boot15 Liberty, where a cell has one. The kit's sg13g2_buf_16 is a
+thin-oxide cell, read from the kit's 1.5 V and 1.35 V Liberty at 1 pF and a
+0.1 ns input slew. It and the letter's figures are context only and never a
+pass mark.
 
 .. include:: driver_figures.rst
 
-The first answer
-----------------
+The plots show P below VSS over the 2 us hold with A high and N above VDD
+over the hold with A low, for the three drivers at tt and at ss. The bench's
+post script draws them from the same run, and ``make driver-tables`` copies
+them here.
 
-Into the same rcload at 1.5 V, bsdrv_4 switches about twice as fast as buf_4,
-whose output stage it shares. At tt it rises 2.3 times and falls 1.8 times
-faster, and at ss both edges are about 2.1 times faster. After a long hold the
-held boosted node has decayed, and bsdrv_4's first edge from the DC state is
-9 to 18% slower than these settled ones at tt and ss. It then rises 2.0 times
-and falls 1.6 times faster than buf_4 at tt, and 1.8 times on both edges at ss,
-in the table of first and settled edges under Results. It spends 14 to 16%
-more energy a cycle, so its power-delay product is about half of buf_4's at
-both corners. The gain is the boosted gate drive of MP1 and MN1, and it holds.
-The boosted node droops at most 0.20 mV/us on the own netlist and, in
-``python3 -m pokick.own_netlist compare``, 1.61 mV/us with the kit's junction
-elements (ss), the peaks stay at least 0.46 V under
-the 3.3 V rating at every corner, and the pockets' junctions are forward
-biased by at most 0.325 V (ff).
+.. image:: drivers_hold_tt.svg
+   :alt: P and N of the three bootstrapped drivers over the hold at tt
 
-The price is area and input load. bsdrv_4 takes 9.0 times buf_4's area and
-4.5 times its input capacitance, and the pocket junctions that the area pays
-for also take about a quarter of the P side's boost and an eighth of the N
-side's. buf_4 is therefore not the baseline
-that decides whether the driver is worth its place (design review, finding
-Q1). The specification's schematic runs into an ideal 1 kOhm and 1 pF
-(architecture, The baseline at equal area) put a plain buffer with four times
-buf_4's output stage at 0.69 ns and 0.79 ns, faster than bsdrv_4, in about a
-third of its area. So far the answer is that at 1.5 V bsdrv_4 beats a buffer
-of the same output stage and loses to a plain buffer of the same area. The
-equal-area and equal-input buffers, run on the same bench, settle it, and
-the die's buf_4 and buf_16 rings give the two measured points of the plain
-buffer's curve.
+.. image:: drivers_hold_ss.svg
+   :alt: P and N of the three bootstrapped drivers over the hold at ss
+
+The answer
+----------
+
+At the boot15 supplies no bootstrapped driver is worth its area against a
+plain buffer. At tt, 1.5 V, bsdrv_4 switches rcload in 1.30 ns rising and
+1.23 ns falling at Y, and reaches the capacitor in 2.44 ns and 2.34 ns. A
+plain buffer of its area, 326.6 um2, gets there in 0.38 ns and 0.49 ns at Y
+and 1.23 ns and 1.32 ns at the capacitor, about twice as fast, for 16% more
+energy a cycle. A plain buffer with bsdrv_4's 5.4 um2 of gate on A takes
+0.98 ns and 0.80 ns at Y and 2.13 ns and 1.93 ns at the capacitor, still
+faster, in 28% of the area and with 9% less energy. At ss, 1.35 V, the
+input-matched buffer still reaches the capacitor in 3.58 ns and 3.49 ns
+against bsdrv_4's 4.11 ns and 3.89 ns. bsdrv_4 beats only buf_4,
+the buffer with its own output stage, by 2.3 times on the rise at tt. buf_16,
+at an estimated 119.8 um2, reaches the capacitor in 1.72 ns at tt, ahead of
+every bootstrapped driver. Whether the drivers overtake the plain buffer at
+a lower supply is for the reduced-supply sweep of the next release to show. On silicon, the buf_4 and buf_16 rings give
+the two measured points of the plain buffer's curve.
+
+Among the three drivers Fig. 2 holds its boost and Fig. 1(a) does not. Over
+the 2 us hold bsdrv_4 droops at most 0.20 mV/us and bsconv_4 at least
+40 mV/us, at every corner, and at the end of the hold bsdrv_4's P lies 1.70
+to 1.85 times deeper and its N 2.28 to 3.00 times higher than bsconv_4's at tt
+and ss. bsconv_4 is also 18% slower on the rise at tt, misses the P side's k,
+and forward biases its pockets by up to 0.86 V. bsee_4, rebuilt from the
+letter's text, holds its boost as bsdrv_4 does, droops at most 1.66 mV/us,
+and is 10% faster than bsdrv_4 at tt. Part of that lead is the schematic,
+which lacks the wiring capacitance that bsdrv_4's extraction carries, so the
+comparison of the two is settled only once bsee_4 is drawn. It costs four
+more devices and about 6.7% more area.
 
 The kit's thin-oxide sg13g2_buf_16 moves the same load in about 0.2 ns at
 tt in 45 um2, because its gates are short and its oxide thin. It shows what
@@ -448,8 +578,8 @@ letter's Fig. 3(e) was measured at 0.4 V into 2.5 pF and cannot be set beside
 these figures beyond its device counts and the order of the three drivers.
 
 The schematic carries no pocket junction, and the own netlist carries them as
-CJP and CJN. At ss the P side's k is 0.738 on the schematic and 0.565 on the
-own netlist, and the N side's 0.745 and 0.658.
+CJP and CJN. At ss the P side's k is 0.737 on the schematic and 0.565 on the
+own netlist, and the N side's 0.744 and 0.659.
 
 Timing views
 ------------

@@ -16,13 +16,13 @@ The thick-oxide devices are rated at a gate-source voltage of at most 3.3 V at 2
 
 | corner | VDD (V) | temperature (C) | N, NN peak (V) | margin (V) | VDD - P, PP (V) | margin (V) |
 |---|---|---|---|---|---|---|
-| tt | 1.5 | -40 | 2.581 | 0.719 | 2.442 | 0.858 |
-| tt | 1.5 | 25 | 2.586 | 0.714 | 2.443 | 0.857 |
-| tt | 1.5 | 125 | 2.592 | 0.708 | 2.443 | 0.857 |
-| ss | 1.35 | -40 | 2.333 | 0.967 | 2.199 | 1.101 |
-| ss | 1.35 | 125 | 2.349 | 0.951 | 2.202 | 1.098 |
-| ff | 1.65 | -40 | 2.818 | 0.482 | 2.667 | 0.633 |
-| ff | 1.65 | 125 | 2.833 | 0.467 | 2.675 | 0.625 |
+| tt | 1.5 | -40 | 2.581 | 0.719 | 2.443 | 0.857 |
+| tt | 1.5 | 25 | 2.588 | 0.712 | 2.444 | 0.856 |
+| tt | 1.5 | 125 | 2.593 | 0.707 | 2.443 | 0.857 |
+| ss | 1.35 | -40 | 2.336 | 0.964 | 2.200 | 1.100 |
+| ss | 1.35 | 125 | 2.351 | 0.949 | 2.202 | 1.098 |
+| ff | 1.65 | -40 | 2.823 | 0.477 | 2.670 | 0.630 |
+| ff | 1.65 | 125 | 2.837 | 0.463 | 2.677 | 0.623 |
 
 The stated supply ends at 1.65 V, half the rating, which holds for any boost. On the extracted netlist a peak first reaches 3.3 V at a supply of 1.929 V, on the high side at ff and 125 C, from `make peak-supply`.
 
@@ -30,8 +30,8 @@ The stated supply ends at 1.65 V, half the rating, which holds for any boost. On
 
 | corner | rise (ns) | first rise (ns) | fall (ns) | first fall (ns) | power at 10 MHz (uW) | energy per cycle (pJ) | boost below VSS (mV) | boost above VDD (mV) | droop (mV/us) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.3 | 1.53 | 1.24 | 1.35 | 28.5 | 2.85 | 721 | 921 | -0.00365 |
-| ss | 2.89 | 3.38 | 2.67 | 3.02 | 24.6 | 2.46 | 624 | 813 | 0.203 |
+| tt | 1.3 | 1.53 | 1.23 | 1.35 | 28.4 | 2.84 | 721 | 921 | 0.000987 |
+| ss | 2.9 | 3.39 | 2.67 | 3.02 | 24.6 | 2.46 | 624 | 813 | 0.203 |
 
 Figures from `signoff run signoff/boot15.toml`, on the same netlist as Liberty. A rise or fall follows an opposite edge 50 ns before, and a first rise or fall leaves the DC state, as after a long hold.
 
