@@ -27,3 +27,21 @@ The row still misses at all three corners, and by the most at ss and -40 C. The 
 - The droop row still holds, with 46.4 mV/us at tt and 67.1 mV/us at ss (limit at least 10 mV/us). The peaks stay under 2.4 V.
 
 Not kept, because the row misses at every corner and the slower inverter breaks the comparison that bsconv_4 exists for.
+
+## Values of the start-up rows
+The start-up bench ran on the same change of the schematic, with `taskset -c 4-7 signoff sim signoff/boot15.toml start_up`. The bench kept its isolbox and ddnwpsub elements on bsconv_4 at bsdrv_4's drawn pocket sizes, and the schematic went back to its committed sizes after the run. Each row is judged at tt, ss and ff, each at -40 C, 25 C and 125 C, against a limit of 0.4 V. The table gives each row's worst value over these nine points, where it lies and how many of the points miss, beside the worst value and the misses of the kept sizes.
+
+| row | worst | where | points over 0.4 V | kept sizes | points over 0.4 V, kept |
+|---|---|---|---|---|---|
+| `bsconv_4_start_low_p_forward_ramp` | 0.599 V | ss, -40 C, P above VSS at 0.563 us | 7 | 0.590 V (ss, -40 C) | 6 |
+| `bsconv_4_start_low_n_forward_ramp` | 0.636 V | ff, -40 C, VDD above N at 0.989 us | 9 | 0.634 V (ff, -40 C) | 9 |
+| `bsconv_4_start_low_n_forward_after` | 0.642 V | ff, -40 C, VDD above N at 1 us | 9 | 0.641 V (ff, -40 C) | 9 |
+| `bsconv_4_start_high_p_forward_ramp` | 0.816 V | ff, -40 C, P above VSS at 0.989 us | 9 | 0.816 V (ff, -40 C) | 9 |
+| `bsconv_4_start_high_p_forward_after` | 0.817 V | ff, -40 C, P above VSS at 1 us | 9 | 0.817 V (ff, -40 C) | 9 |
+| `bsconv_4_start_high_n_forward_ramp` | 0.527 V | ss, -40 C, VDD above N at 0.591 us | 5 | 0.523 V (ss, -40 C) | 5 |
+| `bsconv_4_start_high_p_forward_edge` | 0.856 V | tt, -40 C, P above VSS at 3.003 us | 9 | 0.908 V (ff, -40 C) | 9 |
+| `bsconv_4_start_high_p_level` | 0.697 V | tt, -40 C, P at 3 us, where A falls | 6 | 0.697 V (tt, -40 C) | 6 |
+
+The supply ramps over 1 us, far longer than INB's delay with either inverter, so the rows of the ramp and the hold move by 11 mV at most. Only the edge after A's fall comes down, by 42 mV to 84 mV, because the slower INB gives MN4 time to hold P while INB couples it up. `bsconv_4_start_low_p_forward_ramp` now also misses at ss and 125 C, with 0.402 V. The other start-up rows of bsconv_4 stay met at every point, and the nearest to its limit is `bsconv_4_start_high_n_forward_edge` with 0.162 V at ff and 125 C.
+
+On start-up the attempt meets none of the eight rows that the kept sizes miss.

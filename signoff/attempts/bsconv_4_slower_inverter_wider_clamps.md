@@ -27,3 +27,21 @@ The settled edges hold under 0.09 V, but the row still misses at tt and ff, and 
 - The droop row holds at tt and ss, with 20.3 mV/us and 53.0 mV/us (limit at least 10 mV/us), but falls to 9.87 mV/us at ff and 1.13 mV/us at ss and -40 C, where Fig. 1(a) no longer shows its leak. The peaks stay under 2.3 V.
 
 Not kept, because the row still misses at tt and ff, and the sizes break k and the fair comparison with bsdrv_4.
+
+## Values of the start-up rows
+The start-up bench ran on the same change of the schematic, with `taskset -c 4-7 signoff sim signoff/boot15.toml start_up`. Its isolbox element on bsconv_4 was lengthened to 17.23 um and its ddnwpsub element to 17.89 um, and the schematic and the bench went back to their committed sizes after the run. Each row is judged at tt, ss and ff, each at -40 C, 25 C and 125 C, against a limit of 0.4 V. The table gives each row's worst value over these nine points, where it lies and how many of the points miss, beside the worst value and the misses of the kept sizes.
+
+| row | worst | where | points over 0.4 V | kept sizes | points over 0.4 V, kept |
+|---|---|---|---|---|---|
+| `bsconv_4_start_low_p_forward_ramp` | 0.572 V | ss, -40 C, P above VSS at 0.551 us | 6 | 0.590 V (ss, -40 C) | 6 |
+| `bsconv_4_start_low_n_forward_ramp` | 0.608 V | ff, -40 C, VDD above N at 0.989 us | 6 | 0.634 V (ff, -40 C) | 9 |
+| `bsconv_4_start_low_n_forward_after` | 0.614 V | ff, -40 C, VDD above N at 1 us | 6 | 0.641 V (ff, -40 C) | 9 |
+| `bsconv_4_start_high_p_forward_ramp` | 0.788 V | ff, -40 C, P above VSS at 0.989 us | 9 | 0.816 V (ff, -40 C) | 9 |
+| `bsconv_4_start_high_p_forward_after` | 0.791 V | ff, -40 C, P above VSS at 1 us | 9 | 0.817 V (ff, -40 C) | 9 |
+| `bsconv_4_start_high_n_forward_ramp` | 0.492 V | ss, -40 C, VDD above N at 0.583 us | 4 | 0.523 V (ss, -40 C) | 5 |
+| `bsconv_4_start_high_p_forward_edge` | 0.798 V | ss, -40 C, P above VSS at 3.007 us | 9 | 0.908 V (ff, -40 C) | 9 |
+| `bsconv_4_start_high_p_level` | 0.653 V | tt, -40 C, P at 3 us, where A falls | 6 | 0.697 V (tt, -40 C) | 6 |
+
+Beside attempt B, the slower inverter moves the rows of the ramp and the hold by 21 mV at most, except the two N rows with A low, which come down by up to 38 mV more and now also hold at ss and 125 C. The edge after A's fall comes down the most of the three attempts, by 98 mV to 183 mV from the kept sizes, and even its lowest point, 0.410 V at ff and 125 C, misses. The other start-up rows of bsconv_4 stay met at every point, and `bsconv_4_start_high_n_forward_edge` falls to 0.082 V at most.
+
+On start-up the attempt meets none of the eight rows that the kept sizes miss.

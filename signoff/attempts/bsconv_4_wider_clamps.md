@@ -27,3 +27,21 @@ The row holds at ss and misses at tt and ff, and by the most at ss and -40 C. At
 - The droop row still holds, with 45.7 mV/us at tt and 67.7 mV/us at ss (limit at least 10 mV/us). The peaks stay under 2.3 V.
 
 Not kept, because the row misses at tt and ff, and bsconv_4 keeps bsdrv_4's sizes so that the comparison stays fair.
+
+## Values of the start-up rows
+The start-up bench ran on the same change of the schematic, with `taskset -c 4-7 signoff sim signoff/boot15.toml start_up`. Its isolbox element on bsconv_4 was lengthened to 17.23 um and its ddnwpsub element to 17.89 um, and the schematic and the bench went back to their committed sizes after the run. Each row is judged at tt, ss and ff, each at -40 C, 25 C and 125 C, against a limit of 0.4 V. The table gives each row's worst value over these nine points, where it lies and how many of the points miss, beside the worst value and the misses of the kept sizes.
+
+| row | worst | where | points over 0.4 V | kept sizes | points over 0.4 V, kept |
+|---|---|---|---|---|---|
+| `bsconv_4_start_low_p_forward_ramp` | 0.567 V | ss, -40 C, P above VSS at 0.533 us | 6 | 0.590 V (ss, -40 C) | 6 |
+| `bsconv_4_start_low_n_forward_ramp` | 0.609 V | ff, -40 C, VDD above N at 0.989 us | 7 | 0.634 V (ff, -40 C) | 9 |
+| `bsconv_4_start_low_n_forward_after` | 0.615 V | ff, -40 C, VDD above N at 1 us | 7 | 0.641 V (ff, -40 C) | 9 |
+| `bsconv_4_start_high_p_forward_ramp` | 0.789 V | ff, -40 C, P above VSS at 0.989 us | 9 | 0.816 V (ff, -40 C) | 9 |
+| `bsconv_4_start_high_p_forward_after` | 0.791 V | ff, -40 C, P above VSS at 1 us | 9 | 0.817 V (ff, -40 C) | 9 |
+| `bsconv_4_start_high_n_forward_ramp` | 0.490 V | ss, -40 C, VDD above N at 0.547 us | 4 | 0.523 V (ss, -40 C) | 5 |
+| `bsconv_4_start_high_p_forward_edge` | 0.821 V | ss, -40 C, P above VSS at 3.002 us | 9 | 0.908 V (ff, -40 C) | 9 |
+| `bsconv_4_start_high_p_level` | 0.654 V | tt, -40 C, P at 3 us, where A falls | 6 | 0.697 V (tt, -40 C) | 6 |
+
+The wider clamps lower every row, by 7 mV to 69 mV over the ramp and the hold and by 70 mV to 145 mV on the edge after A's fall. The two N rows with A low now hold at tt and ff at 125 C, and `bsconv_4_start_high_n_forward_ramp` also at tt and 25 C. With A high, P still leaves the ramp 0.48 V to 0.79 V forward, because MN4 is off while INB is low, and at -40 C it is still 0.65 V above VSS when the hold ends. The other start-up rows of bsconv_4 stay met at every point, and `bsconv_4_start_high_n_forward_edge` falls to 0.081 V at most.
+
+On start-up the attempt meets none of the eight rows that the kept sizes miss.
