@@ -56,14 +56,14 @@ def test_plain_buffer_rule_gives_the_drawn_row_cells(cell, sites):
 
 # buf_16 has 3 + 12 fingers: 0.88 + 15 x 0.98 = 15.58 um, 32.5 sites, 33. bsee_4 is bsdrv_4's 43.20 um with
 # 0.98 um for MN5, 0.88 um for MP5 and 0.98 um for MP6 over MN6, 46.04 um, 95.9 sites, 96. The gates on A are
-# 0.6 + 1.0 + 1.0 + 1.2 + 0.6 + 1.0 = 5.4 um2 in bsdrv_4, with MN5 1.2, MP6 1.0, MP5 1.0 and MN6 0.6 more in
-# bsee_4, and 3.99 x 0.6 + 8.79 x 0.5 in buf_16.
+# 0.6 + 1.0 + 1.0 + 1.2 + 0.6 + 1.0 = 5.4 um2 in bsdrv_4, with MN5 0.18, MP6 0.15, MP5 0.15 and MN6 0.18 more
+# in bsee_4, and 3.99 x 0.6 + 8.79 x 0.5 in buf_16.
 @pytest.mark.parametrize("cell, sites, gate, source", [
     ("buf_4", 10, 1.33 * 0.6 + 2.93 * 0.5, "drawn"),
     ("buf_16", 33, 3.99 * 0.6 + 8.79 * 0.5, "plain-buffer rule"),
     ("bsdrv_4", 90, 5.4, "drawn"),
     ("bsconv_4", 90, 5.4, "bsdrv_4's drawn area"),
-    ("bsee_4", 96, 9.2, "bsdrv_4's drawn 90 sites plus"),
+    ("bsee_4", 96, 6.06, "bsdrv_4's drawn 90 sites plus"),
 ])
 def test_cell_areas_against_hand(areas, cell, sites, gate, source):
     area, gate_area = areas[cell]
@@ -91,15 +91,15 @@ def test_undrawn_cells_come_from_the_configuration():
 # bsdrv_4's 90 sites take 43 fingers (0.88 + 43 x 0.98 = 43.02 um, 89.6 sites), 11 of them in the first
 # stage. Its 5.4 um2 on A give 5.4 / (0.6 + 2.203 x 0.5) = 3.174 um of NMOS, three 1.06 um fingers with
 # 2.335 um PMOS ones, 5.41 um2; the output stage's 9.54 um makes eight 1.195 um fingers with 2.635 um
-# PMOS ones. bsee_4's 96 sites take 46 fingers, 12 first. Its 9.2 um2 give 5.407 um, five 1.08 um
-# fingers with 2.38 um PMOS ones, 9.19 um2, and 16.2 um of output in thirteen 1.245 um and 2.745 um fingers.
+# PMOS ones. bsee_4's 96 sites take 46 fingers, 12 first. Its 6.06 um2 give 3.562 um, three 1.185 um
+# fingers with 2.61 um PMOS ones, 6.048 um2, and 10.665 um of output in nine 1.185 um and 2.61 um fingers.
 @pytest.mark.parametrize("label, first, output, sites, gate", [
     ("area_bsdrv_4", (11, 1330, 2930), (32, 1330, 2930), 90, 11 * 2.263),
     ("area_bsconv_4", (11, 1330, 2930), (32, 1330, 2930), 90, 11 * 2.263),
     ("area_bsee_4", (12, 1330, 2930), (34, 1330, 2930), 96, 12 * 2.263),
     ("input_bsdrv_4", (3, 1060, 2335), (8, 1195, 2635), 25, 3 * (1.06 * 0.6 + 2.335 * 0.5)),
     ("input_bsconv_4", (3, 1060, 2335), (8, 1195, 2635), 25, 3 * (1.06 * 0.6 + 2.335 * 0.5)),
-    ("input_bsee_4", (5, 1080, 2380), (13, 1245, 2745), 39, 5 * (1.08 * 0.6 + 2.38 * 0.5)),
+    ("input_bsee_4", (3, 1185, 2610), (9, 1185, 2610), 27, 3 * (1.185 * 0.6 + 2.61 * 0.5)),
 ])
 def test_sizing_against_hand(sized, label, first, output, sites, gate):
     buffer, area, gate_area = sized[label]
