@@ -13,9 +13,12 @@ The row and its numbers are described in `doc/row.rst`, the cells, their sizes a
 | inv_1 | Y = !A | drawn and characterised in both configurations |
 | buf_4 | Y = A | drawn and characterised in both configurations |
 | bsdrv_4 | Y = A, the letter's Fig. 2 | drawn and characterised at the boot15 corners |
+| bsconv_4 | Y = A, the letter's Fig. 1(a) | schematic, judged by the driver and start-up benches |
+| bsee_4 | Y = A, the letter's Fig. 1(b), rebuilt from its text | schematic, judged by the driver and start-up benches |
+| buf_16 | Y = A, the row's strong buffer | schematic, judged by the driver and start-up benches |
 | rcload | the drivers' shared 1 kOhm, 1 pF load, not a row cell | drawn and checked by its bench |
 
-`signoff run signoff/hv33.toml` passes for the hv33 cells, with the routed hv33 block of 320 inv_1 and buf_4 instances. `signoff run signoff/boot15.toml` judges inv_1, buf_4, tap, the fill cells, bsdrv_4 and rcload at the 1.5 V corners, bsdrv_4's rows on its extracted netlist, and the routed boot15 block of 200 inv_1, buf_4 and bsdrv_4 instances. Both configurations run the project's row deck, `decks/hvrow.drc`. What is not built yet, and what signoff can't judge, stands in `signoff/pending`.
+`signoff run signoff/hv33.toml` passes for the hv33 cells, with the routed hv33 block of 320 inv_1 and buf_4 instances. `signoff run signoff/boot15.toml` judges inv_1, buf_4, tap, the fill cells, bsdrv_4 and rcload at the 1.5 V corners, the rows of the three drivers on bsdrv_4's own netlist and on the schematics of bsconv_4, bsee_4 and buf_16, and the routed boot15 block of 200 inv_1, buf_4 and bsdrv_4 instances. Both configurations run the project's row deck, `decks/hvrow.drc`. What is not built yet, and what signoff can't judge, stands in `signoff/pending`.
 
 ## Setting up
 
@@ -30,7 +33,7 @@ Two commands do the work.
 | `make` | draws every cell into `build/gds/`, writes the LEF views into `build/lef/`, writes bsdrv_4's own netlist into `build/own/`, characterises the extracted cells into `build/lib/`, writes their Verilog models into `build/cells/`, routes the hv33 and boot15 blocks into `build/block/hv33/` and `build/block/boot15/`, runs `signoff run signoff/hv33.toml` and `signoff run signoff/boot15.toml`, and then `make fault-bench` and `make cycle-energy` |
 | `make test` | runs the tests in `tests/`, which read the routed blocks and the last boot15 sign-off run, so it routes the blocks and signs off first where no run has left them |
 
-`make lef`, `make lib` and `make verilog` copy the rebuilt LEF views, Liberty files and Verilog models into `lef/`, `lib/` and `cells/` for committing. Signoff compares the committed views with the ones it has just seen built. `make block` routes both blocks without signing them off, `make block-hv33` and `make block-boot15` route one, and `make block-tables` writes the tables of `doc/block.rst` from their last runs. `make sizing` runs the schematic sizing bench of the unit inverter, `make driver-sizing` the sizing sweep of bsdrv_4, `make driver-tables` writes the driver tables of `doc/drivers.rst` and the draft datasheet of bsdrv_4 from the last boot15 run and a run on the schematic, `make own` writes bsdrv_4's own netlist, signoff's extraction with its pocket junctions as two capacitors, `make fault-bench` extracts bsdrv_4 with Magic, adds the own netlist's two capacitors and runs the driver bench on it at every corner of the N side's boost row, which must hold here and break in the copy of the C_N contact fault, `make cycle-energy` holds bsdrv_4's Liberty energy to the driver bench's, where signoff's own energy item starts from the DC state, `make peak-supply` sweeps the supply of bsdrv_4's extracted netlist to find where each peak reaches 3.3 V and writes the peak figures of `doc/drivers.rst` and the two peak fault patches (86 s on 8 cores, so it is not part of `make`), `make fanout` the fanout-of-4 delay of inv_1 on its extracted and schematic netlists, and `make compare` sets inv_1 and buf_4 beside the kit's cells. CI runs `.ci/run`, which installs `make` and `patch` from Debian, prints `signoff/pending`, runs `make block` and `make` with the time of each, and then `make test`.
+`make lef`, `make lib` and `make verilog` copy the rebuilt LEF views, Liberty files and Verilog models into `lef/`, `lib/` and `cells/` for committing. Signoff compares the committed views with the ones it has just seen built. `make block` routes both blocks without signing them off, `make block-hv33` and `make block-boot15` route one, and `make block-tables` writes the tables of `doc/block.rst` from their last runs. `make sizing` runs the schematic sizing bench of the unit inverter, `make driver-sizing` the sizing sweep of bsdrv_4, bsconv_4 and bsee_4 (about 2 minutes on two cores, so it is not part of `make`), `make baselines` sizes a plain buffer of equal area and one of equal input gate for each bootstrapped driver and runs them into rcload at tt and ss in a second simulation, `make driver-tables` runs `make baselines` and writes the driver tables of `doc/drivers.rst`, its two hold plots and the draft datasheets of bsdrv_4, bsconv_4 and bsee_4 from the last boot15 run and a run on the schematic, `make own` writes bsdrv_4's own netlist, signoff's extraction with its pocket junctions as two capacitors, `make fault-bench` extracts bsdrv_4 with Magic, adds the own netlist's two capacitors and runs the driver bench on it at every corner of the N side's boost row, which must hold here and break in the copy of the C_N contact fault, `make cycle-energy` holds bsdrv_4's Liberty energy to the driver bench's, where signoff's own energy item starts from the DC state, `make peak-supply` sweeps the supply of bsdrv_4's extracted netlist to find where each peak reaches 3.3 V and writes the peak figures of `doc/drivers.rst` and the two peak fault patches (86 s on 8 cores, so it is not part of `make`), `make fanout` the fanout-of-4 delay of inv_1 on its extracted and schematic netlists, and `make compare` sets inv_1 and buf_4 beside the kit's cells. CI runs `.ci/run`, which installs `make` and `patch` from Debian, prints `signoff/pending`, runs `make block` and `make` with the time of each, and then `make test`.
 
 ## Sign-off
 
