@@ -413,6 +413,8 @@ Figure                              Definition
 ``bsdrv_4_held_n_ratio``
 ``CELL_forward_bias_v``             the worst forward bias of either pocket's junctions over the run,
                                     in the copy on A and in the copy on the second input
+``CELL_forward_PHASE_POCKET_v``     the same for one pocket, p or n, in the DC state (dc), on the
+                                    first edges from it (first) and on the settled edges (settled)
 ``CELL_nn_peak_v``                  the highest voltage of N or NN above VSS
 ``CELL_pp_peak_v``                  VDD minus the lowest voltage of P or PP
 ``CELL_p_k``, ``CELL_n_k``          the share of INB's swing, from 95% to 5% of it, that reaches P or

@@ -95,8 +95,8 @@ FIGURES = ["rise_ns", "fall_ns", "boost_neg_mv", "boost_pos_mv", "p_k", "n_k", "
 # DC state, on the first edges from it and on the settled edges, and bsee_4 its charge-sharing ratios.
 EXTRA_FIGURES = {
     "bsdrv_4": [],
-    "bsconv_4": ["first_rise_ns", "first_fall_ns", "dc_p_v", "dc_n_v", "first_p_v", "first_n_v", "settled_p_v",
-                 "settled_n_v"],
+    "bsconv_4": ["first_rise_ns", "first_fall_ns", "forward_dc_p_v", "forward_dc_n_v", "forward_first_p_v",
+                 "forward_first_n_v", "forward_settled_p_v", "forward_settled_n_v"],
     "bsee_4": ["first_rise_ns", "first_fall_ns", "p_step_ratio", "n_step_ratio", "p_level_ratio", "n_level_ratio"],
 }
 
@@ -313,34 +313,6 @@ def schematic_path(cell):
     return ROOT / f"cells/{cell}/{cell}.cdl"
 
 
-# Forward bias by phase
-
-def junctions(run, suffix, start, end):
-    """The worst forward bias of each pocket of one copy from start to end, as the driver bench takes it."""
-    inside = [index for index, moment in enumerate(run.time) if start <= moment <= end]
-    if not inside:
-        raise MeasureError(f"no time point from {start:.4g} s to {end:.4g} s")
-    p, pp, n, nn = (run.signals[f"{node}{suffix}"] for node in ("p", "pp", "n", "nn"))
-    return (max(max(p[index] - drivers.VSS, p[index] - pp[index]) for index in inside),
-            max(max(run.supply - n[index], nn[index] - n[index]) for index in inside))
-
-
-def forward_phases(run):
-    """Each pocket's forward bias in the DC state, on the first edges from it, and on the settled edges."""
-    second_rise = run.edges.rises[1]
-    end = run.time[-1]
-    phases = {
-        "dc": [junctions(run, suffix, 0, 0) for suffix in ("", drivers.HIGH)],
-        "first": [junctions(run, "", 0, second_rise), junctions(run, drivers.HIGH, 0, end)],
-        "settled": [junctions(run, "", second_rise, end)],
-    }
-    figures = {}
-    for phase, found in phases.items():
-        figures[f"{phase}_p_v"] = max(p_pocket for p_pocket, _ in found)
-        figures[f"{phase}_n_v"] = max(n_pocket for _, n_pocket in found)
-    return figures
-
-
 # Runs
 
 def job(arguments):
@@ -356,8 +328,6 @@ def job(arguments):
         (folder / "run.sp").write_text((folder / "deck.sp").read_text())
         run = drivers.read_run(folder / f"drivers_{cell}.txt", CORNERS[corner]["vdd"])
         figures = drivers.measure_run(run)
-        if "dc_p_v" in EXTRA_FIGURES[cell]:
-            figures.update(forward_phases(run))
         return cell, name, corner, temperature, figures, None
     except (SizingError, MeasureError, SpiceError, OSError) as error:
         return cell, name, corner, temperature, None, str(error)

@@ -353,6 +353,32 @@ def forward_bias(run):
     return {"forward_p_v": p_pocket, "forward_n_v": n_pocket, "forward_bias_v": max(p_pocket, n_pocket)}
 
 
+def junctions(run, suffix, start, end):
+    """The worst forward bias of each pocket of one copy from start to end."""
+    inside = [index for index, moment in enumerate(run.time) if start <= moment <= end]
+    if not inside:
+        raise MeasureError(f"no time point from {start:.4g} s to {end:.4g} s")
+    p, pp, n, nn = (run.signals[f"{node}{suffix}"] for node in ("p", "pp", "n", "nn"))
+    return (max(max(p[index] - VSS, p[index] - pp[index]) for index in inside),
+            max(max(run.supply - n[index], nn[index] - n[index]) for index in inside))
+
+
+def forward_phases(run):
+    """Each pocket's forward bias in the DC state, on the first edges from it, and on the settled edges."""
+    second_rise = run.edges.rises[1]
+    end = run.time[-1]
+    phases = {
+        "dc": [junctions(run, suffix, 0, 0) for suffix in ("", HIGH)],
+        "first": [junctions(run, "", 0, second_rise), junctions(run, HIGH, 0, end)],
+        "settled": [junctions(run, "", second_rise, end)],
+    }
+    figures = {}
+    for phase, found in phases.items():
+        figures[f"forward_{phase}_p_v"] = max(p_pocket for p_pocket, _ in found)
+        figures[f"forward_{phase}_n_v"] = max(n_pocket for _, n_pocket in found)
+    return figures
+
+
 def peaks(run):
     highest = max(max(run.signals["n"]), max(run.signals["nn"]))
     lowest = min(min(run.signals["p"]), min(run.signals["pp"]))
@@ -381,7 +407,8 @@ def boost_ratios(run):
 # Measurements of the bootstrapped drivers
 
 # Each takes one driver's run and returns its figures without the cell prefix
-BOOTSTRAPPED_MEASUREMENTS = [start_point, first_edges, boost, droop, held_levels, forward_bias, peaks, boost_ratios]
+BOOTSTRAPPED_MEASUREMENTS = [start_point, first_edges, boost, droop, held_levels, forward_bias, forward_phases, peaks,
+                             boost_ratios]
 
 
 # Second simulation of the bootstrapped drivers

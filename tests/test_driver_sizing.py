@@ -229,35 +229,35 @@ def phase_run(p, n, p_high, n_high):
 @pytest.mark.parametrize("p_main, p_high, dc_p", [(0.30, 0.20, 0.30), (0.20, 0.30, 0.30)])
 def test_dc_state_takes_the_worse_copy(p_main, p_high, dc_p):
     run = phase_run([p_main, 0, 0, 0, 0], [SUPPLY] * 5, [p_high, 0, 0, 0, 0], [SUPPLY] * 5)
-    figures = driver_sizing.forward_phases(run)
+    figures = drivers.forward_phases(run)
     print(figures)
-    assert figures["dc_p_v"] == pytest.approx(dc_p)
-    assert figures["settled_p_v"] == pytest.approx(0.0)
+    assert figures["forward_dc_p_v"] == pytest.approx(dc_p)
+    assert figures["forward_settled_p_v"] == pytest.approx(0.0)
 
 
 @pytest.mark.parametrize("n_main, n_high, first_n", [(0.55, 0.45, 0.55), (0.45, 0.55, 0.55)])
 def test_first_edges_take_the_worse_copy(n_main, n_high, first_n):
     run = phase_run([0] * 5, [SUPPLY, SUPPLY - n_main, SUPPLY, SUPPLY, SUPPLY],
                     [0] * 5, [SUPPLY, SUPPLY, SUPPLY - n_high, SUPPLY, SUPPLY])
-    figures = driver_sizing.forward_phases(run)
+    figures = drivers.forward_phases(run)
     print(figures)
-    assert figures["first_n_v"] == pytest.approx(first_n)
-    assert figures["dc_n_v"] == pytest.approx(0.0)
-    assert figures["settled_n_v"] == pytest.approx(0.0)
+    assert figures["forward_first_n_v"] == pytest.approx(first_n)
+    assert figures["forward_dc_n_v"] == pytest.approx(0.0)
+    assert figures["forward_settled_n_v"] == pytest.approx(0.0)
 
 
 def test_settled_edges_only_on_the_copy_on_a():
     run = phase_run([0, 0, 0, 0.12, 0], [SUPPLY] * 5, [0, 0, 0, 0.33, 0], [SUPPLY] * 5)
-    figures = driver_sizing.forward_phases(run)
+    figures = drivers.forward_phases(run)
     print(figures)
-    assert figures["settled_p_v"] == pytest.approx(0.12)
-    assert figures["first_p_v"] == pytest.approx(0.33)
+    assert figures["forward_settled_p_v"] == pytest.approx(0.12)
+    assert figures["forward_first_p_v"] == pytest.approx(0.33)
 
 
 def test_phase_without_time_points():
     run = phase_run([0] * 5, [SUPPLY] * 5, [0] * 5, [SUPPLY] * 5)
     with pytest.raises(MeasureError, match="no time point"):
-        driver_sizing.junctions(run, "", 400 * NS, 500 * NS)
+        drivers.junctions(run, "", 400 * NS, 500 * NS)
 
 
 # Precharge levels and joined nets of the second simulation
