@@ -681,27 +681,50 @@ and 60 ns after a rise within the arcs item's 5%.
 Limits and their rows
 ---------------------
 
-The rows of ``signoff/boot15.toml`` hold bsdrv_4's droop to 5 mV/us at tt and
-ss, each pocket's forward bias to 0.4 V, k to at least 0.5 on each side, and
-each charge-sharing ratio to 0.8 to 1.25. The locked rows hold the peaks to
-3.3 V at every corner and at -40 C and 125 C, and the device count to 12. In
-``signoff run signoff/boot15.toml`` every one of these rows holds on the
-extracted netlist. The start-up rows follow in their own section.
+The rows of ``signoff/boot15.toml`` hold bsdrv_4's and bsee_4's droop to
+5 mV/us and bsconv_4's to at least 10 mV/us at tt and ss, each pocket's
+forward bias to 0.4 V, k to at least 0.5 on each side, and each
+charge-sharing ratio to 0.8 to 1.25. bsconv_4's ratios are those of the
+second simulation without its clamps. The locked rows hold the peaks to 3.3 V
+at every corner and at -40 C and 125 C, and the device counts to 12, 12 and
+16. The table gives each row's worst value in ``signoff run
+signoff/boot15.toml``, from its ``ROW/schematic`` item, with bsdrv_4 on its own
+netlist and bsconv_4 and bsee_4 on their schematics. The start-up rows follow
+in their own section.
 
-=========================  ========================  =============
-Row                        Worst value               Limit
-=========================  ========================  =============
-``bsdrv_4_droop``          0.20 mV/us at ss          5 mV/us
-``bsdrv_4_forward_bias``   0.325 V at ff             0.4 V
-``bsdrv_4_p_boost_ratio``  0.565 at ss               0.5
-``bsdrv_4_n_boost_ratio``  0.658 at ss               0.5
-charge-sharing ratios      0.939 to 1.005            0.8 to 1.25
-``bsdrv_4_nn_peak``        2.833 V at ff and 125 C   3.3 V
-``bsdrv_4_pp_peak``        2.675 V at ff and 125 C   3.3 V
-=========================  ========================  =============
+================================  =========================  ===========  ====================================
+Row                               Worst value                Limit        State
+================================  =========================  ===========  ====================================
+``bsdrv_4_droop``                 0.20 mV/us at ss           5 mV/us      met
+``bsconv_4_droop``                53.2 mV/us at tt           10 mV/us     met (at least)
+``bsee_4_droop``                  1.66 mV/us at ss           5 mV/us      met
+``bsdrv_4_forward_bias``          0.325 V at ff              0.4 V        met
+``bsconv_4_forward_bias``         0.859 V at ff              0.4 V        out of reach, three attempts
+``bsee_4_forward_bias``           0.334 V at ff              0.4 V        met
+``bsdrv_4_p_boost_ratio``         0.565 at ss                0.5          met
+``bsconv_4_p_boost_ratio``        0.418 at ff                0.5          missed (design review D3)
+``bsee_4_p_boost_ratio``          0.539 at ss                0.5          met
+``bsdrv_4_n_boost_ratio``         0.659 at ss                0.5          met
+``bsconv_4_n_boost_ratio``        0.508 at ff                0.5          met
+``bsee_4_n_boost_ratio``          0.684 at ss                0.5          met
+bsdrv_4 charge-sharing ratios     0.939 to 1.005             0.8 to 1.25  met
+bsconv_4 ratios without clamps    0.942 to 0.996             0.8 to 1.25  met
+bsee_4 charge-sharing ratios      0.957 to 1.049             0.8 to 1.25  met
+``bsdrv_4_nn_peak``               2.837 V at ff and 125 C    3.3 V        met
+``bsdrv_4_pp_peak``               2.677 V at ff and 125 C    3.3 V        met
+``bsconv_4_nn_peak``              2.398 V at ff and -40 C    3.3 V        met
+``bsconv_4_pp_peak``              2.346 V at ff and -40 C    3.3 V        met
+``bsee_4_nn_peak``                2.886 V at ff and 125 C    3.3 V        met
+``bsee_4_pp_peak``                2.659 V at ff and -40 C    3.3 V        met
+================================  =========================  ===========  ====================================
 
-The draft datasheet, ``cells/bsdrv_4/datasheet.md``, gives the oxide rating
-with its 27 C condition and the margin at each corner.
+The stretch rows ``bsdrv_4_held_p_ratio`` and ``bsdrv_4_held_n_ratio`` print
+bsdrv_4's held levels over bsconv_4's, at least 1.70 on the P side and 2.28 on
+the N side. They gate nothing.
+
+The draft datasheets, ``cells/bsdrv_4/datasheet.md``,
+``cells/bsconv_4/datasheet.md`` and ``cells/bsee_4/datasheet.md``, give the
+oxide rating with its 27 C condition and the margin at each corner.
 
 Start-up
 --------
@@ -1042,6 +1065,46 @@ No attempt meets the P pocket's four rows and keeps the others, so
 ``bsdrv_4_start_high_p_level`` and ``bsdrv_4_start_low_p_forward_ramp`` keep
 their limit of 0.4 V. Each goes out of reach with the three attempts of its
 group as its records.
+
+Start-up of the comparison drivers
+----------------------------------
+
+The same bench runs bsconv_4 and bsee_4 on their schematics with the bench's
+junction elements, and A's fall after the hold with A high gives every driver
+the two rows ``CELL_start_high_p_forward_edge`` and
+``CELL_start_high_n_forward_edge``. The table gives each row's worst value over
+the nine points of ``signoff run signoff/boot15.toml``. Y's error and the
+clamped node's distance from its rail hold with a wide margin for both
+drivers, and so does each pocket after the ramp where its clamp conducts.
+
+==========================  ===================  ====================  ==================
+Row                         bsdrv_4              bsconv_4              bsee_4
+==========================  ===================  ====================  ==================
+``low_p_forward_ramp``      0.556 V, ss, -40 C   0.590 V, ss, -40 C    0.552 V, ss, -40 C
+``low_n_forward_ramp``      met                  0.634 V, ff, -40 C    0.505 V, ss, -40 C
+``low_n_forward_after``     met                  0.641 V, ff, -40 C    0.445 V, ss, -40 C
+``high_p_forward_ramp``     0.500 V, ss, -40 C   0.816 V, ff, -40 C    0.567 V, ss, -40 C
+``high_p_forward_after``    0.500 V, ss, -40 C   0.817 V, ff, -40 C    0.503 V, ss, -40 C
+``high_n_forward_ramp``     met                  0.523 V, ss, -40 C    0.451 V, ss, -40 C
+``high_p_level``            0.413 V, ss, -40 C   0.697 V, tt, -40 C    0.413 V, ss, -40 C
+``high_p_forward_edge``     0.413 V, ss, -40 C   0.908 V, ff, -40 C    0.413 V, ss, -40 C
+``high_n_forward_edge``     met, 0.164 V         met, 0.150 V          met, 0.183 V
+==========================  ===================  ====================  ==================
+
+Every miss lies at -40 C, where the leakage and the clamps' subthreshold
+currents that would pull a floating pocket back are smallest. bsdrv_4's and
+bsee_4's P edge on A's fall equals P's held level at the end of the hold, so
+the fall itself lifts P no further, and the row misses only because the level
+before it does. bsconv_4's fall lifts P above its held level, to 0.908 V at
+ff and -40 C, because its clamp turns on only as INB rises (design review,
+finding D1). bsconv_4's eight
+missed rows stand out of reach with the three attempts of
+``signoff/attempts/bsconv_4_*.md``, which ran the start-up bench too and met
+none of them. bsee_4's eight missed rows stand in ``signoff/pending`` with
+their values. It shares bsdrv_4's P pocket and misses its P rows by as much,
+and on the N side its MP4 is diode-connected through MP5 with A low, as
+bsdrv_4's is through MP3. bsee_4 has had none of the start-up attempts that
+brought bsdrv_4's N pocket within the limit, and the limit stays at 0.4 V.
 
 Peak supply
 -----------
