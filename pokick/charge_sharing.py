@@ -350,11 +350,11 @@ def remove_clamps(body):
     return kept
 
 
-def unclamped_deck(header, netlist, cell, ports, extras, vdd, levels):
+def unclamped_deck(header, netlists, cell, ports, extras, vdd, levels):
     """The cell without its clamps, one copy rising and one falling from the DC state, each held there by .ic."""
     label = f"{cell}_unclamped"
     edge = UNCLAMPED_EDGE_NS
-    lines = ["* driver without its clamps"] + header + [f".include {Path(netlist).resolve()}"]
+    lines = ["* driver without its clamps"] + header + [f".include {Path(path).resolve()}" for path in netlists]
     lines += [
         f"va a 0 {ramp([(0, 0), (edge - 0.05, 0), (edge + 0.05, vdd)])}",
         f"va_high a_high 0 {ramp([(0, vdd), (edge - 0.05, vdd), (edge + 0.05, 0)])}",
@@ -406,9 +406,7 @@ def unclamped(cell, vdd, netlist, run_deck, folder):
     body = remove_clamps(body)
     own = folder / f"{label}.spice"
     own.write_text("\n".join([f".subckt {label} {' '.join(ports)}"] + body + [".ends"]) + "\n")
-    deck = unclamped_deck(header, netlist, cell, ports, extras, vdd, levels).replace(
-        f".include {Path(netlist).resolve()}", f".include {Path(netlist).resolve()}\n.include {own.resolve()}")
-    waves = simulate(folder / "run", deck)
+    waves = simulate(folder / "run", unclamped_deck(header, [netlist, own], cell, ports, extras, vdd, levels))
     deck_path = folder / "run" / "deck.sp"
 
     # Measure the P side on the rising copy and the N side on the falling one

@@ -289,3 +289,20 @@ def test_garbled_spare_nodeset_table(tmp_path, tables, message):
     path.write_text('[grid]\nslews_ns = [0.1]\nsettle_ns = 10\n' + tables)
     with pytest.raises(MeasureError, match=message):
         charge_sharing.precharge_levels("drv", path)
+
+
+# Each copy of the driver without its clamps gets its own junction elements and start levels
+def test_unclamped_deck_moves_the_elements_onto_each_copy():
+    extras = ["xppocket_bsconv_4 xbsconv_4.p vdd_bsconv_4 0 isolbox l=14.29u w=6.66u",
+              "xnpocket_bsconv_4 xbsconv_4.n 0 ddnwpsub l=15.25u w=3.46u"]
+    deck = charge_sharing.unclamped_deck([".lib models.lib mos_tt"], ["cells.spice", "own.spice"], "bsconv_4",
+                                         ["A", "Y", "VDD", "VSS"], extras, VDD,
+                                         charge_sharing.precharge_levels("bsconv_4"))
+    lines = deck.splitlines()
+    for copy, source, pp in (("bsconv_4_unclamped", "a", 1.5), ("bsconv_4_unclamped_high", "a_high", 0)):
+        assert f"x{copy} {source} y_{copy} vdd_{copy} 0 bsconv_4_unclamped" in lines
+        assert f"xppocket_{copy} x{copy}.p vdd_{copy} 0 isolbox l=14.29u w=6.66u" in lines
+        assert f"xnpocket_{copy} x{copy}.n 0 ddnwpsub l=15.25u w=3.46u" in lines
+        ic = next(line for line in lines if line.startswith(f".ic v(x{copy}."))
+        assert f"v(x{copy}.pp)={pp:g}" in ic and f"v(x{copy}.p)=0" in ic
+    assert sum(line.startswith(".include") for line in lines) == 2
