@@ -56,11 +56,12 @@ B2      the boost rule leaves out the precharge  serious   the precharge formula
                                                                                                             simulation; ``tests/test_charge_sharing.py``
 B3      CI cannot close on 2 cores               serious   budgets in core-minutes, characterisation 12,    ``.ci/run`` prints each make target's time; ``bash .ci/run``
                                                            signoff 60, CI 100                               in a clean clone, with both routed blocks, the boot15
-                                                                                                            Liberty from both start states, the start-up bench and five
-                                                                                                            planted faults, took 274 s on 8 cores (18.0 core-minutes of
-                                                                                                            user and system time) and 610 s on 2 cores
-                                                                                                            (18.4 core-minutes), in which the boot15 characterisation
-                                                                                                            took 236 s
+                                                                                                            Liberty from both start states, the driver and start-up
+                                                                                                            benches over five drivers and five planted faults, took 351
+                                                                                                            s on 8 cores at 495dae3 (18.7 core-minutes of user and
+                                                                                                            system time) and 648 s on 2 cores at cb83280 (18.8
+                                                                                                            core-minutes), in which the boot15 characterisation took 186
+                                                                                                            s
 B4      the droop window rests on the wrong      moderate  as L2                                            as L2
         physics
 B5      a 1.80 V supply passes every peak check  moderate  keep 1.65 V as the stated limit, report the      the locked peak rows, met on the extracted netlist at 2.71 V at
