@@ -506,7 +506,7 @@ first stage as in buf_4. The input-matched buffer's first stage has the
 driver's gate area on A, and its output stage three times that width, as in
 buf_4. Each runs on its schematic into ``build/extracted/rcload.spice`` with
 the driver bench's input at tt and ss, and the driver bench's post script
-measures it. The run takes 3 s.
+measures it. The run took 3 s on two cores.
 
 Areas come from the LEF views where a cell is drawn. A plain buffer that is
 not drawn, buf_16 among them, is estimated from its finger columns as
@@ -546,7 +546,9 @@ The answer
 ----------
 
 At the boot15 supplies no bootstrapped driver is worth its area against a
-plain buffer. At tt, 1.5 V, bsdrv_4 switches rcload in 1.30 ns rising and
+plain buffer. The figures here are those of the tables under Results, from
+``signoff run signoff/boot15.toml`` and ``make baselines``. At tt, 1.5 V,
+bsdrv_4 switches rcload in 1.30 ns rising and
 1.23 ns falling at Y, and reaches the capacitor in 2.44 ns and 2.34 ns. A
 plain buffer of its area, 326.6 um2, gets there in 0.38 ns and 0.49 ns at Y
 and 1.23 ns and 1.32 ns at the capacitor, about twice as fast, for 16% more

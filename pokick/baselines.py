@@ -19,7 +19,7 @@ CONFIG = ROOT / "signoff/boot15.toml"
 BENCH = ROOT / "benches/drivers.sp"
 LOAD = "build/extracted/rcload.spice"
 
-DRIVERS = ("bsdrv_4", "bsconv_4", "bsee_4")
+DRIVERS = drivers.BOOTSTRAPPED
 CELLS = ("buf_4", "buf_16", "bsdrv_4", "bsconv_4", "bsee_4")
 CORNERS = ("tt", "ss")
 CORNER_KEYS = ("process", "vdd", "temp", "res", "cap")

@@ -8,13 +8,13 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from pokick import drivers, spice
+from pokick import baselines, drivers, spice
 from pokick.measure import MeasureError
 from pokick.spice import SpiceError, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "bsdrv_4"
-CELLS = ("bsdrv_4", "bsconv_4", "bsee_4")
+CELLS = drivers.BOOTSTRAPPED
 BENCH = ROOT / "benches/drivers.sp"
 
 # The sweep adds the pocket junctions to bsdrv_4, whose bench runs on its own netlist with
@@ -83,9 +83,9 @@ N_POCKET_WIDTH = 3.46
 N_POCKET_BESIDE = 4.85
 
 # Each transistor finger in a pocket takes its gate length and one contact column with its
-# two gate spacings along the pocket (layout/row.rb), and is at most 2 um wide, the
-# finger that the pockets hold beside their ties and gate contacts.
-FINGER_SPACE = 0.38
+# two gate spacings along the pocket, by the baselines' finger-column rule, and is at most
+# 2 um wide, the finger that the pockets hold beside their ties and gate contacts.
+FINGER_SPACE = (baselines.CONTACT_COLUMN_NM + 2 * baselines.GATE_TO_COLUMN_NM) / 1000
 FINGER_WIDTH = 2.0
 
 FIGURES = ["rise_ns", "fall_ns", "boost_neg_mv", "boost_pos_mv", "p_k", "n_k", "forward_p_v", "forward_n_v",
@@ -131,11 +131,6 @@ def transistors(text):
         sizes.setdefault("ng", 1)
         found[words[0]] = {"nets": [net.lower() for net in words[1:5]], **sizes}
     return found
-
-
-def input_gate_area(text):
-    """Gate area on A in um2."""
-    return sum(device["w"] * device["l"] for device in transistors(text).values() if device["nets"][1] == "a")
 
 
 def pocket_of(device):
@@ -344,7 +339,11 @@ def plan(cells, temperatures, out):
         reference = reference_pockets(cell, committed)
         for index, (name, changes) in enumerate(VARIANTS[cell].items()):
             text, pockets = sized(committed, changes, reference)
-            print(f"driver_sizing: {cell} {name!r}: input gate {input_gate_area(text):.3g} um2, "
+            try:
+                gate_area = baselines.input_gate_area(*baselines.parse_cdl(text, cell, name), name)
+            except baselines.BaselineError as error:
+                raise SizingError(str(error)) from None
+            print(f"driver_sizing: {cell} {name!r}: input gate {gate_area:.3g} um2, "
                   f"P pocket {pockets['p']:.4g} um, N pocket {pockets['n']:.4g} um long", flush=True)
             for corner, settings in CORNERS.items():
                 added = sorted(set(TEMPERATURES[cell]) | set(temperatures))

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from pokick import compare, liberty
+from pokick import compare, drivers, liberty
 
 KIT_CELL = "sg13g2_buf_16"
 KIT_LIBRARIES = {
@@ -19,7 +19,7 @@ CORNERS = ("tt", "ss")
 BOOT15_CORNERS = ("tt", "ss", "ff")
 DRIVERS = ("bsdrv_4", "buf_4")
 CELLS = ("bsdrv_4", "bsconv_4", "bsee_4", "buf_4", "buf_16")
-BOOTSTRAPPED = ("bsdrv_4", "bsconv_4", "bsee_4")
+BOOTSTRAPPED = drivers.BOOTSTRAPPED
 BENCH_FIGURES = ("rise_ns", "fall_ns", "cap_rise_ns", "cap_fall_ns", "power_uw", "energy_pj", "pdp_fj")
 
 # The bench's load, its input edge and its frequency. The kit's cell is read at the

@@ -234,6 +234,19 @@ def test_bsee_4_ratios_with_the_joined_nets(comparison, bsee_without_joined, sid
     assert bsee[f"{side}_cpre_ff"] > alone[f"{side}_cpre_ff"] + 0.1
 
 
+# Listed miss. The case as first written held bsee_4's C_pre over bsdrv_4's by more than
+# 1 fF. With MN5, MP5, MP6 and MN6 at 0.3 um it exceeds it by 0.3 fF on the P side and
+# 0.4 fF on the N side at tt, so it fails; the case above, against bsee_4 without its
+# joined nets, stands beside it.
+@pytest.mark.xfail(strict=True, reason="bsee_4's P1 and N1 at 0.3 um add 0.3 fF and 0.4 fF over bsdrv_4's C_pre "
+                                       "at tt, under the case's 1 fF")
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_bsee_4_precharge_exceeds_bsdrv_4s(comparison, side):
+    bsee, bsdrv = comparison["bsee_4"], comparison["bsdrv_4"]
+    print(f"{side}: bsee_4 C_pre {bsee[f'{side}_cpre_ff']:.2f} fF, bsdrv_4 {bsdrv[f'{side}_cpre_ff']:.2f} fF")
+    assert bsee[f"{side}_cpre_ff"] > bsdrv[f"{side}_cpre_ff"] + 1.0
+
+
 # bsconv_4 without its clamps holds the band, and its real ratios fall short by the leak
 @pytest.mark.parametrize("side", ["p", "n"])
 def test_bsconv_4_leak_against_the_unclamped_driver(comparison, side):

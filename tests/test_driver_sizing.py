@@ -57,12 +57,8 @@ def test_variant_changes_one_device_only():
     assert driver_sizing.transistors(committed("bsee_4"))["MN5"]["w"] == 0.3
 
 
-def test_input_gate_area():
-    areas = {cell: driver_sizing.input_gate_area(committed(cell)) for cell in driver_sizing.CELLS}
-    print(areas)
-    assert areas["bsdrv_4"] == pytest.approx(5.4)
-    assert areas["bsconv_4"] == pytest.approx(5.4)
-    assert areas["bsee_4"] == pytest.approx(6.06)
+def test_finger_column_is_the_baselines_rule():
+    assert driver_sizing.FINGER_SPACE == pytest.approx(0.38)
 
 
 # Pocket sizes that follow from a change
