@@ -563,17 +563,19 @@ every bootstrapped driver. Whether the drivers overtake the plain buffer at
 a lower supply is for the reduced-supply sweep of the next release to show. On silicon, the buf_4 and buf_16 rings give
 the two measured points of the plain buffer's curve.
 
-Among the three drivers Fig. 2 holds its boost and Fig. 1(a) does not. Over
-the 2 us hold bsdrv_4 droops at most 0.20 mV/us and bsconv_4 at least
-40 mV/us, at every corner, and at the end of the hold bsdrv_4's P lies 1.70
-to 1.85 times deeper and its N 2.28 to 3.00 times higher than bsconv_4's at tt
-and ss. bsconv_4 is also 18% slower on the rise at tt, misses the P side's k,
-and forward biases its pockets by up to 0.86 V. bsee_4, rebuilt from the
-letter's text, holds its boost as bsdrv_4 does, droops at most 1.66 mV/us,
-and is 10% faster than bsdrv_4 at tt. Part of that lead is the schematic,
-which lacks the wiring capacitance that bsdrv_4's extraction carries, so the
-comparison of the two is settled only once bsee_4 is drawn. It costs four
-more devices and about 6.7% more area.
+Among the three drivers Fig. 2 holds its boost and Fig. 1(a) does not. Over the
+2 us hold bsconv_4 droops at least 40 mV/us at every corner. bsdrv_4 droops at
+most 0.20 mV/us on its own netlist, whose pocket junctions carry no leakage,
+and 1.61 mV/us at ss with the kit's junction elements, from ``python3 -m
+pokick.own_netlist compare``. At the end of the hold bsdrv_4's P lies 1.70 to
+1.85 times deeper and its N 2.28 to 3.00 times higher than bsconv_4's at tt and
+ss. bsconv_4 is also 18% slower on the rise at tt, misses the P side's k, and
+forward biases its pockets by up to 0.86 V. bsee_4, rebuilt from the letter's
+text, holds its boost as bsdrv_4 does, droops at most 1.66 mV/us, and is 10%
+faster than bsdrv_4 at tt. Part of that lead is the schematic, which lacks the
+wiring capacitance that bsdrv_4's extraction carries, so the comparison of the
+two is settled only once bsee_4 is drawn. It costs four more devices and about
+6.7% more area.
 
 The kit's thin-oxide sg13g2_buf_16 moves the same load in about 0.2 ns at
 tt in 45 um2, because its gates are short and its oxide thin. It shows what
@@ -873,7 +875,8 @@ Row                                             Figure                          
 ==============================================  ==========================================  ======
 
 The tables come from ``signoff run signoff/boot15.toml --only spec`` with the
-command bench on bsdrv_4's own netlist. The first holds the runs
+command bench on bsdrv_4's own netlist, as the cell was first drawn with C_N
+7.66 um long, before the attempts below. The first holds the runs
 with A low and the second those with A high. Y is Y's distance from A in % of
 VDD, and P (A low) and N (A high) are the clamped node's distance from its
 rail. Each pocket column gives the largest forward bias in V and its current
@@ -926,20 +929,22 @@ Where a row misses, the junction carries at most 20.6 pA (P above VSS by
 0.486 V at ss and 25 C). The largest current of all, 752 pA, flows at ss and
 125 C, where the bias stays within the limit.
 
-Six rows therefore stand in ``signoff/pending`` with their values, and their
-limits stay at 0.4 V: ``bsdrv_4_start_low_p_forward_ramp``,
+The cell as first drawn therefore missed six rows against their 0.4 V limit.
+They are ``bsdrv_4_start_low_p_forward_ramp``,
 ``bsdrv_4_start_low_n_forward_ramp``, ``bsdrv_4_start_low_n_forward_after``,
 ``bsdrv_4_start_high_p_forward_ramp``, ``bsdrv_4_start_high_p_forward_after``
-and ``bsdrv_4_start_high_p_level``. The other seven pass.
+and ``bsdrv_4_start_high_p_level``. The other seven passed. Attempt E below
+brings the two N rows within the limit, and the four P rows stand in
+``signoff/pending`` as out of reach.
 
 Attempts at the start-up rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tables above describe the cell as it was first drawn, with C_N 7.66 um
-long. Its six missed rows fall into three groups, and each group got three
-design attempts (design review, finding J3). One change may serve more than
-one group, so seven changes make up the nine attempts. Each attempt keeps the
-12 devices, the rated gate lengths and the 1 us ramp, and no limit moved.
+The six missed rows of the first-drawn cell fall into three groups, and each
+group got three design attempts (design review, finding J3). One change may
+serve more than one group, so seven changes make up the nine attempts. Each
+attempt keeps the 12 devices, the rated gate lengths and the 1 us ramp, and no
+limit moved.
 
 Each attempt ran on copies of the decks of ``signoff run
 signoff/boot15.toml``, with ngspice and the benches' own post scripts. The

@@ -185,7 +185,10 @@ writes. The schematic is the CDL as the kit simulates a schematic, with
 ``pre_layout = 1``. The bare schematic is the same CDL with ``pre_layout = 0``,
 as the kit simulates an extracted device, so that it differs from the extracted
 netlist only by the wiring that Magic finds. Each stage under test drives four
-inv_1 that each drive four more, so every load carries its own wiring.
+inv_1 that each drive four more, so every load carries its own wiring. The
+stage under test is driven by an inv_1 that drives nothing else, so its input
+edge is sharper than in a chain of fanout-of-4 stages, and these delays lie
+below such a chain's.
 
 ==================  =========  =========  =========
 Netlist             Fall (ps)  Rise (ps)  Mean (ps)

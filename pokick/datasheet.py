@@ -18,6 +18,9 @@ NOMINAL_TEMPERATURE = {"tt": 25, "ss": 125, "ff": -40}
 SUPPLY = {"tt": 1.5, "ss": 1.35, "ff": 1.65}
 CORNER_ORDER = ("tt", "ss", "ff")
 
+# Droop with the kit's junction elements in place of CJP and CJN, from python3 -m pokick.own_netlist compare
+JUNCTION_DROOP = {"bsdrv_4": "1.61 mV/us at ss"}
+
 # What each driver is, and whether it has a layout, a Liberty and a peak-supply study yet
 DESCRIPTIONS = {
     "bsdrv_4": "bsdrv_4 is the leakage-free bootstrapped driver of the enhanced bootstrapped CMOS driver letter "
@@ -145,6 +148,12 @@ def render(cell, folder, run, state, peak_supply, peak_supply_run, lib_folder="l
     netlist = "on the same netlist as Liberty" if drawn else "on the schematic"
     lines += ["", f"Figures from `{run}`, {netlist}. A rise or fall follows an "
               "opposite edge 50 ns before, and a first rise or fall leaves the DC state, as after a long hold."]
+    if drawn:
+        if cell not in JUNCTION_DROOP:
+            raise TableError(f"no droop of {cell} with the kit's junction elements")
+        lines += ["", "The droop is taken without junction leakage, because CJP and CJN are capacitors. With the "
+                  f"kit's isolbox and ddnwpsub elements in their place it is {JUNCTION_DROOP[cell]}, "
+                  "from `python3 -m pokick.own_netlist compare`."]
     if not drawn:
         lines += ["", "## Liberty", "", f"{cell} has no Liberty yet. It is characterised once it is drawn, from "
                   "its own netlist with the pocket junctions, as bsdrv_4 is."]

@@ -283,6 +283,31 @@ def test_datasheet_gives_the_lowest_crossing(tmp_path):
     assert "| ff | 38.3 | 1.000 | 1.000 | 1 |" in text
 
 
+def test_datasheet_gives_the_droop_with_junction_leakage(tmp_path):
+    for corner in ("tt", "ss"):
+        write_log(tmp_path / "runs", corner, FIGURES, labels=("bsdrv_4", "bsee_4"))
+    write_libraries(tmp_path / "lib")
+    study = write_study(tmp_path / "study.rst")
+    drawn = datasheet.render("bsdrv_4", tmp_path / "runs", "a test run", "", study, "a study", tmp_path / "lib")
+    print(drawn)
+    assert "The droop is taken without junction leakage" in drawn
+    assert "it is 1.61 mV/us at ss, from `python3 -m pokick.own_netlist compare`" in drawn
+
+    # Expect no such sentence on a schematic, where the bench's junction elements leak
+    schematic = datasheet.render("bsee_4", tmp_path / "runs", "a test run", "", study, "a study", tmp_path / "lib")
+    assert "junction leakage" not in schematic
+
+
+def test_drawn_datasheet_needs_its_droop_with_junction_leakage(tmp_path, monkeypatch):
+    for corner in ("tt", "ss"):
+        write_log(tmp_path / "runs", corner, FIGURES)
+    write_libraries(tmp_path / "lib")
+    monkeypatch.setattr(datasheet, "JUNCTION_DROOP", {})
+    with pytest.raises(TableError, match="no droop of bsdrv_4 with the kit's junction elements"):
+        datasheet.render("bsdrv_4", tmp_path / "runs", "a test run", "", write_study(tmp_path / "study.rst"),
+                         "a study", tmp_path / "lib")
+
+
 def test_datasheet_needs_every_corner_in_liberty(tmp_path):
     for corner in ("tt", "ss"):
         write_log(tmp_path / "runs", corner, FIGURES)

@@ -35,6 +35,8 @@ The stated supply ends at 1.65 V, half the rating, which holds for any boost. On
 
 Figures from `signoff run signoff/boot15.toml`, on the same netlist as Liberty. A rise or fall follows an opposite edge 50 ns before, and a first rise or fall leaves the DC state, as after a long hold.
 
+The droop is taken without junction leakage, because CJP and CJN are capacitors. With the kit's isolbox and ddnwpsub elements in their place it is 1.61 mV/us at ss, from `python3 -m pokick.own_netlist compare`.
+
 ## Liberty
 
 From `lib/boot15_CORNER.lib`, at 0.3 ns of input slew and 0.1 pF. Each edge was characterised after an opposite edge and from the DC state, and each delay and output slew is the slower of the two. The switching energy is that of an edge after an opposite edge. The netlist is the cell's own, the extracted layout with the pocket junctions as the capacitors CJP and CJN.
