@@ -18,8 +18,9 @@ NOMINAL_TEMPERATURE = {"tt": 25, "ss": 125, "ff": -40}
 SUPPLY = {"tt": 1.5, "ss": 1.35, "ff": 1.65}
 CORNER_ORDER = ("tt", "ss", "ff")
 
-# Droop with the kit's junction elements in place of CJP and CJN, from python3 -m pokick.own_netlist compare
-JUNCTION_DROOP = {"bsdrv_4": "1.61 mV/us at ss"}
+# Droop in mV/us with the kit's junction elements in place of CJP and CJN, from python3 -m
+# pokick.own_netlist compare; tests/test_own_netlist.py holds it to that run
+JUNCTION_DROOP = {"bsdrv_4": ("ss", 1.61)}
 
 # What each driver is, and whether it has a layout, a Liberty and a peak-supply study yet
 DESCRIPTIONS = {
@@ -151,8 +152,9 @@ def render(cell, folder, run, state, peak_supply, peak_supply_run, lib_folder="l
     if drawn:
         if cell not in JUNCTION_DROOP:
             raise TableError(f"no droop of {cell} with the kit's junction elements")
+        corner, droop = JUNCTION_DROOP[cell]
         lines += ["", "The droop is taken without junction leakage, because CJP and CJN are capacitors. With the "
-                  f"kit's isolbox and ddnwpsub elements in their place it is {JUNCTION_DROOP[cell]}, "
+                  f"kit's isolbox and ddnwpsub elements in their place it is {droop:.2f} mV/us at {corner}, "
                   "from `python3 -m pokick.own_netlist compare`."]
     if not drawn:
         lines += ["", "## Liberty", "", f"{cell} has no Liberty yet. It is characterised once it is drawn, from "

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from pokick import own_netlist, pockets, spice
+from pokick import datasheet, own_netlist, pockets, spice
 from pokick.own_netlist import OwnNetlistError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -157,6 +157,12 @@ def test_own_netlist_matches_the_kit_elements(corner):
     print(f"droop with the kit's elements {with_elements['droop_mv_per_us']:.3g} mV/us, on the own netlist "
           f"{own['droop_mv_per_us']:.3g} mV/us, row at most {limit:g}")
     assert with_elements["droop_mv_per_us"] <= limit
+
+    # Hold the datasheet's droop with the kit's elements to this run
+    datasheet_corner, datasheet_droop = datasheet.JUNCTION_DROOP[CELL]
+    if corner == datasheet_corner:
+        print(f"datasheet gives {datasheet_droop:.2f} mV/us at {corner}")
+        assert f"{with_elements['droop_mv_per_us']:.2f}" == f"{datasheet_droop:.2f}"
 
 
 def test_droop_limit_is_the_rows(tmp_path):
